@@ -1,0 +1,57 @@
+* line: the whole circuit, rail swept 3.6 down to 2.7 V (DC, each point from the last), low range and
+* then high range; the outputs sit on their loads' own fixed supply, so they do not move with the
+* rail (DR4). Prints (through meas/post.tcl) line_low_pct, line_high_pct ((max - min) / I(3.3 V)) and
+* v(va) - v(vb) at 2.7 and 3.6 V (DR8).
+.include ../top/iref_top.spice
+.include fixture.spice
+.csparam vcore_c = {vcore}
+Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
+Xl0 out0 vload bench_load
+Xl1 out1 vload bench_load
+Xl2 out2 vload bench_load
+Xl3 out3 vload bench_load
+* the sweep starts at 3.6 V, where the operating-point guesses below are made
+Vrail vrail_src 0 3.6
+Vcore vcore_src 0 {vcore}
+Ven en_logic 0 {vcore}
+Vrg range_logic 0 0
+* operating-point guesses (a self-biased loop and two latches have more than one solution)
+.nodeset v(xdut.xloop.va)=0.7 v(xdut.xloop.vb)=0.7 v(xdut.xloop.ota_out)=0.7 v(xdut.xloop.pg)=2.7
++ v(xdut.xloop.en_hv)=3.6 v(xdut.xloop.enb_hv)=0 v(xdut.xloop.ng)=0.68 v(xdut.xloop.ncas)=1.0 v(xdut.xloop.rng_hv)=0 v(xdut.xloop.rngb_hv)=3.6
+* operating-point aid: 10 GOhm from every node to ground (0.1 nA at 1 V, far below any figure here);
+* without it the full circuit's DC operating point does not converge
+.option rshunt=1e10 itl1=1000
+.control
+dc vrail 3.6 2.7 -0.05
+alter vrg dc = $&vcore_c
+dc vrail 3.6 2.7 -0.05
+set wr_singlescale
+set wr_vecnames
+let il0 = dc1.i(v.xl0.vs)
+let il1 = dc1.i(v.xl1.vs)
+let il2 = dc1.i(v.xl2.vs)
+let il3 = dc1.i(v.xl3.vs)
+let ih0 = dc2.i(v.xl0.vs)
+let ih1 = dc2.i(v.xl1.vs)
+let ih2 = dc2.i(v.xl2.vs)
+let ih3 = dc2.i(v.xl3.vs)
+let vl0 = dc1.v(out0)
+let vl1 = dc1.v(out1)
+let vl2 = dc1.v(out2)
+let vl3 = dc1.v(out3)
+let vh0 = dc2.v(out0)
+let vh1 = dc2.v(out1)
+let vh2 = dc2.v(out2)
+let vh3 = dc2.v(out3)
+let va_l = dc1.v(xdut.xloop.va)
+let va_h = dc2.v(xdut.xloop.va)
+let dv_l = dc1.v(xdut.xloop.va) - dc1.v(xdut.xloop.vb)
+let dv_h = dc2.v(xdut.xloop.va) - dc2.v(xdut.xloop.vb)
+wrdata line.txt il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h dv_l dv_h
+echo "vref 3.3" > line.par
+echo "win_lo 0.6" >> line.par
+echo "win_hi 1.5" >> line.par
+echo "va_min 0.45" >> line.par
+echo "va_max 0.85" >> line.par
+.endc
+.end

@@ -1,0 +1,47 @@
+* main: the whole circuit, transient: rails up, EN high, RANGE low, RANGE high, EN low.
+* Prints (through meas/post.tcl) ilow_ua and ihigh_ua (mean of the four outputs) and ioff_na
+* (sum of the four with EN low), and each state's output voltages; no figure where an output
+* leaves 0.6 to 1.5 V or the core has not started.
+.include ../top/iref_top.spice
+.include fixture.spice
+Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
+Xl0 out0 vload bench_load
+Xl1 out1 vload bench_load
+Xl2 out2 vload bench_load
+Xl3 out3 vload bench_load
+.csparam vdd_c = {vdd}
+.csparam vcore_c = {vcore}
+* VDD (core) up in 2 us, VDDIO up from 1 us to 11 us; EN at 12 us; RANGE high at 50 us; EN low at 90 us
+Vrail vrail_src 0 pwl(0 0 1u 0 11u {vdd})
+Vcore vcore_src 0 pwl(0 0 2u {vcore})
+Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore} 90u {vcore} 90.02u 0)
+Vrg range_logic 0 pwl(0 0 50u 0 50.02u {vcore})
+.control
+save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va)
+tran 20n 120u 0 50n
+set wr_singlescale
+set wr_vecnames
+let iout0 = i(v.xl0.vs)
+let iout1 = i(v.xl1.vs)
+let iout2 = i(v.xl2.vs)
+let iout3 = i(v.xl3.vs)
+let vout0 = v(out0)
+let vout1 = v(out1)
+let vout2 = v(out2)
+let vout3 = v(out3)
+let va = v(xdut.xloop.va)
+wrdata main.txt iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va
+echo "# windows: low range settled by 40 us (EN at 12 us), high range by 80 us, off by 110 us" > main.par
+echo "t_low_a 40e-6" >> main.par
+echo "t_low_b 50e-6" >> main.par
+echo "t_high_a 80e-6" >> main.par
+echo "t_high_b 90e-6" >> main.par
+echo "t_off_a 110e-6" >> main.par
+echo "t_off_b 120e-6" >> main.par
+echo "win_lo 0.6" >> main.par
+echo "win_hi 1.5" >> main.par
+echo "# started: VA is VBE(Q1), 0.45 to 0.85 V from 125 C to -40 C; the resistor-only region is lower" >> main.par
+echo "va_min 0.45" >> main.par
+echo "va_max 0.85" >> main.par
+.endc
+.end

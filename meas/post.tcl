@@ -1,0 +1,471 @@
+# post.tcl: the figures of one bench run, from the table and parameters that its deck wrote.
+#
+#   tclsh meas/post.tcl BENCH DIR
+#
+# Reads DIR/BENCH.txt (ngspice wrdata, set wr_singlescale and wr_vecnames) and DIR/BENCH.par
+# (`key value` lines), prints each figure as `name = number` in the unit that its name says
+# (_ua uA, _na nA, _v V, _mv mV, _pct %, _us us, _khz kHz, _deg deg, _db dB, _mohm MOhm).
+# A bench whose outputs leave the voltage window, or whose core has not started, prints a line
+# ending in ': no figure' in place of the figures of that state, and exits 0. Any bad or missing
+# input prints one line on stderr, no figure at all, and exits 1. See meas/README.md.
+
+source [file join [file dirname [file normalize [info script]]] iref_meas.tcl]
+# every procedure but interp, which would clash with Tcl's own command of that name
+namespace import iref_meas::read_table iref_meas::read_par iref_meas::read_par_rows \
+    iref_meas::col iref_meas::avg_window iref_meas::window_points \
+    iref_meas::span_pct iref_meas::comp_pct iref_meas::worst iref_meas::settle \
+    iref_meas::phase_margin iref_meas::in_window iref_meas::isnum iref_meas::min_max
+
+set out {}
+
+proc fmt {v} {
+    # + 0.0 turns -0.0 into 0.0
+    return [format %.7g [expr {double($v) + 0.0}]]
+}
+
+proc figure {name value} {
+    lappend ::out "$name = [fmt $value]"
+}
+
+proc note {text} {
+    if {[string first " = " $text] >= 0} { error "internal: a note may not hold ' = ': $text" }
+    lappend ::out $text
+}
+
+proc table_of {dir bench} {
+    return [read_table [file join $dir $bench.txt]]
+}
+
+proc pars_of {dir bench} {
+    set ::parfile [file join $dir $bench.par]
+    return [read_par $::parfile]
+}
+
+proc par {pars key} {
+    return [iref_meas::par $pars $key $::parfile]
+}
+
+# Columns name0..name3
+proc cols4 {tab base where} {
+    set l {}
+    foreach k {0 1 2 3} { lappend l [col $tab $base$k $where] }
+    return $l
+}
+
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Per-point mean of four columns
+proc mean4 {cols} {
+    set m {}
+    foreach a [lindex $cols 0] b [lindex $cols 1] c [lindex $cols 2] d [lindex $cols 3] {
+        lappend m [expr {($a + $b + $c + $d) / 4.0}]
+    }
+    return $m
+}
+
+# The point farthest outside [lo, hi] among {x y} pairs, or "" if all lie inside.
+proc outlier {pts lo hi} {
+    set best ""
+    set dist 0.0
+    foreach p $pts {
+        lassign $p x y
+        set d [expr {$y < $lo ? $lo - $y : ($y > $hi ? $y - $hi : 0.0)}]
+        if {$d > $dist} { set dist $d; set best $p }
+    }
+    return $best
+}
+
+# Window check over a time window: every named output voltage, at the ends and every sample
+# of [ta, tb], within [win_lo, win_hi]. Returns 1 when it holds, else prints why and returns 0.
+proc window_ok_t {ts vcols names ta tb lo hi state} {
+    set ok 1
+    foreach ys $vcols name $names {
+        set p [outlier [window_points $ts $ys $ta $tb] $lo $hi]
+        if {$p ne ""} {
+            lassign $p t v
+            note "window: $name [fmt $v] V at time [fmt $t] s ($state) leaves win_lo..win_hi [fmt $lo]..[fmt $hi] V: no figure"
+            set ok 0
+        }
+    }
+    return $ok
+}
+
+proc started_ok_t {ts va ta tb lo hi state} {
+    set p [outlier [window_points $ts $va $ta $tb] $lo $hi]
+    if {$p eq ""} { return 1 }
+    lassign $p t v
+    note "not started: va [fmt $v] V at time [fmt $t] s ($state) outside va_min..va_max [fmt $lo]..[fmt $hi] V: no figure"
+    return 0
+}
+
+# The same over every point of a sweep.
+proc window_ok_x {xname xs vcols names lo hi state} {
+    set ok 1
+    foreach ys $vcols name $names {
+        set pts {}
+        foreach x $xs y $ys { lappend pts [list $x $y] }
+        set p [outlier $pts $lo $hi]
+        if {$p ne ""} {
+            lassign $p x v
+            note "window: $name [fmt $v] V at $xname [fmt $x] ($state) leaves win_lo..win_hi [fmt $lo]..[fmt $hi] V: no figure"
+            set ok 0
+        }
+    }
+    return $ok
+}
+
+proc started_ok_x {xname xs va vaname lo hi state} {
+    set pts {}
+    foreach x $xs y $va { lappend pts [list $x $y] }
+    set p [outlier $pts $lo $hi]
+    if {$p eq ""} { return 1 }
+    lassign $p x v
+    note "not started: $vaname [fmt $v] V at $xname [fmt $x] ($state) outside [fmt $lo]..[fmt $hi] V: no figure"
+    return 0
+}
+
+proc averages {ts cols ta tb} {
+    set l {}
+    foreach ys $cols { lappend l [avg_window $ts $ys $ta $tb] }
+    return $l
+}
+
+proc names4 {base} { return [list ${base}0 ${base}1 ${base}2 ${base}3] }
+
+# ---------------------------------------------------------------------------------------
+# Benches
+
+# One steady state of a transient run: the four output averages if the window and started
+# checks hold, else "". Always returns the four vout averages as well.
+proc steady_state {tab par where ta tb state} {
+    set ts [col $tab time $where]
+    set iout [cols4 $tab iout $where]
+    set vout [cols4 $tab vout $where]
+    set va [col $tab va $where]
+    set lo [par $par win_lo]
+    set hi [par $par win_hi]
+    set vmin [par $par va_min]
+    set vmax [par $par va_max]
+    set iav [averages $ts $iout $ta $tb]
+    set vav [averages $ts $vout $ta $tb]
+    set ok [window_ok_t $ts $vout [names4 vout] $ta $tb $lo $hi "$state window"]
+    if {![started_ok_t $ts $va $ta $tb $vmin $vmax "$state window"]} { set ok 0 }
+    return [list [expr {$ok ? $iav : ""}] $vav]
+}
+
+proc bench_main {dir} {
+    set where [file join $dir main.txt]
+    set tab [table_of $dir main]
+    set par [pars_of $dir main]
+    set ts [col $tab time $where]
+    lassign [steady_state $tab $par $where [par $par t_low_a] [par $par t_low_b] low] ilow vlow
+    lassign [steady_state $tab $par $where [par $par t_high_a] [par $par t_high_b] high] ihigh vhigh
+    set ioff [averages $ts [cols4 $tab iout $where] [par $par t_off_a] [par $par t_off_b]]
+    if {$ilow ne ""} { figure ilow_ua [expr {[mean $ilow] * 1e6}] }
+    if {$ihigh ne ""} { figure ihigh_ua [expr {[mean $ihigh] * 1e6}] }
+    figure ioff_na [expr {[tcl::mathop::+ {*}$ioff] * 1e9}]
+    figure vout_low_min_v [tcl::mathfunc::min {*}$vlow]
+    figure vout_low_max_v [tcl::mathfunc::max {*}$vlow]
+    figure vout_high_min_v [tcl::mathfunc::min {*}$vhigh]
+    figure vout_high_max_v [tcl::mathfunc::max {*}$vhigh]
+}
+
+proc bench_ratio {dir} {
+    set where [file join $dir ratio.txt]
+    set tab [table_of $dir ratio]
+    set par [pars_of $dir ratio]
+    set ilow [lindex [steady_state $tab $par $where [par $par t_low_a] [par $par t_low_b] low] 0]
+    set ihigh [lindex [steady_state $tab $par $where [par $par t_high_a] [par $par t_high_b] high] 0]
+    if {$ilow eq "" || $ihigh eq ""} { return }
+    set sl [tcl::mathop::+ {*}$ilow]
+    if {$sl == 0} { error "the low-range sum is 0" }
+    figure ratio [expr {[tcl::mathop::+ {*}$ihigh] / $sl}]
+}
+
+proc bench_quiescent {dir} {
+    set where [file join $dir quiescent.txt]
+    set tab [table_of $dir quiescent]
+    set par [pars_of $dir quiescent]
+    set ts [col $tab time $where]
+    set irail [col $tab irail $where]
+    set ta [par $par t_a]
+    set tb [par $par t_b]
+    lassign [steady_state $tab $par $where $ta $tb quiescent] iav vav
+    set iq [avg_window $ts $irail $ta $tb]
+    if {$iav ne ""} { figure iq_ua [expr {$iq * 1e6}] }
+    figure vout_min_v [tcl::mathfunc::min {*}$vav]
+    figure vout_max_v [tcl::mathfunc::max {*}$vav]
+}
+
+proc bench_mismatch {dir} {
+    set where [file join $dir mismatch.txt]
+    set tab [table_of $dir mismatch]
+    set par [pars_of $dir mismatch]
+    set iav [lindex [steady_state $tab $par $where [par $par t_a] [par $par t_b] sample] 0]
+    if {$iav eq ""} { return }
+    set m [mean $iav]
+    if {$m == 0} { error "the mean output current is 0" }
+    foreach k {0 1 2 3} i $iav {
+        figure dev${k}_pct [expr {100.0 * ($i - $m) / $m}]
+    }
+    figure mean_ua [expr {$m * 1e6}]
+}
+
+proc bench_drift {dir} {
+    set where [file join $dir drift.txt]
+    set tab [table_of $dir drift]
+    set par [pars_of $dir drift]
+    # `temp`, or the scale that `dc temp ...` writes
+    if {[catch {col $tab temp $where} temp]} {
+        if {[dict exists $tab temp-sweep]} {
+            set temp [dict get $tab temp-sweep]
+        } else {
+            error $temp
+        }
+    }
+    set tref [par $par tref]
+    set lo [par $par win_lo]
+    set hi [par $par win_hi]
+    # index of the coldest and the hottest point, whichever way the sweep runs
+    set ic 0
+    set ih 0
+    set k 0
+    foreach t $temp {
+        if {$t < [lindex $temp $ic]} { set ic $k }
+        if {$t > [lindex $temp $ih]} { set ih $k }
+        incr k
+    }
+    foreach r {low high} i {il ih} v {vl vh} a {va_l va_h} {
+        set curve [mean4 [cols4 $tab $i $where]]
+        set ok [window_ok_x temp $temp [cols4 $tab $v $where] [names4 $v] $lo $hi "$r range"]
+        set va [col $tab $a $where]
+        if {![started_ok_x temp [list [lindex $temp $ic]] [list [lindex $va $ic]] $a \
+                [par $par va_min_cold] [par $par va_max_cold] "$r range, coldest point"]} { set ok 0 }
+        if {![started_ok_x temp [list [lindex $temp $ih]] [list [lindex $va $ih]] $a \
+                [par $par va_min_hot] [par $par va_max_hot] "$r range, hottest point"]} { set ok 0 }
+        set span [span_pct $temp $curve $tref]
+        set iref [iref_meas::interp $temp $curve $tref]
+        if {$ok} {
+            set f($r) [list $span $iref]
+        }
+    }
+    foreach r {low high} {
+        if {[info exists f($r)]} { figure drift_${r}_pct [lindex $f($r) 0] }
+    }
+    foreach r {low high} {
+        if {[info exists f($r)]} { figure i${r}_ref_ua [expr {[lindex $f($r) 1] * 1e6}] }
+    }
+}
+
+proc bench_line {dir} {
+    set where [file join $dir line.txt]
+    set tab [table_of $dir line]
+    set par [pars_of $dir line]
+    set vdd [col $tab vdd $where]
+    set vref [par $par vref]
+    set lo [par $par win_lo]
+    set hi [par $par win_hi]
+    set vmin [par $par va_min]
+    set vmax [par $par va_max]
+    lassign [min_max $vdd] smin smax
+    foreach r {low high} i {il ih} v {vl vh} a {va_l va_h} d {dv_l dv_h} {
+        set curve [mean4 [cols4 $tab $i $where]]
+        set ok [window_ok_x vdd $vdd [cols4 $tab $v $where] [names4 $v] $lo $hi "$r range"]
+        if {![started_ok_x vdd $vdd [col $tab $a $where] $a $vmin $vmax "$r range"]} { set ok 0 }
+        set dv [col $tab $d $where]
+        set span [span_pct $vdd $curve $vref]
+        set f($r) {}
+        if {!$ok} { continue }
+        lappend f($r) line_${r}_pct $span
+        foreach at {2.7 3.6} tag {2v7 3v6} {
+            if {[catch {iref_meas::interp $vdd $dv $at} x]} {
+                if {![string match "interp: * lies outside the data*" $x]} { error $x }
+                note "dvab_${r}_${tag}_mv: the sweep covers [fmt $smin]..[fmt $smax] V, not $at V: left out"
+            } else {
+                lappend f($r) dvab_${r}_${tag}_mv [expr {$x * 1e3}]
+            }
+        }
+    }
+    foreach r {low high} {
+        foreach {name value} $f($r) { figure $name $value }
+    }
+}
+
+proc bench_compliance {dir} {
+    set par [pars_of $dir compliance]
+    set vref [par $par vref]
+    set vlo [par $par vlo]
+    set vhi [par $par vhi]
+    set vmin [par $par va_min]
+    set vmax [par $par va_max]
+    foreach r {low high} {
+        set nums {}
+        foreach p [glob -nocomplain -directory $dir -tails compliance_${r}_*.txt] {
+            if {[regexp "^compliance_${r}_(\[1-9\]\[0-9\]*)\\.txt\$" $p -> n]} { lappend nums $n }
+        }
+        set nums [lsort -integer $nums]
+        if {![llength $nums]} { error "no table [file join $dir compliance_${r}_1.txt]" }
+        if {[lindex $nums end] != [llength $nums]} {
+            error "the $r tables are numbered [join $nums {, }], not 1 to [llength $nums]"
+        }
+        set comps {}
+        set allok 1
+        set f($r) {}
+        foreach n $nums {
+            set where [file join $dir compliance_${r}_$n.txt]
+            set tab [read_table $where]
+            set vs [col $tab vout $where]
+            set is [col $tab iout $where]
+            set va [col $tab va $where]
+            lappend comps [comp_pct $vs $is $vref $vlo $vhi]
+            set di [expr {[iref_meas::interp $vs $is $vhi] - [iref_meas::interp $vs $is $vlo]}]
+            if {$di == 0} { error "$where has the same current at vlo and vhi" }
+            set rout [expr {($vhi - $vlo) / $di / 1e6}]
+            if {[started_ok_x vout $vs $va va $vmin $vmax "$r range, table $n"]} {
+                lappend f($r) rout_${r}_${n}_mohm $rout
+            } else {
+                set allok 0
+            }
+        }
+        if {$allok} { set f($r) [linsert $f($r) 0 comp_${r}_pct [worst $comps]] }
+    }
+    foreach r {low high} {
+        foreach {name value} $f($r) { figure $name $value }
+    }
+}
+
+proc bench_startup {dir} {
+    set where [file join $dir startup.txt]
+    set tab [table_of $dir startup]
+    set par [pars_of $dir startup]
+    set ts [col $tab time $where]
+    set rail [col $tab vrail $where]
+    set vdd [par $par vdd]
+    set band [par $par band_pct]
+    set ta [par $par tf_a]
+    set tb [par $par tf_b]
+    set fmin [par $par final_min]
+    set fmax [par $par final_max]
+    set times {}
+    foreach ys [cols4 $tab iout $where] name [names4 iout] {
+        set yf [avg_window $ts $ys $ta $tb]
+        if {$yf < $fmin || $yf > $fmax} {
+            error "$name final value [fmt $yf] A lies outside main's band [fmt $fmin]..[fmt $fmax] A"
+        }
+        if {[catch {settle $ts $rail $ys $vdd $band $ta $tb} t]} { error "$name: $t" }
+        lappend times $t
+    }
+    figure settle_us [expr {[worst $times] * 1e6}]
+}
+
+proc bench_stb {dir} {
+    set where [file join $dir stb.txt]
+    set tab [table_of $dir stb]
+    set r [phase_margin [col $tab frequency $where] [col $tab T.re $where] [col $tab T.im $where]]
+    figure pm_deg [dict get $r pm_deg]
+    if {[dict get $r gm_db] eq "none"} {
+        note "gain margin: phase never reaches -180 deg"
+    } else {
+        figure gm_db [dict get $r gm_db]
+    }
+    figure ugf_khz [expr {[dict get $r ugf_hz] / 1e3}]
+}
+
+proc bench_psr {dir} {
+    set par [pars_of $dir psr]
+    set vdd [par $par vdd]
+    set fpsr [par $par fpsr]
+    if {$vdd <= 0 || $fpsr <= 0} { error "vdd and fpsr must be positive" }
+    foreach r {low high} {
+        set idc [par $par idc_$r]
+        if {$idc == 0} { error "idc_$r is 0" }
+        set where [file join $dir psr_$r.txt]
+        set tab [read_table $where]
+        set lf {}
+        set mag {}
+        foreach f [col $tab frequency $where] re [col $tab iout.re $where] im [col $tab iout.im $where] {
+            if {$f <= 0} { error "frequency $f in $where is not positive" }
+            lappend lf [expr {log10($f)}]
+            lappend mag [expr {hypot($re, $im)}]
+        }
+        set m [iref_meas::interp $lf $mag [expr {log10($fpsr)}]]
+        if {$m <= 0} { error "|iout| at $fpsr Hz is 0 in $where" }
+        set v($r) [expr {20.0 * log10((1.0 / $vdd) / ($m / abs($idc)))}]
+    }
+    figure psr_low_db $v(low)
+    figure psr_high_db $v(high)
+}
+
+proc bench_sequence {dir} {
+    set where [file join $dir sequence.txt]
+    set pwhere [file join $dir sequence.par]
+    set tab [table_of $dir sequence]
+    set rows [read_par_rows $pwhere]
+    set ts [col $tab time $where]
+    set iout [cols4 $tab iout $where]
+    set sum {}
+    foreach a [lindex $iout 0] b [lindex $iout 1] c [lindex $iout 2] d [lindex $iout 3] {
+        lappend sum [expr {$a + $b + $c + $d}]
+    }
+    set seen {}
+    set figs {}
+    set any 0
+    foreach row $rows {
+        set kind [lindex $row 0]
+        if {$kind ni {off on}} {
+            # other `key value` lines (such as win_lo) are allowed and unused here
+            if {[llength $row] != 2 || ![isnum [lindex $row 1]]} {
+                error "$pwhere: line '$row' is neither 'off NAME ta tb', 'on NAME ta tb lo hi' nor 'key value'"
+            }
+            continue
+        }
+        set want [expr {$kind eq "off" ? 4 : 6}]
+        if {[llength $row] != $want} { error "$pwhere: '$row' has [llength $row] fields, $want needed" }
+        set name [lindex $row 1]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { error "$pwhere: '$name' is not a plain name" }
+        if {$name in $seen} { error "$pwhere: $name given twice" }
+        lappend seen $name
+        foreach v [lrange $row 2 end] {
+            if {![isnum $v]} { error "$pwhere: '$v' in '$row' is not a number" }
+        }
+        set any 1
+        lassign [lrange $row 2 end] ta tb lo hi
+        if {$kind eq "off"} {
+            set big 0.0
+            foreach p [window_points $ts $sum $ta $tb] {
+                set big [expr {max($big, abs([lindex $p 1]))}]
+            }
+            lappend figs [list ${name}_na [expr {$big * 1e9}]]
+        } else {
+            if {$lo > $hi} { error "$pwhere: $name lo $lo above hi $hi" }
+            set av [averages $ts $iout $ta $tb]
+            lappend figs [list ${name}_ok [in_window $av $lo $hi]]
+            lappend figs [list ${name}_ua [expr {[mean $av] * 1e6}]]
+        }
+    }
+    if {!$any} { error "$pwhere: no off or on line" }
+    foreach p $figs { figure {*}$p }
+}
+
+# ---------------------------------------------------------------------------------------
+
+set benches {main ratio quiescent mismatch drift line compliance startup stb psr sequence}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh meas/post.tcl BENCH DIR (BENCH one of: [join $benches {, }])"
+    exit 2
+}
+lassign $argv bench dir
+if {$bench ni $benches} {
+    puts stderr "post.tcl: unknown bench '$bench' (one of: [join $benches {, }])"
+    exit 2
+}
+if {[catch {bench_$bench $dir} msg]} {
+    set msg [lindex [split $msg \n] 0]
+    puts stderr "post.tcl $bench: $msg"
+    exit 1
+}
+foreach line $out { puts $line }
+exit 0

@@ -1,0 +1,462 @@
+# make_cases.tcl: writes the test inputs of tests/test_meas.tcl, one folder a case.
+#
+#   tclsh tests/cases/make_cases.tcl ?DIR?      (DIR defaults to this script's folder)
+#
+# Every table and par file under tests/cases/ is written by this script (see README.md there);
+# the tests also write a fresh copy into a scratch folder and compare it with the committed one.
+# Tables are written as ngspice wrdata writes them with set wr_singlescale and set wr_vecnames:
+# a header of names, then rows in '% .10e' fields with a trailing blank.
+# Each case's known answer is in tests/test_meas.tcl, worked out beside the check.
+
+set root [expr {[llength $argv] ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
+set pi [expr {acos(-1.0)}]
+
+proc header_line {names} {
+    set s " "
+    foreach n $names { append s [format "%-17s " $n] }
+    return $s
+}
+
+proc row_line {values} {
+    set s ""
+    foreach v $values { append s [format "% .10e " $v] }
+    return $s
+}
+
+# write_table case file names rows
+proc write_table {case file names rows} {
+    file mkdir [file join $::root $case]
+    set f [open [file join $::root $case $file] w]
+    puts $f [header_line $names]
+    foreach r $rows { puts $f [row_line $r] }
+    close $f
+}
+
+# write_par case file lines (each line a string)
+proc write_par {case file lines} {
+    file mkdir [file join $::root $case]
+    set f [open [file join $::root $case $file] w]
+    puts $f "# written by tests/cases/make_cases.tcl"
+    foreach l $lines { puts $f $l }
+    close $f
+}
+
+proc write_raw {case file text} {
+    file mkdir [file join $::root $case]
+    set f [open [file join $::root $case $file] w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc read_raw {case file} {
+    set f [open [file join $::root $case $file] r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc copy_case {from to {rename {}}} {
+    file mkdir [file join $::root $to]
+    foreach p [glob -directory [file join $::root $from] *] {
+        set tail [file tail $p]
+        if {[dict exists $rename $tail]} { set tail [dict get $rename $tail] }
+        file copy -force $p [file join $::root $to $tail]
+    }
+}
+
+# ---------------------------------------------------------------------------------------
+# main: a transient in 0.2 us steps, in four states. 0 to 2 us nothing; low range 2 to 12 us; high range 12 to
+# 22 us (1 us ramp from 12 us); EN low from 22 us (1 us ramp). Windows: low 4..10 us,
+# high 14..20 us, off 26..38 us, each clear of the ramps.
+#   low:  iout0 ramps 2.0 -> 2.2 uA over 4..10 us (average 2.1), iout1..3 = 2.0, 1.9, 2.04 uA
+#         mean 2.01 uA; vout 0.9 1.0 1.1 1.2 V
+#   high: 10.0 10.2 9.8 10.1 uA, mean 10.025 uA; vout 0.8 0.95 1.3 1.4 V
+#   off:  1 2 3 -0.5 nA, sum 5.5 nA; vout 1.7 V (outside the window: the off state is not checked)
+#   va:   0.7 V in the low and high states, 0 otherwise
+# Options: vout2_high (vout2 in the high state), spike (vout3 at the sample t = 7 us),
+# va_low (va in the low state).
+
+proc main_rows {args} {
+    array set o {vout2_high 1.3 spike "" va_low 0.7}
+    array set o $args
+    set lowI {2.0e-6 2.0e-6 1.9e-6 2.04e-6}
+    set highI {10.0e-6 10.2e-6 9.8e-6 10.1e-6}
+    set offI {1e-9 2e-9 3e-9 -0.5e-9}
+    set lowV {0.9 1.0 1.1 1.2}
+    set highV [list 0.8 0.95 $o(vout2_high) 1.4]
+    set rows {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set t [expr {$k * 0.2e-6}]
+        set us [expr {$k * 0.2}]
+        if {$k < 10} {
+            set i {0 0 0 0}; set v {1.7 1.7 1.7 1.7}; set va 0.0
+        } elseif {$k < 60} {
+            set i $lowI
+            lset i 0 [expr {2.0e-6 + 0.2e-6 * ($us - 4.0) / 6.0}]
+            set v $lowV; set va $o(va_low)
+            if {$k == 35 && $o(spike) ne ""} { lset v 3 $o(spike) }
+        } elseif {$k < 110} {
+            # 12..13 us ramp from the low to the high values
+            set x [expr {min(1.0, ($us - 12.0) / 1.0)}]
+            set i {}; set v {}
+            foreach a $lowI b $highI va0 $lowV vb $highV {
+                lappend i [expr {$a + $x * ($b - $a)}]
+                lappend v [expr {$va0 + $x * ($vb - $va0)}]
+            }
+            set va 0.7
+        } else {
+            set x [expr {min(1.0, ($us - 22.0) / 1.0)}]
+            set i {}; set v {}
+            foreach a $highI b $offI vb $highV {
+                lappend i [expr {$a + $x * ($b - $a)}]
+                lappend v [expr {$vb + $x * (1.7 - $vb)}]
+            }
+            set va [expr {0.7 * (1.0 - $x)}]
+        }
+        lappend rows [concat [list $t] $i $v [list $va]]
+    }
+    return $rows
+}
+
+set main_cols {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va}
+set main_par {
+    "t_low_a 4e-6" "t_low_b 10e-6" "t_high_a 14e-6" "t_high_b 20e-6"
+    "t_off_a 26e-6" "t_off_b 38e-6" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"
+}
+
+write_table main_ok main.txt $main_cols [main_rows]
+write_par main_ok main.par $main_par
+
+write_table main_window main.txt $main_cols [main_rows vout2_high 1.62]
+write_par main_window main.par $main_par
+
+write_table main_spike main.txt $main_cols [main_rows spike 1.55]
+write_par main_spike main.par $main_par
+
+write_table main_notstarted main.txt $main_cols [main_rows va_low 0.2]
+write_par main_notstarted main.par $main_par
+
+# Broken inputs, each main_ok with one fault.
+set good [read_raw main_ok main.txt]
+set lines [split [string trimright $good \n] \n]
+
+# garble lineno field text: the main_ok table with one field of one line replaced
+proc garble {lines lineno field text} {
+    set f [regexp -all -inline {\S+} [lindex $lines $lineno-1]]
+    if {$text eq ""} {
+        set f [lrange $f 0 end-1]
+    } else {
+        lset f $field $text
+    }
+    return [join [lreplace $lines $lineno-1 $lineno-1 " [join $f {  }] "] \n]\n
+}
+# text in a number field (line 50, iout1)
+write_raw main_garbled main.txt [garble $lines 50 2 abc]
+write_par main_garbled main.par $main_par
+# a row one field short (line 11)
+write_raw main_short main.txt [garble $lines 11 0 ""]
+write_par main_short main.par $main_par
+# nan in a field (ngspice writes it for a failed expression), line 21
+write_raw main_nan main.txt [garble $lines 21 2 nan]
+write_par main_nan main.par $main_par
+# inf in a field, line 21
+write_raw main_inf main.txt [garble $lines 21 2 inf]
+write_par main_inf main.par $main_par
+
+# a par key missing (t_off_b)
+write_table main_nopar main.txt $main_cols [main_rows]
+write_par main_nopar main.par [lsearch -all -inline -not $main_par t_off_b*]
+
+# a par value that is not a number
+write_table main_badpar main.txt $main_cols [main_rows]
+write_par main_badpar main.par [lreplace $main_par 0 0 "t_low_a 4u"]
+
+# the table missing (only the par file)
+write_par main_nofile main.par $main_par
+
+# the par file missing
+write_table main_noparfile main.txt $main_cols [main_rows]
+
+# a header without rows
+write_raw main_headeronly main.txt [lindex $lines 0]\n
+write_par main_headeronly main.par $main_par
+
+# an empty table
+write_raw main_empty main.txt ""
+write_par main_empty main.par $main_par
+
+# a column missing (vout3)
+set rows {}
+foreach r [main_rows] { lappend rows [concat [lrange $r 0 end-2] [lrange $r end end]] }
+write_table main_nocol main.txt {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 va} $rows
+write_par main_nocol main.par $main_par
+
+# the off window runs past the end of the data (40 us)
+write_table main_uncovered main.txt $main_cols [main_rows]
+write_par main_uncovered main.par [lreplace $main_par 5 5 "t_off_b 50e-6"]
+
+# ratio: the main_ok table; (10.0 + 10.2 + 9.8 + 10.1) / (2.1 + 2.0 + 1.9 + 2.04) = 40.1 / 8.04
+write_table ratio_ok ratio.txt $main_cols [main_rows]
+write_par ratio_ok ratio.par [concat [lrange $main_par 0 3] [lrange $main_par 6 end]]
+write_table ratio_window ratio.txt $main_cols [main_rows vout2_high 1.62]
+write_par ratio_window ratio.par [concat [lrange $main_par 0 3] [lrange $main_par 6 end]]
+
+# ---------------------------------------------------------------------------------------
+# quiescent: 0..20 us; irail ramps 20 -> 30 uA over the window 5..15 us (average 25 uA);
+# vout 1.0 1.1 1.2 1.3 V; va 0.7 V.
+set rows {}
+for {set k 0} {$k <= 100} {incr k} {
+    set us [expr {$k * 0.2}]
+    set ir [expr {20e-6 + 10e-6 * ($us - 5.0) / 10.0}]
+    lappend rows [list [expr {$k * 0.2e-6}] $ir 10e-6 10e-6 10e-6 10e-6 1.0 1.1 1.2 1.3 0.7]
+}
+write_table quiescent_ok quiescent.txt {time irail iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va} $rows
+write_par quiescent_ok quiescent.par {"t_a 5e-6" "t_b 15e-6" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"}
+
+# ---------------------------------------------------------------------------------------
+# mismatch: 2.02 1.98 2.05 1.95 uA, mean 2.0 uA, deviations +1 -1 +2.5 -2.5 %
+set rows {}
+for {set k 0} {$k <= 100} {incr k} {
+    lappend rows [list [expr {$k * 0.1e-6}] 2.02e-6 1.98e-6 2.05e-6 1.95e-6 1.0 1.0 1.0 1.0 0.7]
+}
+write_table mismatch_ok mismatch.txt $main_cols $rows
+write_par mismatch_ok mismatch.par {"t_a 2e-6" "t_b 9e-6" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"}
+
+# ---------------------------------------------------------------------------------------
+# drift: -40..125 C in 5 C steps.
+#   low:  mean 2 uA (1 + 2e-4 (T - 27)): span 2e-4 * 165 = 3.3 %, I(27) = 2 uA
+#   high: mean 10 uA (1 + 1e-6 (T - 60)^2): max at -40 (1.01), min at 60 (1.0); I(27) by
+#         interpolation between 25 C (1.001225) and 30 C (1.0009): 1.001095; span 1 / 1.001095 %
+#   outputs spread +1 -1 +2 -2 % about the mean; vl 1.0 V, vh 1.2 V; va falls 0.8 -> 0.47 V.
+proc drift_rows {args} {
+    array set o {va_cold 0.8 reverse 0}
+    array set o $args
+    set rows {}
+    for {set T -40} {$T <= 125} {incr T 5} {
+        set lo [expr {2e-6 * (1 + 2e-4 * ($T - 27))}]
+        set hi [expr {10e-6 * (1 + 1e-6 * ($T - 60) ** 2)}]
+        set r [list $T]
+        foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$lo * (1 + $e)}] }
+        foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$hi * (1 + $e)}] }
+        lappend r 1.0 1.0 1.0 1.0 1.2 1.2 1.2 1.2
+        set va [expr {$T == -40 ? $o(va_cold) : 0.8 - 0.002 * ($T + 40)}]
+        lappend r $va [expr {0.8 - 0.002 * ($T + 40)}]
+        lappend rows $r
+    }
+    if {$o(reverse)} { set rows [lreverse $rows] }
+    return $rows
+}
+set drift_cols {temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h}
+set drift_par {"tref 27" "win_lo 0.6" "win_hi 1.5" "va_min_cold 0.7" "va_max_cold 0.9"
+    "va_min_hot 0.4" "va_max_hot 0.6"}
+write_table drift_ok drift.txt $drift_cols [drift_rows]
+write_par drift_ok drift.par $drift_par
+write_table drift_reversed drift.txt $drift_cols [drift_rows reverse 1]
+write_par drift_reversed drift.par $drift_par
+write_table drift_coldstall drift.txt $drift_cols [drift_rows va_cold 0.3]
+write_par drift_coldstall drift.par $drift_par
+
+# ---------------------------------------------------------------------------------------
+# line: rail 2.7..3.6 V in 50 mV steps.
+#   low:  mean 2 uA (1 + 1e-3 (V - 3.3)): span 0.09 %
+#   high: mean 10 uA (1 + 2e-3 (V - 3.3)^2): span 0.00072 / 1 = 0.072 %
+#   dv_l = 1e-4 (V - 3.0): -0.03 mV at 2.7, +0.06 mV at 3.6
+#   dv_h = 2e-4 (3.3 - V): +0.12 mV at 2.7, -0.06 mV at 3.6
+proc line_rows {vmax} {
+    set rows {}
+    for {set k 0} {2.7 + 0.05 * $k <= $vmax + 1e-9} {incr k} {
+        set V [expr {2.7 + 0.05 * $k}]
+        set lo [expr {2e-6 * (1 + 1e-3 * ($V - 3.3))}]
+        set hi [expr {10e-6 * (1 + 2e-3 * ($V - 3.3) ** 2)}]
+        set r [list $V]
+        foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$lo * (1 + $e)}] }
+        foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$hi * (1 + $e)}] }
+        lappend r 0.6 0.6 0.6 0.6 1.5 1.5 1.5 1.5 0.7 0.7
+        lappend r [expr {1e-4 * ($V - 3.0)}] [expr {2e-4 * (3.3 - $V)}]
+        lappend rows $r
+    }
+    return $rows
+}
+set line_cols {vdd il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h dv_l dv_h}
+set line_par {"vref 3.3" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"}
+write_table line_ok line.txt $line_cols [line_rows 3.6]
+write_par line_ok line.par $line_par
+write_table line_short line.txt $line_cols [line_rows 3.5]
+write_par line_short line.par $line_par
+
+# ---------------------------------------------------------------------------------------
+# compliance: each table a line i = I0 (1 + k (v - 1.5)) swept 0.5..1.6 V in 50 mV steps.
+# comp = 100 k 0.9 (the 0.5 V point, 100 k, lies outside 0.6..1.5 V); Rout = 1 / (I0 k).
+#   low k 0.010 -> 0.9 %, 50 MOhm;  low k 0.004 -> 0.36 %, 125 MOhm
+#   high k 0.005 -> 0.45 %, 20 MOhm; high k 0.008 -> 0.72 %, 12.5 MOhm
+# compliance_a has the worst in table 1 of each range, compliance_b in table 2.
+proc comp_rows {i0 k {vstart 0.5}} {
+    set rows {}
+    for {set n 0} {$vstart + 0.05 * $n <= 1.6 + 1e-9} {incr n} {
+        set v [expr {$vstart + 0.05 * $n}]
+        lappend rows [list $v [expr {$i0 * (1 + $k * ($v - 1.5))}] 0.7]
+    }
+    return $rows
+}
+set comp_par {"vref 1.5" "vlo 0.6" "vhi 1.5" "va_min 0.5" "va_max 0.9"}
+foreach {case l1 l2 h1 h2} {compliance_a 0.010 0.004 0.008 0.005 compliance_b 0.004 0.010 0.005 0.008} {
+    write_table $case compliance_low_1.txt {vout iout va} [comp_rows 2e-6 $l1]
+    write_table $case compliance_low_2.txt {vout iout va} [comp_rows 2e-6 $l2]
+    write_table $case compliance_high_1.txt {vout iout va} [comp_rows 10e-6 $h1]
+    write_table $case compliance_high_2.txt {vout iout va} [comp_rows 10e-6 $h2]
+    write_par $case compliance.par $comp_par
+}
+# tables 1 and 3 of the low range, no 2
+write_table compliance_gap compliance_low_1.txt {vout iout va} [comp_rows 2e-6 0.01]
+write_table compliance_gap compliance_low_3.txt {vout iout va} [comp_rows 2e-6 0.01]
+write_table compliance_gap compliance_high_1.txt {vout iout va} [comp_rows 10e-6 0.01]
+write_par compliance_gap compliance.par $comp_par
+# no high table
+write_table compliance_nohigh compliance_low_1.txt {vout iout va} [comp_rows 2e-6 0.01]
+write_par compliance_nohigh compliance.par $comp_par
+# a low sweep that starts at 0.7 V
+write_table compliance_short compliance_low_1.txt {vout iout va} [comp_rows 2e-6 0.01 0.7]
+write_table compliance_short compliance_high_1.txt {vout iout va} [comp_rows 10e-6 0.01]
+write_par compliance_short compliance.par $comp_par
+
+# ---------------------------------------------------------------------------------------
+# startup: 0..60 us in 200 ns steps; the rail ramps 0 -> 3.3 V over 10 us, so t0 (2.699 V) is
+# 2.699 / 3.3 * 10 us = 8.178788 us. Each output from t0 on: 2 uA (1 -+ exp(-(t - t0)/tau));
+# it re-enters the 1 % band at tau ln(100) after t0. Worst tau 2 us: 9.21034 us.
+# startup_a: tau 0.5 1 1.5 2 us, all rising; startup_b: tau 2 1.5 1 0.5 us, output 1 falling
+# from an overshoot (sign of the band crossing swapped).
+proc startup_rows {taus signs {railmax 3.3} {drift 0}} {
+    set t0 [expr {2.699 / 3.3 * 10e-6}]
+    set rows {}
+    for {set k 0} {$k <= 300} {incr k} {
+        set t [expr {$k * 200e-9}]
+        set rail [expr {min($railmax, 3.3 * $t / 10e-6)}]
+        set r [list $t $rail]
+        foreach tau $taus s $signs {
+            if {$t <= $t0} {
+                set y 0.0
+            } else {
+                set y [expr {2e-6 * (1 - $s * exp(-($t - $t0) / $tau))}]
+            }
+            lappend r [expr {$y * (1 + $drift * $t / 1e-6)}]
+        }
+        lappend rows $r
+    }
+    return $rows
+}
+set st_cols {time vrail iout0 iout1 iout2 iout3}
+set st_par {"vdd 3.3" "band_pct 1" "tf_a 50e-6" "tf_b 60e-6" "final_min 1.6e-6" "final_max 2.4e-6"}
+write_table startup_a startup.txt $st_cols [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1}]
+write_par startup_a startup.par $st_par
+write_table startup_b startup.txt $st_cols [startup_rows {2e-6 1.5e-6 1e-6 0.5e-6} {1 -1 1 1}]
+write_par startup_b startup.par $st_par
+# the final value (about 2 uA) lies below a band of 2.5..3 uA
+write_table startup_badfinal startup.txt $st_cols [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1}]
+write_par startup_badfinal startup.par [lreplace $st_par 4 5 "final_min 2.5e-6" "final_max 3e-6"]
+# all outputs creep up 1 % a us to the end: never settle
+write_table startup_never startup.txt $st_cols [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1} 3.3 0.01]
+write_par startup_never startup.par [lreplace $st_par 4 5 "final_min 1e-6" "final_max 4e-6"]
+# the rail stops at 2.69 V with vdd 2.7 V
+write_table startup_rail startup.txt $st_cols [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1} 2.69]
+write_par startup_rail startup.par [lreplace $st_par 0 0 "vdd 2.7"]
+
+# ---------------------------------------------------------------------------------------
+# stb: T = A0 / ((1 + jf/f1)(1 + jf/f2)...), 1 Hz .. 1 GHz, 20 points a decade.
+#   stb_ok: A0 1000, poles 1 kHz and 1 MHz (phase never reaches -180 deg)
+#   stb_3pole: A0 1000, poles 1 kHz, 1 MHz and 5 MHz
+#   stb_posfb: stb_ok negated (positive feedback at DC)
+#   stb_nocross: A0 1000, pole 1 kHz, swept to 100 kHz only (|T| stays above 1)
+proc loop_rows {a0 poles fmax {sign 1}} {
+    set rows {}
+    for {set k 0} {pow(10.0, $k / 20.0) <= $fmax * 1.000001} {incr k} {
+        set f [expr {pow(10.0, $k / 20.0)}]
+        set re [expr {$sign * double($a0)}]
+        set im 0.0
+        foreach p $poles {
+            # divide by (1 + j f/p)
+            set d [expr {1.0 + ($f / $p) ** 2}]
+            set nre [expr {($re + $im * $f / $p) / $d}]
+            set nim [expr {($im - $re * $f / $p) / $d}]
+            set re $nre
+            set im $nim
+        }
+        lappend rows [list $f $re $im]
+    }
+    return $rows
+}
+write_table stb_ok stb.txt {frequency T T} [loop_rows 1000 {1e3 1e6} 1e9]
+write_table stb_3pole stb.txt {frequency T T} [loop_rows 1000 {1e3 1e6 5e6} 1e9]
+write_table stb_posfb stb.txt {frequency T T} [loop_rows 1000 {1e3 1e6} 1e9 -1]
+write_table stb_nocross stb.txt {frequency T T} [loop_rows 1000 {1e3} 1e5]
+
+# ---------------------------------------------------------------------------------------
+# psr: 1.3e4 .. 1e8 Hz, 7 points a decade (1 MHz itself is not a point); |iout| is linear in
+# log f, a (1 + 0.2 log10(f / 1 MHz)), at a phase of 30 deg, so |iout(1 MHz)| = a exactly.
+#   low:  a = (2 uA / 3.3) / 10^(46/20) -> psr_low_db 46
+#   high: a = (10 uA / 3.3) / 10^(52/20) -> psr_high_db 52
+proc psr_rows {a} {
+    set rows {}
+    set ph [expr {30.0 * acos(-1.0) / 180.0}]
+    for {set k 0} {$k <= 28} {incr k} {
+        set f [expr {1.3e4 * pow(10.0, $k / 7.0)}]
+        set m [expr {$a * (1 + 0.2 * log10($f / 1e6))}]
+        lappend rows [list $f [expr {$m * cos($ph)}] [expr {$m * sin($ph)}]]
+    }
+    return $rows
+}
+write_table psr_ok psr_low.txt {frequency iout iout} [psr_rows [expr {(2e-6 / 3.3) / pow(10.0, 46 / 20.0)}]]
+write_table psr_ok psr_high.txt {frequency iout iout} [psr_rows [expr {(10e-6 / 3.3) / pow(10.0, 52 / 20.0)}]]
+write_par psr_ok psr.par {"vdd 3.3" "idc_low 2e-6" "idc_high 10e-6" "fpsr 1e6"}
+
+# ---------------------------------------------------------------------------------------
+# sequence: 0..100 us in 0.2 us steps.
+#   0..30 us off: sum 1 nA, one sample at 10 us 8 nA             -> off1_na 8 (not its mean)
+#   35..65 us on: 2.0 2.1 1.9 2.0 uA                             -> on1_ok 1, on1_ua 2.0
+#   68..82 us off: sum -12 nA                                     -> off2_na 12
+#   84..100 us on: 2.0 2.5 2.0 2.0 uA (output 1 above 2.4 uA)    -> on2_ok 0, on2_ua 2.125
+set rows {}
+for {set k 0} {$k <= 500} {incr k} {
+    set us [expr {$k * 0.2}]
+    if {$us < 30} {
+        set i {0.25e-9 0.25e-9 0.25e-9 0.25e-9}
+        if {$k == 50} { set i {7.25e-9 0.25e-9 0.25e-9 0.25e-9} }
+    } elseif {$us < 35} {
+        set i {1e-6 1e-6 1e-6 1e-6}
+    } elseif {$us < 65} {
+        set i {2.0e-6 2.1e-6 1.9e-6 2.0e-6}
+    } elseif {$us < 68} {
+        set i {1e-6 1e-6 1e-6 1e-6}
+    } elseif {$us < 82} {
+        set i {0 -12e-9 0 0}
+    } elseif {$us < 84} {
+        set i {1e-6 1e-6 1e-6 1e-6}
+    } else {
+        set i {2.0e-6 2.5e-6 2.0e-6 2.0e-6}
+    }
+    lappend rows [concat [list [expr {$k * 0.2e-6}]] $i]
+}
+write_table sequence_ok sequence.txt {time iout0 iout1 iout2 iout3} $rows
+write_par sequence_ok sequence.par {
+    "off off1 0 20e-6" "on on1 40e-6 60e-6 1.6e-6 2.4e-6"
+    "off off2 70e-6 80e-6" "on on2 85e-6 95e-6 1.6e-6 2.4e-6"
+}
+
+# ---------------------------------------------------------------------------------------
+# tables/: inputs for read_table and read_par on their own.
+#   novecnames.txt  rows without a header (wrdata without set wr_vecnames): fails
+#   blankline.txt   a blank line between rows (two sweeps in one file): fails
+#   triple.txt      one name three times: fails
+#   hex.txt         a field 0x10, which Tcl would read as 16: fails
+#   crlf.txt        a good table with CRLF line ends: reads, 3 rows
+#   dup.par         a key given twice: fails
+set r3 {{0 1 2} {1e-6 2 3} {2e-6 3 4}}
+set t ""
+foreach r $r3 { append t [row_line $r] \n }
+write_raw tables novecnames.txt $t
+write_raw tables blankline.txt "[header_line {time a b}]\n[row_line [lindex $r3 0]]\n\n[row_line [lindex $r3 1]]\n"
+write_raw tables triple.txt "[header_line {frequency x x x}]\n[row_line {1 2 3 4}]\n"
+write_raw tables hex.txt "[header_line {time a b}]\n[row_line {0 1 2}]\n 1e-6 0x10 3\n"
+set t "[header_line {time a b}]\r\n"
+foreach r $r3 { append t [row_line $r] \r\n }
+write_raw tables crlf.txt $t
+write_par tables dup.par {"vref 3.3" "vref 3.6"}

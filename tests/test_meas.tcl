@@ -1,0 +1,580 @@
+# test_meas.tcl: known-answer tests of meas/iref_meas.tcl and meas/post.tcl.
+#
+#   tclsh tests/test_meas.tcl        (from the project root; exit 0 when all pass)
+#
+# Each check prints `ok   NAME` or `MISS NAME: why`; the last line is `N passed, N failed`.
+# Inputs for post.tcl are the folders of tests/cases/, written by tests/cases/make_cases.tcl;
+# in-memory signals for the library procedures are built below, each beside its answer.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source meas/iref_meas.tcl
+
+set passed 0
+set failed 0
+set pi [expr {acos(-1.0)}]
+
+proc pass {name} {
+    incr ::passed
+    puts "ok   $name"
+}
+
+proc miss {name why} {
+    incr ::failed
+    puts "MISS $name: $why"
+}
+
+# near NAME SCRIPT WANT TOL: the script's number lies within TOL of WANT
+proc near {name script want tol} {
+    if {[catch {uplevel 1 $script} got]} { miss $name "error: $got"; return }
+    if {![string is double -strict $got]} { miss $name "got '$got', not a number"; return }
+    if {abs($got - $want) <= $tol} { pass $name } else { miss $name "got $got, want $want +- $tol" }
+}
+
+# same NAME SCRIPT WANT: the script returns exactly WANT (a string)
+proc same {name script want} {
+    if {[catch {uplevel 1 $script} got]} { miss $name "error: $got"; return }
+    if {$got eq $want} { pass $name } else { miss $name "got '$got', want '$want'" }
+}
+
+# fails NAME SCRIPT ?PATTERN?: the script raises an error whose message matches PATTERN
+proc fails {name script {pattern *}} {
+    if {![catch {uplevel 1 $script} got]} { miss $name "no error, returned '$got'"; return }
+    if {[string match -nocase $pattern $got]} { pass $name } else { miss $name "error '$got' does not match '$pattern'" }
+}
+
+# val SCRIPT: the script's result, or "error: ..." (a later check then reports the miss)
+proc val {script} {
+    if {[catch {uplevel 1 $script} r]} { return "error: $r" }
+    return $r
+}
+
+# ---------------------------------------------------------------------------------------
+# post.tcl runs
+
+# post BENCH CASE -> dict rc out err figs (figs: name -> value of every `name = number` line)
+proc post {bench case} {
+    set errf [file join [pid_dir] stderr.txt]
+    set rc [catch {exec [info nameofexecutable] meas/post.tcl $bench tests/cases/$case 2> $errf} out opts]
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 99}]
+    }
+    set f [open $errf r]
+    set err [string trim [read $f]]
+    close $f
+    set figs [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> k v]} { dict set figs $k $v }
+    }
+    return [dict create rc $rc out $out err $err figs $figs]
+}
+
+proc pid_dir {} {
+    set d [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] test_meas_[pid]]
+    file mkdir $d
+    return $d
+}
+
+# post_ok NAME BENCH CASE WANT ?ABSENT?: exit 0; each figure of WANT (name value tol) printed
+# and near its value; every line with ' = ' is `name = number`, its name among WANT and DIAG;
+# none of ABSENT printed.
+proc post_ok {name bench case want {diag {}} {absent {}}} {
+    set r [post $bench $case]
+    if {[dict get $r rc] != 0} { miss $name "exit [dict get $r rc]: [dict get $r err]"; return }
+    set figs [dict get $r figs]
+    set names {}
+    foreach {k v tol} $want {
+        lappend names $k
+        if {![dict exists $figs $k]} { miss "$name $k" "not printed"; continue }
+        set got [dict get $figs $k]
+        if {![string is double -strict $got] || abs($got - $v) > $tol} {
+            miss "$name $k" "got $got, want $v +- $tol"
+        } else {
+            pass "$name $k"
+        }
+    }
+    set stray {}
+    foreach line [split [dict get $r out] \n] {
+        if {[string first " = " $line] < 0} { continue }
+        if {![regexp {^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)$} $line -> k v] || ![iref_meas::isnum $v]} {
+            lappend stray $line
+        } elseif {$k ni $names && $k ni $diag} {
+            lappend stray $line
+        }
+    }
+    if {[llength $stray]} { miss "$name output" "unexpected lines: [join $stray {; }]" } else { pass "$name output" }
+    foreach k $absent {
+        if {[dict exists $figs $k]} { miss "$name no $k" "printed [dict get $figs $k]" } else { pass "$name no $k" }
+    }
+    return $r
+}
+
+# post_fails NAME BENCH CASE PATTERN: exit non-zero, one line on stderr matching PATTERN,
+# nothing with ' = ' on stdout
+proc post_fails {name bench case {pattern *}} {
+    set r [post $bench $case]
+    set err [dict get $r err]
+    if {[dict get $r rc] == 0} {
+        miss $name "exit 0, printed: [string map {\n {; }} [dict get $r out]]"
+    } elseif {[string first " = " [dict get $r out]] >= 0} {
+        miss $name "printed a figure: [dict get $r out]"
+    } elseif {$err eq "" || [llength [split $err \n]] != 1} {
+        miss $name "stderr is not one line: '$err'"
+    } elseif {![string match -nocase $pattern $err]} {
+        miss $name "stderr '$err' does not match '$pattern'"
+    } else {
+        pass $name
+    }
+}
+
+# post_note NAME BENCH CASE PATTERN: some stdout line matches PATTERN and holds no ' = '
+proc post_note {name bench case pattern} {
+    set r [post $bench $case]
+    foreach line [split [dict get $r out] \n] {
+        if {[string match $pattern $line] && [string first " = " $line] < 0} { pass $name; return }
+    }
+    miss $name "no line like '$pattern' in: [string map {\n {; }} [dict get $r out]]"
+}
+
+# ---------------------------------------------------------------------------------------
+# Signal builders
+
+proc range_list {a b step} {
+    set l {}
+    for {set k 0} {$a + $k * $step <= $b + 1e-9 * abs($step)} {incr k} { lappend l [expr {$a + $k * $step}] }
+    return $l
+}
+
+# A start-up run: ts 0..tend in steps dt, the rail ramps 0 -> vtop over tramp, then holds at
+# railmax (vtop unless given); y from the lambda {t} -> y.
+proc run {tend dt vtop tramp ylam {railmax ""}} {
+    if {$railmax eq ""} { set railmax $vtop }
+    set ts {}; set rail {}; set ys {}
+    set n [expr {int(round($tend / $dt))}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$k * $dt}]
+        lappend ts $t
+        lappend rail [expr {min($railmax, $vtop * $t / $tramp)}]
+        lappend ys [apply $ylam $t]
+    }
+    return [list $ts $rail $ys]
+}
+
+# Loop gain A0 / prod(1 + j f/p) at frequencies fs, with a sign
+proc loop {fs a0 poles {sign 1}} {
+    set re {}; set im {}
+    foreach f $fs {
+        set r [expr {$sign * double($a0)}]
+        set i 0.0
+        foreach p $poles {
+            set d [expr {1.0 + ($f / $p) ** 2}]
+            set nr [expr {($r + $i * $f / $p) / $d}]
+            set i [expr {($i - $r * $f / $p) / $d}]
+            set r $nr
+        }
+        lappend re $r
+        lappend im $i
+    }
+    return [list $re $im]
+}
+
+# The exact crossing of |T| = 1 and its phase margin for A0 / prod(1 + j f/p), by bisection
+proc exact_pm {a0 poles} {
+    set lo 1.0
+    set hi 1e12
+    for {set k 0} {$k < 200} {incr k} {
+        set f [expr {sqrt($lo * $hi)}]
+        set m2 1.0
+        foreach p $poles { set m2 [expr {$m2 * (1.0 + ($f / $p) ** 2)}] }
+        if {$a0 * $a0 / $m2 > 1.0} { set lo $f } else { set hi $f }
+    }
+    set ph 0.0
+    foreach p $poles { set ph [expr {$ph + atan($f / $p) * 180.0 / $::pi}] }
+    return [list [expr {180.0 - $ph}] $f]
+}
+
+# The exact gain margin: -20 log10 |T| where the phase is -180 deg
+proc exact_gm {a0 poles} {
+    set lo 1.0
+    set hi 1e12
+    for {set k 0} {$k < 200} {incr k} {
+        set f [expr {sqrt($lo * $hi)}]
+        set ph 0.0
+        foreach p $poles { set ph [expr {$ph + atan($f / $p) * 180.0 / $::pi}] }
+        if {$ph < 180.0} { set lo $f } else { set hi $f }
+    }
+    set m2 1.0
+    foreach p $poles { set m2 [expr {$m2 * (1.0 + ($f / $p) ** 2)}] }
+    return [expr {10.0 * log10($m2) - 20.0 * log10($a0)}]
+}
+
+set fgrid {}
+for {set k 0} {$k <= 180} {incr k} { lappend fgrid [expr {pow(10.0, $k / 20.0)}] }
+
+# The checks, in one catch: a check script that breaks counts as a miss, and the tally is
+# still printed.
+if {[catch {
+
+# =======================================================================================
+puts "--- numbers and tables"
+
+same "isnum e-notation" {iref_meas::isnum 1.2345e-06} 1
+same "isnum plain" {iref_meas::isnum -.5} 1
+same "isnum nan" {iref_meas::isnum nan} 0
+same "isnum inf" {iref_meas::isnum Inf} 0
+same "isnum 1e999" {iref_meas::isnum 1e999} 0
+same "isnum hex" {iref_meas::isnum 0x10} 0
+same "isnum text" {iref_meas::isnum 2u} 0
+
+set tab [val {iref_meas::read_table tests/cases/stb_ok/stb.txt}]
+same "read_table complex pair keys" {dict keys $tab} {frequency T.re T.im}
+same "read_table rows" {llength [dict get $tab frequency]} 181
+near "read_table first T.im" {lindex [dict get $tab T.im] 0} -1.000998999 1e-9
+same "col ignores case" {llength [iref_meas::col $tab t.re]} 181
+fails "col missing" {iref_meas::col $tab vout0 stb.txt} "missing column vout0*"
+set tab [val {iref_meas::read_table tests/cases/main_ok/main.txt}]
+same "read_table columns" {dict keys $tab} {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va}
+same "read_table main rows" {llength [dict get $tab time]} 201
+near "read_table last time" {lindex [dict get $tab time] end} 40e-6 1e-15
+same "read_table crlf" {llength [dict get [iref_meas::read_table tests/cases/tables/crlf.txt] b]} 3
+fails "read_table missing file" {iref_meas::read_table tests/cases/main_nofile/main.txt} "missing file*"
+fails "read_table empty" {iref_meas::read_table tests/cases/main_empty/main.txt} "empty table*"
+fails "read_table header only" {iref_meas::read_table tests/cases/main_headeronly/main.txt} "*header without rows*"
+fails "read_table text field" {iref_meas::read_table tests/cases/main_garbled/main.txt} "*line 50*abc*not a number*"
+fails "read_table short row" {iref_meas::read_table tests/cases/main_short/main.txt} "*line 11: 9 fields*"
+fails "read_table nan" {iref_meas::read_table tests/cases/main_nan/main.txt} "*nan*not a number*"
+fails "read_table inf" {iref_meas::read_table tests/cases/main_inf/main.txt} "*inf*not a number*"
+fails "read_table hex" {iref_meas::read_table tests/cases/tables/hex.txt} "*0x10*not a number*"
+fails "read_table no header" {iref_meas::read_table tests/cases/tables/novecnames.txt} "*not a column name*"
+fails "read_table blank line inside" {iref_meas::read_table tests/cases/tables/blankline.txt} "*blank line*"
+fails "read_table name three times" {iref_meas::read_table tests/cases/tables/triple.txt} "*appears 3 times*"
+
+set par [val {iref_meas::read_par tests/cases/main_ok/main.par}]
+near "read_par value" {dict get $par t_high_b} 20e-6 0
+same "read_par keys" {dict size $par} 10
+fails "read_par missing key" {iref_meas::par [iref_meas::read_par tests/cases/main_nopar/main.par] t_off_b main.par} "missing par key t_off_b*"
+fails "read_par not a number" {iref_meas::read_par tests/cases/main_badpar/main.par} "*4u*not a number*"
+fails "read_par key twice" {iref_meas::read_par tests/cases/tables/dup.par} "*vref given twice*"
+fails "read_par missing file" {iref_meas::read_par tests/cases/main_noparfile/main.par} "missing file*"
+
+# =======================================================================================
+puts "--- interp"
+
+near "interp decreasing 1.5" {iref_meas::interp {3 2 1 0} {30 25 10 0} 1.5} 17.5 1e-12
+near "interp decreasing 2.5" {iref_meas::interp {3 2 1 0} {30 25 10 0} 2.5} 27.5 1e-12
+near "interp decreasing at the top" {iref_meas::interp {3 2 1 0} {30 25 10 0} 3} 30 1e-12
+near "interp increasing" {iref_meas::interp {0 1 2} {0 10 40} 1.5} 25 1e-12
+near "interp end written short" {iref_meas::interp {2.7 3.15 3.5999999999} {1 2 3} 3.6} 3 1e-9
+fails "interp above" {iref_meas::interp {3 2 1 0} {30 25 10 0} 3.5} "*outside*"
+fails "interp below" {iref_meas::interp {3 2 1 0} {30 25 10 0} -0.1} "*outside*"
+fails "interp not monotonic" {iref_meas::interp {0 2 1 3} {0 1 2 3} 1.5} "*not monotonic*"
+fails "interp unequal lists" {iref_meas::interp {0 1 2} {0 1} 1} "*unequal*"
+fails "interp text" {iref_meas::interp {0 1 x} {0 1 2} 0.5} "*not a number*"
+
+# =======================================================================================
+puts "--- avg_window"
+
+# y = 2t + 1 over [2.5, 7.25]: 2 * 4.875 + 1 = 10.75 (ends between samples)
+set ts [range_list 0 10 1]
+set ys {}
+foreach t $ts { lappend ys [expr {2 * $t + 1}] }
+near "avg_window ramp" {iref_meas::avg_window $ts $ys 2.5 7.25} 10.75 1e-12
+set tus {}
+foreach t $ts { lappend tus [expr {$t * 1e-6}] }
+near "avg_window ramp in us" {iref_meas::avg_window $tus $ys 2.5e-6 7.25e-6} 10.75 1e-9
+near "avg_window whole run" {iref_meas::avg_window $ts $ys 0 10} 11 1e-12
+# uneven steps, y = t over [0, 10]: 5
+near "avg_window uneven steps" {iref_meas::avg_window {0 1 3 6 10} {0 1 3 6 10} 0 10} 5 1e-12
+# a step 0 -> 1 over 4..4.001 averaged over [2, 10]: (0.0005 + 5.999) / 8
+near "avg_window step" {iref_meas::avg_window {0 2 4 4.001 10} {0 0 0 1 1} 2 10} [expr {(0.0005 + 5.999) / 8}] 1e-12
+fails "avg_window ta = tb" {iref_meas::avg_window $ts $ys 3 3} "*not before*"
+fails "avg_window ta > tb" {iref_meas::avg_window $ts $ys 7 3} "*not before*"
+fails "avg_window past the end" {iref_meas::avg_window $ts $ys 5 10.5} "*outside*"
+fails "avg_window before the start" {iref_meas::avg_window $ts $ys -1 5} "*outside*"
+fails "avg_window time backwards" {iref_meas::avg_window [lreverse $ts] $ys 2 5} "*backwards*"
+same "window_points ends and samples" {iref_meas::window_points {0 1 2 3} {0 10 20 30} 0.5 2.5} {{0.5 5.0} {1 10} {2 20} {2.5 25.0}}
+
+# =======================================================================================
+puts "--- span_pct"
+
+# y = 1 - 1e-4 (x - 40)^2 on -40..125: max 1 at 40, min 0.2775 at 125, y(-40) 0.36, y(27) 0.9831
+set xs [range_list -40 125 1]
+set ys {}
+foreach x $xs { lappend ys [expr {1 - 1e-4 * ($x - 40) ** 2}] }
+near "span_pct parabola at 27" {iref_meas::span_pct $xs $ys 27} [expr {72.25 / 0.9831}] 1e-6
+near "span_pct parabola at the hot end" {iref_meas::span_pct $xs $ys 125} [expr {72.25 / 0.2775}] 1e-6
+near "span_pct parabola at the cold end" {iref_meas::span_pct $xs $ys -40} [expr {72.25 / 0.36}] 1e-6
+near "span_pct parabola reversed" {iref_meas::span_pct [lreverse $xs] [lreverse $ys] 27} [expr {72.25 / 0.9831}] 1e-6
+# between samples: 27.5 -> 1 - 1e-4 * 12.5^2 by the chord of 27 and 28 (0.9831, 0.9856)
+near "span_pct xref between samples" {iref_meas::span_pct $xs $ys 27.5} [expr {72.25 / 0.98435}] 1e-6
+fails "span_pct xref outside" {iref_meas::span_pct $xs $ys 130} "*outside*"
+fails "span_pct y(xref) = 0" {iref_meas::span_pct {0 1 2} {0 1 2} 0} "*is 0*"
+
+# =======================================================================================
+puts "--- comp_pct"
+
+# i = 2 uA (1 + 0.01 (v - 1.5)) over 0.5..1.6 V: 0.9 % at 0.6 V (1.0 % at 0.5 V, outside)
+set vs [range_list 0.5 1.6 0.05]
+set is {}
+foreach v $vs { lappend is [expr {2e-6 * (1 + 0.01 * ($v - 1.5))}] }
+near "comp_pct line, vref at the top" {iref_meas::comp_pct $vs $is 1.5 0.6 1.5} 0.9 1e-9
+near "comp_pct vlo between samples" {iref_meas::comp_pct $vs $is 1.5 0.62 1.5} 0.88 1e-9
+near "comp_pct reversed sweep" {iref_meas::comp_pct [lreverse $vs] [lreverse $is] 1.5 0.6 1.5} 0.9 1e-9
+near "comp_pct vref at the bottom" {iref_meas::comp_pct $vs $is 0.6 0.6 1.5} [expr {100 * 0.009 / 0.991}] 1e-9
+# deviations of unequal size and sign at 1.0 V and 0.6 V: the larger counts, either way round
+foreach {tag d10 d06 want} {"+0.5 at 1.0, -0.3 at 0.6" 0.005 -0.003 0.5 "-0.5 at 1.0, +0.3 at 0.6" -0.005 0.003 0.5
+                            "+0.3 at 1.0, -0.5 at 0.6" 0.003 -0.005 0.5 "-0.3 at 1.0, +0.5 at 0.6" -0.003 0.005 0.5} {
+    set is2 {}
+    foreach v $vs {
+        set d [expr {abs($v - 1.0) < 1e-9 ? $d10 : (abs($v - 0.6) < 1e-9 ? $d06 : 0.0)}]
+        lappend is2 [expr {2e-6 * (1 + $d)}]
+    }
+    near "comp_pct worst of $tag" {iref_meas::comp_pct $vs $is2 1.5 0.6 1.5} $want 1e-9
+}
+set vs7 [range_list 0.7 1.5 0.05]
+set is7 {}
+foreach v $vs7 { lappend is7 [expr {2e-6 * (1 + 0.01 * ($v - 1.5))}] }
+fails "comp_pct sweep stops at 0.7 V" {iref_meas::comp_pct $vs7 $is7 1.5 0.6 1.5} "*0.6 lies outside*"
+fails "comp_pct vlo above vhi" {iref_meas::comp_pct $vs $is 1.5 1.5 0.6} "*not below*"
+
+# =======================================================================================
+puts "--- worst and in_window"
+
+same "worst 1 3 2" {iref_meas::worst {1 3 2}} 3
+same "worst 3 1 2" {iref_meas::worst {3 1 2}} 3
+same "worst 2 1 3" {iref_meas::worst {2 1 3}} 3
+same "worst negatives -5 -2" {iref_meas::worst {-5 -2}} -2
+same "worst negatives -2 -5" {iref_meas::worst {-2 -5}} -2
+fails "worst of nothing" {iref_meas::worst {}} "*at least 1*"
+fails "worst of text" {iref_meas::worst {1 x}} "*not a number*"
+same "in_window inside" {iref_meas::in_window {0.7 1.0} 0.6 1.5} 1
+same "in_window at the edges" {iref_meas::in_window {0.6 1.5} 0.6 1.5} 1
+same "in_window above" {iref_meas::in_window {0.7 1.6} 0.6 1.5} 0
+same "in_window below" {iref_meas::in_window {0.59 1.0} 0.6 1.5} 0
+fails "in_window of nothing" {iref_meas::in_window {} 0.6 1.5}
+
+# =======================================================================================
+puts "--- settle (design review DR7)"
+
+# Rail 0 -> 3.3 V over 10 us: t0 at 2.699 V is 8.178788 us.
+set t0 [expr {2.699 / 3.3 * 10e-6}]
+# settled at 1 us, long before t0: 0
+lassign [run 60e-6 20e-9 3.3 10e-6 {t {expr {$t < 1e-6 ? 0.0 : 2e-6}}}] ts rail ys
+near "settle before t0 gives 0" {iref_meas::settle $ts $rail $ys 3.3 1 50e-6 60e-6} 0 0
+# a step at t0 + 5 us: 5 us (the crossing lies within one 20 ns step after it)
+lassign [run 60e-6 20e-9 3.3 10e-6 [list t [list expr "\$t < $t0 + 5e-6 ? 0.0 : 2e-6"]]] ts rail ys
+near "settle step at t0 + 5 us" {expr {[iref_meas::settle $ts $rail $ys 3.3 1 50e-6 60e-6] * 1e6}} 5.0 0.05
+# the same step seen from a 2.7 V threshold at 3.6 V: t0 = 2.699 / 3.6 * 10 us, not vdd-based
+lassign [run 60e-6 20e-9 3.6 10e-6 {t {expr {$t < 12e-6 ? 0.0 : 2e-6}}}] ts rail ys
+near "settle threshold is min(2.7, vdd) at 3.6 V" {expr {[iref_meas::settle $ts $rail $ys 3.6 1 50e-6 60e-6] * 1e6}} [expr {12.0 - 2.699 / 3.6 * 10}] 0.025
+# an exponential approach, tau 1 us from t0: ln(100) us
+set lam [list t [list expr "\$t < $t0 ? 0.0 : 2e-6 * (1 - exp(-(\$t - $t0) / 1e-6))"]]
+lassign [run 60e-6 20e-9 3.3 10e-6 $lam] ts rail ys
+near "settle exponential tau 1 us" {expr {[iref_meas::settle $ts $rail $ys 3.3 1 50e-6 60e-6] * 1e6}} [expr {log(100)}] 0.01
+# undershoot and overshoot of the same size: both ln(50) tau after t0
+set lu [list t [list expr "\$t < $t0 ? 1e-6 : 2e-6 * (1 - 0.5 * exp(-(\$t - $t0) / 1e-6))"]]
+set lo [list t [list expr "\$t < $t0 ? 3e-6 : 2e-6 * (1 + 0.5 * exp(-(\$t - $t0) / 1e-6))"]]
+lassign [run 60e-6 20e-9 3.3 10e-6 $lu] ts rail ys
+set su [val {expr {[iref_meas::settle $ts $rail $ys 3.3 1 50e-6 60e-6] * 1e6}}]
+lassign [run 60e-6 20e-9 3.3 10e-6 $lo] ts rail ys
+set so [val {expr {[iref_meas::settle $ts $rail $ys 3.3 1 50e-6 60e-6] * 1e6}}]
+near "settle undershoot" {set su} [expr {log(50)}] 0.01
+near "settle overshoot gives the same" {set so} $su 0.001
+# vdd 2.7 V, the rail reaches 2.7 V only at the end of its 100 us ramp; step at 105 us:
+# t0 is the ramp's end (2.699 V at 99.963 us), so 5 us
+lassign [run 160e-6 10e-9 2.7 100e-6 {t {expr {$t < 105e-6 ? 0.0 : 2e-6}}}] ts rail ys
+near "settle at vdd 2.7 V, t0 is the ramp's end" {expr {[iref_meas::settle $ts $rail $ys 2.7 1 150e-6 160e-6] * 1e6}} 5.0 0.05
+# a run that never settles: 1 % a us of creep to the end
+lassign [run 60e-6 20e-9 3.3 10e-6 {t {expr {2e-6 * (1 + 0.01 * $t / 1e-6)}}}] ts rail ys
+fails "settle never settles" {iref_meas::settle $ts $rail $ys 3.3 1 50e-6 60e-6} "*never settles*"
+# a rail that stops at 2.69 V with vdd 2.7 V
+lassign [run 60e-6 20e-9 2.7 10e-6 {t {expr {2e-6}}} 2.69] ts rail ys
+fails "settle rail stops at 2.69 V" {iref_meas::settle $ts $rail $ys 2.7 1 50e-6 60e-6} "*rail never reaches*"
+lassign [run 60e-6 20e-9 3.3 10e-6 {t {expr {2e-6}}}] ts rail ys
+fails "settle final window reversed" {iref_meas::settle $ts $rail $ys 3.3 1 60e-6 50e-6} "*not before*"
+
+# =======================================================================================
+puts "--- phase_margin"
+
+# two poles, 1 kHz and 1 MHz, A0 1000: no -180 deg crossing
+lassign [exact_pm 1000 {1e3 1e6}] pm2 ugf2
+lassign [loop $fgrid 1000 {1e3 1e6}] re im
+set r [val {iref_meas::phase_margin $fgrid $re $im}]
+near "phase_margin two-pole PM" {dict get $r pm_deg} $pm2 0.5
+near "phase_margin two-pole UGF (kHz)" {expr {[dict get $r ugf_hz] / 1e3}} [expr {$ugf2 / 1e3}] [expr {0.01 * $ugf2 / 1e3}]
+same "phase_margin two-pole gain margin" {dict get $r gm_db} none
+# three poles, 1 kHz, 1 MHz, 5 MHz: the phase passes -180 deg (atan2 wraps there)
+lassign [exact_pm 1000 {1e3 1e6 5e6}] pm3 ugf3
+lassign [loop $fgrid 1000 {1e3 1e6 5e6}] re im
+set r [val {iref_meas::phase_margin $fgrid $re $im}]
+near "phase_margin three-pole PM" {dict get $r pm_deg} $pm3 0.5
+near "phase_margin three-pole GM" {dict get $r gm_db} [exact_gm 1000 {1e3 1e6 5e6}] 0.2
+# an unstable loop (poles 1 kHz, 20 kHz, 50 kHz): a negative margin, not a wrapped one
+lassign [exact_pm 1000 {1e3 2e4 5e4}] pmu
+lassign [loop $fgrid 1000 {1e3 2e4 5e4}] re im
+near "phase_margin unstable loop is negative" {dict get [iref_meas::phase_margin $fgrid $re $im] pm_deg} $pmu 0.5
+# positive feedback at DC (phase +180 at the lowest frequency): refused
+lassign [loop $fgrid 1000 {1e3 1e6} -1] re im
+fails "phase_margin positive feedback at DC fails" {iref_meas::phase_margin $fgrid $re $im} "*positive feedback*"
+# |T| never reaches 1 inside the sweep
+set f5 [lrange $fgrid 0 100]
+lassign [loop $f5 1000 {1e3}] re im
+fails "phase_margin no crossing" {iref_meas::phase_margin $f5 $re $im} "*never crosses 1*"
+# |T| below 1 at the lowest frequency
+lassign [loop $fgrid 0.5 {1e3}] re im
+fails "phase_margin |T(f0)| below 1" {iref_meas::phase_margin $fgrid $re $im} "*below 1*"
+# three crossings (down, up, down) with margins 80 and 30 deg, in both orders:
+# |T| in dB and phase given on 1 Hz .. 1 MHz, crossings at 1 kHz and 100 kHz (and 10 kHz up)
+proc crossing_loop {ph1 ph2} {
+    set fs {}; set re {}; set im {}
+    for {set k 0} {$k <= 60} {incr k} {
+        set lf [expr {$k / 10.0}]
+        # 20 dB at 1 Hz falling to 0 dB at 1 kHz, -10 dB at 3.16 kHz, back to 0 dB at 10 kHz,
+        # +10 dB at 31.6 kHz, 0 dB at 100 kHz, -20 dB at 1 MHz
+        if {$lf <= 3.5} { set db [expr {20 - 20 * $lf / 3.0}] } elseif {$lf <= 4.5} {
+            set db [expr {-10 + 20 * ($lf - 3.5)}] } else { set db [expr {10 - 20 * ($lf - 4.5)}] }
+        # phase -10 deg at 1 Hz, ph1 around 1 kHz, ph2 around 100 kHz
+        if {$lf <= 2} { set ph [expr {-10 + ($ph1 + 10) * $lf / 2.0}] } elseif {$lf <= 3.5} {
+            set ph $ph1 } elseif {$lf <= 4.5} { set ph [expr {$ph1 + ($ph2 - $ph1) * ($lf - 3.5)}] } else {
+            set ph $ph2 }
+        set m [expr {pow(10.0, $db / 20.0)}]
+        lappend fs [expr {pow(10.0, $lf)}]
+        lappend re [expr {$m * cos($ph * $::pi / 180)}]
+        lappend im [expr {$m * sin($ph * $::pi / 180)}]
+    }
+    return [list $fs $re $im]
+}
+set r [val {iref_meas::phase_margin {*}[crossing_loop -100 -150]}]
+near "phase_margin smallest of 80 then 30 deg" {dict get $r pm_deg} 30 1e-6
+near "phase_margin its UGF (100 kHz)" {dict get $r ugf_hz} 1e5 1
+set r [val {iref_meas::phase_margin {*}[crossing_loop -150 -100]}]
+near "phase_margin smallest of 30 then 80 deg" {dict get $r pm_deg} 30 1e-6
+near "phase_margin its UGF (1 kHz)" {dict get $r ugf_hz} 1e3 0.01
+
+# =======================================================================================
+puts "--- post.tcl main, ratio, quiescent, mismatch"
+
+set mdiag {vout_low_min_v vout_low_max_v vout_high_min_v vout_high_max_v}
+post_ok "main" main main_ok {
+    ilow_ua 2.01 1e-6 ihigh_ua 10.025 1e-6 ioff_na 5.5 1e-6
+    vout_low_min_v 0.9 1e-9 vout_low_max_v 1.2 1e-9 vout_high_min_v 0.8 1e-9 vout_high_max_v 1.4 1e-9
+}
+# vout2 at 1.62 V in the high window: no ihigh_ua, the low and off states still printed
+post_ok "main window (high)" main main_window {ilow_ua 2.01 1e-6 ioff_na 5.5 1e-6} $mdiag {ihigh_ua}
+post_note "main window line" main main_window "window: vout2 1.62 V *high window*: no figure"
+# one sample of vout3 at 1.55 V inside the low window: no ilow_ua
+post_ok "main window (one sample)" main main_spike {ihigh_ua 10.025 1e-6 ioff_na 5.5 1e-6} $mdiag {ilow_ua}
+post_note "main window line at 7 us" main main_spike "window: vout3 1.55 V at time 7e-06 s (low window)*: no figure"
+# va at 0.2 V in the low window: not started, no ilow_ua
+post_ok "main not started" main main_notstarted {ihigh_ua 10.025 1e-6 ioff_na 5.5 1e-6} $mdiag {ilow_ua}
+post_note "main not-started line" main main_notstarted "not started: va 0.2 V*low window*: no figure"
+post_ok "ratio" ratio ratio_ok [list ratio [expr {40.1 / 8.04}] 1e-6]
+post_ok "ratio window" ratio ratio_window {} {} {ratio}
+post_ok "quiescent" quiescent quiescent_ok {iq_ua 25 1e-6 vout_min_v 1.0 1e-9 vout_max_v 1.3 1e-9}
+post_ok "mismatch" mismatch mismatch_ok {
+    dev0_pct 1 1e-6 dev1_pct -1 1e-6 dev2_pct 2.5 1e-6 dev3_pct -2.5 1e-6 mean_ua 2.0 1e-9
+}
+
+puts "--- post.tcl drift, line"
+
+set dh [expr {100 * 0.01 / 1.001095}]
+post_ok "drift" drift drift_ok [list drift_low_pct 3.3 1e-6 drift_high_pct $dh 1e-6 \
+    ilow_ref_ua 2.0 1e-9 ihigh_ref_ua 10.01095 1e-6]
+post_ok "drift, sweep run hot to cold" drift drift_reversed [list drift_low_pct 3.3 1e-6 drift_high_pct $dh 1e-6 \
+    ilow_ref_ua 2.0 1e-9 ihigh_ref_ua 10.01095 1e-6]
+post_ok "drift, low range stalled cold" drift drift_coldstall [list drift_high_pct $dh 1e-6 ihigh_ref_ua 10.01095 1e-6] \
+    {} {drift_low_pct ilow_ref_ua}
+post_note "drift not-started line" drift drift_coldstall "not started: va_l 0.3 V at temp -40*: no figure"
+post_ok "line" line line_ok {
+    line_low_pct 0.09 1e-6 line_high_pct 0.072 1e-6
+    dvab_low_2v7_mv -0.03 1e-9 dvab_low_3v6_mv 0.06 1e-9 dvab_high_2v7_mv 0.12 1e-9 dvab_high_3v6_mv -0.06 1e-9
+}
+# swept to 3.5 V only: the 3.6 V pair left out, the rest printed (0.08 % over 2.7..3.5 V)
+post_ok "line short of 3.6 V" line line_short {
+    line_low_pct 0.08 1e-6 line_high_pct 0.072 1e-6 dvab_low_2v7_mv -0.03 1e-9 dvab_high_2v7_mv 0.12 1e-9
+} {} {dvab_low_3v6_mv dvab_high_3v6_mv}
+
+puts "--- post.tcl compliance, startup, stb, psr, sequence"
+
+post_ok "compliance worst in table 1" compliance compliance_a {
+    comp_low_pct 0.9 1e-9 comp_high_pct 0.72 1e-9
+    rout_low_1_mohm 50 1e-6 rout_low_2_mohm 125 1e-6 rout_high_1_mohm 12.5 1e-6 rout_high_2_mohm 20 1e-6
+}
+post_ok "compliance worst in table 2" compliance compliance_b {
+    comp_low_pct 0.9 1e-9 comp_high_pct 0.72 1e-9
+    rout_low_1_mohm 125 1e-6 rout_low_2_mohm 50 1e-6 rout_high_1_mohm 20 1e-6 rout_high_2_mohm 12.5 1e-6
+}
+post_fails "compliance tables 1 and 3, no 2" compliance compliance_gap "*numbered 1, 3*"
+post_fails "compliance without a high table" compliance compliance_nohigh "*compliance_high_1.txt*"
+post_fails "compliance sweep from 0.7 V" compliance compliance_short "*0.6 lies outside*"
+
+set st [expr {2.0 * log(100)}]
+post_ok "startup worst in output 3" startup startup_a [list settle_us $st 0.01]
+post_ok "startup worst in output 0, output 1 overshooting" startup startup_b [list settle_us $st 0.01]
+post_fails "startup final outside main's band" startup startup_badfinal "*outside main's band*"
+post_fails "startup never settles" startup startup_never "*never settles*"
+post_fails "startup rail stops at 2.69 V" startup startup_rail "*rail never reaches*"
+
+post_ok "stb two-pole" stb stb_ok [list pm_deg $pm2 0.5 ugf_khz [expr {$ugf2 / 1e3}] [expr {0.01 * $ugf2 / 1e3}]] {} {gm_db}
+post_note "stb no gain margin line" stb stb_ok "gain margin: phase never reaches -180 deg"
+post_ok "stb three-pole" stb stb_3pole [list pm_deg $pm3 0.5 gm_db [exact_gm 1000 {1e3 1e6 5e6}] 0.2 \
+    ugf_khz [expr {$ugf3 / 1e3}] [expr {0.01 * $ugf3 / 1e3}]]
+post_fails "stb positive feedback at DC" stb stb_posfb "*positive feedback*"
+post_fails "stb no crossing" stb stb_nocross "*never crosses 1*"
+
+post_ok "psr" psr psr_ok {psr_low_db 46 1e-6 psr_high_db 52 1e-6}
+
+post_ok "sequence" sequence sequence_ok {
+    off1_na 8 1e-6 on1_ok 1 0 on1_ua 2.0 1e-9 off2_na 12 1e-6 on2_ok 0 0 on2_ua 2.125 1e-9
+}
+
+puts "--- post.tcl bad input"
+
+post_fails "missing table" main main_nofile "*missing file*main.txt*"
+post_fails "missing par file" main main_noparfile "*missing file*main.par*"
+post_fails "garbled row" main main_garbled "*line 50*abc*not a number*"
+post_fails "short row" main main_short "*line 11: 9 fields, the header has 10*"
+post_fails "nan field" main main_nan "*nan*not a number*"
+post_fails "inf field" main main_inf "*inf*not a number*"
+post_fails "missing par key" main main_nopar "*missing par key t_off_b*"
+post_fails "par value not a number" main main_badpar "*4u*not a number*"
+post_fails "header without rows" main main_headeronly "*header without rows*"
+post_fails "empty table" main main_empty "*empty table*"
+post_fails "missing column" main main_nocol "*missing column vout3*"
+post_fails "window past the data" main main_uncovered "*outside the data*"
+post_fails "unknown bench" nosuch main_ok "*unknown bench*"
+post_fails "wrong bench for the folder" line main_ok "*missing file*line.txt*"
+
+# =======================================================================================
+puts "--- the committed cases match their script"
+
+set scratch [file join [pid_dir] cases]
+file delete -force $scratch
+if {[catch {exec [info nameofexecutable] tests/cases/make_cases.tcl $scratch} msg]} {
+    miss "make_cases.tcl runs" $msg
+} else {
+    set diffs {}
+    set count 0
+    foreach p [glob -nocomplain -directory $scratch */*] {
+        incr count
+        set rel [file join [file tail [file dirname $p]] [file tail $p]]
+        set c [file join tests/cases $rel]
+        if {![file exists $c]} { lappend diffs "$rel not committed"; continue }
+        set f [open $p rb]; set a [read $f]; close $f
+        set f [open $c rb]; set b [read $f]; close $f
+        if {$a ne $b} { lappend diffs "$rel differs" }
+    }
+    foreach c [glob -nocomplain -directory tests/cases */*] {
+        set rel [file join [file tail [file dirname $c]] [file tail $c]]
+        if {![file exists [file join $scratch $rel]]} { lappend diffs "$rel not written by make_cases.tcl" }
+    }
+    if {[llength $diffs]} { miss "cases match make_cases.tcl" [join $diffs {; }] } else { pass "cases match make_cases.tcl ($count files)" }
+}
+} err]} {
+    miss "the test script runs to its end" [lindex [split $err \n] 0]
+}
+file delete -force [pid_dir]
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

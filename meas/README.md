@@ -1,0 +1,71 @@
+# meas: the benches' measurements
+
+`iref_meas.tcl` is the library (Tcl 8.6, `namespace iref_meas`, `package provide iref_meas 1.0`);
+`post.tcl` runs after each bench deck:
+
+    tclsh meas/post.tcl BENCH DIR
+
+It reads `DIR/BENCH.txt`, written by ngspice `wrdata` with `set wr_singlescale` and
+`set wr_vecnames` (a header of column names, one row of numbers a point; a complex vector is two
+adjacent columns of one name, read as `NAME.re` and `NAME.im`), and `DIR/BENCH.par` (`key value`
+lines, `#` comments). Column names match exactly, or else regardless of case. It prints each figure
+as `name = number` in the unit that its name ends in (`_ua` uA, `_na` nA, `_v` V, `_mv` mV,
+`_pct` %, `_us` us, `_khz` kHz, `_deg` deg, `_db` dB, `_mohm` MOhm; `ratio` and `_ok` have no unit).
+
+Checks (design review DR4):
+- window: every output voltage named below, at each sample and both ends of each window used (or
+  at each point of a sweep), lies within `win_lo..win_hi`;
+- started: `va` there lies within `va_min..va_max`.
+
+A failed check prints one line `window: ... : no figure` or `not started: ... : no figure` (no
+` = ` in it), and that state's figures are left out; the other states and the diagnostics are
+still printed, and the exit status is 0. Any bad input (a missing file, an empty table, a header
+without rows, a row of the wrong length, a field that is not a number, nan and inf included, a
+missing column or par key, a window or sweep that the data does not cover) prints one line on
+stderr and no figure, and exits 1. A wrong command line exits 2.
+
+| BENCH | reads: columns; par keys | prints |
+|---|---|---|
+| main | time iout0..3 vout0..3 va; t_low_a t_low_b t_high_a t_high_b t_off_a t_off_b win_lo win_hi va_min va_max | `ilow_ua`, `ihigh_ua` (mean of the four window averages), `ioff_na` (sum of the four averages over the off window, unchecked); diagnostics `vout_low_min_v` `vout_low_max_v` `vout_high_min_v` `vout_high_max_v` (extremes of the four vout window averages) |
+| ratio | as main, without t_off_* | `ratio` = sum of the four high averages / sum of the four low averages; both windows checked |
+| quiescent | time irail iout0..3 vout0..3 va; t_a t_b win_lo win_hi va_min va_max | `iq_ua` (average of irail, the current drawn from the rail); diagnostics `vout_min_v` `vout_max_v` |
+| mismatch | time iout0..3 vout0..3 va; t_a t_b win_lo win_hi va_min va_max | `dev0_pct`..`dev3_pct` = 100 (I_k - m) / m, `mean_ua` = m, m the mean of the four averages |
+| drift | temp (or ngspice's `temp-sweep`) il0..3 ih0..3 vl0..3 vh0..3 va_l va_h; tref win_lo win_hi va_min_cold va_max_cold va_min_hot va_max_hot | `drift_low_pct`, `drift_high_pct` (span of the four-output mean against tref), `ilow_ref_ua`, `ihigh_ref_ua` (at tref); window check at every point, started check at the coldest and the hottest point |
+| line | vdd il0..3 ih0..3 vl0..3 vh0..3 va_l va_h dv_l dv_h; vref win_lo win_hi va_min va_max | `line_low_pct`, `line_high_pct` (span against vref), `dvab_low_2v7_mv` `dvab_low_3v6_mv` `dvab_high_2v7_mv` `dvab_high_3v6_mv` (dv at 2.7 and 3.6 V); a rail value that the sweep does not reach leaves its pair out with a note line |
+| compliance | `compliance_low_N.txt` and `compliance_high_N.txt`, N = 1..K without gaps, at least one of each: vout iout va; vref vlo vhi va_min va_max | `comp_low_pct`, `comp_high_pct` (worst comp_pct over the range's tables), `rout_low_N_mohm`, `rout_high_N_mohm` = (vhi - vlo) / (i(vhi) - i(vlo)); started check at every point, no window check |
+| startup | time vrail iout0..3; vdd band_pct tf_a tf_b final_min final_max | `settle_us`, the worst of the four outputs' settle; exits 1 when a final value lies outside final_min..final_max (main's band), or on "never settles" or "rail never reaches" |
+| stb | frequency, T as a complex pair; no par file | `pm_deg`, `gm_db` (or the line `gain margin: phase never reaches -180 deg`), `ugf_khz` |
+| psr | `psr_low.txt`, `psr_high.txt`: frequency, iout as a complex pair; vdd idc_low idc_high fpsr | `psr_low_db`, `psr_high_db` = 20 log10((1/vdd) / (\|iout(fpsr)\| / idc)), \|iout\| interpolated in log f |
+| sequence | time iout0..3; lines `off NAME ta tb` and `on NAME ta tb lo hi` (other `key value` lines ignored) | `NAME_na`: largest \|sum of the four\| over [ta, tb] (samples and both ends); `NAME_ok` 1 when each output's average lies in [lo, hi], else 0, and `NAME_ua`, the mean of the four |
+
+## The library's procedures
+
+| procedure | returns |
+|---|---|
+| `read_table path` | dict column -> list (a complex pair as NAME.re, NAME.im) |
+| `read_par path`, `read_par_rows path` | dict key -> number; list of lines as lists of fields |
+| `col table name ?where?`, `par pars key ?where?` | a column, a par value, or an error naming what is missing |
+| `interp xs ys x` | linear interpolation, xs rising or falling |
+| `avg_window ts ys ta tb` | trapezoid average over [ta, tb], ends interpolated |
+| `window_points ts ys ta tb` | {t y} at ta, at every sample inside and at tb |
+| `span_pct xs ys xref` | 100 (max y - min y) / \|y(xref)\| |
+| `comp_pct vs is vref vlo vhi` | 100 max \|i(v) - i(vref)\| / \|i(vref)\| over vlo..vhi, ends interpolated |
+| `worst values`, `in_window values lo hi` | the largest; 1 if all lie in [lo, hi] |
+| `settle ts rail ys vdd band_pct tfa tfb` | design review DR7: t0 where the rail first reaches min(2.7, vdd) - 1 mV; final value the average over [tfa, tfb]; max(0, last re-entry into the band - t0) |
+| `phase_margin fs tre tim` | dict pm_deg gm_db ugf_hz; the smallest 180 + phase over all crossings of \|T\| = 1 (log f, dB interpolation); gm_db at the first -180 deg of the unwrapped phase, or `none` |
+
+Where these differ from a literal reading of the bench list:
+- The ends of a window or sweep may lie outside the data by 1e-9 of its span (a sweep to 3.6 V
+  written as 3.5999999999); anything further is an error.
+- span_pct divides by \|y(xref)\|, so a current of either sign gives a positive span.
+- phase_margin refuses a loop whose phase at the lowest frequency lies beyond +-90 deg: T(0) must
+  be real and positive, so positive feedback at DC (phase +180 deg) is an error, never a margin.
+  The stb sweep must start below the loop's dominant pole.
+- drift takes the started check at the coldest and the hottest point, which are the first and
+  last rows of a rising sweep, and either way round for a falling one.
+- compliance tables must be numbered 1..K without a gap: a missing table is a run that did not
+  finish, and fails.
+- main and quiescent print their vout diagnostics even when a check withholds the currents: they
+  are what shows why.
+
+Tests: `tclsh tests/test_meas.tcl` from the project root (inputs in tests/cases/).

@@ -1,0 +1,13 @@
+# tests/cases
+
+Inputs of tests/test_meas.tcl. Every file here, tables and par files alike, is written by
+`make_cases.tcl` beside this file (`tclsh tests/cases/make_cases.tcl`); none is hand-written.
+The tables carry no comment line, since ngspice's wrdata format has none; the par files say so
+in their first line. test_meas.tcl writes a fresh copy into a scratch folder and fails if it
+differs from the committed files.
+
+One folder a case, named BENCH_what; the folder is the DIR of `tclsh meas/post.tcl BENCH DIR`.
+The signals behind each case and their known answers are described in make_cases.tcl; the
+checks themselves are in test_meas.tcl. `tables/` holds inputs for read_table and read_par
+alone (a table without a header, a blank line inside, a name three times, a hexadecimal field,
+CRLF line ends, a par key given twice).
