@@ -3,10 +3,10 @@
 *   A  VDD up first (0..T), then VDDIO (T+5u..2T+5u)           -> on window vddfirst
 *   B  VDD falls with EN high (2T+55u..3T+55u)                  -> off window vddloss
 *   C  VDDIO off and on again while VDD stays absent           -> off window vddlate
-*   D  VDD returns (5T+115u..6T+115u)                           -> on window vddlate
+*   D  VDD returns (5T+115u..6T+115u)                           -> on window vddon
 *   E  EN low, high, low 3 us later (mid start-up), high again  -> on window entoggle
 * Prints (through meas/post.tcl) vddloss_na and vddlate_na, the largest summed output current in each
-* off window, and vddfirst_ok, vddlate_ok, entoggle_ok: 1 when each output ends within main_low's band.
+* off window, and vddfirst_ok, vddon_ok, entoggle_ok: 1 when each output ends within main_low's band.
 .include ../top/iref_top.spice
 .include fixture.spice
 .param tramp=1u
@@ -30,7 +30,7 @@ Ven en_logic 0 pwl(0 0 {tramp} {vcore} {tb} {vcore} {tb+tramp} 0 {td} 0 {td+tram
 Vrg range_logic 0 0
 .control
 save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs)
-let tstop = t_e[0] + 66e-6
+let tstop = t_e + 66e-6
 tran 20n $&tstop 0 100n
 set wr_singlescale
 set wr_vecnames
@@ -39,22 +39,22 @@ let iout1 = i(v.xl1.vs)
 let iout2 = i(v.xl2.vs)
 let iout3 = i(v.xl3.vs)
 wrdata sequence.txt iout0 iout1 iout2 iout3
-let T = t_r[0]
+let T = t_r
 let a1 = 2*T + 45e-6
 let a2 = 2*T + 55e-6
-let b1 = t_b[0] + T + 5e-6
-let b2 = t_b[0] + T + 25e-6
-let c1 = t_c[0] + 2*T + 15e-6
-let c2 = t_c[0] + 2*T + 35e-6
-let d1 = t_d[0] + T + 40e-6
-let d2 = t_d[0] + T + 50e-6
-let e1 = t_e[0] + 56e-6
-let e2 = t_e[0] + 66e-6
+let b1 = t_b + T + 5e-6
+let b2 = t_b + T + 25e-6
+let c1 = t_c + 2*T + 15e-6
+let c2 = t_c + 2*T + 35e-6
+let d1 = t_d + T + 40e-6
+let d2 = t_d + T + 50e-6
+let e1 = t_e + 56e-6
+let e2 = t_e + 66e-6
 echo "# main_low's band: 1.6 to 2.4 uA" > sequence.par
 echo "on vddfirst $&a1 $&a2 1.6e-6 2.4e-6" >> sequence.par
 echo "off vddloss $&b1 $&b2" >> sequence.par
 echo "off vddlate $&c1 $&c2" >> sequence.par
-echo "on vddlate $&d1 $&d2 1.6e-6 2.4e-6" >> sequence.par
+echo "on vddon $&d1 $&d2 1.6e-6 2.4e-6" >> sequence.par
 echo "on entoggle $&e1 $&e2 1.6e-6 2.4e-6" >> sequence.par
 .endc
 .end

@@ -19,7 +19,7 @@ Ven en_logic 0 pwl(0 0 1u {vcore})
 Vrg range_logic 0 pwl(0 0 1u {range_hi * vcore})
 .control
 save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(VDDIO)
-let tstop = tend[0]
+let tstop = tend
 tran 20n $&tstop 0 50n
 set wr_singlescale
 set wr_vecnames

@@ -6,6 +6,8 @@ S {}
 E {}
 T {iref_ptat_core: PTAT core of the Banba reference (hand-written).
 Q1 (1 unit) at VA; R1 in series with Q2 (8 separate units) at VB; every npn13G2 diode-connected (C = B).
+Every npn13G2 is simulated with selft=0: self-heating is below 0.01 K at 1 uA, and the kit's thermal
+node stalls the solver at zero current.
 PMOS mirror: master MP0 is diode-connected (gate = drain = PG), its current set by the hv NMOS driver MD,
 whose gate MD_G is the OTA output: PG = VDDIO - VSG by construction at every rail and temperature (DR1).
 All PMOS copies are separate instances of one unit, W/L = 4u/4u, 1 uA each at the 2 uA design point,
@@ -87,7 +89,7 @@ C {lab_pin.sym} 580 -500 0 0 {name=l46 lab=PG}
 C {lab_pin.sym} 620 -530 0 0 {name=l47 lab=VDDIO}
 C {lab_pin.sym} 620 -500 0 0 {name=l48 lab=VDDIO}
 T {Q1: 1 unit at VA (about 0.85 uA of the 2 uA; the rest is R2A's CTAT current)} -100 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -100 -250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -100 -250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} -80 -280 0 0 {name=l49 lab=VA}
 C {lab_pin.sym} -120 -250 0 0 {name=l50 lab=VA}
 C {lab_pin.sym} -80 -220 0 0 {name=l51 lab=VSS}
@@ -96,55 +98,55 @@ T {R1: 4 series units of the rppd unit segment (w 0.5u, l 34u, about 17.6 kOhm e
 R1 about 70 kOhm: I_PTAT = VT ln(8) / R1, about 0.76 uA at 27 C. Drawn as two halves.
 The same unit builds R2A and R2B (32 units each, iref_ctat_pair), so R2/R1 = 8 is a unit count;
 the ratio was chosen by the drift bench (0.4% bow at tt on the forced-current core).} 100 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -260 0 0 {name=R1a w=0.5e-6 l=34e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -260 0 0 {name=R1a w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -290 0 0 {name=l53 lab=VB}
 C {lab_pin.sym} 100 -230 0 0 {name=l54 lab=r1_1}
-C {sg13g2_pr/rppd.sym} 160 -260 0 0 {name=R1b w=0.5e-6 l=34e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -260 0 0 {name=R1b w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -290 0 0 {name=l55 lab=r1_1}
 C {lab_pin.sym} 160 -230 0 0 {name=l56 lab=r1_2}
-C {sg13g2_pr/rppd.sym} 220 -260 0 0 {name=R1c w=0.5e-6 l=34e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 -260 0 0 {name=R1c w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -290 0 0 {name=l57 lab=r1_2}
 C {lab_pin.sym} 220 -230 0 0 {name=l58 lab=r1_3}
-C {sg13g2_pr/rppd.sym} 280 -260 0 0 {name=R1d w=0.5e-6 l=34e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -260 0 0 {name=R1d w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 -290 0 0 {name=l59 lab=r1_3}
 C {lab_pin.sym} 280 -230 0 0 {name=l60 lab=Q2C}
 T {Q2a..Q2h: 8 separate units (never Nx), diode-connected, in series with R1 at VB} 100 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 100 -80 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 100 -80 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 120 -110 0 0 {name=l61 lab=Q2C}
 C {lab_pin.sym} 80 -80 0 0 {name=l62 lab=Q2C}
 C {lab_pin.sym} 120 -50 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 120 -80 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 -80 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 -80 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 220 -110 0 0 {name=l65 lab=Q2C}
 C {lab_pin.sym} 180 -80 0 0 {name=l66 lab=Q2C}
 C {lab_pin.sym} 220 -50 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 -80 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 300 -80 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 -80 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 320 -110 0 0 {name=l69 lab=Q2C}
 C {lab_pin.sym} 280 -80 0 0 {name=l70 lab=Q2C}
 C {lab_pin.sym} 320 -50 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 320 -80 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 -80 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 -80 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 420 -110 0 0 {name=l73 lab=Q2C}
 C {lab_pin.sym} 380 -80 0 0 {name=l74 lab=Q2C}
 C {lab_pin.sym} 420 -50 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 420 -80 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 -80 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 500 -80 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 520 -110 0 0 {name=l77 lab=Q2C}
 C {lab_pin.sym} 480 -80 0 0 {name=l78 lab=Q2C}
 C {lab_pin.sym} 520 -50 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 520 -80 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 -80 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 -80 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 620 -110 0 0 {name=l81 lab=Q2C}
 C {lab_pin.sym} 580 -80 0 0 {name=l82 lab=Q2C}
 C {lab_pin.sym} 620 -50 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 620 -80 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 -80 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 -80 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 720 -110 0 0 {name=l85 lab=Q2C}
 C {lab_pin.sym} 680 -80 0 0 {name=l86 lab=Q2C}
 C {lab_pin.sym} 720 -50 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 720 -80 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 -80 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 -80 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 820 -110 0 0 {name=l89 lab=Q2C}
 C {lab_pin.sym} 780 -80 0 0 {name=l90 lab=Q2C}
 C {lab_pin.sym} 820 -50 0 0 {name=l91 lab=VSS}

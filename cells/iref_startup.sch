@@ -5,15 +5,19 @@ V {}
 S {}
 E {}
 T {iref_startup: start-up and power-down of the Banba core (hand-written).
-Sense (DR2): QS1, QS2 (2 npn13G2 units, base on VA) carry twice Q1's current, that is the current of the npn
-only, near zero in the resistor-only region however large the resistor current. MPD/MPK copy it into X,
-where MNK (gate on MD_G, a copy of the driver) sinks about I_core/8. X is high only once the npn conduct:
-2 I_Q1 > I_core/8 + I_W, that is Q1 carrying more than about 6% of the core current.
-Kick: while X is low and EN is high, MK lifts MD_G, so MD pulls PG down and every copy conducts.
-Release, in the kicked state: at about 70% of the nominal current at ss, -40 C, 55% at ff, 125 C.
-In the running state X sits at VDDIO; only the sense branch (MPD, MPK, MNK, MW) draws current, about 2 uA.
-EN low: MEN1 holds MD_G at VSS, MEN3 lifts PG to VDDIO, MEN2 holds X low (ready to kick),
-MKEN cuts the kick path, so the core is released to zero and nothing flows.} -560 -720 0 0 0.25 0.25 {}
+Sense (DR2), diode-referred: MS3, a copy of the core's PMOS unit (I_core / 2), feeds Q3A..Q3D, four
+diode-connected npn13G2 units, each at I_core / 8, so V3 = VBE(I_core / 8). The comparator MC1/MC2
+(PMOS pair, tail MST, another unit copy) compares VA = VBE(Q1) with V3: VA rises above V3 only once
+Q1 carries more than 1/8 of the core current, that is only once the npn conduct. In the resistor-only
+region VA = I R2 stays below V3 (a logarithm beats a line at small currents), however large the current.
+Y (the comparator output, 0 to its tail node) is high once started; MI turns it into Z at the rail.
+Kick: while Z is high (Y low: not started, or nothing flowing, held by the weak pull-down MW1..MW4)
+and EN is high, MK pulls a few uA out of PG through MKEN, so every PMOS copy conducts.
+Release in the kicked state: at about 70% of the nominal current at ss, -40 C.
+Running: Y high, Z low; MS3 and MST draw I_core, the weak stacks about 0.3 uA.
+EN low: MEN1 holds MD_G at VSS, MEN3 lifts PG to VDDIO, MKEN cuts the kick path: nothing flows.
+Every npn13G2 here is diode-connected, far below its breakdown near 1.6 V; each is simulated with
+selft=0 (self-heating below 0.01 K at 1 uA, and the kit's thermal node stalls the solver at zero current).} -560 -800 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -460 0 0 {name=p1 lab=VDDIO}
 C {iopin.sym} -560 -430 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -400 0 0 {name=p3 lab=VA}
@@ -21,90 +25,142 @@ C {iopin.sym} -560 -370 0 0 {name=p4 lab=MD_G}
 C {iopin.sym} -560 -340 0 0 {name=p5 lab=PG}
 C {ipin.sym} -560 -310 0 0 {name=p6 lab=EN}
 C {ipin.sym} -560 -280 0 0 {name=p7 lab=ENB}
-T {QS1, QS2: 2 separate units (never Nx), so the 10% area sigma of one unit averages} -360 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -360 -100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -340 -130 0 0 {name=l1 lab=SC}
-C {lab_pin.sym} -380 -100 0 0 {name=l2 lab=VA}
-C {lab_pin.sym} -340 -70 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} -340 -100 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} -260 -100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -240 -130 0 0 {name=l5 lab=SC}
-C {lab_pin.sym} -280 -100 0 0 {name=l6 lab=VA}
-C {lab_pin.sym} -240 -70 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} -240 -100 0 0 {name=l8 lab=VSS}
-T {MPD (diode), MPK: 1:1 PMOS mirror, W/L 4u/4u (the core's PMOS unit); MPD keeps QS
-out of saturation (VCE = VDDIO - VSG), so QS draws no extra base current from VA} -360 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -360 -300 0 0 {name=MPD l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -340 -270 0 0 {name=l9 lab=SC}
-C {lab_pin.sym} -380 -300 0 0 {name=l10 lab=SC}
-C {lab_pin.sym} -340 -330 0 0 {name=l11 lab=VDDIO}
-C {lab_pin.sym} -340 -300 0 0 {name=l12 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=MPK l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -270 0 0 {name=l13 lab=X}
-C {lab_pin.sym} -220 -300 0 0 {name=l14 lab=SC}
-C {lab_pin.sym} -180 -330 0 0 {name=l15 lab=VDDIO}
-C {lab_pin.sym} -180 -300 0 0 {name=l16 lab=VDDIO}
-T {MNK: W/L 1u/4u, a quarter of one driver unit (MD is 2 units of 4u/4u), so it sinks about I_core/8} -100 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -100 -100 0 0 {name=MNK l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 -130 0 0 {name=l17 lab=X}
-C {lab_pin.sym} -120 -100 0 0 {name=l18 lab=MD_G}
-C {lab_pin.sym} -80 -70 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} -80 -100 0 0 {name=l20 lab=VSS}
-T {MW1..MW4: weak static pull-down of X, 4 x (0.3u / 80u) in series, about 0.3 uA at 3.3 V:
-X defaults low (kick) when no current flows, also after a collapse with EN high} 40 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 -100 0 0 {name=MW1 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -130 0 0 {name=l21 lab=X}
-C {lab_pin.sym} 40 -100 0 0 {name=l22 lab=VDDIO}
-C {lab_pin.sym} 80 -70 0 0 {name=l23 lab=W1}
-C {lab_pin.sym} 80 -100 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 -100 0 0 {name=MW2 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -130 0 0 {name=l25 lab=W1}
-C {lab_pin.sym} 140 -100 0 0 {name=l26 lab=VDDIO}
-C {lab_pin.sym} 180 -70 0 0 {name=l27 lab=W2}
-C {lab_pin.sym} 180 -100 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 -100 0 0 {name=MW3 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -130 0 0 {name=l29 lab=W2}
-C {lab_pin.sym} 240 -100 0 0 {name=l30 lab=VDDIO}
-C {lab_pin.sym} 280 -70 0 0 {name=l31 lab=W3}
-C {lab_pin.sym} 280 -100 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 -100 0 0 {name=MW4 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -130 0 0 {name=l33 lab=W3}
-C {lab_pin.sym} 340 -100 0 0 {name=l34 lab=VDDIO}
-C {lab_pin.sym} 380 -70 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 380 -100 0 0 {name=l36 lab=VSS}
-T {MKEN: EN-gated switch of the kick path (on when ENB is low); MK: kick, W/L 0.5u/10u,
-a few uA into MD_G while X is low, enough to lift MD_G past VGS(MD) in about 1 us} 40 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 -300 0 0 {name=MKEN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 -270 0 0 {name=l37 lab=KK}
-C {lab_pin.sym} 40 -300 0 0 {name=l38 lab=ENB}
-C {lab_pin.sym} 80 -330 0 0 {name=l39 lab=VDDIO}
-C {lab_pin.sym} 80 -300 0 0 {name=l40 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MK l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -270 0 0 {name=l41 lab=MD_G}
-C {lab_pin.sym} 180 -300 0 0 {name=l42 lab=X}
-C {lab_pin.sym} 220 -330 0 0 {name=l43 lab=KK}
-C {lab_pin.sym} 220 -300 0 0 {name=l44 lab=VDDIO}
-T {MEN1, MEN2: power-down pull-downs of MD_G and X (on when ENB is high), 1u/0.5u;
-MEN3: PG to VDDIO when EN is low, 1u/0.5u. None carries current while EN is high.} 340 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 -300 0 0 {name=MEN1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -330 0 0 {name=l45 lab=MD_G}
-C {lab_pin.sym} 340 -300 0 0 {name=l46 lab=ENB}
-C {lab_pin.sym} 380 -270 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 380 -300 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 -300 0 0 {name=MEN2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -330 0 0 {name=l49 lab=X}
-C {lab_pin.sym} 440 -300 0 0 {name=l50 lab=ENB}
-C {lab_pin.sym} 480 -270 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 480 -300 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -300 0 0 {name=MEN3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -270 0 0 {name=l53 lab=PG}
-C {lab_pin.sym} 540 -300 0 0 {name=l54 lab=EN}
-C {lab_pin.sym} 580 -330 0 0 {name=l55 lab=VDDIO}
-C {lab_pin.sym} 580 -300 0 0 {name=l56 lab=VDDIO}
-T {Cw1, Cw2: wire-load estimates of SC and X (about 20 um each), go when the block is drawn} 40 0 0 0 0.2 0.2 {}
-C {capa.sym} 100 60 0 0 {name=Cw1 value=4f m=1}
-C {lab_pin.sym} 100 30 0 0 {name=l57 lab=SC}
-C {lab_pin.sym} 100 90 0 0 {name=l58 lab=VSS}
-C {capa.sym} 200 60 0 0 {name=Cw2 value=4f m=1}
-C {lab_pin.sym} 200 30 0 0 {name=l59 lab=X}
-C {lab_pin.sym} 200 90 0 0 {name=l60 lab=VSS}
+T {MS3: copy of the core's PMOS unit (4u/4u, I_core / 2) into Q3} -360 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -360 -300 0 0 {name=MS3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -340 -270 0 0 {name=l1 lab=V3}
+C {lab_pin.sym} -380 -300 0 0 {name=l2 lab=PG}
+C {lab_pin.sym} -340 -330 0 0 {name=l3 lab=VDDIO}
+C {lab_pin.sym} -340 -300 0 0 {name=l4 lab=VDDIO}
+T {Q3A..Q3D: 4 separate diode-connected units (never Nx): the 10% area sigma of one unit averages,
+and each unit carries I_core / 8} -360 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -360 -100 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} -340 -130 0 0 {name=l5 lab=V3}
+C {lab_pin.sym} -380 -100 0 0 {name=l6 lab=V3}
+C {lab_pin.sym} -340 -70 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} -340 -100 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -260 -100 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} -240 -130 0 0 {name=l9 lab=V3}
+C {lab_pin.sym} -280 -100 0 0 {name=l10 lab=V3}
+C {lab_pin.sym} -240 -70 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} -240 -100 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -160 -100 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} -140 -130 0 0 {name=l13 lab=V3}
+C {lab_pin.sym} -180 -100 0 0 {name=l14 lab=V3}
+C {lab_pin.sym} -140 -70 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} -140 -100 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -60 -100 0 0 {name=Q3D model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} -40 -130 0 0 {name=l17 lab=V3}
+C {lab_pin.sym} -80 -100 0 0 {name=l18 lab=V3}
+C {lab_pin.sym} -40 -70 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} -40 -100 0 0 {name=l20 lab=VSS}
+T {MST: comparator tail, a unit copy (I_core / 2). MC1 (VA, diode side), MC2 (V3): PMOS pair 4u/2u,
+bulk on CT; Y rises when VA > V3. 20 mV or more apart in the running state at -40 C, far above their offset} -200 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 0 {name=MST l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -270 0 0 {name=l21 lab=CT}
+C {lab_pin.sym} -220 -300 0 0 {name=l22 lab=PG}
+C {lab_pin.sym} -180 -330 0 0 {name=l23 lab=VDDIO}
+C {lab_pin.sym} -180 -300 0 0 {name=l24 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -300 0 0 {name=MC1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -270 0 0 {name=l25 lab=D1}
+C {lab_pin.sym} -120 -300 0 0 {name=l26 lab=VA}
+C {lab_pin.sym} -80 -330 0 0 {name=l27 lab=CT}
+C {lab_pin.sym} -80 -300 0 0 {name=l28 lab=CT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MC2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 0 {name=l29 lab=Y}
+C {lab_pin.sym} -20 -300 0 0 {name=l30 lab=V3}
+C {lab_pin.sym} 20 -330 0 0 {name=l31 lab=CT}
+C {lab_pin.sym} 20 -300 0 0 {name=l32 lab=CT}
+T {ML1 (diode), ML2: NMOS mirror load 2u/2u} 60 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -130 0 0 {name=l33 lab=D1}
+C {lab_pin.sym} 80 -100 0 0 {name=l34 lab=D1}
+C {lab_pin.sym} 120 -70 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 120 -100 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 0 {name=l37 lab=Y}
+C {lab_pin.sym} 180 -100 0 0 {name=l38 lab=D1}
+C {lab_pin.sym} 220 -70 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 220 -100 0 0 {name=l40 lab=VSS}
+T {MW1..MW4: weak static pull-down of Y, 4 x (0.3u / 80u) hv NMOS in series, gates at VDDIO,
+about 0.25 uA: Y defaults low (kick) when no current flows, also after a collapse with EN high.
+MI: inverter from Y (0 to the tail node, about 1.2 V) to Z, 1u/1u against the weak pull-up MU1..MU4
+(4 x (0.3u / 80u) hv PMOS in series, gates at VSS, about 0.1 uA)} 260 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=MW1 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 0 {name=l41 lab=Y}
+C {lab_pin.sym} 280 -300 0 0 {name=l42 lab=VDDIO}
+C {lab_pin.sym} 320 -270 0 0 {name=l43 lab=W1}
+C {lab_pin.sym} 320 -300 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -300 0 0 {name=MW2 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=l45 lab=W1}
+C {lab_pin.sym} 380 -300 0 0 {name=l46 lab=VDDIO}
+C {lab_pin.sym} 420 -270 0 0 {name=l47 lab=W2}
+C {lab_pin.sym} 420 -300 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -300 0 0 {name=MW3 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 0 {name=l49 lab=W2}
+C {lab_pin.sym} 480 -300 0 0 {name=l50 lab=VDDIO}
+C {lab_pin.sym} 520 -270 0 0 {name=l51 lab=W3}
+C {lab_pin.sym} 520 -300 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=MW4 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l53 lab=W3}
+C {lab_pin.sym} 580 -300 0 0 {name=l54 lab=VDDIO}
+C {lab_pin.sym} 620 -270 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 620 -300 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=MI l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 0 {name=l77 lab=Z}
+C {lab_pin.sym} 680 -300 0 0 {name=l78 lab=Y}
+C {lab_pin.sym} 720 -270 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 720 -300 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MU1 l=80u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -270 0 0 {name=l81 lab=U1}
+C {lab_pin.sym} 780 -300 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 820 -330 0 0 {name=l83 lab=VDDIO}
+C {lab_pin.sym} 820 -300 0 0 {name=l84 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MU2 l=80u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -270 0 0 {name=l85 lab=U2}
+C {lab_pin.sym} 880 -300 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 920 -330 0 0 {name=l87 lab=U1}
+C {lab_pin.sym} 920 -300 0 0 {name=l88 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=MU3 l=80u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -270 0 0 {name=l89 lab=U3}
+C {lab_pin.sym} 980 -300 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 1020 -330 0 0 {name=l91 lab=U2}
+C {lab_pin.sym} 1020 -300 0 0 {name=l92 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -300 0 0 {name=MU4 l=80u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -270 0 0 {name=l93 lab=Z}
+C {lab_pin.sym} 1080 -300 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1120 -330 0 0 {name=l95 lab=U3}
+C {lab_pin.sym} 1120 -300 0 0 {name=l96 lab=VDDIO}
+T {MKEN: EN switch of the kick path, 1u/0.5u; MK: kick, 0.3u/40u, about 4 uA out of PG while Z is high
+(about the core's own current: a gentle kick, so the copies do not overshoot into the mA range)} 300 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -100 0 0 {name=MKEN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -130 0 0 {name=l57 lab=PG}
+C {lab_pin.sym} 300 -100 0 0 {name=l58 lab=EN}
+C {lab_pin.sym} 340 -70 0 0 {name=l59 lab=KK}
+C {lab_pin.sym} 340 -100 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -100 0 0 {name=MK l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -130 0 0 {name=l61 lab=KK}
+C {lab_pin.sym} 400 -100 0 0 {name=l62 lab=Z}
+C {lab_pin.sym} 440 -70 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 440 -100 0 0 {name=l64 lab=VSS}
+T {MEN1: MD_G to VSS when ENB is high, 1u/0.5u; MEN3: PG to VDDIO when EN is low, 1u/0.5u.
+Neither carries current while EN is high.} 500 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=MEN1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -130 0 0 {name=l65 lab=MD_G}
+C {lab_pin.sym} 500 -100 0 0 {name=l66 lab=ENB}
+C {lab_pin.sym} 540 -70 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 540 -100 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -100 0 0 {name=MEN3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -70 0 0 {name=l69 lab=PG}
+C {lab_pin.sym} 600 -100 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 640 -130 0 0 {name=l71 lab=VDDIO}
+C {lab_pin.sym} 640 -100 0 0 {name=l72 lab=VDDIO}
+T {Cw1, Cw2, Cw3: wire-load estimates of V3, Y and Z (about 20 um each), go when the block is drawn} 100 0 0 0 0.2 0.2 {}
+C {capa.sym} 160 60 0 0 {name=Cw1 value=4f m=1}
+C {lab_pin.sym} 160 30 0 0 {name=l73 lab=V3}
+C {lab_pin.sym} 160 90 0 0 {name=l74 lab=VSS}
+C {capa.sym} 260 60 0 0 {name=Cw2 value=4f m=1}
+C {lab_pin.sym} 260 30 0 0 {name=l75 lab=Y}
+C {lab_pin.sym} 260 90 0 0 {name=l76 lab=VSS}
+C {capa.sym} 360 60 0 0 {name=Cw3 value=4f m=1}
+C {lab_pin.sym} 360 30 0 0 {name=l97 lab=Z}
+C {lab_pin.sym} 360 90 0 0 {name=l98 lab=VSS}

@@ -213,18 +213,22 @@ proc bench_mismatch {dir} {
     figure mean_ua [expr {$m * 1e6}]
 }
 
+# A named column, or else the sweep scale that ngspice's DC analysis writes under its own name
+# (temp-sweep for `dc temp`, v-sweep for a voltage source).
+proc col_or_scale {tab name scale where} {
+    if {[catch {col $tab $name $where} values]} {
+        if {![dict exists $tab $scale]} { error $values }
+        set values [dict get $tab $scale]
+    }
+    return $values
+}
+
 proc bench_drift {dir} {
     set where [file join $dir drift.txt]
     set tab [table_of $dir drift]
     set par [pars_of $dir drift]
     # `temp`, or the scale that `dc temp ...` writes
-    if {[catch {col $tab temp $where} temp]} {
-        if {[dict exists $tab temp-sweep]} {
-            set temp [dict get $tab temp-sweep]
-        } else {
-            error $temp
-        }
-    }
+    set temp [col_or_scale $tab temp temp-sweep $where]
     set tref [par $par tref]
     set lo [par $par win_lo]
     set hi [par $par win_hi]
@@ -263,7 +267,8 @@ proc bench_line {dir} {
     set where [file join $dir line.txt]
     set tab [table_of $dir line]
     set par [pars_of $dir line]
-    set vdd [col $tab vdd $where]
+    # `vdd`, or the scale that `dc VSOURCE ...` writes
+    set vdd [col_or_scale $tab vdd v-sweep $where]
     set vref [par $par vref]
     set lo [par $par win_lo]
     set hi [par $par win_hi]
