@@ -15,13 +15,10 @@ Vrail vrail_src 0 {vdd}
 Vcore vcore_src 0 {vcore}
 Ven en_logic 0 {vcore}
 Vrg range_logic 0 0
-* operating-point guesses (a self-biased loop and two latches have more than one solution)
-.nodeset v(xdut.xloop.va)=0.7 v(xdut.xloop.vb)=0.7 v(xdut.xloop.ota_out)=0.7 v(xdut.xloop.pg)={vdd-0.9}
-+ v(xdut.xloop.en_hv)={vdd} v(xdut.xloop.enb_hv)=0 v(xdut.xloop.ng)=0.68 v(xdut.xloop.ncas)=1.0 v(xdut.xloop.rng_hv)=0 v(xdut.xloop.rngb_hv)={vdd}
-* operating-point aid: 10 GOhm from every node to ground (0.1 nA at 1 V, far below any figure here);
-* without it the full circuit's DC operating point does not converge
-.option rshunt=1e10 itl1=1000
 .control
+* the operating point by a 100 us transient with the supplies on (ngspice's optran): Newton alone does
+* not converge for the whole circuit, and the default 10 us transient leaves the loop unsettled
+optran 1 1 1 100n 100u 0
 set wr_singlescale
 set wr_vecnames
 foreach rg 0 1

@@ -14,28 +14,36 @@ Vrail vrail_src 0 dc {vdd} ac 1
 Vcore vcore_src 0 {vcore}
 Ven en_logic 0 {vcore}
 Vrg range_logic 0 0
-* operating-point guesses (a self-biased loop and two latches have more than one solution)
-.nodeset v(xdut.xloop.va)=0.7 v(xdut.xloop.vb)=0.7 v(xdut.xloop.ota_out)=0.7 v(xdut.xloop.pg)={vdd-0.9}
-+ v(xdut.xloop.en_hv)={vdd} v(xdut.xloop.enb_hv)=0 v(xdut.xloop.ng)=0.68 v(xdut.xloop.ncas)=1.0 v(xdut.xloop.rng_hv)=0 v(xdut.xloop.rngb_hv)={vdd}
-* operating-point aid: 10 GOhm from every node to ground (0.1 nA at 1 V, far below any figure here);
-* without it the full circuit's DC operating point does not converge
-.option rshunt=1e10 itl1=1000
 .control
+* the operating point by a 100 us transient with the supplies on (ngspice's optran): Newton alone does
+* not converge for the whole circuit, and the default 10 us transient leaves the loop unsettled
+optran 1 1 1 100n 100u 0
 set wr_singlescale
 set wr_vecnames
 op
 let idc_l = i(v.xl0.vs)
 let va_l = v(xdut.xloop.va)
+let dv_l = abs(v(xdut.xloop.va) - v(xdut.xloop.vb)) * 1e3
 ac dec 20 1k 10meg
 let iout = i(v.xl0.vs)
-wrdata psr_low.txt iout
+* judged only about a settled operating point: VA and VB within 2 mV (the OTA's job)
+if op1.dv_l < 2
+  wrdata psr_low.txt iout
+else
+  echo "psr: the low-range operating point is not settled: no table, no figure"
+end
 alter vrg dc = $&vcore_c
 op
 let idc_h = i(v.xl0.vs)
 let va_h = v(xdut.xloop.va)
+let dv_h = abs(v(xdut.xloop.va) - v(xdut.xloop.vb)) * 1e3
 ac dec 20 1k 10meg
 let iout = i(v.xl0.vs)
-wrdata psr_high.txt iout
+if op2.dv_h < 2
+  wrdata psr_high.txt iout
+else
+  echo "psr: the high-range operating point is not settled: no table, no figure"
+end
 let il = op1.idc_l
 let ih = op2.idc_h
 echo "vdd $&vdd_c" > psr.par

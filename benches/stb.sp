@@ -16,13 +16,10 @@ Vrg range_logic 0 {vcore}
 * the probe: Vi from the OTA output (oo) to the driver gate (mdg); Ii into the OTA output
 Vi mdg oo dc 0 ac 1
 Ii 0 oo dc 0 ac 0
-* operating-point guesses (a self-biased loop and two latches have more than one solution)
-.nodeset v(xdut.va)=0.7 v(xdut.vb)=0.7 v(oo)=0.7 v(mdg)=0.7 v(xdut.pg)={vdd-0.9}
-+ v(xdut.en_hv)={vdd} v(xdut.enb_hv)=0 v(xdut.ng)=0.68 v(xdut.ncas)=1.0 v(xdut.rng_hv)={vdd} v(xdut.rngb_hv)=0
-* operating-point aid: 10 GOhm from every node to ground (0.1 nA at 1 V, far below any figure here);
-* without it the full circuit's DC operating point does not converge
-.option rshunt=1e10 itl1=1000
 .control
+* the operating point by a 100 us transient with the supplies on (ngspice's optran): Newton alone does
+* not converge for the whole circuit, and the default 10 us transient leaves the loop unsettled
+optran 1 1 1 100n 100u 0
 op
 let va_op = v(xdut.va)
 let dv_op = (v(xdut.va) - v(xdut.vb)) * 1e3
@@ -40,6 +37,11 @@ let ti = ia / ib
 let t = (tv * ti - 1) / (tv + ti + 2)
 set wr_singlescale
 set wr_vecnames
-wrdata stb.txt t
+* the loop is judged only about a settled operating point: VA and VB within 2 mV (the OTA's job)
+if abs(op1.dv_op) < 2
+  wrdata stb.txt t
+else
+  echo "stb: the operating point is not settled (v(va) - v(vb) beyond 2 mV): no table, no figure"
+end
 .endc
 .end

@@ -14,7 +14,7 @@ Y (the comparator output, 0 to its tail node) is high once started; MI turns it 
 Kick: while Z is high (Y low: not started, or nothing flowing, held by the weak pull-down MW1..MW4)
 and EN is high, MK pulls a few uA out of PG through MKEN, so every PMOS copy conducts.
 Release in the kicked state: at about 70% of the nominal current at ss, -40 C.
-Running: Y high, Z low; MS3 and MST draw I_core, the weak stacks about 0.3 uA.
+Running: Y high, Z low; MS3 and MST draw I_core, the weak stacks about 0.2 uA.
 EN low: MEN1 holds MD_G at VSS, MEN3 lifts PG to VDDIO, MKEN cuts the kick path: nothing flows.
 Every npn13G2 here is diode-connected, far below its breakdown near 1.6 V; each is simulated with
 selft=0 (self-heating below 0.01 K at 1 uA, and the kit's thermal node stalls the solver at zero current).} -560 -800 0 0 0.25 0.25 {}
@@ -81,9 +81,10 @@ C {lab_pin.sym} 220 -130 0 0 {name=l37 lab=Y}
 C {lab_pin.sym} 180 -100 0 0 {name=l38 lab=D1}
 C {lab_pin.sym} 220 -70 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 220 -100 0 0 {name=l40 lab=VSS}
-T {MW1..MW4: weak static pull-down of Y, 4 x (0.3u / 80u) hv NMOS in series, gates at VDDIO,
-about 0.25 uA: Y defaults low (kick) when no current flows, also after a collapse with EN high.
-MI: inverter from Y (0 to the tail node, about 1.2 V) to Z, 1u/1u against the weak pull-up MU1..MU4
+T {MW1..MW8: weak static pull-down of Y, 8 x (0.3u / 80u) hv NMOS in series, gates at VDDIO,
+about 0.12 uA, well under what the comparator sources once started (a quarter of its tail at 20 mV):
+Y defaults low (kick) when no current flows, also after a collapse with EN high.
+MI: inverter from Y (0 to the tail node, about 1.2 V) to Z, 2u/1u against the weak pull-up MU1..MU4
 (4 x (0.3u / 80u) hv PMOS in series, gates at VSS, about 0.1 uA)} 260 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -300 0 0 {name=MW1 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l41 lab=Y}
@@ -103,9 +104,29 @@ C {lab_pin.sym} 520 -300 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=MW4 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l53 lab=W3}
 C {lab_pin.sym} 580 -300 0 0 {name=l54 lab=VDDIO}
-C {lab_pin.sym} 620 -270 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 620 -270 0 0 {name=l55 lab=W4}
 C {lab_pin.sym} 620 -300 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=MI l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MW5 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=lw5a lab=W4}
+C {lab_pin.sym} 280 -200 0 0 {name=lw5b lab=VDDIO}
+C {lab_pin.sym} 320 -170 0 0 {name=lw5c lab=W5}
+C {lab_pin.sym} 320 -200 0 0 {name=lw5d lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MW6 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=lw6a lab=W5}
+C {lab_pin.sym} 380 -200 0 0 {name=lw6b lab=VDDIO}
+C {lab_pin.sym} 420 -170 0 0 {name=lw6c lab=W6}
+C {lab_pin.sym} 420 -200 0 0 {name=lw6d lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=MW7 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -230 0 0 {name=lw7a lab=W6}
+C {lab_pin.sym} 480 -200 0 0 {name=lw7b lab=VDDIO}
+C {lab_pin.sym} 520 -170 0 0 {name=lw7c lab=W7}
+C {lab_pin.sym} 520 -200 0 0 {name=lw7d lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MW8 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 0 {name=lw8a lab=W7}
+C {lab_pin.sym} 580 -200 0 0 {name=lw8b lab=VDDIO}
+C {lab_pin.sym} 620 -170 0 0 {name=lw8c lab=VSS}
+C {lab_pin.sym} 620 -200 0 0 {name=lw8d lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -300 0 0 {name=MI l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l77 lab=Z}
 C {lab_pin.sym} 680 -300 0 0 {name=l78 lab=Y}
 C {lab_pin.sym} 720 -270 0 0 {name=l79 lab=VSS}
