@@ -1,47 +1,50 @@
-* drift: the whole circuit, temperature swept -40 to 125 C in the deck (DC, each point from the last),
-* low range and then high range. Prints (through meas/post.tcl) drift_low_pct and drift_high_pct,
-* (max - min) / I(27 C) of the four-output mean; no figure where an output leaves 0.6 to 1.5 V or the
-* core has not started at either end.
+* drift: the whole circuit at 13 temperatures from -40 to 125 C, each from its own power-up transient
+* (rails up, EN high, low range settled, RANGE high, high range settled), so that every point is a
+* started core and none leans on a DC solution of the self-biased loop (docs/failures.md, 6 and 15).
+* Prints (through meas/post.tcl) drift_low_pct and drift_high_pct, (max - min) / I(27 C) of the
+* four-output mean; no figure where an output leaves 0.6 to 1.5 V or the core has not started at
+* either end.
 .include ../top/iref_top.spice
 .include fixture.spice
-.csparam vcore_c = {vcore}
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Xl0 out0 vload bench_load
 Xl1 out1 vload bench_load
 Xl2 out2 vload bench_load
 Xl3 out3 vload bench_load
-Vrail vrail_src 0 {vdd}
-Vcore vcore_src 0 {vcore}
-Ven en_logic 0 {vcore}
-Vrg range_logic 0 0
+* as the main bench: VDD (core) up in 2 us, VDDIO up from 1 us to 11 us, EN at 12 us, RANGE high at 50 us
+Vrail vrail_src 0 pwl(0 0 1u 0 11u {vdd})
+Vcore vcore_src 0 pwl(0 0 2u {vcore})
+Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore})
+Vrg range_logic 0 pwl(0 0 50u 0 50.02u {vcore})
 .control
-* the operating point by a 100 us transient with the supplies on (ngspice's optran): Newton alone does
-* not converge for the whole circuit, and the default 10 us transient leaves the loop unsettled
-optran 1 1 1 100n 100u 0
-dc temp -40 125 5
-alter vrg dc = $&vcore_c
-dc temp -40 125 5
-set wr_singlescale
-set wr_vecnames
-let il0 = dc1.i(v.xl0.vs)
-let il1 = dc1.i(v.xl1.vs)
-let il2 = dc1.i(v.xl2.vs)
-let il3 = dc1.i(v.xl3.vs)
-let ih0 = dc2.i(v.xl0.vs)
-let ih1 = dc2.i(v.xl1.vs)
-let ih2 = dc2.i(v.xl2.vs)
-let ih3 = dc2.i(v.xl3.vs)
-let vl0 = dc1.v(out0)
-let vl1 = dc1.v(out1)
-let vl2 = dc1.v(out2)
-let vl3 = dc1.v(out3)
-let vh0 = dc2.v(out0)
-let vh1 = dc2.v(out1)
-let vh2 = dc2.v(out2)
-let vh3 = dc2.v(out3)
-let va_l = dc1.v(xdut.xloop.va)
-let va_h = dc2.v(xdut.xloop.va)
-wrdata drift.txt il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h
+save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va)
+* the table, one row a temperature: window means of each output's current and voltage, and of VA
+echo "temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h" > drift.txt
+foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+  option temp=$t
+  tran 20n 90u 0 50n
+  * low range settled by 40 us (EN at 12 us), high range by 80 us (RANGE at 50 us)
+  meas tran il0 avg i(v.xl0.vs) from=40u to=50u
+  meas tran il1 avg i(v.xl1.vs) from=40u to=50u
+  meas tran il2 avg i(v.xl2.vs) from=40u to=50u
+  meas tran il3 avg i(v.xl3.vs) from=40u to=50u
+  meas tran ih0 avg i(v.xl0.vs) from=80u to=90u
+  meas tran ih1 avg i(v.xl1.vs) from=80u to=90u
+  meas tran ih2 avg i(v.xl2.vs) from=80u to=90u
+  meas tran ih3 avg i(v.xl3.vs) from=80u to=90u
+  meas tran vl0 avg v(out0) from=40u to=50u
+  meas tran vl1 avg v(out1) from=40u to=50u
+  meas tran vl2 avg v(out2) from=40u to=50u
+  meas tran vl3 avg v(out3) from=40u to=50u
+  meas tran vh0 avg v(out0) from=80u to=90u
+  meas tran vh1 avg v(out1) from=80u to=90u
+  meas tran vh2 avg v(out2) from=80u to=90u
+  meas tran vh3 avg v(out3) from=80u to=90u
+  meas tran va_l avg v(xdut.xloop.va) from=40u to=50u
+  meas tran va_h avg v(xdut.xloop.va) from=80u to=90u
+  echo "$t $&il0 $&il1 $&il2 $&il3 $&ih0 $&ih1 $&ih2 $&ih3 $&vl0 $&vl1 $&vl2 $&vl3 $&vh0 $&vh1 $&vh2 $&vh3 $&va_l $&va_h" >> drift.txt
+  destroy all
+end
 echo "tref 27" > drift.par
 echo "win_lo 0.6" >> drift.par
 echo "win_hi 1.5" >> drift.par

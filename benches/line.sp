@@ -10,8 +10,9 @@ Xl0 out0 vload bench_load
 Xl1 out1 vload bench_load
 Xl2 out2 vload bench_load
 Xl3 out3 vload bench_load
-* the sweep starts at 3.6 V, where the operating-point guesses below are made
-Vrail vrail_src 0 3.6
+* the rail at the corner's {vdd}; the sweeps below cover 2.7 to 3.6 V at every corner, from 3.6 V down,
+* each first point by the transient operating point
+Vrail vrail_src 0 {vdd}
 Vcore vcore_src 0 {vcore}
 Ven en_logic 0 {vcore}
 Vrg range_logic 0 0

@@ -32,33 +32,57 @@ echo "dvab_mv = $&dvab_mv"
 echo "ota_tail_v = $&tail"
 echo "ota_out_v = $&oout"
 echo "ota_margin_v = $&ota_margin"
+* sat_min_mv: the least |VDS| - |VDS(sat)| over every device listed below (project row dr1_saturated)
+let smin = 1e9
 foreach d xmp0a xmp0b xmaa xmab xmba xmbb xmt xmra xmrb xmc
   let s = (abs(@n.xdut.xloop.xcore.{$d}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xloop.xcore.{$d}.nsg13_hv_pmos[vdss])) * 1e3
+  if s < smin
+    let smin = s
+  end
   echo "sat_core_{$d}_mv = $&s"
 end
 foreach d xmd1 xmd2
   let s = (@n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+  if s < smin
+    let smin = s
+  end
   echo "sat_core_{$d}_mv = $&s"
 end
 foreach d xm1 xm2
   let s = (abs(@n.xdut.xloop.xota.{$d}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xloop.xota.{$d}.nsg13_hv_pmos[vdss])) * 1e3
+  if s < smin
+    let smin = s
+  end
   echo "sat_ota_{$d}_mv = $&s"
 end
 foreach d xm3 xm4
   let s = (@n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+  if s < smin
+    let smin = s
+  end
   echo "sat_ota_{$d}_mv = $&s"
 end
 foreach d xms3 xmst xmc1
   let s = (abs(@n.xdut.xloop.xsu.{$d}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xloop.xsu.{$d}.nsg13_hv_pmos[vdss])) * 1e3
+  if s < smin
+    let smin = s
+  end
   echo "sat_su_{$d}_mv = $&s"
 end
 foreach d xml1
   let s = (@n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+  if s < smin
+    let smin = s
+  end
   echo "sat_su_{$d}_mv = $&s"
 end
 foreach d xmk0 xmn0 xmbc xmk0_0 xmn0_0 xmk0_4 xmn0_4 xmk1_0 xmn1_0 xmk1_4 xmn1_4 xmk2_0 xmn2_0 xmk2_4 xmn2_4 xmk3_0 xmn3_0 xmk3_4 xmn3_4
   let s = (@n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+  if s < smin
+    let smin = s
+  end
   echo "sat_mir_{$d}_mv = $&s"
 end
+echo "sat_min_mv = $&smin"
 .endc
 .end

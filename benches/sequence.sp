@@ -16,6 +16,9 @@
 .csparam t_d = {td}
 .csparam t_e = {te}
 .csparam t_r = {tramp}
+* largest time step: 10 ns on the 1 us ramps (ngspice stops at Q1 with 'timestep too small' as VDDIO
+* returns in 1 us with VDD absent, at ss and ff, with 100 ns: docs/failures.md, 15), 100 ns otherwise
+.csparam t_max = {min(100n, tramp/100)}
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Xl0 out0 vload bench_load
 Xl1 out1 vload bench_load
@@ -31,7 +34,7 @@ Vrg range_logic 0 0
 .control
 save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs)
 let tstop = t_e + 66e-6
-tran 20n $&tstop 0 100n
+tran 20n $&tstop 0 $&t_max
 set wr_singlescale
 set wr_vecnames
 let iout0 = i(v.xl0.vs)

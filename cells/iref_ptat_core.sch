@@ -94,20 +94,20 @@ C {lab_pin.sym} -80 -280 0 0 {name=l49 lab=VA}
 C {lab_pin.sym} -120 -250 0 0 {name=l50 lab=VA}
 C {lab_pin.sym} -80 -220 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} -80 -250 0 0 {name=l52 lab=VSS}
-T {R1: 4 series units of the rppd unit segment (w 0.5u, l 34u, about 17.6 kOhm each),
-R1 about 70 kOhm: I_PTAT = VT ln(8) / R1, about 0.76 uA at 27 C. Drawn as two halves.
+T {R1: 4 series units of the rppd unit segment (w 0.5u, l 33.4u, about 17.3 kOhm each),
+R1 about 69 kOhm: I_PTAT = VT ln(8) / R1, about 0.78 uA at 27 C; the length sets 2.0 uA at tt.
 The same unit builds R2A and R2B (32 units each, iref_ctat_pair), so R2/R1 = 8 is a unit count;
-the ratio was chosen by the drift bench (0.4% bow at tt on the forced-current core).} 100 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 -260 0 0 {name=R1a w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+the ratio was chosen by the drift bench on the whole circuit (0.40% bow at tt, ends level).} 100 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 -260 0 0 {name=R1a w=0.5e-6 l=33.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -290 0 0 {name=l53 lab=VB}
 C {lab_pin.sym} 100 -230 0 0 {name=l54 lab=r1_1}
-C {sg13g2_pr/rppd.sym} 160 -260 0 0 {name=R1b w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 160 -260 0 0 {name=R1b w=0.5e-6 l=33.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -290 0 0 {name=l55 lab=r1_1}
 C {lab_pin.sym} 160 -230 0 0 {name=l56 lab=r1_2}
-C {sg13g2_pr/rppd.sym} 220 -260 0 0 {name=R1c w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 -260 0 0 {name=R1c w=0.5e-6 l=33.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -290 0 0 {name=l57 lab=r1_2}
 C {lab_pin.sym} 220 -230 0 0 {name=l58 lab=r1_3}
-C {sg13g2_pr/rppd.sym} 280 -260 0 0 {name=R1d w=0.5e-6 l=35.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 -260 0 0 {name=R1d w=0.5e-6 l=33.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 -290 0 0 {name=l59 lab=r1_3}
 C {lab_pin.sym} 280 -230 0 0 {name=l60 lab=Q2C}
 T {Q2a..Q2h: 8 separate units (never Nx), diode-connected, in series with R1 at VB} 100 -170 0 0 0.2 0.2 {}

@@ -3,7 +3,8 @@
 Each failure met while designing, with its cause and its fix. Figures are from ngspice runs of the
 schematic view (the `signoff sim` bench named, at the corner named), unless a line says otherwise.
 A limit still missed after three recorded attempts would be listed here with its attempts numbered
-and stay in signoff/pending; no limit is in that state now.
+and stay in signoff/pending; no limit of the specification is in that state now. One project row,
+settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
 
 ## Whole circuit
 
@@ -14,7 +15,8 @@ and stay in signoff/pending; no limit is in that state now.
    specification has every npn13G2 diode-connected for this reason. Fix: a diode-referred sense
    (design review DR2): four diode-connected npn13G2 at a copy current, compared with VA by a PMOS
    pair. Line then 0.006% (low) and 0.008% (high) at tt.
-2. **Drift 2.3% at tt with R2/R1 = 32/4 (drift bench; limit 3%, plan 1%).** Cause: the ratio came from
+2. **Drift 2.3% at tt with R2/R1 = 32/4 (drift bench as a DC sweep, whose figures item 17 found
+   unsound; limit 3%, plan 1%).** Cause: the ratio came from
    a forced-current core (equal ideal currents, 0.4% bow); in the whole circuit the current still rose
    with temperature by about 0.75% per R2 unit. Fix: R2 = 29 units (R2/R1 = 7.25) and the unit length
    35.5 um to put the current back at 2.0 uA; drift then 0.50% (low) and 0.22% (high) at tt.
@@ -32,13 +34,16 @@ and stay in signoff/pending; no limit is in that state now.
    kit's npn13G2 has self-heating on (selft=1); its thermal node stalls ngspice when a diode-connected
    unit carries no current (a known trap of the kit's model: it stalls at zero current or cold). Fix: every npn13G2 instance is
    simulated with selft=0; at 1 uA and 0.7 V the self-heating is 0.7 uW x 11 kK/W, under 0.01 K.
-6. **No DC operating point of the whole circuit (drift, line, stb, psr benches, tt).** Cause: with the
-   self-biased loop, two latches and the mirror's switches, Newton, gmin and source stepping and
-   ngspice's transient operating point all failed (the transients of main start from zero and were
-   never affected). Fix, in the benches only: operating-point guesses (.nodeset) on the loop, the
-   latches and the mirror's gate lines, and 10 GOhm from every node to ground (.option rshunt=1e10,
-   0.1 nA at 1 V); the line sweep starts at 3.6 V, where its guesses are made. Each of those benches
-   still checks that the core has started.
+6. **No DC operating point of the whole circuit (drift, line, compliance, stb, psr benches).** Cause:
+   with the self-biased loop, two latches and the mirror's switches, Newton, gmin and source stepping
+   all fail. Attempt 1: operating-point guesses (.nodeset) and 10 GOhm from every node to ground;
+   it held at tt only. Attempt 2: ngspice's transient operating point (optran, 100 us with the
+   supplies on): line, stb and psr hold at tt and ff, but at ss_2v7_m40c the transient stops at Q1
+   with 'timestep too small' and NaN node voltages, with and without a supply ramp, a 10 or 20 ns
+   step, or vntol 10 uV (scratch runs of the stb deck). Attempt 3: drift and compliance no longer
+   need a DC solution: each temperature is its own power-up transient, as in the main bench
+   (items 15 and 16), and both run at every corner. Still open: stb and psr need an AC operating
+   point, and have none at ss_2v7_m40c (listed in signoff/pending with the figures at tt and ff).
 
 ## Output mirror (iref_out_mirror)
 
@@ -63,3 +68,50 @@ and stay in signoff/pending; no limit is in that state now.
     capacitors that wake both latches in the off state.
 13. **Detector pull-up 205 nA at ff, -40 C, 3.6 V (block bench; aim 0.2 uA).** Fix: seven 0.3u / 40u
     devices in series instead of six: 176 nA.
+
+## Start-up and solver (whole circuit, continued)
+
+14. **Start-up slow to release at -40 C (startup bench, ss_2v7_m40c).** Cause: the weak static
+    pull-down of the comparator output Y (four 0.3u / 80u in series), which sets the kick's default,
+    was too strong against the comparator at -40 C. Fix: eight 0.3u / 80u in series (about 0.12 uA)
+    and the inverter MI at 2u / 1u; settle then 18.9 us (low) and 19.0 us (high) at ss_2v7_m40c on
+    the 1 us ramp, against 20 us (`signoff sim signoff/iref.toml startup --corner ss_2v7_m40c`,
+    schematic, --samples 0).
+15. **Transient stopped with 'timestep too small' at Q1 (sequence bench, 1 us ramps).** Cause: VDDIO
+    returning in 1 us with VDD absent and the core off, Q1 near zero bias; the kit's VBIC npn13G2
+    rejects every step there. Attempt 1: gmin 10 pS (tt passed, ff did not, and it added 3 nA of
+    junction current to the off-state figure). Attempt 2: more Newton iterations per step
+    (itl4 = 200) and vntol 10 uV (below reltol x 0.65 V at every analog node): tt and ss passed,
+    ff did not; a pull-down on VA while disabled did not help either (scratch runs, not kept).
+    Fix: the largest time step of the sequence bench is tramp / 100 (10 ns) on the 1 us ramps and
+    100 ns on the 100 us ramps; all three corners complete, both ramps. The sign-off options keep
+    itl4 = 200 and vntol = 1e-5.
+16. **The compliance bench ran all three of its temperatures at the corner's (compliance bench).**
+    Cause: the deck set `temp` as a control-language variable (`set temp = -40`), which does not
+    reach the circuit; its three tables differed only through the DC sweeps' history. Fix: the bench
+    sets the circuit temperature (`option temp=-40`) and runs each temperature as its own power-up
+    transient, stepping out0 from 1.5 V to 0.6 V in 0.15 V steps; VA in each table (0.747 V at -40 C,
+    0.659 V at 27 C, 0.524 V at 125 C, tt) shows the temperature taken.
+17. **Drift 2.18% at tt, falling with temperature (drift bench as transients; limit 3%, stretch
+    1.5%).** Cause: R2/R1 = 29/4 had been chosen on the DC drift sweep, whose points each started
+    from the last and did not all hold a started core; with each temperature started afresh the
+    current fell by 2.2% from -40 to 125 C. Fix: R2 = 32 units (R2/R1 = 8) and the unit length
+    33.4 um to keep 2.0 uA: drift 0.40% (low) and 0.40% (high) at tt, 0.54% at ss_2v7_m40c and
+    0.45% at ff_3v6_125c, the bow's two ends level (a 31-unit trial gave 0.81%).
+18. **Start-up with mismatch at ss and -40 C: 8 of 40 samples over 20 us (project row
+    settle_ss_mismatch, startup bench, 20 samples at ss_2v7_m40c, both ramps; worst 32.0 us, sample 1,
+    1 us ramp, low range). Still open, listed in signoff/pending.** Cause, read from the nominal run's
+    waveforms: the rail's 1 us ramp couples the comparator output Y up to 1.1 V through the gates
+    of its weak pull-down stack (gates on VDDIO), and the 0.12 uA pull-down needs about 4 us to
+    bring it back below the inverter's threshold before the kick starts; then, with the kick on, the
+    OTA's output slews 0.8 V into CC (1.35 pF) on about 1 uA of tail current, about 10 us, and the
+    comparator releases only as the loop comes into balance. Attempt 1: item 14 (eight pull-down
+    devices, MI 2u / 1u): nominal 18.9 us. Attempt 2: OTA tail two units (2 uA) and CC 21u x 21u:
+    12.4 us nominal and 18.0 us for sample 1, but phase margin 37 deg at tt (stb bench; limit 55),
+    rejected. Attempt 3: OTA tail two units with CC 30u x 30u: 14.9 us nominal and 27.2 us for sample
+    1, phase margin 57.5 deg at tt and 60.4 deg at ff_3v6_125c; sample 1 still misses, and the
+    phase-margin spare falls from 11.5 to 2.5 deg, so the first cut stands (1 unit, 1.35 pF; phase
+    margin 67.4 deg at tt, build/all_stb). Runs: scratch copies of the startup bench's ss_2v7_m40c decks with the
+    changed netlists, and `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` on the changed
+    schematics. Next: a slew boost active only while the kick is on (a tail unit switched by Z), and
+    a pull-down stack whose gates do not couple Y to the rail.
