@@ -21,6 +21,7 @@ C {ipin.sym} -560 -330 0 0 {name=p6 lab=MD_G}
 C {opin.sym} -560 -300 0 0 {name=p7 lab=OTA_TAIL}
 C {opin.sym} -560 -270 0 0 {name=p8 lab=IREF}
 C {opin.sym} -560 -240 0 0 {name=p9 lab=ICAS}
+C {ipin.sym} -560 -210 0 0 {name=p10 lab=PGF}
 T {MP0a, MP0b: master, 2 units = 2 uA; L = 4u for low CLM and
 matching; VSG about 0.85 V at tt, so PG sits 0.85 V below VDDIO} -400 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -500 0 0 {name=MP0a l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -67,7 +68,8 @@ C {lab_pin.sym} 180 -500 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 220 -530 0 0 {name=l31 lab=VDDIO}
 C {lab_pin.sym} 220 -500 0 0 {name=l32 lab=VDDIO}
 T {MT: OTA tail, 1 unit (1 uA). MRa, MRb: output reference, 2 units (2 uA into IREF).
-MC: cascode-bias branch of the output mirror, 1 unit (1 uA into ICAS)} 300 -600 0 0 0.2 0.2 {}
+MC: cascode-bias branch of the output mirror, 1 unit (1 uA into ICAS).
+MR and MC sit outside the loop: their gates are PGF, PG filtered outside this block (supply rejection)} 300 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=MT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -470 0 0 {name=l33 lab=OTA_TAIL}
 C {lab_pin.sym} 280 -500 0 0 {name=l34 lab=PG}
@@ -75,17 +77,17 @@ C {lab_pin.sym} 320 -530 0 0 {name=l35 lab=VDDIO}
 C {lab_pin.sym} 320 -500 0 0 {name=l36 lab=VDDIO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -500 0 0 {name=MRa l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -470 0 0 {name=l37 lab=IREF}
-C {lab_pin.sym} 380 -500 0 0 {name=l38 lab=PG}
+C {lab_pin.sym} 380 -500 0 0 {name=l38 lab=PGF}
 C {lab_pin.sym} 420 -530 0 0 {name=l39 lab=VDDIO}
 C {lab_pin.sym} 420 -500 0 0 {name=l40 lab=VDDIO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -500 0 0 {name=MRb l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 0 {name=l41 lab=IREF}
-C {lab_pin.sym} 480 -500 0 0 {name=l42 lab=PG}
+C {lab_pin.sym} 480 -500 0 0 {name=l42 lab=PGF}
 C {lab_pin.sym} 520 -530 0 0 {name=l43 lab=VDDIO}
 C {lab_pin.sym} 520 -500 0 0 {name=l44 lab=VDDIO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -500 0 0 {name=MC l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 0 {name=l45 lab=ICAS}
-C {lab_pin.sym} 580 -500 0 0 {name=l46 lab=PG}
+C {lab_pin.sym} 580 -500 0 0 {name=l46 lab=PGF}
 C {lab_pin.sym} 620 -530 0 0 {name=l47 lab=VDDIO}
 C {lab_pin.sym} 620 -500 0 0 {name=l48 lab=VDDIO}
 T {Q1: 1 unit at VA (about 0.85 uA of the 2 uA; the rest is R2A's CTAT current)} -100 -330 0 0 0.2 0.2 {}

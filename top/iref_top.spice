@@ -16,7 +16,7 @@
 * control: VDD-level EN and RANGE to VDDIO levels, gated by the VDD-present detector (DR5)
 Xls VDDIO VDD VSS EN RANGE en_hv enb_hv rng_hv rngb_hv iref_ctrl_ls
 * Banba core: PTAT core with its PMOS mirror, CTAT pair, OTA, start-up
-Xcore VDDIO VSS va vb pg MD_G ota_tail iref icas iref_ptat_core
+Xcore VDDIO VSS va vb pg MD_G ota_tail iref icas pg iref_ptat_core
 Xctat va vb VSS iref_ctat_pair
 Xota VDDIO VSS va vb OTA_OUT ota_tail iref_ota
 Xsu VDDIO VSS va MD_G pg en_hv enb_hv iref_startup
