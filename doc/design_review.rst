@@ -3,7 +3,7 @@ Design review: cases that held for the plan
 
 Cases from a second reading of the plan (architecture and specification) that held, each in short,
 with what the design does about it and where it is shown. The first review's findings, DR1 to DR8,
-are in the review table, docs/review.md, which also lists these cases.
+are in the review table, doc/review.md, which also lists these cases.
 
 1. Power order and VDD loss were held by no row
 -----------------------------------------------

@@ -53,7 +53,7 @@ specification's, or the project's own row where marked (project).
 | quiescent | rail current, high range, tt | at most 30 uA | 12.23 uA | tt_3v3_27c | quiescent | met |
 | model_low, model_high | model against transistors | within 1% | none |  |  | open: not built (pending) |
 | psr_low, psr_high | supply rejection at 1 MHz (stretch) | at least 40 dB | 8.5 to 11.5 dB | ff / tt | psr | stretch missed; unmeasured at ss (pending) |
-| settle_ss_mismatch (project) | start-up, 20 mismatch samples, ss, both ramps | at most 20 us | 0 to 31.97 us, 8 of 40 over | ss_2v7_m40c | startup | open: missed (pending, docs/failures.md 18) |
+| settle_ss_mismatch (project) | start-up, 20 mismatch samples, ss, both ramps | at most 20 us | 0 to 31.97 us, 8 of 40 over | ss_2v7_m40c | startup | open: missed (pending, doc/failures.md 18) |
 | mismatch_mean (project) | four-output mean, each of 50 samples | 1.6 to 2.4 uA | 1.871 to 2.203 uA | tt_3v3_27c | mismatch | met |
 | seq_vdd_loss_off (project) | sum of 4 outputs after VDD falls, EN high | at most 10 nA | 0.18 to 4.65 nA | ff (1 us) | sequence | met |
 | seq_vdd_late_off (project) | sum of 4 outputs, VDDIO up, VDD absent | at most 10 nA | 0.04 to 1.47 nA | ff (100 us) | sequence | met |
@@ -86,5 +86,5 @@ that failed is on the pending list. While designing, one bench at one corner:
 | meas/ | the measurement (Tcl) that turns each deck's table into figures; see meas/README.md |
 | tests/ | tests of the measurement (test_meas.tcl, with inputs in tests/cases/) and of the generated schematic (test_generated.tcl) |
 | signoff/ | iref.toml (cells, benches, the project's rows), iref.limits.toml (the specification's locked limits, unchanged), pending |
-| docs/ | review.md (the design review's findings and what shows each fixed), failures.md (each design failure, cause and fix) |
+| doc/ | review.md (the design review's findings and what shows each fixed), failures.md (each design failure, cause and fix) |
 | doc/ | design_review.rst (cases of the second review of the plan that held) |
