@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------------
+# acop.tcl  AC benches about a settled transient
+# ----------------------------------------------------------------------------
+#
+#   tclsh benches/acop.tcl stb|psr      (a signoff command bench, from the project root)
+#
+# ngspice's own transient operating point stops at Q1 at ss_2v7_m40c, so each case runs twice:
+# a transient start of the circuit, then the same circuit with .nodeset from the transient's end,
+# whose operating point must agree with it within 1 mV at VA, VB, PG and the OTA output before the
+# AC runs are judged.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas/iref_meas.tcl]
+
+proc fail {msg} {
+    error $msg
+}
+
+proc env_path {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
+    return $::env($name)
+}
+
+# ---- bench table -------------------------------------------------------------
+# circuit file, probe nodes (VA VB PG OTA output) and cases {range_hi table}
+set benches {
+    stb {
+        circuit benches/stb_circuit.spi
+        probes  {xdut.va xdut.vb xdut.pg oo}
+        cases   {{1 stb}}
+    }
+    psr {
+        circuit benches/psr_circuit.spi
+        probes  {xdut.xloop.va xdut.xloop.vb xdut.xloop.pg xdut.ota_out}
+        cases   {{0 psr_low} {1 psr_high}}
+    }
+}
+set tolerance 1e-3
+
+# ---- decks -------------------------------------------------------------------
+proc deck_head {title range} {
+    return [join [list "* $title" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".param range_hi=$range" \
+        ".options method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
+        ".include [file join $::root $::circuit]"] \n]
+}
+
+# the transient start: rails, EN and RANGE as in the main bench, then 100 us to settle
+proc deck_start {range} {
+    return "[deck_head {transient start} $range]
+.control
+set filetype=ascii
+tran 20n 110u 109u 50n
+write start.raw
+quit
+.endc
+.end
+"
+}
+
+proc deck_ac {range table} {
+    set probes [join [lmap n $::probes { string cat "v($n)" }]]
+    return "[deck_head {AC about the transient's end} $range]
+.include nodeset.spi
+.control
+op
+set wr_singlescale
+set wr_vecnames
+wrdata op_$table.txt $probes
+[string map [list @table@ $table] [read_text [file join $::root benches/${::bench}_ac.ctl]]]
+quit
+.endc
+.end
+"
+}
+
+proc read_text {path} {
+    if {[catch {open $path r} f]} { fail "cannot read $path" }
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc write_text {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc run_ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} msg]} {
+        fail "ngspice $deck failed: [lindex [split $msg \n] 0] (log $log)"
+    }
+    if {[catch {exec grep -ciE "error|timestep too small|singular matrix|too few args" $log} n] == 0 && $n > 0} {
+        fail "ngspice $deck reported an error (log $log)"
+    }
+}
+
+# ---- the transient's last point, from an ASCII raw file ------------------------
+proc raw_last_point {path} {
+    set lines [split [read_text $path] \n]
+    set names {}
+    set i 0
+    set nvars -1
+    set state head
+    foreach line $lines {
+        switch $state {
+            head {
+                if {[regexp {^No\. Variables:\s*(\d+)} $line -> nvars]} { continue }
+                if {[string match Variables:* $line]} { set state vars; continue }
+            }
+            vars {
+                if {[string match Values:* $line]} { set state values; set point {}; continue }
+                lassign $line index name kind
+                lappend names $name $kind
+            }
+            values {
+                set fields [regexp -all -inline {\S+} $line]
+                if {[llength $fields] == 0} { continue }
+                if {[llength $point] == 0 || [llength $point] == $nvars} {
+                    if {[llength $fields] != 2} { fail "$path: garbled point line '$line'" }
+                    set point [list [lindex $fields 1]]
+                } else {
+                    if {[llength $fields] != 1} { fail "$path: garbled value line '$line'" }
+                    lappend point [lindex $fields 0]
+                }
+            }
+        }
+    }
+    if {$state ne "values" || $nvars <= 0 || [llength $names] != 2 * $nvars} { fail "$path: no table" }
+    if {[llength $point] != $nvars} { fail "$path: last point incomplete" }
+    set last {}
+    foreach {name kind} $names value $point {
+        if {![iref_meas::isnum $value]} { fail "$path: $name = '$value' is not a number" }
+        dict set last $name [list $kind $value]
+    }
+    return $last
+}
+
+# ---- the operating point, from a one-row wrdata table -----------------------
+proc read_op {path} {
+    set op {}
+    dict for {name values} [iref_meas::read_table $path] {
+        if {[llength $values] != 1} { fail "$path: want one row, not [llength $values]" }
+        dict set op $name [lindex $values 0]
+    }
+    return $op
+}
+
+# ---- the operating point against the transient, every probe within tolerance ---
+proc op_check {last op probes table tolerance} {
+    set lines {}
+    foreach node $probes {
+        set name v($node)
+        if {![dict exists $last $name]} { fail "$table: no node $name in the transient" }
+        if {![dict exists $op $name]} { fail "$table: no column $name in the operating point" }
+        set dev [expr {abs([dict get $op $name] - [lindex [dict get $last $name] 1])}]
+        lappend lines [format "opdev_%s_%s_mv = %.4f" $table [string map {. _} $node] [expr {$dev * 1e3}]]
+        if {$dev > $tolerance} {
+            fail "$table: the operating point lies [format %.3f [expr {$dev * 1e3}]] mV from the transient at $name (at most [expr {$tolerance * 1e3}] mV): no figure"
+        }
+    }
+    return $lines
+}
+
+# ---- main --------------------------------------------------------------------
+proc main {argv} {
+    global benches bench circuit probes root tolerance
+    if {[llength $argv] != 1 || ![dict exists $benches [lindex $argv 0]]} {
+        puts stderr "usage: tclsh benches/acop.tcl stb|psr"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    set circuit [dict get $benches $bench circuit]
+    set probes [dict get $benches $bench probes]
+    set dir [env_path SIGNOFF_DIR]
+    env_path SIGNOFF_HEADER
+    env_path SIGNOFF_NETLIST
+    cd $dir
+
+    set init {set num_threads=1}
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend init "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
+    }
+    write_text .spiceinit "[join $init \n]\n"
+
+    foreach case [dict get $benches $bench cases] {
+        lassign $case range table
+
+        # pass 1: transient start
+        write_text start_$table.sp [deck_start $range]
+        file delete -force start.raw
+        run_ngspice start_$table.sp start_$table.log
+        set last [raw_last_point start.raw]
+        set nodeset {}
+        dict for {name kv} $last {
+            lassign $kv kind value
+            if {$kind ne "voltage" || [string first # $name] >= 0} { continue }
+            lappend nodeset ".nodeset $name=$value"
+        }
+        write_text nodeset.spi "[join $nodeset \n]\n"
+
+        # pass 2: operating point from the nodeset, then AC
+        write_text ac_$table.sp [deck_ac $range $table]
+        run_ngspice ac_$table.sp ac_$table.log
+        foreach line [op_check $last [read_op op_$table.txt] $probes $table $tolerance] { puts $line }
+    }
+
+    # ---- figures -----------------------------------------------------------------
+    if {$bench eq "psr"} {
+        set par "fpsr 1e6\n"
+        foreach {table key} {psr_low idc_low psr_high idc_high} {
+            set rows [split [string trim [read_text $table.par]] \n]
+            foreach row $rows {
+                lassign $row k v
+                if {$k eq "vdd" && $table eq "psr_low"} { append par "vdd $v\n" }
+                if {$k eq "idc"} { append par "$key $v\n" }
+            }
+        }
+        write_text psr.par $par
+    }
+    if {[catch {exec tclsh [file join $root meas/post.tcl] $bench $dir 2>@1} out]} {
+        puts $out
+        fail "post.tcl $bench failed"
+    }
+    puts $out
+}
+
+# sourced by the tests: procedures only
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {main $::argv} msg]} {
+        puts stderr "acop: [lindex [split $msg \n] 0]"
+        exit 1
+    }
+}
