@@ -34,3 +34,8 @@ XP1 mid IN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XN2 OUT mid VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XP2 OUT mid VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends bench_buf
+*
+.subckt bench_hold OUT VHOLD
+* an output held at a fixed voltage (design review DR4); Vs is the ammeter, as in bench_load
+Vs VHOLD OUT 0
+.ends bench_hold
