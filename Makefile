@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist schematics symbols test check pending $(BENCHES:%=bench-%) clean
+.PHONY: all netlist schematics symbols test check pending crossings montecarlo $(BENCHES:%=bench-%) clean
 all: netlist
 	signoff sim signoff/iref.toml main --corner tt_3v3_27c
 
@@ -67,6 +67,14 @@ check: netlist test
 
 pending:
 	@cat signoff/pending
+
+# outside CI: the crossings and the long Monte Carlo, each written to its record in doc/
+CORES ?= 4
+crossings: netlist
+	tclsh sweeps/record.tcl crossings $(CORES)
+
+montecarlo: netlist
+	tclsh sweeps/record.tcl montecarlo $(CORES)
 
 $(BENCHES:%=bench-%): bench-%: netlist
 	signoff sim signoff/iref.toml $* --corner $(CORNER)
