@@ -1,0 +1,472 @@
+# ----------------------------------------------------------------------------
+# rules.tcl  LU.b and wide-metal spacing, measured on GDS
+# ----------------------------------------------------------------------------
+#
+#   tclsh meas/rules.tcl FILE.gds ?FILE.gds ...?
+#
+# Prints, for each file, lub_worst_um (the farthest point of any N+ area outside a well from its
+# nearest substrate tie) and widemetal_worst_um (the least margin of a wide-metal space), then one
+# line for each violation. Exits 1 on any violation, 2 on a file that can't be read.
+#
+# Layers and derivations follow the kit's DRC deck: N+ Activ = Activ not pSD (not nSD block),
+# pwell = not NWell (not PWell block), tie = Activ and pSD in pwell. Shapes are Manhattan; every
+# polygon is cut into rectangles, and rectangles of one layer that abut with the same span are
+# joined again before widths are taken.
+
+namespace eval rules {
+    # layer/datatype
+    variable layer
+    array set layer {
+        activ    1/0    psd      14/0   nsdblock 7/21   nwell    31/0   pwellblock 46/21
+        metal1   8/0    metal2   10/0   metal3   30/0   metal4   50/0   metal5   67/0
+        topmetal2 134/0
+    }
+
+    # rule values, um: layer, least width of a wide line, least run, least space
+    variable wide_rules {
+        {metal1    0.3   1.0   0.22}
+        {metal2    0.39  1.0   0.24}
+        {metal3    0.39  1.0   0.24}
+        {metal4    0.39  1.0   0.24}
+        {metal5    0.39  1.0   0.24}
+        {metal1    10.0  10.0  0.6}
+        {metal2    10.0  10.0  0.6}
+        {metal3    10.0  10.0  0.6}
+        {metal4    10.0  10.0  0.6}
+        {metal5    10.0  10.0  0.6}
+        {topmetal2 5.0   50.0  5.0}
+    }
+    variable lub_max 20.0
+    variable lub_step 0.1
+}
+
+# ---- GDS reading -------------------------------------------------------------
+
+proc rules::real8 {hi lo} {
+    if {$hi == 0 && $lo == 0} { return 0.0 }
+    set sign [expr {($hi >> 31) & 1 ? -1.0 : 1.0}]
+    set exponent [expr {(($hi >> 24) & 0x7f) - 64}]
+    set mantissa [expr {(($hi & 0xffffff) * 4294967296.0 + $lo) / 72057594037927936.0}]
+    return [expr {$sign * $mantissa * pow(16.0, $exponent)}]
+}
+
+# Returns dict: dbu_um, cells (name -> list of elements), top
+proc rules::read_gds {path} {
+    if {![file readable $path]} { error "$path: cannot read" }
+    set f [open $path rb]
+    set data [read $f]
+    close $f
+    set size [string length $data]
+    if {$size < 4} { error "$path: not a GDS file" }
+    binary scan $data @0SuSu first kind
+    if {$kind != 0x0002} { error "$path: not a GDS file (no HEADER record)" }
+
+    set pos 0
+    set cells {}
+    set order {}
+    set refs {}
+    set dbu_um ""
+    set cell ""
+    set element {}
+    set ended 0
+    while {$pos < $size} {
+        if {$pos + 4 > $size} { error "$path: truncated record at byte $pos" }
+        binary scan $data @${pos}Sucucu length type dtype
+        if {$length < 4 || $pos + $length > $size} { error "$path: garbled record at byte $pos" }
+        set body [string range $data [expr {$pos + 4}] [expr {$pos + $length - 1}]]
+        incr pos $length
+        switch -- $type {
+            3 {
+                binary scan $body IuIuIuIu a b c d
+                set dbu_um [expr {[real8 $c $d] * 1e6}]
+            }
+            5 { set cell "" }
+            6 {
+                set cell [string trimright $body "\0"]
+                dict set cells $cell {}
+                lappend order $cell
+            }
+            7 { set cell "" }
+            8 - 9 - 10 - 11 - 45 { set element [dict create kind $type] }
+            13 { binary scan $body Su l; dict set element layer $l }
+            14 { binary scan $body Su d; dict set element datatype $d }
+            46 { binary scan $body Su d; dict set element datatype $d }
+            15 { binary scan $body I w; dict set element width $w }
+            33 { binary scan $body Su p; dict set element pathtype $p }
+            16 { binary scan $body I* xy; dict set element xy $xy }
+            18 { dict set element sname [string trimright $body "\0"]; lappend refs [string trimright $body "\0"] }
+            19 { binary scan $body SuSu c r; dict set element colrow [list $c $r] }
+            26 { binary scan $body Su s; dict set element reflect [expr {($s & 0x8000) != 0}] }
+            27 { binary scan $body IuIu a b; dict set element mag [real8 $a $b] }
+            28 { binary scan $body IuIu a b; dict set element angle [real8 $a $b] }
+            17 {
+                if {$cell eq ""} { error "$path: element outside a cell" }
+                if {[dict exists $element kind]} { dict lappend cells $cell $element }
+                set element {}
+            }
+            4 { set ended 1; break }
+        }
+    }
+    if {!$ended} { error "$path: no ENDLIB (truncated file)" }
+    if {$dbu_um eq "" || $dbu_um <= 0} { error "$path: no UNITS record" }
+    set tops [lmap c $order { if {$c in $refs} continue; set c }]
+    if {[llength $tops] != 1} { error "$path: [llength $tops] top cells ([join $tops {, }]), want one" }
+    return [dict create dbu_um $dbu_um cells $cells top [lindex $tops 0]]
+}
+
+# ---- flattening --------------------------------------------------------------
+
+# transform {reflect angle dx dy} applied to a point: reflect about x, rotate, translate
+proc rules::apply {t x y} {
+    lassign $t reflect angle dx dy
+    if {$reflect} { set y [expr {-$y}] }
+    switch -- $angle {
+        0   { set u $x; set v $y }
+        90  { set u [expr {-$y}]; set v $x }
+        180 { set u [expr {-$x}]; set v [expr {-$y}] }
+        270 { set u $y; set v [expr {-$x}] }
+        default { error "angle $angle is not a multiple of 90 degrees" }
+    }
+    return [list [expr {$u + $dx}] [expr {$v + $dy}]]
+}
+
+# outer after inner: a point in the child goes through inner, then outer
+proc rules::compose {outer inner} {
+    lassign $inner r1 a1 x1 y1
+    lassign $outer r2 a2 x2 y2
+    set angle [expr {$r2 ? (360 - $a1) % 360 : $a1}]
+    set angle [expr {($angle + $a2) % 360}]
+    lassign [apply $outer $x1 $y1] dx dy
+    return [list [expr {$r1 ^ $r2}] $angle $dx $dy]
+}
+
+proc rules::ref_transform {element dx dy} {
+    if {[dict exists $element mag] && abs([dict get $element mag] - 1.0) > 1e-9} {
+        error "magnified reference to [dict get $element sname]"
+    }
+    set angle 0
+    if {[dict exists $element angle]} {
+        set angle [expr {round([dict get $element angle]) % 360}]
+        if {abs([dict get $element angle] - round([dict get $element angle])) > 1e-6} {
+            error "reference to [dict get $element sname] at a non-integer angle"
+        }
+    }
+    set reflect [expr {[dict exists $element reflect] ? [dict get $element reflect] : 0}]
+    return [list $reflect $angle $dx $dy]
+}
+
+# rectangles {x1 y1 x2 y2} (DBU) of a Manhattan polygon, cut into horizontal slabs
+proc rules::polygon_rects {pts} {
+    set n [expr {[llength $pts] / 2}]
+    if {[lindex $pts 0] == [lindex $pts end-1] && [lindex $pts 1] == [lindex $pts end]} { incr n -1 }
+    set edges {}
+    set ys {}
+    for {set i 0} {$i < $n} {incr i} {
+        set j [expr {($i + 1) % $n}]
+        set xa [lindex $pts [expr {2 * $i}]]; set ya [lindex $pts [expr {2 * $i + 1}]]
+        set xb [lindex $pts [expr {2 * $j}]]; set yb [lindex $pts [expr {2 * $j + 1}]]
+        if {$xa != $xb && $ya != $yb} { error "polygon edge ($xa,$ya)-($xb,$yb) is not Manhattan" }
+        if {$xa == $xb && $ya != $yb} {
+            lappend edges [list $xa [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
+        }
+        lappend ys $ya
+    }
+    set ys [lsort -integer -unique $ys]
+    set rects {}
+    foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        set mid [expr {($y1 + $y2) / 2.0}]
+        set xs [lsort -integer [lmap e $edges {
+            lassign $e x lo hi
+            if {$lo < $mid && $mid < $hi} { set x } else continue
+        }]]
+        if {[llength $xs] % 2} { error "open polygon" }
+        foreach {xa xb} $xs { if {$xb > $xa} { lappend rects [list $xa $y1 $xb $y2] } }
+    }
+    return $rects
+}
+
+proc rules::path_rects {element} {
+    set xy [dict get $element xy]
+    set w [expr {[dict exists $element width] ? abs([dict get $element width]) : 0}]
+    set type [expr {[dict exists $element pathtype] ? [dict get $element pathtype] : 0}]
+    if {$type ni {0 2}} { error "path type $type" }
+    set ext [expr {$type == 2 ? $w / 2 : 0}]
+    set h [expr {$w / 2}]
+    set rects {}
+    foreach {xa ya} [lrange $xy 0 end-2] {xb yb} [lrange $xy 2 end] {
+        if {$xa == $xb} {
+            lappend rects [list [expr {$xa - $h}] [expr {min($ya, $yb) - $ext}] [expr {$xa + $h}] [expr {max($ya, $yb) + $ext}]]
+        } elseif {$ya == $yb} {
+            lappend rects [list [expr {min($xa, $xb) - $ext}] [expr {$ya - $h}] [expr {max($xa, $xb) + $ext}] [expr {$ya + $h}]]
+        } else {
+            error "path segment ($xa,$ya)-($xb,$yb) is not Manhattan"
+        }
+    }
+    return $rects
+}
+
+# Flat rectangles (DBU) of the wanted layers: dict layer/datatype -> list
+proc rules::flatten {gds wanted} {
+    set out {}
+    foreach key $wanted { dict set out $key {} }
+    flatten_cell $gds [dict get $gds top] {0 0 0 0} $wanted out 0
+    return $out
+}
+
+proc rules::flatten_cell {gds name t wanted outvar depth} {
+    upvar 1 $outvar out
+    if {$depth > 50} { error "references nest deeper than 50 (a loop?)" }
+    if {![dict exists $gds cells $name]} { error "reference to a missing cell $name" }
+    foreach element [dict get $gds cells $name] {
+        set kind [dict get $element kind]
+        if {$kind in {8 9}} {
+            set key [dict get $element layer]/[dict get $element datatype]
+            if {$key ni $wanted} { continue }
+            set local [expr {$kind == 8 ? [polygon_rects [dict get $element xy]] : [path_rects $element]}]
+            foreach r $local {
+                lassign $r x1 y1 x2 y2
+                lassign [apply $t $x1 $y1] u1 v1
+                lassign [apply $t $x2 $y2] u2 v2
+                dict lappend out $key [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
+            }
+        } elseif {$kind == 10} {
+            lassign [dict get $element xy] dx dy
+            flatten_cell $gds [dict get $element sname] [compose $t [ref_transform $element $dx $dy]] $wanted out [expr {$depth + 1}]
+        } elseif {$kind == 11} {
+            lassign [dict get $element colrow] cols rows
+            lassign [dict get $element xy] x0 y0 xc yc xr yr
+            set base [ref_transform $element 0 0]
+            for {set c 0} {$c < $cols} {incr c} {
+                for {set r 0} {$r < $rows} {incr r} {
+                    set dx [expr {$x0 + $c * ($xc - $x0) / $cols + $r * ($xr - $x0) / $rows}]
+                    set dy [expr {$y0 + $c * ($yc - $y0) / $cols + $r * ($yr - $y0) / $rows}]
+                    flatten_cell $gds [dict get $element sname] [compose $t [lreplace $base 2 3 $dx $dy]] $wanted out [expr {$depth + 1}]
+                }
+            }
+        }
+    }
+}
+
+# ---- rectangle sets ----------------------------------------------------------
+
+proc rules::overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
+}
+
+# a minus every rectangle of bs: a list of rectangles
+proc rules::subtract {a bs} {
+    set pieces [list $a]
+    foreach b $bs {
+        set next {}
+        foreach p $pieces {
+            if {![overlaps $p $b]} { lappend next $p; continue }
+            lassign $p x1 y1 x2 y2
+            lassign $b bx1 by1 bx2 by2
+            if {$by1 > $y1} { lappend next [list $x1 $y1 $x2 $by1] }
+            if {$by2 < $y2} { lappend next [list $x1 $by2 $x2 $y2] }
+            set cy1 [expr {max($y1, $by1)}]
+            set cy2 [expr {min($y2, $by2)}]
+            if {$bx1 > $x1} { lappend next [list $x1 $cy1 $bx1 $cy2] }
+            if {$bx2 < $x2} { lappend next [list $bx2 $cy1 $x2 $cy2] }
+        }
+        set pieces $next
+    }
+    return $pieces
+}
+
+proc rules::intersect {as bs} {
+    set out {}
+    foreach a $as {
+        lassign $a ax1 ay1 ax2 ay2
+        foreach b $bs {
+            if {![overlaps $a $b]} { continue }
+            lassign $b bx1 by1 bx2 by2
+            lappend out [list [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}] [expr {min($ax2, $bx2)}] [expr {min($ay2, $by2)}]]
+        }
+    }
+    return $out
+}
+
+proc rules::minus {as bs} {
+    set out {}
+    foreach a $as {
+        set near [lmap b $bs { if {[overlaps $a $b]} { set b } else continue }]
+        lappend out {*}[subtract $a $near]
+    }
+    return $out
+}
+
+# join rectangles that abut with the same span, until none does
+proc rules::join_abutting {rects} {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set rects [lsort -unique $rects]
+        set n [llength $rects]
+        set used [lrepeat $n 0]
+        set out {}
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $used $i]} { continue }
+            lassign [lindex $rects $i] x1 y1 x2 y2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                if {[lindex $used $j]} { continue }
+                lassign [lindex $rects $j] u1 v1 u2 v2
+                if {$x1 == $u1 && $x2 == $u2 && ($y2 == $v1 || $v2 == $y1)} {
+                    set y1 [expr {min($y1, $v1)}]; set y2 [expr {max($y2, $v2)}]
+                    lset used $j 1; set changed 1
+                } elseif {$y1 == $v1 && $y2 == $v2 && ($x2 == $u1 || $u2 == $x1)} {
+                    set x1 [expr {min($x1, $u1)}]; set x2 [expr {max($x2, $u2)}]
+                    lset used $j 1; set changed 1
+                }
+            }
+            lappend out [list $x1 $y1 $x2 $y2]
+        }
+        set rects $out
+    }
+    return $rects
+}
+
+proc rules::point_rect_distance {x y r} {
+    lassign $r x1 y1 x2 y2
+    set dx [expr {$x < $x1 ? $x1 - $x : ($x > $x2 ? $x - $x2 : 0.0)}]
+    set dy [expr {$y < $y1 ? $y1 - $y : ($y > $y2 ? $y - $y2 : 0.0)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# ---- LU.b ----------------------------------------------------------------------
+
+# Returns {worst_um {x_um y_um}}: the farthest point of any N+ area in pwell from its nearest tie,
+# sampled on a grid of lub_step um and at every corner; worst is -1 with no N+ area.
+proc rules::lub {flat dbu_um} {
+    variable layer
+    variable lub_step
+    set activ [dict get $flat $layer(activ)]
+    set psd [dict get $flat $layer(psd)]
+    set wells [concat [dict get $flat $layer(nwell)] [dict get $flat $layer(pwellblock)]]
+    set nplus [minus [minus [minus $activ $psd] [dict get $flat $layer(nsdblock)]] $wells]
+    set ties [minus [intersect $activ $psd] $wells]
+    set worst -1.0
+    set where {}
+    set step [expr {max(1, int(round($lub_step / $dbu_um)))}]
+    foreach r $nplus {
+        lassign $r x1 y1 x2 y2
+        set xs [list $x2]
+        for {set x $x1} {$x < $x2} {incr x $step} { lappend xs $x }
+        set ysl [list $y2]
+        for {set y $y1} {$y < $y2} {incr y $step} { lappend ysl $y }
+        foreach x $xs {
+            foreach y $ysl {
+                set d Inf
+                foreach t $ties { set d [expr {min($d, [point_rect_distance $x $y $t])}] }
+                if {$d > $worst} { set worst $d; set where [list [expr {$x * $dbu_um}] [expr {$y * $dbu_um}]] }
+            }
+        }
+    }
+    if {$worst == Inf} { return [list Inf $where] }
+    return [list [expr {$worst < 0 ? -1.0 : $worst * $dbu_um}] $where]
+}
+
+# ---- wide-metal spacing ----------------------------------------------------------
+
+# Every pair on one layer, one of them wide, facing over a run above the rule's, closer than its
+# space. Returns {worst_margin_um violations}; worst is Inf when no pair is subject to a rule.
+proc rules::wide_metal {flat dbu_um} {
+    variable layer
+    variable wide_rules
+    set worst Inf
+    set violations {}
+    set joined {}
+    foreach rule $wide_rules {
+        lassign $rule name wmin runmin space
+        if {![dict exists $joined $name]} { dict set joined $name [join_abutting [dict get $flat $layer($name)]] }
+        set rects [dict get $joined $name]
+        set w [expr {$wmin / $dbu_um}]
+        set run [expr {$runmin / $dbu_um}]
+        set s [expr {$space / $dbu_um}]
+        set n [llength $rects]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+            if {min($ax2 - $ax1, $ay2 - $ay1) <= $w} { continue }
+            for {set j 0} {$j < $n} {incr j} {
+                if {$i == $j} { continue }
+                lassign [lindex $rects $j] bx1 by1 bx2 by2
+                set gx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set gy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                if {$gx > 0 && $gy < 0} {
+                    set gap $gx
+                    set overlap [expr {min($ay2, $by2) - max($ay1, $by1)}]
+                } elseif {$gy > 0 && $gx < 0} {
+                    set gap $gy
+                    set overlap [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+                } else {
+                    continue
+                }
+                if {$overlap <= $run} { continue }
+                set margin [expr {($gap - $s) * $dbu_um}]
+                if {$margin < $worst} { set worst $margin }
+                if {$gap < $s} {
+                    lappend violations [format "%s: space %.3f um < %.3f um beside a line %.3f um wide over %.3f um at (%.3f, %.3f)" \
+                        $name [expr {$gap * $dbu_um}] $space [expr {min($ax2 - $ax1, $ay2 - $ay1) * $dbu_um}] \
+                        [expr {$overlap * $dbu_um}] [expr {$ax1 * $dbu_um}] [expr {$ay1 * $dbu_um}]]
+                }
+            }
+        }
+    }
+    return [list $worst [lsort -unique $violations]]
+}
+
+# ---- one file ----------------------------------------------------------------
+
+# Returns {lines failed}
+proc rules::check_file {path} {
+    variable layer
+    variable lub_max
+    set gds [read_gds $path]
+    set dbu_um [dict get $gds dbu_um]
+    set flat [flatten $gds [lmap k [array names layer] { set layer($k) }]]
+    set block [file rootname [file tail $path]]
+    set lines {}
+    set failed 0
+
+    lassign [lub $flat $dbu_um] worst where
+    if {$worst < 0} {
+        lappend lines "$block: LU.b: no N+ area outside a well"
+    } else {
+        lappend lines [format "%s_lub_worst_um = %.3f" $block $worst]
+        if {$worst > $lub_max} {
+            lappend lines [format "%s: LU.b: N+ at (%.3f, %.3f) lies %.3f um from the nearest substrate tie (at most %.1f)" \
+                $block {*}$where $worst $lub_max]
+            set failed 1
+        }
+    }
+
+    lassign [wide_metal $flat $dbu_um] margin violations
+    if {$margin == Inf} {
+        lappend lines "$block: wide metal: no wide line faces another"
+    } else {
+        lappend lines [format "%s_widemetal_worst_um = %.3f" $block $margin]
+    }
+    foreach v $violations { lappend lines "$block: wide metal: $v"; set failed 1 }
+    return [list $lines $failed]
+}
+
+# ---- main --------------------------------------------------------------------
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] == 0} {
+        puts stderr "usage: tclsh meas/rules.tcl FILE.gds ?FILE.gds ...?"
+        exit 2
+    }
+    set status 0
+    foreach path $::argv {
+        if {[catch {rules::check_file $path} result]} {
+            puts stderr "rules: [lindex [split $result \n] 0]"
+            exit 2
+        }
+        lassign $result lines failed
+        foreach line $lines { puts $line }
+        if {$failed} { set status 1 }
+    }
+    exit $status
+}
