@@ -9,9 +9,9 @@
 # line for each violation. Exits 1 on any violation, 2 on a file that can't be read.
 #
 # Layers and derivations follow the kit's DRC deck: N+ Activ = Activ not pSD (not nSD block),
-# pwell = not NWell (not PWell block), tie = Activ and pSD in pwell. Shapes are Manhattan; every
-# polygon is cut into rectangles, and rectangles of one layer that abut with the same span are
-# joined again before widths are taken.
+# pwell = not NWell (not PWell block), tie = Activ and pSD in pwell. Every polygon is cut into
+# rectangles (a slanted edge into slabs 50 nm high, each taken at its middle), and rectangles of
+# one layer that abut with the same span are joined again before widths are taken.
 
 namespace eval rules {
     # layer/datatype
@@ -111,7 +111,8 @@ proc rules::read_gds {path} {
     if {$dbu_um eq "" || $dbu_um <= 0} { error "$path: no UNITS record" }
     set tops [lmap c $order { if {$c in $refs} continue; set c }]
     if {[llength $tops] != 1} { error "$path: [llength $tops] top cells ([join $tops {, }]), want one" }
-    return [dict create dbu_um $dbu_um cells $cells top [lindex $tops 0]]
+    set slab [expr {max(1, int(round(0.05 / $dbu_um)))}]
+    return [dict create dbu_um $dbu_um cells $cells top [lindex $tops 0] slab $slab]
 }
 
 # ---- flattening --------------------------------------------------------------
@@ -155,8 +156,9 @@ proc rules::ref_transform {element dx dy} {
     return [list $reflect $angle $dx $dy]
 }
 
-# rectangles {x1 y1 x2 y2} (DBU) of a Manhattan polygon, cut into horizontal slabs
-proc rules::polygon_rects {pts} {
+# rectangles {x1 y1 x2 y2} (DBU) of a polygon, cut into horizontal slabs; where a slab holds a
+# slanted edge it is cut again into slabs at most SLAB high, each taken at its middle
+proc rules::polygon_rects {pts slab} {
     set n [expr {[llength $pts] / 2}]
     if {[lindex $pts 0] == [lindex $pts end-1] && [lindex $pts 1] == [lindex $pts end]} { incr n -1 }
     set edges {}
@@ -165,22 +167,32 @@ proc rules::polygon_rects {pts} {
         set j [expr {($i + 1) % $n}]
         set xa [lindex $pts [expr {2 * $i}]]; set ya [lindex $pts [expr {2 * $i + 1}]]
         set xb [lindex $pts [expr {2 * $j}]]; set yb [lindex $pts [expr {2 * $j + 1}]]
-        if {$xa != $xb && $ya != $yb} { error "polygon edge ($xa,$ya)-($xb,$yb) is not Manhattan" }
-        if {$xa == $xb && $ya != $yb} {
-            lappend edges [list $xa [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
-        }
         lappend ys $ya
+        if {$ya != $yb} {
+            if {$ya > $yb} { lassign [list $xb $yb $xa $ya] xa ya xb yb }
+            lappend edges [list $xa $ya $xb $yb]
+        }
     }
     set ys [lsort -integer -unique $ys]
     set rects {}
     foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
-        set mid [expr {($y1 + $y2) / 2.0}]
-        set xs [lsort -integer [lmap e $edges {
-            lassign $e x lo hi
-            if {$lo < $mid && $mid < $hi} { set x } else continue
-        }]]
-        if {[llength $xs] % 2} { error "open polygon" }
-        foreach {xa xb} $xs { if {$xb > $xa} { lappend rects [list $xa $y1 $xb $y2] } }
+        set crossing [lmap e $edges {
+            lassign $e xa ya xb yb
+            if {$ya <= $y1 && $y2 <= $yb} { set e } else continue
+        }]
+        set slanted [llength [lmap e $crossing { if {[lindex $e 0] != [lindex $e 2]} { set e } else continue }]]
+        set cuts [expr {$slanted ? max(1, int(ceil(($y2 - $y1) / double($slab)))) : 1}]
+        for {set k 0} {$k < $cuts} {incr k} {
+            set lo [expr {$y1 + ($y2 - $y1) * $k / $cuts}]
+            set hi [expr {$y1 + ($y2 - $y1) * ($k + 1) / $cuts}]
+            set mid [expr {($lo + $hi) / 2.0}]
+            set xs [lsort -real [lmap e $crossing {
+                lassign $e xa ya xb yb
+                expr {round($xa + ($xb - $xa) * ($mid - $ya) / double($yb - $ya))}
+            }]]
+            if {[llength $xs] % 2} { error "open polygon" }
+            foreach {xa xb} $xs { if {$xb > $xa} { lappend rects [list [expr {int($xa)}] $lo [expr {int($xb)}] $hi] } }
+        }
     }
     return $rects
 }
@@ -222,7 +234,7 @@ proc rules::flatten_cell {gds name t wanted outvar depth} {
         if {$kind in {8 9}} {
             set key [dict get $element layer]/[dict get $element datatype]
             if {$key ni $wanted} { continue }
-            set local [expr {$kind == 8 ? [polygon_rects [dict get $element xy]] : [path_rects $element]}]
+            set local [expr {$kind == 8 ? [polygon_rects [dict get $element xy] [dict get $gds slab]] : [path_rects $element]}]
             foreach r $local {
                 lassign $r x1 y1 x2 y2
                 lassign [apply $t $x1 $y1] u1 v1

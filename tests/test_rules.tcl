@@ -41,6 +41,7 @@ check lub_rotated lub_rotated 0 "lub_rotated_lub_worst_um = 19.000"
 check lub_reflected lub_reflected 0 "lub_reflected_lub_worst_um = 19.000"
 check lub_notie   lub_notie   1 "*LU.b: N+ at * lies inf um*"
 check lub_none    lub_none    0 "lub_none: LU.b: no N+ area outside a well"
+check lub_triangle lub_triangle 1 "lub_triangle_lub_worst_um = 29.7*"
 
 # ---- wide metal ------------------------------------------------------------------
 check m1_short    m1_short    1 "m1_short_widemetal_worst_um = -0.010" "*metal1: space 0.210 um < 0.220 um*"
@@ -63,7 +64,6 @@ check tm2_run40   tm2_run40   0 "tm2_run40: wide metal: no wide line faces anoth
 fails missing   nothing   "*cannot read*"
 fails truncated truncated "*truncated*"
 fails text      text      "*not a GDS file*"
-fails diagonal  diagonal  "*not Manhattan*"
 
 # the script's exit codes: 0 clean, 1 on a violation, 2 on a file that can't be read
 foreach {case want} {lub_inside 0 lub_outside 1 truncated 2} {

@@ -152,7 +152,10 @@ close $f
 set f [open [file join $dir text.gds] w]
 puts $f "not a layout"
 close $f
-# a diagonal edge
-set pts [lmap v {0 0 1000 0 2000 1000 0 1000 0 0} { set v }]
-set diag "[gdsw::record 8 0][gdsw::record 13 2 [binary format S 8]][gdsw::record 14 2 [binary format S 0]][gdsw::record 16 3 [binary format I* $pts]][gdsw::record 17 0]"
-case diagonal [list [list top [list $diag]]]
+
+# ---- slanted edges ---------------------------------------------------------------
+# an N+ triangle (0,0) (2,0) (0,2) and a tie at (-21,-21)-(-20,-20): the farthest points are
+# (2,0) and (0,2), hypot(22, 20) = 29.73 um; its bounding box would give hypot(22, 22) = 31.11 um
+set pts [lmap v {0 0 2000 0 0 2000 0 0} { set v }]
+set triangle "[gdsw::record 8 0][gdsw::record 13 2 [binary format S 1]][gdsw::record 14 2 [binary format S 0]][gdsw::record 16 3 [binary format I* $pts]][gdsw::record 17 0]"
+case lub_triangle [list [list top [concat [list $triangle] [tie -21 -21 -20 -20]]]]
