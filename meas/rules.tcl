@@ -13,6 +13,8 @@
 # rectangles (a slanted edge into slabs 50 nm high, each taken at its middle), and rectangles of
 # one layer that abut with the same span are joined again before widths are taken.
 
+source [file join [file dirname [file normalize [info script]]] gds.tcl]
+
 namespace eval rules {
     # layer/datatype
     variable layer
@@ -38,81 +40,6 @@ namespace eval rules {
     }
     variable lub_max 20.0
     variable lub_step 0.1
-}
-
-# ---- GDS reading -------------------------------------------------------------
-
-proc rules::real8 {hi lo} {
-    if {$hi == 0 && $lo == 0} { return 0.0 }
-    set sign [expr {($hi >> 31) & 1 ? -1.0 : 1.0}]
-    set exponent [expr {(($hi >> 24) & 0x7f) - 64}]
-    set mantissa [expr {(($hi & 0xffffff) * 4294967296.0 + $lo) / 72057594037927936.0}]
-    return [expr {$sign * $mantissa * pow(16.0, $exponent)}]
-}
-
-# Returns dict: dbu_um, cells (name -> list of elements), top
-proc rules::read_gds {path} {
-    if {![file readable $path]} { error "$path: cannot read" }
-    set f [open $path rb]
-    set data [read $f]
-    close $f
-    set size [string length $data]
-    if {$size < 4} { error "$path: not a GDS file" }
-    binary scan $data @0SuSu first kind
-    if {$kind != 0x0002} { error "$path: not a GDS file (no HEADER record)" }
-
-    set pos 0
-    set cells {}
-    set order {}
-    set refs {}
-    set dbu_um ""
-    set cell ""
-    set element {}
-    set ended 0
-    while {$pos < $size} {
-        if {$pos + 4 > $size} { error "$path: truncated record at byte $pos" }
-        binary scan $data @${pos}Sucucu length type dtype
-        if {$length < 4 || $pos + $length > $size} { error "$path: garbled record at byte $pos" }
-        set body [string range $data [expr {$pos + 4}] [expr {$pos + $length - 1}]]
-        incr pos $length
-        switch -- $type {
-            3 {
-                binary scan $body IuIuIuIu a b c d
-                set dbu_um [expr {[real8 $c $d] * 1e6}]
-            }
-            5 { set cell "" }
-            6 {
-                set cell [string trimright $body "\0"]
-                dict set cells $cell {}
-                lappend order $cell
-            }
-            7 { set cell "" }
-            8 - 9 - 10 - 11 - 45 { set element [dict create kind $type] }
-            13 { binary scan $body Su l; dict set element layer $l }
-            14 { binary scan $body Su d; dict set element datatype $d }
-            46 { binary scan $body Su d; dict set element datatype $d }
-            15 { binary scan $body I w; dict set element width $w }
-            33 { binary scan $body Su p; dict set element pathtype $p }
-            16 { binary scan $body I* xy; dict set element xy $xy }
-            18 { dict set element sname [string trimright $body "\0"]; lappend refs [string trimright $body "\0"] }
-            19 { binary scan $body SuSu c r; dict set element colrow [list $c $r] }
-            26 { binary scan $body Su s; dict set element reflect [expr {($s & 0x8000) != 0}] }
-            27 { binary scan $body IuIu a b; dict set element mag [real8 $a $b] }
-            28 { binary scan $body IuIu a b; dict set element angle [real8 $a $b] }
-            17 {
-                if {$cell eq ""} { error "$path: element outside a cell" }
-                if {[dict exists $element kind]} { dict lappend cells $cell $element }
-                set element {}
-            }
-            4 { set ended 1; break }
-        }
-    }
-    if {!$ended} { error "$path: no ENDLIB (truncated file)" }
-    if {$dbu_um eq "" || $dbu_um <= 0} { error "$path: no UNITS record" }
-    set tops [lmap c $order { if {$c in $refs} continue; set c }]
-    if {[llength $tops] != 1} { error "$path: [llength $tops] top cells ([join $tops {, }]), want one" }
-    set slab [expr {max(1, int(round(0.05 / $dbu_um)))}]
-    return [dict create dbu_um $dbu_um cells $cells top [lindex $tops 0] slab $slab]
 }
 
 # ---- flattening --------------------------------------------------------------
@@ -435,7 +362,7 @@ proc rules::wide_metal {flat dbu_um} {
 proc rules::check_file {path} {
     variable layer
     variable lub_max
-    set gds [read_gds $path]
+    set gds [gds::load $path]
     set dbu_um [dict get $gds dbu_um]
     set flat [flatten $gds [lmap k [array names layer] { set layer($k) }]]
     set block [file rootname [file tail $path]]

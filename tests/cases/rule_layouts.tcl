@@ -7,36 +7,20 @@
 # Types out small layouts, each just inside or just outside LU.b or a wide-metal space, into
 # DIR/NAME.gds (1 nm database unit). Coordinates below are in um.
 
-namespace eval gdsw {}
-
-proc gdsw::real8 {v} {
-    if {$v == 0} { return [binary format II 0 0] }
-    set sign [expr {$v < 0 ? 1 : 0}]
-    set v [expr {abs($v)}]
-    set e [expr {int(floor(log($v) / log(16.0))) + 1}]
-    set m [expr {wide(round($v / pow(16.0, $e) * 72057594037927936.0))}]
-    if {$m >= 72057594037927936} { set m [expr {$m / 16}]; incr e }
-    set hi [expr {($sign << 31) | (($e + 64) << 24) | ($m >> 32)}]
-    set lo [expr {$m & 0xffffffff}]
-    return [binary format II $hi $lo]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] meas/gds.tcl]
+namespace eval gdsw {
+    namespace import ::gds::record
 }
 
-proc gdsw::record {type dtype {body ""}} {
-    return [binary format Scc [expr {4 + [string length $body]}] $type $dtype]$body
-}
-
-proc gdsw::str {s} {
-    if {[string length $s] % 2} { append s "\0" }
-    return $s
-}
+proc gdsw::real8 {v} { return [gds::real8_bytes $v] }
+proc gdsw::str {s} { return [gds::string_bytes $s] }
 
 proc gdsw::um {v} { return [expr {int(round($v * 1000.0))}] }
 
 # a rectangle in um on layer/datatype
 proc gdsw::rect {key x1 y1 x2 y2} {
     lassign [split $key /] l d
-    set pts [lmap v [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] { um $v }]
-    return "[record 8 0][record 13 2 [binary format S $l]][record 14 2 [binary format S $d]][record 16 3 [binary format I* $pts]][record 17 0]"
+    return [gds::boundary $l $d [um $x1] [um $y1] [um $x2] [um $y2]]
 }
 
 # a reference to CELL at (x, y) um, rotated by angle, reflected about x first
@@ -157,5 +141,5 @@ close $f
 # an N+ triangle (0,0) (2,0) (0,2) and a tie at (-21,-21)-(-20,-20): the farthest points are
 # (2,0) and (0,2), hypot(22, 20) = 29.73 um; its bounding box would give hypot(22, 22) = 31.11 um
 set pts [lmap v {0 0 2000 0 0 2000 0 0} { set v }]
-set triangle "[gdsw::record 8 0][gdsw::record 13 2 [binary format S 1]][gdsw::record 14 2 [binary format S 0]][gdsw::record 16 3 [binary format I* $pts]][gdsw::record 17 0]"
+set triangle "[gds::record 8 0][gds::record 13 2 [binary format S 1]][gds::record 14 2 [binary format S 0]][gds::record 16 3 [binary format I* $pts]][gds::record 17 0]"
 case lub_triangle [list [list top [concat [list $triangle] [tie -21 -21 -20 -20]]]]
