@@ -14,7 +14,8 @@ package provide iref_meas 1.0
 
 namespace eval iref_meas {
     namespace export read_table read_par read_par_rows col par interp avg_window min_max \
-        window_points span_pct comp_pct worst settle phase_margin in_window isnum
+        window_points span_pct comp_pct worst settle phase_margin in_window isnum \
+        rail_return recover last_fall first_rise
     # A number as written by ngspice or by hand: plain decimal or e-notation. nan, inf and
     # hexadecimal are refused (Tcl's own `string is double` would take them).
     variable numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -457,4 +458,113 @@ proc iref_meas::in_window {values lo hi} {
         if {$v < $lo || $v > $hi} { return 0 }
     }
     return 1
+}
+
+# ---------------------------------------------------------------------------------------
+# Rail dips and the loop-open sweep
+
+# rail_return ts rail vdd ta tc -> the time in [ta, tc] at which the rail, having fallen below
+# min(2.7, vdd) - 1 mV, first reaches it again.
+proc iref_meas::rail_return {ts rail vdd ta tc} {
+    check_window rail_return $ts $rail $ta $tc
+    check_num rail_return:vdd $vdd
+    set vth [expr {min(2.7, double($vdd)) - 1e-3}]
+    set low 0
+    set n [llength $ts]
+    for {set i 0} {$i < $n} {incr i} {
+        set t [lindex $ts $i]
+        if {$t < $ta} { continue }
+        if {$t > $tc} { break }
+        set r [lindex $rail $i]
+        if {!$low} {
+            if {$r < $vth} { set low 1 }
+            continue
+        }
+        if {$r >= $vth} {
+            set ra [lindex $rail $i-1]
+            set t1 [lindex $ts $i-1]
+            return [expr {$t1 + ($vth - $ra) / double($r - $ra) * ($t - $t1)}]
+        }
+    }
+    if {!$low} { error "rail_return: the rail does not fall below [g $vth] V in [g $ta]..[g $tc] s" }
+    error "rail_return: the rail does not return to [g $vth] V by [g $tc] s"
+}
+
+# recover ts rail ys vdd band_pct tw ta tc -> dict back_s peak ref for one dip that starts at ta.
+# ref: the average over [ta - tw, ta]. back_s: from the rail's return (rail_return) to the last
+# exit from ref +- band_pct, never below 0; an output still outside at tc is an error.
+# peak: the largest y over [ta, tc].
+proc iref_meas::recover {ts rail ys vdd band_pct tw ta tc} {
+    check_list recover:y $ys 2
+    check_same_length recover $ts $rail $ys
+    check_num recover:band_pct $band_pct
+    check_num recover:tw $tw
+    if {$band_pct <= 0} { error "recover: band_pct $band_pct is not positive" }
+    if {$tw <= 0} { error "recover: reference window $tw is not positive" }
+    set ref [avg_window $ts $ys [expr {$ta - $tw}] $ta]
+    if {$ref == 0} { error "recover: the value before the dip is 0, a relative band is undefined" }
+    set t0 [rail_return $ts $rail $vdd $ta $tc]
+    set band [expr {$band_pct / 100.0 * abs($ref)}]
+    set pts [window_points $ts $ys $t0 $tc]
+    if {abs([lindex $pts end 1] - $ref) > $band} {
+        error "recover: never back (at [g $tc] s [g [lindex $pts end 1]] is outside [g $band_pct]% of [g $ref])"
+    }
+    set back 0.0
+    for {set i [expr {[llength $pts] - 2}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $pts $i] tk yk
+        if {abs($yk - $ref) > $band} {
+            lassign [lindex $pts $i+1] tk1 yk1
+            set level [expr {$yk > $ref ? $ref + $band : $ref - $band}]
+            set texit [expr {$tk + ($level - $yk) / double($yk1 - $yk) * ($tk1 - $tk)}]
+            set back [expr {max(0.0, $texit - $t0)}]
+            break
+        }
+    }
+    set peak [tcl::mathfunc::max {*}[lmap p [window_points $ts $ys $ta $tc] {lindex $p 1}]]
+    return [dict create back_s $back peak $peak ref $ref]
+}
+
+# last_fall ts ys level ?ta? -> the last time at or after ta at which y falls from above level
+# to level or below, interpolated; an error if it never does.
+proc iref_meas::last_fall {ts ys level {ta ""}} {
+    check_list last_fall:ts $ts 2
+    check_list last_fall:ys $ys 2
+    check_same_length last_fall $ts $ys
+    check_num last_fall:level $level
+    if {[direction last_fall $ts] < 0} { error "last_fall: time runs backwards" }
+    if {$ta eq ""} { set ta [lindex $ts 0] }
+    for {set i [expr {[llength $ts] - 1}]} {$i > 0} {incr i -1} {
+        set t0 [lindex $ts $i-1]
+        if {$t0 < $ta} { break }
+        set y0 [lindex $ys $i-1]
+        set y1 [lindex $ys $i]
+        if {$y0 > $level && $y1 <= $level} {
+            set t1 [lindex $ts $i]
+            return [expr {$t0 + ($level - $y0) / double($y1 - $y0) * ($t1 - $t0)}]
+        }
+    }
+    error "last_fall: never falls through [g $level]"
+}
+
+# first_rise ts ys level ?ta? -> the first time at or after ta at which y rises from below level
+# to level or above, interpolated; an error if it never does.
+proc iref_meas::first_rise {ts ys level {ta ""}} {
+    check_list first_rise:ts $ts 2
+    check_list first_rise:ys $ys 2
+    check_same_length first_rise $ts $ys
+    check_num first_rise:level $level
+    if {[direction first_rise $ts] < 0} { error "first_rise: time runs backwards" }
+    if {$ta eq ""} { set ta [lindex $ts 0] }
+    set n [llength $ts]
+    for {set i 1} {$i < $n} {incr i} {
+        set t0 [lindex $ts $i-1]
+        if {$t0 < $ta} { continue }
+        set y0 [lindex $ys $i-1]
+        set y1 [lindex $ys $i]
+        if {$y0 < $level && $y1 >= $level} {
+            set t1 [lindex $ts $i]
+            return [expr {$t0 + ($level - $y0) / double($y1 - $y0) * ($t1 - $t0)}]
+        }
+    }
+    error "first_rise: never rises through [g $level]"
 }

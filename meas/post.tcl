@@ -14,7 +14,8 @@ source [file join [file dirname [file normalize [info script]]] iref_meas.tcl]
 namespace import iref_meas::read_table iref_meas::read_par iref_meas::read_par_rows \
     iref_meas::col iref_meas::avg_window iref_meas::window_points \
     iref_meas::span_pct iref_meas::comp_pct iref_meas::worst iref_meas::settle \
-    iref_meas::phase_margin iref_meas::in_window iref_meas::isnum iref_meas::min_max
+    iref_meas::phase_margin iref_meas::in_window iref_meas::isnum iref_meas::min_max \
+    iref_meas::recover iref_meas::last_fall iref_meas::first_rise
 
 set out {}
 
@@ -354,8 +355,10 @@ proc bench_startup {dir} {
     set fmin [par $par final_min]
     set fmax [par $par final_max]
     set times {}
+    set finals {}
     foreach ys [cols4 $tab iout $where] name [names4 iout] {
         set yf [avg_window $ts $ys $ta $tb]
+        lappend finals $yf
         if {$yf < $fmin || $yf > $fmax} {
             error "$name final value [fmt $yf] A lies outside main's band [fmt $fmin]..[fmt $fmax] A"
         }
@@ -363,6 +366,7 @@ proc bench_startup {dir} {
         lappend times $t
     }
     figure settle_us [expr {[worst $times] * 1e6}]
+    figure final_ua [expr {[mean $finals] * 1e6}]
 }
 
 proc bench_stb {dir} {
@@ -454,9 +458,111 @@ proc bench_sequence {dir} {
     foreach p $figs { figure {*}$p }
 }
 
+proc bench_raildip {dir} {
+    set where [file join $dir raildip.txt]
+    set pwhere [file join $dir raildip.par]
+    set tab [table_of $dir raildip]
+    set pars [dict create]
+    set dips {}
+    foreach row [read_par_rows $pwhere] {
+        if {[lindex $row 0] eq "dip"} {
+            if {[llength $row] != 4} { error "$pwhere: '$row' is not 'dip NAME ta tc'" }
+            lassign $row -> name ta tc
+            if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "$pwhere: '$name' is not a plain name" }
+            if {![isnum $ta] || ![isnum $tc]} { error "$pwhere: '$row' holds a field that is not a number" }
+            if {[dict exists $dips $name]} { error "$pwhere: dip $name given twice" }
+            dict set dips $name [list $ta $tc]
+        } elseif {[llength $row] == 2 && [isnum [lindex $row 1]]} {
+            dict set pars {*}$row
+        } else {
+            error "$pwhere: line '$row' is neither 'dip NAME ta tc' nor 'key value'"
+        }
+    }
+    if {![dict size $dips]} { error "$pwhere: no dip line" }
+    set ::parfile $pwhere
+    set vdd [par $pars vdd]
+    set band [par $pars band_pct]
+    set tw [par $pars ref_window]
+    set fmin [par $pars final_min]
+    set fmax [par $pars final_max]
+    set ts [col $tab time $where]
+    set rail [col $tab vrail $where]
+    set iout [cols4 $tab iout $where]
+    set figs {}
+    dict for {name span} $dips {
+        lassign $span ta tc
+        set backs {}
+        set ratios {}
+        set peaks {}
+        foreach ys $iout k {0 1 2 3} {
+            if {[catch {recover $ts $rail $ys $vdd $band $tw $ta $tc} r]} { error "$name iout$k: $r" }
+            set ref [dict get $r ref]
+            if {$ref < $fmin || $ref > $fmax} {
+                error "$name iout$k: [fmt $ref] A before the dip lies outside main's band [fmt $fmin]..[fmt $fmax] A"
+            }
+            lappend backs [dict get $r back_s]
+            lappend peaks [dict get $r peak]
+            lappend ratios [expr {[dict get $r peak] / $ref}]
+        }
+        foreach b $backs k {0 1 2 3} { lappend figs ${name}_back${k}_us [expr {$b * 1e6}] }
+        foreach p $peaks k {0 1 2 3} { lappend figs ${name}_peak${k}_ua [expr {$p * 1e6}] }
+        lappend figs ${name}_back_us [expr {[worst $backs] * 1e6}]
+        lappend figs ${name}_peak_ratio [worst $ratios]
+    }
+    foreach {k v} $figs { figure $k $v }
+}
+
+proc bench_loopopen {dir} {
+    set where [file join $dir loopopen.txt]
+    set tab [table_of $dir loopopen]
+    set par [pars_of $dir loopopen]
+    set vdd [par $par vdd]
+    set off [expr {[par $par offset3s_mv] * 1e-3}]
+    set tsweep [par $par t_sweep]
+    if {$off <= 0} { error "offset3s_mv is not positive" }
+    set ts [col $tab time $where]
+    set core [mean4 [cols4 $tab iout $where]]
+    set va [col $tab va $where]
+    set dv {}
+    foreach a $va b [col $tab vb $where] { lappend dv [expr {$a - $b}] }
+    set dv3 {}
+    foreach a $va c [col $tab v3 $where] { lappend dv3 [expr {$a - $c}] }
+    set koff [col $tab koff $where]
+
+    # the loop's balance (VA = VB) and its lowest point with the offset
+    set tnom [last_fall $ts $dv 0.0 $tsweep]
+    set inom [iref_meas::interp $ts $core $tnom]
+    if {$inom <= 0} { error "the current at VA = VB is [fmt $inom] A, not positive" }
+    set tlow [last_fall $ts $dv $off $tsweep]
+    set ilow [iref_meas::interp $ts $core $tlow]
+    # a crossing of 0 before the fall through the offset is the resistor-only region's noise
+    if {$tlow >= $tnom} {
+        error "va - vb does not fall through 0 after it falls through the offset: the sweep does not reach the loop's balance"
+    }
+
+    # release: the latch turns the kick off
+    set trel [first_rise $ts $koff [expr {$vdd / 2.0}]]
+    if {$trel < $tsweep} {
+        error "the kick turns off at [fmt $trel] s, before the sweep starts at [fmt $tsweep] s"
+    }
+    set irel [iref_meas::interp $ts $core $trel]
+    set dvrel [iref_meas::interp $ts $dv $trel]
+
+    set relpct [expr {100.0 * $irel / $inom}]
+    set lowpct [expr {100.0 * $ilow / $inom}]
+    figure release_pct $relpct
+    figure oplow_pct $lowpct
+    figure release_room_pct [expr {$lowpct - $relpct}]
+    figure dvab_release_mv [expr {$dvrel * 1e3}]
+    figure vav3_release_mv [expr {[iref_meas::interp $ts $dv3 $trel] * 1e3}]
+    figure offset3s_mv [expr {$off * 1e3}]
+    figure margin_ratio [expr {$dvrel / $off}]
+    figure inom_ua [expr {$inom * 1e6}]
+}
+
 # ---------------------------------------------------------------------------------------
 
-set benches {main ratio quiescent mismatch drift line compliance startup stb psr sequence}
+set benches {main ratio quiescent mismatch drift line compliance startup stb psr sequence raildip loopopen}
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh meas/post.tcl BENCH DIR (BENCH one of: [join $benches {, }])"

@@ -510,8 +510,8 @@ post_fails "compliance without a high table" compliance compliance_nohigh "*comp
 post_fails "compliance sweep from 0.7 V" compliance compliance_short "*0.6 lies outside*"
 
 set st [expr {2.0 * log(100)}]
-post_ok "startup worst in output 3" startup startup_a [list settle_us $st 0.01]
-post_ok "startup worst in output 0, output 1 overshooting" startup startup_b [list settle_us $st 0.01]
+post_ok "startup worst in output 3" startup startup_a [list settle_us $st 0.01 final_ua 2.0 1e-6]
+post_ok "startup worst in output 0, output 1 overshooting" startup startup_b [list settle_us $st 0.01 final_ua 2.0 1e-6]
 post_fails "startup final outside main's band" startup startup_badfinal "*outside main's band*"
 post_fails "startup never settles" startup startup_never "*never settles*"
 post_fails "startup rail stops at 2.69 V" startup startup_rail "*rail never reaches*"
@@ -528,6 +528,45 @@ post_ok "psr" psr psr_ok {psr_low_db 46 1e-6 psr_high_db 52 1e-6}
 post_ok "sequence" sequence sequence_ok {
     off1_na 8 1e-6 on1_ok 1 0 on1_ua 2.0 1e-9 off2_na 12 1e-6 on2_ok 0 0 on2_ua 2.125 1e-9
 }
+
+puts "--- post.tcl raildip, loopopen"
+
+set l100 [expr {log(100)}]
+post_ok "raildip worst in output 3, then output 0; overshoot in output 1" raildip raildip_ok [list \
+    dip15_back0_us [expr {1 * $l100}] 0.02 dip15_back1_us [expr {2 * $l100}] 0.02 \
+    dip15_back2_us [expr {3 * $l100}] 0.02 dip15_back3_us [expr {4 * $l100}] 0.02 \
+    dip15_back_us [expr {4 * $l100}] 0.02 \
+    dip15_peak0_ua 2.0 1e-9 dip15_peak1_ua 2.1 1e-9 dip15_peak2_ua 3.0 1e-9 dip15_peak3_ua 2.05 1e-9 \
+    dip15_peak_ratio [expr {3.0 / 1.9}] 1e-6 \
+    dip0_back0_us [expr {4 * $l100}] 0.02 dip0_back1_us [expr {3 * log(50)}] 0.02 \
+    dip0_back2_us [expr {2 * $l100}] 0.02 dip0_back3_us [expr {1 * $l100}] 0.02 \
+    dip0_back_us [expr {4 * $l100}] 0.02 \
+    dip0_peak0_ua 2.0 1e-9 dip0_peak1_ua 3.15 0.01 dip0_peak2_ua 1.9 1e-9 dip0_peak3_ua 2.05 1e-9 \
+    dip0_peak_ratio 1.5 0.005]
+post_fails "raildip output never back" raildip raildip_never "*dip0 iout2*never back*"
+post_fails "raildip rail never returns" raildip raildip_stuck "*does not return*"
+post_fails "raildip value before the dip outside main's band" raildip raildip_band "*outside main's band*"
+post_fails "raildip without a dip line" raildip raildip_nodip "*no dip line*"
+post_fails "raildip dip line without its end" raildip raildip_garbled "*dip dip0 90e-6*"
+same "rail_return after dip15" {format %.6e [iref_meas::rail_return {0 1 2 3 4} {3.3 3.3 1.5 1.5 3.3} 3.3 0 4]} \
+    [format %.6e [expr {3 + (2.699 - 1.5) / 1.8}]]
+fails "rail_return without a dip" {iref_meas::rail_return {0 1 2} {3.3 3.3 3.3} 3.3 0 2} "*does not fall*"
+
+post_ok "loopopen" loopopen loopopen_ok {
+    release_pct 65 1e-6 oplow_pct 85.185185 1e-4 release_room_pct 20.185185 1e-4
+    dvab_release_mv 18.9 1e-6 vav3_release_mv 4.5 1e-6 offset3s_mv 8 1e-9
+    margin_ratio 2.3625 1e-6 inom_ua 2 1e-9
+}
+post_ok "loopopen release above the operating point" loopopen loopopen_late {
+    release_pct 110 1e-6 oplow_pct 85.185185 1e-4 release_room_pct -24.814815 1e-4
+    dvab_release_mv -5.4 1e-6 vav3_release_mv 18 1e-6 offset3s_mv 8 1e-9
+    margin_ratio -0.675 1e-6 inom_ua 2 1e-9
+}
+post_fails "loopopen release before the sweep" loopopen loopopen_early "*before the sweep*"
+post_fails "loopopen kick never off" loopopen loopopen_never "*never rises*"
+post_fails "loopopen sweep short of the operating point" loopopen loopopen_short "*does not reach the loop's balance*"
+same "last_fall takes the last" {iref_meas::last_fall {0 1 2 3 4} {1 -1 1 1 -1} 0} 3.5
+same "first_rise takes the first" {iref_meas::first_rise {0 1 2 3 4} {0 2 0 2 2} 1} 0.5
 
 puts "--- post.tcl bad input"
 

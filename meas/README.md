@@ -10,7 +10,7 @@ It reads `DIR/BENCH.txt`, written by ngspice `wrdata` with `set wr_singlescale` 
 adjacent columns of one name, read as `NAME.re` and `NAME.im`), and `DIR/BENCH.par` (`key value`
 lines, `#` comments). Column names match exactly, or else regardless of case. It prints each figure
 as `name = number` in the unit that its name ends in (`_ua` uA, `_na` nA, `_v` V, `_mv` mV,
-`_pct` %, `_us` us, `_khz` kHz, `_deg` deg, `_db` dB, `_mohm` MOhm; `ratio` and `_ok` have no unit).
+`_pct` %, `_us` us, `_khz` kHz, `_deg` deg, `_db` dB, `_mohm` MOhm; `ratio`, `_ratio` and `_ok` have no unit).
 
 Checks (design review DR4):
 - window: every output voltage named below, at each sample and both ends of each window used (or
@@ -33,9 +33,11 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | drift | temp (or ngspice's `temp-sweep`) il0..3 ih0..3 vl0..3 vh0..3 va_l va_h; tref win_lo win_hi va_min_cold va_max_cold va_min_hot va_max_hot | `drift_low_pct`, `drift_high_pct` (span of the four-output mean against tref), `ilow_ref_ua`, `ihigh_ref_ua` (at tref); window check at every point, started check at the coldest and the hottest point |
 | line | vdd il0..3 ih0..3 vl0..3 vh0..3 va_l va_h dv_l dv_h; vref win_lo win_hi va_min va_max | `line_low_pct`, `line_high_pct` (span against vref), `dvab_low_2v7_mv` `dvab_low_3v6_mv` `dvab_high_2v7_mv` `dvab_high_3v6_mv` (dv at 2.7 and 3.6 V); a rail value that the sweep does not reach leaves its pair out with a note line |
 | compliance | `compliance_low_N.txt` and `compliance_high_N.txt`, N = 1..K without gaps, at least one of each: vout iout va; vref vlo vhi va_min va_max | `comp_low_pct`, `comp_high_pct` (worst comp_pct over the range's tables), `rout_low_N_mohm`, `rout_high_N_mohm` = (vhi - vlo) / (i(vhi) - i(vlo)); started check at every point, no window check |
-| startup | time vrail iout0..3; vdd band_pct tf_a tf_b final_min final_max | `settle_us`, the worst of the four outputs' settle; exits 1 when a final value lies outside final_min..final_max (main's band), or on "never settles" or "rail never reaches" |
+| startup | time vrail iout0..3; vdd band_pct tf_a tf_b final_min final_max | `settle_us`, the worst of the four outputs' settle, and `final_ua`, the mean of their final values (an analog figure that shows mismatch acting where every sample settles before t0); exits 1 when a final value lies outside final_min..final_max (main's band), or on "never settles" or "rail never reaches" |
 | stb | frequency, T as a complex pair; no par file | `pm_deg`, `gm_db` (or the line `gain margin: phase never reaches -180 deg`), `ugf_khz` |
 | psr | `psr_low.txt`, `psr_high.txt`: frequency, iout as a complex pair; vdd idc_low idc_high fpsr | `psr_low_db`, `psr_high_db` = 20 log10((1/vdd) / (\|iout(fpsr)\| / idc)), \|iout\| interpolated in log f |
+| raildip | time vrail iout0..3; vdd band_pct ref_window final_min final_max, and lines `dip NAME ta tc` | for each dip and output k: `NAME_backk_us`, from the rail passing min(2.7 V, vdd) again to the last exit from band_pct of the average over [ta - ref_window, ta], and `NAME_peakk_ua`, the largest current over [ta, tc]; `NAME_back_us` (the worst) and `NAME_peak_ratio` (the largest peak over its output's value before the dip, no unit); exits 1 when a value before the dip lies outside final_min..final_max, an output is still outside its band at tc, or the rail does not fall and return |
+| loopopen | time vrail iout0..3 va vb v3 koff; vdd offset3s_mv t_sweep | `release_pct`: the mean output current where koff first rises through vdd / 2, against its value where va - vb last falls through 0 (the loop's balance); `oplow_pct`, the same where va - vb last falls through offset3s_mv; `release_room_pct` = oplow_pct - release_pct; `dvab_release_mv` and `vav3_release_mv` (va - vb and va - v3 at release); `margin_ratio` = dvab_release_mv / offset3s_mv, signed, no unit; `offset3s_mv`; `inom_ua`; exits 1 when koff never rises or rises before t_sweep, or the sweep does not reach the balance after the offset |
 | sequence | time iout0..3; lines `off NAME ta tb` and `on NAME ta tb lo hi` (other `key value` lines ignored) | `NAME_na`: largest \|sum of the four\| over [ta, tb] (samples and both ends); `NAME_ok` 1 when each output's average lies in [lo, hi], else 0, and `NAME_ua`, the mean of the four |
 
 ## The library's procedures
@@ -52,6 +54,9 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | `comp_pct vs is vref vlo vhi` | 100 max \|i(v) - i(vref)\| / \|i(vref)\| over vlo..vhi, ends interpolated |
 | `worst values`, `in_window values lo hi` | the largest; 1 if all lie in [lo, hi] |
 | `settle ts rail ys vdd band_pct tfa tfb` | design review DR7: t0 where the rail first reaches min(2.7, vdd) - 1 mV; final value the average over [tfa, tfb]; max(0, last re-entry into the band - t0) |
+| `rail_return ts rail vdd ta tc` | the first time in [ta, tc] that the rail, having fallen below min(2.7, vdd) - 1 mV, reaches it again |
+| `recover ts rail ys vdd band_pct tw ta tc` | dict back_s peak ref of one dip: ref the average over [ta - tw, ta]; back_s from rail_return to the last exit from the band, never below 0; peak the largest y over [ta, tc] |
+| `last_fall ts ys level ?ta?`, `first_rise ts ys level ?ta?` | the last fall of y through level, or its first rise, at or after ta, interpolated |
 | `phase_margin fs tre tim` | dict pm_deg gm_db ugf_hz; the smallest 180 + phase over all crossings of \|T\| = 1 (log f, dB interpolation); gm_db at the first -180 deg of the unwrapped phase, or `none` |
 
 Where these differ from a literal reading of the bench list:
