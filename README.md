@@ -48,12 +48,17 @@ specification's, or the project's own row where marked (project).
 | compliance_low, compliance_high | IOUT0 0.6 to 1.5 V at -40, 27, 125 C | at most 1% | 0.034 to 0.063% | ss (low) | compliance | met |
 | ratio | high / low range | 4.95 to 5.05 | 4.9985 to 4.9996 | ff / ss | ratio | met |
 | match_out0..3 | each output against the mean, 3 sigma, 50 samples | within 6% | 3.14, 3.35, 3.48, 3.54% | tt_3v3_27c | mismatch | met |
-| settle | start-up from the rail, 1 us and 100 us ramps | at most 20 us | 0 to 19.04 us | ss (high, 1 us) | startup | met |
-| phase_margin | loop phase margin | at least 55 deg | 67.4 deg (tt), 69.6 deg (ff) | tt / ff | stb | open: unmeasured at ss (pending) |
-| quiescent | rail current, high range, tt | at most 30 uA | 12.23 uA | tt_3v3_27c | quiescent | met |
+| settle | start-up from the rail, 1 us and 100 us ramps | at most 20 us | 0 to 2.94 us | ss (high, 1 us) | startup | met |
+| phase_margin | loop phase margin | at least 55 deg | 67.6 deg (tt), 69.9 deg (ff) | tt / ff | stb | open: unmeasured at ss (pending) |
+| quiescent | rail current, high range, tt | at most 30 uA | 12.54 uA | tt_3v3_27c | quiescent | met |
 | model_low, model_high | model against transistors | within 1% | none |  |  | open: not built (pending) |
 | psr_low, psr_high | supply rejection at 1 MHz (stretch) | at least 40 dB | 8.5 to 11.5 dB | ff / tt | psr | stretch missed; unmeasured at ss (pending) |
-| settle_ss_mismatch (project) | start-up, 20 mismatch samples, ss, both ramps | at most 20 us | 0 to 31.97 us, 8 of 40 over | ss_2v7_m40c | startup | open: missed (pending, doc/failures.md 18) |
+| settle_ss_mismatch (project) | start-up, 20 mismatch samples, ss, both ramps, 2.7 and 3.6 V | at most 20 us | 0 to 2.08 us | ss_2v7_m40c | startup | met |
+| settle_ss_3v6, settle_ff_2v7 (project) | start-up at the crossings ss, -40 C, 3.6 V and ff, 125 C, 2.7 V, both ramps and ranges | at most 20 us | 0 to 2.61 us | ss (high, 1 us) | startup | met |
+| dr2_release_margin (project) | v(va) - v(vb) at the start-up's release over the OTA's 3-sigma offset (8.0 mV), loop open | at least 1 | 3.09 to 4.69 | ss / ff | loopopen | met |
+| dr2_release_below_op (project) | lowest operating current (3-sigma offset) minus the release, % of nominal | at least 0 % | 22.2 to 52.7 % | ss / ff | loopopen | met |
+| dip15_back, dip0_back (project) | every output back within 1% after a 5 us dip to 1.5 V or 0 V, from the rail passing 2.7 V | at most 20 us | 0.68 to 3.23 us | ss (high, 0 V) | raildip | met |
+| dip15_peak (project) | largest output over its value before a 5 us dip to 1.5 V | at most 2 | 1.12 to 1.46 | tt (low) | raildip | met |
 | mismatch_mean (project) | four-output mean, each of 50 samples | 1.6 to 2.4 uA | 1.871 to 2.203 uA | tt_3v3_27c | mismatch | met |
 | seq_vdd_loss_off (project) | sum of 4 outputs after VDD falls, EN high | at most 10 nA | 0.18 to 4.65 nA | ff (1 us) | sequence | met |
 | seq_vdd_late_off (project) | sum of 4 outputs, VDDIO up, VDD absent | at most 10 nA | 0.04 to 1.47 nA | ff (100 us) | sequence | met |

@@ -3,8 +3,7 @@
 Each failure met while designing, with its cause and its fix. Figures are from ngspice runs of the
 schematic view (the `signoff sim` bench named, at the corner named), unless a line says otherwise.
 A limit still missed after three recorded attempts would be listed here with its attempts numbered
-and stay in signoff/pending; no limit of the specification is in that state now. One project row,
-settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
+and stay in signoff/pending; no limit of the specification is in that state now.
 
 ## Whole circuit
 
@@ -100,18 +99,44 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
     0.45% at ff_3v6_125c, the bow's two ends level (a 31-unit trial gave 0.81%).
 18. **Start-up with mismatch at ss and -40 C: 8 of 40 samples over 20 us (project row
     settle_ss_mismatch, startup bench, 20 samples at ss_2v7_m40c, both ramps; worst 32.0 us, sample 1,
-    1 us ramp, low range). Still open, listed in signoff/pending.** Cause, read from the nominal run's
-    waveforms: the rail's 1 us ramp couples the comparator output Y up to 1.1 V through the gates
-    of its weak pull-down stack (gates on VDDIO), and the 0.12 uA pull-down needs about 4 us to
-    bring it back below the inverter's threshold before the kick starts; then, with the kick on, the
-    OTA's output slews 0.8 V into CC (1.35 pF) on about 1 uA of tail current, about 10 us, and the
-    comparator releases only as the loop comes into balance. Attempt 1: item 14 (eight pull-down
-    devices, MI 2u / 1u): nominal 18.9 us. Attempt 2: OTA tail two units (2 uA) and CC 21u x 21u:
-    12.4 us nominal and 18.0 us for sample 1, but phase margin 37 deg at tt (stb bench; limit 55),
-    rejected. Attempt 3: OTA tail two units with CC 30u x 30u: 14.9 us nominal and 27.2 us for sample
-    1, phase margin 57.5 deg at tt and 60.4 deg at ff_3v6_125c; sample 1 still misses, and the
-    phase-margin spare falls from 11.5 to 2.5 deg, so the first cut stands (1 unit, 1.35 pF; phase
-    margin 67.4 deg at tt, build/all_stb). Runs: scratch copies of the startup bench's ss_2v7_m40c decks with the
-    changed netlists, and `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` on the changed
-    schematics. Next: a slew boost active only while the kick is on (a tail unit switched by Z), and
-    a pull-down stack whose gates do not couple Y to the rail.
+    1 us ramp, low range).** Cause, read from the nominal run's waveforms: the rail's 1 us ramp
+    coupled the comparator output Y up to 1.1 V through the gates of its weak pull-down stack (gates
+    on VDDIO), and the 0.12 uA pull-down needed about 4 us to bring it back below the inverter's
+    threshold before the kick started. The kick then pulled PG beside the driver MD and held the core
+    at 89 to 94% of its final current. The OTA saw 6 to 22 mV and its output crept into CC at 0.035
+    to 0.064 V/us until MD took over. The OTA was not slewing (1.35 pF x 0.8 V / 1 uA is 1.1 us): the
+    kick beside MD held the core short of its operating point, and the comparator released only as
+    the loop came into balance. At the crossing ss, -40 C, 3.6 V the nominal settle was 29.9 us.
+    Attempt 1: item 14 (eight pull-down devices, MI 2u / 1u): nominal 18.9 us. Attempt 2: OTA tail
+    two units (2 uA) and CC 21u x 21u, taken for a slew limit: 12.4 us nominal and 18.0 us for
+    sample 1, but phase margin 37 deg at tt (stb bench; limit 55), rejected. Attempt 3: OTA tail two
+    units with CC 30u x 30u: 14.9 us nominal and 27.2 us for sample 1, phase margin 57.5 deg at tt;
+    rejected for the phase-margin spare. Runs of attempts 2 and 3: scratch copies of the startup
+    bench's ss_2v7_m40c decks with the changed netlists.
+    Attempt 4 (the fix, OTA and CC unchanged): the kick no longer acts on PG. While the latch says
+    "kick on" and EN is high, a weak PMOS MK (0.3u / 14u, about 1.5 uA at 2.7 V) charges MD_G, and a
+    diode-connected unit of MD (MRP, switched by MRS) clamps it, so MD itself brings the core up and
+    carries about twice the kick's current. A kick held on for good (MSET's gate grounded in a
+    scratch copy) parks the core at 1.0 to 2.0 times nominal (ff at 2.7 V to ss at 3.6 V), with the
+    OTA pulling against it. V3 comes from
+    eight npn at I / 16 (VA - V3 32.6 mV at ss, -40 C, where four at I / 8 gave 18 mV). Y no longer
+    carries a static default: it is held low by RST or ENB, and it sets a latch whose output KOFF
+    switches the kick at full VDDIO swing until EN falls or a rail monitor (RST) sees VDDIO below
+    about 2.2 V (ss, -40 C). Settle then 1.4 to 2.9 us at every corner (1 us ramp; 0 on the 100 us ramp), 1.7 to 2.6 us at
+    the crossings,
+    and 1.94 to 2.08 us (2.7 V) and 1.63 to 1.76 us (3.6 V) over the 20 samples at ss_2v7_m40c
+    (`signoff sim signoff/iref.toml startup --corner ss_2v7_m40c`, schematic, 20 samples; the other
+    corners with `--samples 0`). Phase margin 67.6 deg at tt and 69.9 deg at ff (stb bench).
+19. **Rail-dip bench stopped with 'timestep too small' at Q1 (raildip bench, 10 ns rail edges).**
+    Cause: with a 10 ns step limit the return edges went through in a few large steps, and the
+    kit's VBIC npn13G2 rejected every step as Q1 came back from near zero bias (tt and ff at the
+    1.5 V dip's return; ss, high range, 80 ns after the 0 V dip's return). Attempt 1: the step limit
+    at 2 ns over the whole run, which ran several times longer and was dropped. Fix: each edge is
+    drawn in ten 1 ns segments and the first microsecond after each return holds corners of growing
+    spacing; every corner is a breakpoint, so ngspice keeps its step small there. All six runs
+    (three corners, both ranges) complete.
+20. **The settle row with mismatch was judged "not measured" (startup bench, 20 samples at
+    ss_2v7_m40c, 100 us ramp).** Cause: with the new start-up every sample has settled before the
+    rail reaches 2.7 V, so settle_us is 0 in all 20 and the sign-off command found nothing that
+    shows the samples differ. Fix: the startup measurement also prints final_ua, the mean of the
+    four final values (1.716 to 1.987 uA over the samples at ss_2v7_m40c).
