@@ -56,6 +56,7 @@ specification's, or the project's own row where marked (project).
 | settle_ss_mismatch (project) | start-up, 20 mismatch samples, ss, both ramps, 2.7 and 3.6 V | at most 20 us | 0 to 2.08 us | ss_2v7_m40c | startup | met |
 | settle_ss_3v6, settle_ff_2v7 (project) | start-up at the crossings ss, -40 C, 3.6 V and ff, 125 C, 2.7 V, both ramps and ranges | at most 20 us | 0 to 2.61 us | ss (high, 1 us) | startup | met |
 | dr2_release_margin (project) | v(va) - v(vb) at the start-up's release over the OTA's 3-sigma offset (8.0 mV), loop open | at least 1 | 3.09 to 4.69 | ss / ff | loopopen | met |
+| dr2_release_margin_mismatch (project) | dr2_release_margin in each of 10 mismatch samples | at least 1 | 2.18 to 3.64 | ss_2v7_m40c | loopopen | met |
 | dr2_release_below_op (project) | lowest operating current (3-sigma offset) minus the release, % of nominal | at least 0 % | 22.2 to 52.7 % | ss / ff | loopopen | met |
 | dip15_back, dip0_back (project) | every output back within 1% after a 5 us dip to 1.5 V or 0 V, from the rail passing 2.7 V | at most 20 us | 0.68 to 3.23 us | ss (high, 0 V) | raildip | met |
 | dip15_peak (project) | largest output over its value before a 5 us dip to 1.5 V | at most 2 | 1.12 to 1.46 | tt (low) | raildip | met |
