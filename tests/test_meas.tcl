@@ -532,6 +532,8 @@ post_ok "sequence" sequence sequence_ok {
 puts "--- post.tcl raildip, loopopen"
 
 set l100 [expr {log(100)}]
+# dip0's overshoot peaks at the first sample after the rail's return, 95.2 us
+set over [expr {1 + 0.5 * exp(-(95.2e-6 - (95.0e-6 + 0.2e-6 * 2.699 / 3.3)) / 3e-6)}]
 post_ok "raildip worst in output 3, then output 0; overshoot in output 1" raildip raildip_ok [list \
     dip15_back0_us [expr {1 * $l100}] 0.02 dip15_back1_us [expr {2 * $l100}] 0.02 \
     dip15_back2_us [expr {3 * $l100}] 0.02 dip15_back3_us [expr {4 * $l100}] 0.02 \
@@ -541,8 +543,8 @@ post_ok "raildip worst in output 3, then output 0; overshoot in output 1" raildi
     dip0_back0_us [expr {4 * $l100}] 0.02 dip0_back1_us [expr {3 * log(50)}] 0.02 \
     dip0_back2_us [expr {2 * $l100}] 0.02 dip0_back3_us [expr {1 * $l100}] 0.02 \
     dip0_back_us [expr {4 * $l100}] 0.02 \
-    dip0_peak0_ua 2.0 1e-9 dip0_peak1_ua 3.15 0.01 dip0_peak2_ua 1.9 1e-9 dip0_peak3_ua 2.05 1e-9 \
-    dip0_peak_ratio 1.5 0.005]
+    dip0_peak0_ua 2.0 1e-9 dip0_peak1_ua [expr {2.1 * $over}] 1e-6 dip0_peak2_ua 1.9 1e-9 dip0_peak3_ua 2.05 1e-9 \
+    dip0_peak_ratio $over 1e-6]
 post_fails "raildip output never back" raildip raildip_never "*dip0 iout2*never back*"
 post_fails "raildip rail never returns" raildip raildip_stuck "*does not return*"
 post_fails "raildip value before the dip outside main's band" raildip raildip_band "*outside main's band*"
@@ -564,6 +566,8 @@ post_ok "loopopen release above the operating point" loopopen loopopen_late {
 }
 post_fails "loopopen release before the sweep" loopopen loopopen_early "*before the sweep*"
 post_fails "loopopen kick never off" loopopen loopopen_never "*never rises*"
+post_fails "loopopen without the offset" loopopen loopopen_nopar "*missing par key offset3s_mv*"
+post_fails "loopopen without koff" loopopen loopopen_nokoff "*missing column koff*"
 post_fails "loopopen sweep short of the operating point" loopopen loopopen_short "*does not reach the loop's balance*"
 same "last_fall takes the last" {iref_meas::last_fall {0 1 2 3 4} {1 -1 1 1 -1} 0} 3.5
 same "first_rise takes the first" {iref_meas::first_rise {0 1 2 3 4} {0 2 0 2 2} 1} 0.5

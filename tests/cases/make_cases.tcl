@@ -442,31 +442,31 @@ write_par sequence_ok sequence.par {
 }
 
 # ---------------------------------------------------------------------------------------
-# raildip: 0..140 us in 0.1 us steps. The rail is 0 to 5 us, 3.3 V from 6 us, 1.5 V from 40.1 to
-# 45.0 us (back at 45.1 us), 0 V from 90.1 to 95.0 us (back at 95.1 us). It passes 2.699 V again
-# at 45.0666111 us and 95.0817879 us (t0 of each dip).
+# raildip: 0..140 us in 0.2 us steps. The rail is 0 to 5 us, 3.3 V from 6 us, 1.5 V from 40.2 to
+# 45.0 us (back at 45.2 us), 0 V from 90.2 to 95.0 us (back at 95.2 us). It passes 2.699 V again
+# at 45.1332222 us and 95.1635758 us (t0 of each dip).
 # Before each dip the outputs sit at 2.0 2.1 1.9 2.05 uA.
 #   dip15: 0.5 x during the dip, output 2 spikes to 3.0 uA at 42 us; from t0, I (1 - exp(-(t - t0)/tau)),
 #          tau 1 2 3 4 us -> back tau ln 100, worst output 3 (18.42068 us); peak ratio 3.0 / 1.9
 #   dip0:  0 during the dip; from t0 outputs 0, 2, 3 as above with tau 4 2 1 us, output 1 from an
 #          overshoot, I (1 + 0.5 exp(-(t - t0)/3 us)) -> back 3 ln 50; worst output 0 (18.42068 us);
-#          peak ratio 1.5 (output 1)
+#          peak ratio 1.494 (output 1, at the first sample after t0)
 # Options: never (output 2 stays at 0.5 x after dip0), stuck (the rail stays at 0 after 90.1 us).
 proc raildip_rows {{opt ""}} {
     set base {2.0e-6 2.1e-6 1.9e-6 2.05e-6}
-    set t15 [expr {45.0e-6 + 0.1e-6 * (2.699 - 1.5) / 1.8}]
-    set t0v [expr {95.0e-6 + 0.1e-6 * 2.699 / 3.3}]
+    set t15 [expr {45.0e-6 + 0.2e-6 * (2.699 - 1.5) / 1.8}]
+    set t0v [expr {95.0e-6 + 0.2e-6 * 2.699 / 3.3}]
     set rows {}
-    for {set k 0} {$k <= 1400} {incr k} {
-        set us [expr {$k / 10.0}]
-        set t [expr {$k * 0.1e-6}]
+    for {set k 0} {$k <= 700} {incr k} {
+        set us [expr {$k / 5.0}]
+        set t [expr {$k * 0.2e-6}]
         if {$us <= 5.0} {
             set rail 0.0
         } elseif {$us < 6.0} {
             set rail [expr {3.3 * ($us - 5.0)}]
-        } elseif {$us > 40.05 && $us < 45.05} {
+        } elseif {$us > 40.1 && $us < 45.1} {
             set rail 1.5
-        } elseif {$us > 90.05 && ($us < 95.05 || $opt eq "stuck")} {
+        } elseif {$us > 90.1 && ($us < 95.1 || $opt eq "stuck")} {
             set rail 0.0
         } else {
             set rail 3.3
@@ -475,12 +475,12 @@ proc raildip_rows {{opt ""}} {
         foreach i $base n {0 1 2 3} tau {1e-6 2e-6 3e-6 4e-6} tau0 {4e-6 3e-6 2e-6 1e-6} {
             if {$us < 6.0} {
                 set y [expr {$i * $us / 6.0}]
-            } elseif {$us <= 40.05} {
+            } elseif {$us <= 40.1} {
                 set y $i
             } elseif {$t < $t15} {
                 set y [expr {0.5 * $i}]
-                if {$n == 2 && abs($us - 42.0) < 0.05} { set y 3.0e-6 }
-            } elseif {$us <= 90.05} {
+                if {$n == 2 && abs($us - 42.0) < 0.1} { set y 3.0e-6 }
+            } elseif {$us <= 90.1} {
                 set y [expr {$i * (1 - exp(-($t - $t15) / $tau))}]
             } elseif {$t < $t0v || $opt eq "stuck"} {
                 set y 0.0
@@ -516,7 +516,7 @@ write_table raildip_garbled raildip.txt $rd_cols [raildip_rows]
 write_par raildip_garbled raildip.par [lreplace $rd_par 4 4 "dip dip0 90e-6"]
 
 # ---------------------------------------------------------------------------------------
-# loopopen: 0..230 us in 0.2 us steps. The forced core current is x 2 uA, x = (t - 20 us) / 100 us
+# loopopen: 0..230 us in 0.5 us steps. The forced core current is x 2 uA, x = (t - 20 us) / 100 us
 # from 20 us (x = 1 at 120 us); outputs 1.01 0.99 1.02 0.98 times it (mean exactly x 2 uA).
 # va - vb = 54 mV (1 - x) from x = 0.3, ramped in from x = 0.2, and +-10 uV alternating below
 # (crossings of 0 that come before the last one). v3 = va - 30 mV (x - 0.5). koff 0, then up to
@@ -532,8 +532,8 @@ write_par raildip_garbled raildip.par [lreplace $rd_par 4 4 "dip dip0 90e-6"]
 #                   below x = 0.2, before its fall through the offset: fails
 proc loopopen_rows {trel {xmax 2.1}} {
     set rows {}
-    for {set k 0} {$k <= 1150} {incr k} {
-        set t [expr {$k * 0.2e-6}]
+    for {set k 0} {$k <= 460} {incr k} {
+        set t [expr {$k * 0.5e-6}]
         set x [expr {min($xmax, max(0.0, ($t - 20e-6) / 100e-6))}]
         set i [expr {2e-6 * $x}]
         if {$x >= 0.3} {
@@ -547,7 +547,7 @@ proc loopopen_rows {trel {xmax 2.1}} {
         if {$trel eq ""} {
             set koff 0.0
         } else {
-            set koff [expr {3.3 * min(1.0, max(0.0, ($t - $trel + 0.2e-6) / 0.4e-6))}]
+            set koff [expr {3.3 * min(1.0, max(0.0, ($t - $trel + 0.5e-6) / 1e-6))}]
         }
         lappend rows [list $t 3.3 [expr {1.01 * $i}] [expr {0.99 * $i}] [expr {1.02 * $i}] [expr {0.98 * $i}] \
             $va [expr {$va - $dv}] [expr {$va - 0.03 * ($x - 0.5)}] $koff]
@@ -561,6 +561,11 @@ foreach {case trel xmax} {loopopen_ok 85e-6 2.1 loopopen_late 130e-6 2.1 loopope
     write_table $case loopopen.txt $lo_cols [loopopen_rows $trel $xmax]
     write_par $case loopopen.par $lo_par
 }
+# no offset in the par file; no koff column
+write_table loopopen_nopar loopopen.txt $lo_cols [loopopen_rows 85e-6]
+write_par loopopen_nopar loopopen.par [lreplace $lo_par 1 1]
+write_table loopopen_nokoff loopopen.txt [lrange $lo_cols 0 end-1] [lmap r [loopopen_rows 85e-6] {lrange $r 0 end-1}]
+write_par loopopen_nokoff loopopen.par $lo_par
 
 # ---------------------------------------------------------------------------------------
 # tables/: inputs for read_table and read_par on their own.
