@@ -586,3 +586,19 @@ set t "[header_line {time a b}]\r\n"
 foreach r $r3 { append t [row_line $r] \r\n }
 write_raw tables crlf.txt $t
 write_par tables dup.par {"vref 3.3" "vref 3.6"}
+
+
+# ---------------------------------------------------------------------------------------
+# acop/: inputs of tests/test_acop.tcl (benches/acop.tcl). start_*.raw are ASCII raw files of a
+# transient, two points, the last with v(xdut.va) = 0.66 V and v(oo) = 0.71 V; op_*.txt one-row
+# operating points as wrdata writes them.
+#   start_nan.raw       a NaN at the last point: fails
+#   start_short.raw     the last point one value short: fails
+#   start_novalues.raw  no Values section: fails
+#   op_short.txt        a row shorter than its header: fails
+write_raw acop start_ok.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n\t7.100000000000000e-01\n\t-1.2e-05\n"
+write_raw acop start_nan.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n\tnan\n\t-1.2e-05\n"
+write_raw acop start_short.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n"
+write_raw acop start_novalues.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\n"
+write_raw acop op_ok.txt " v(xdut.va)      v(oo)\n 6.6004e-01  7.1e-01\n"
+write_raw acop op_short.txt " v(xdut.va)      v(oo)\n 6.6004e-01\n"
