@@ -24,7 +24,7 @@ Vcore vcore_src 0 pwl(0 0 2u {vcore})
 Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore})
 Vrg range_logic 0 pwl(0 0 70u 0 70.02u {vcore})
 .control
-save i(vs0) v(ld0) v(xdut.xloop.va)
+save i(vs0) v(ld0) v(xdut.xloop.va) v(xdut.xloop.xsu.kon) v(xdut.xloop.xsu.koff) v(xdut.xloop.xsu.v3)
 foreach n 1 2 3
   if $n = 1
     option temp=-40
@@ -36,28 +36,30 @@ foreach n 1 2 3
     option temp=125
   end
   tran 20n 128u 0 50n
-  echo "vout iout va" > compliance_low_{$n}.txt
-  echo "vout iout va" > compliance_high_{$n}.txt
+  let kick = v(xdut.xloop.xsu.kon) - v(xdut.xloop.xsu.koff)
+  let sense = v(xdut.xloop.va) - v(xdut.xloop.xsu.v3)
+  echo "vout iout kick sense" > compliance_low_{$n}.txt
+  echo "vout iout kick sense" > compliance_high_{$n}.txt
   foreach k 0 1 2 3 4 5 6
     let ta = 42e-6 + 4e-6 * $k
     let tb = ta + 2e-6
     meas tran vo avg v(ld0) from=$&ta to=$&tb
     meas tran io avg i(vs0) from=$&ta to=$&tb
-    meas tran vv avg v(xdut.xloop.va) from=$&ta to=$&tb
-    echo "$&vo $&io $&vv" >> compliance_low_{$n}.txt
+    meas tran kk max kick from=$&ta to=$&tb
+    meas tran ss min sense from=$&ta to=$&tb
+    echo "$&vo $&io $&kk $&ss" >> compliance_low_{$n}.txt
     let ta = 102e-6 + 4e-6 * $k
     let tb = ta + 2e-6
     meas tran vo avg v(ld0) from=$&ta to=$&tb
     meas tran io avg i(vs0) from=$&ta to=$&tb
-    meas tran vv avg v(xdut.xloop.va) from=$&ta to=$&tb
-    echo "$&vo $&io $&vv" >> compliance_high_{$n}.txt
+    meas tran kk max kick from=$&ta to=$&tb
+    meas tran ss min sense from=$&ta to=$&tb
+    echo "$&vo $&io $&kk $&ss" >> compliance_high_{$n}.txt
   end
   destroy all
 end
 echo "vref 1.5" > compliance.par
 echo "vlo 0.6" >> compliance.par
 echo "vhi 1.5" >> compliance.par
-echo "va_min 0.45" >> compliance.par
-echo "va_max 0.85" >> compliance.par
 .endc
 .end

@@ -17,9 +17,10 @@ Vcore vcore_src 0 pwl(0 0 2u {vcore})
 Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore})
 Vrg range_logic 0 pwl(0 0 50u 0 50.02u {vcore})
 .control
-save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va)
-* the table, one row a temperature: window means of each output's current and voltage, and of VA
-echo "temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h" > drift.txt
+save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va) v(xdut.xloop.xsu.kon) v(xdut.xloop.xsu.koff) v(xdut.xloop.xsu.v3)
+* the table, one row a temperature: window means of each output's current and voltage, and the
+* start-up's state at its worst in each window
+echo "temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h" > drift.txt
 foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp=$t
   tran 20n 90u 0 50n
@@ -40,18 +41,17 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   meas tran vh1 avg v(out1) from=80u to=90u
   meas tran vh2 avg v(out2) from=80u to=90u
   meas tran vh3 avg v(out3) from=80u to=90u
-  meas tran va_l avg v(xdut.xloop.va) from=40u to=50u
-  meas tran va_h avg v(xdut.xloop.va) from=80u to=90u
-  echo "$t $&il0 $&il1 $&il2 $&il3 $&ih0 $&ih1 $&ih2 $&ih3 $&vl0 $&vl1 $&vl2 $&vl3 $&vh0 $&vh1 $&vh2 $&vh3 $&va_l $&va_h" >> drift.txt
+  let kick = v(xdut.xloop.xsu.kon) - v(xdut.xloop.xsu.koff)
+  let sense = v(xdut.xloop.va) - v(xdut.xloop.xsu.v3)
+  meas tran kick_l max kick from=40u to=50u
+  meas tran kick_h max kick from=80u to=90u
+  meas tran sense_l min sense from=40u to=50u
+  meas tran sense_h min sense from=80u to=90u
+  echo "$t $&il0 $&il1 $&il2 $&il3 $&ih0 $&ih1 $&ih2 $&ih3 $&vl0 $&vl1 $&vl2 $&vl3 $&vh0 $&vh1 $&vh2 $&vh3 $&kick_l $&kick_h $&sense_l $&sense_h" >> drift.txt
   destroy all
 end
 echo "tref 27" > drift.par
 echo "win_lo 0.6" >> drift.par
 echo "win_hi 1.5" >> drift.par
-echo "# started: VA is VBE(Q1), about 0.75 V at -40 C and 0.53 V at 125 C" >> drift.par
-echo "va_min_cold 0.65" >> drift.par
-echo "va_max_cold 0.85" >> drift.par
-echo "va_min_hot 0.45" >> drift.par
-echo "va_max_hot 0.62" >> drift.par
 .endc
 .end

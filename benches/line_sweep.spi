@@ -26,14 +26,14 @@ let vh0 = dc2.v(out0)
 let vh1 = dc2.v(out1)
 let vh2 = dc2.v(out2)
 let vh3 = dc2.v(out3)
-let va_l = dc1.v(xdut.xloop.va)
-let va_h = dc2.v(xdut.xloop.va)
+let kick_l = dc1.v(xdut.xloop.xsu.kon) - dc1.v(xdut.xloop.xsu.koff)
+let kick_h = dc2.v(xdut.xloop.xsu.kon) - dc2.v(xdut.xloop.xsu.koff)
+let sense_l = dc1.v(xdut.xloop.va) - dc1.v(xdut.xloop.xsu.v3)
+let sense_h = dc2.v(xdut.xloop.va) - dc2.v(xdut.xloop.xsu.v3)
 let dv_l = dc1.v(xdut.xloop.va) - dc1.v(xdut.xloop.vb)
 let dv_h = dc2.v(xdut.xloop.va) - dc2.v(xdut.xloop.vb)
-wrdata line.txt il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h dv_l dv_h
+wrdata line.txt il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h dv_l dv_h
 echo "vref 3.3" > line.par
 echo "win_lo 0.6" >> line.par
 echo "win_hi 1.5" >> line.par
-echo "va_min 0.45" >> line.par
-echo "va_max 0.85" >> line.par
 .endc

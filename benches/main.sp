@@ -17,7 +17,7 @@ Vcore vcore_src 0 pwl(0 0 2u {vcore})
 Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore} 90u {vcore} 90.02u 0)
 Vrg range_logic 0 pwl(0 0 50u 0 50.02u {vcore})
 .control
-save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va)
+save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va) v(xdut.xloop.xsu.kon) v(xdut.xloop.xsu.koff) v(xdut.xloop.xsu.v3)
 tran 20n 120u 0 50n
 set wr_singlescale
 set wr_vecnames
@@ -29,8 +29,9 @@ let vout0 = v(out0)
 let vout1 = v(out1)
 let vout2 = v(out2)
 let vout3 = v(out3)
-let va = v(xdut.xloop.va)
-wrdata main.txt iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va
+let kick = v(xdut.xloop.xsu.kon) - v(xdut.xloop.xsu.koff)
+let sense = v(xdut.xloop.va) - v(xdut.xloop.xsu.v3)
+wrdata main.txt iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 kick sense
 echo "# windows: low range settled by 40 us (EN at 12 us), high range by 80 us, off by 110 us" > main.par
 echo "t_low_a 40e-6" >> main.par
 echo "t_low_b 50e-6" >> main.par
@@ -40,8 +41,5 @@ echo "t_off_a 110e-6" >> main.par
 echo "t_off_b 120e-6" >> main.par
 echo "win_lo 0.6" >> main.par
 echo "win_hi 1.5" >> main.par
-echo "# started: VA is VBE(Q1), 0.45 to 0.85 V from 125 C to -40 C; the resistor-only region is lower" >> main.par
-echo "va_min 0.45" >> main.par
-echo "va_max 0.85" >> main.par
 .endc
 .end

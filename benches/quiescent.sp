@@ -14,7 +14,7 @@ Vcore vcore_src 0 pwl(0 0 2u {vcore})
 Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore})
 Vrg range_logic 0 pwl(0 0 2u {vcore})
 .control
-save i(vrail) i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va)
+save i(vrail) i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va) v(xdut.xloop.xsu.kon) v(xdut.xloop.xsu.koff) v(xdut.xloop.xsu.v3)
 tran 20n 60u 0 50n
 set wr_singlescale
 set wr_vecnames
@@ -27,13 +27,12 @@ let vout0 = v(out0)
 let vout1 = v(out1)
 let vout2 = v(out2)
 let vout3 = v(out3)
-let va = v(xdut.xloop.va)
-wrdata quiescent.txt irail iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va
+let kick = v(xdut.xloop.xsu.kon) - v(xdut.xloop.xsu.koff)
+let sense = v(xdut.xloop.va) - v(xdut.xloop.xsu.v3)
+wrdata quiescent.txt irail iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 kick sense
 echo "t_a 50e-6" > quiescent.par
 echo "t_b 60e-6" >> quiescent.par
 echo "win_lo 0.6" >> quiescent.par
 echo "win_hi 1.5" >> quiescent.par
-echo "va_min 0.45" >> quiescent.par
-echo "va_max 0.85" >> quiescent.par
 .endc
 .end

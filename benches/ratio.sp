@@ -13,7 +13,7 @@ Vcore vcore_src 0 pwl(0 0 2u {vcore})
 Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore})
 Vrg range_logic 0 pwl(0 0 50u 0 50.02u {vcore})
 .control
-save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va)
+save i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs) v(out0) v(out1) v(out2) v(out3) v(xdut.xloop.va) v(xdut.xloop.xsu.kon) v(xdut.xloop.xsu.koff) v(xdut.xloop.xsu.v3)
 tran 20n 90u 0 50n
 set wr_singlescale
 set wr_vecnames
@@ -25,8 +25,9 @@ let vout0 = v(out0)
 let vout1 = v(out1)
 let vout2 = v(out2)
 let vout3 = v(out3)
-let va = v(xdut.xloop.va)
-wrdata ratio.txt iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va
+let kick = v(xdut.xloop.xsu.kon) - v(xdut.xloop.xsu.koff)
+let sense = v(xdut.xloop.va) - v(xdut.xloop.xsu.v3)
+wrdata ratio.txt iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 kick sense
 echo "# windows: low range settled by 40 us (EN at 12 us), high range by 80 us (RANGE at 50 us)" > ratio.par
 echo "t_low_a 40e-6" >> ratio.par
 echo "t_low_b 50e-6" >> ratio.par
@@ -34,7 +35,5 @@ echo "t_high_a 80e-6" >> ratio.par
 echo "t_high_b 90e-6" >> ratio.par
 echo "win_lo 0.6" >> ratio.par
 echo "win_hi 1.5" >> ratio.par
-echo "va_min 0.45" >> ratio.par
-echo "va_max 0.85" >> ratio.par
 .endc
 .end

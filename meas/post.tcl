@@ -93,12 +93,46 @@ proc window_ok_t {ts vcols names ta tb lo hi state} {
     return $ok
 }
 
-proc started_ok_t {ts va ta tb lo hi state} {
-    set p [outlier [window_points $ts $va $ta $tb] $lo $hi]
+# Started (design review R4): the start-up's kick latched off, kick = v(kon) - v(koff) below
+# kick_max, and VA above the start-up's sense, sense = v(va) - v(v3) above sense_min. A core
+# stalled in the resistor-only region sits at VA = VB = 0.5 V, inside any window on VA alone.
+set kick_max -1.0
+set sense_min 0.0
+# main's band for the four-output mean, A
+array set band {low {1.6e-6 2.4e-6} high {8.0e-6 12.0e-6}}
+
+# kpts, spts: {x y} points of kick and sense
+proc started_ok {kpts spts xname state} {
+    set ok 1
+    set p [outlier $kpts -Inf $::kick_max]
+    if {$p ne ""} {
+        lassign $p x v
+        note "not started: the start-up still kicks (kick [fmt $v] V at $xname [fmt $x], $state): no figure"
+        set ok 0
+    }
+    set p [outlier $spts $::sense_min Inf]
+    if {$p ne ""} {
+        lassign $p x v
+        note "not started: va - v3 [fmt [expr {$v * 1e3}]] mV at $xname [fmt $x] ($state): no figure"
+        set ok 0
+    }
+    return $ok
+}
+
+# the four-output mean, at each {x mean} point, within main's band for RANGE
+proc band_ok {pts range xname state} {
+    lassign $::band($range) lo hi
+    set p [outlier $pts $lo $hi]
     if {$p eq ""} { return 1 }
-    lassign $p t v
-    note "not started: va [fmt $v] V at time [fmt $t] s ($state) outside va_min..va_max [fmt $lo]..[fmt $hi] V: no figure"
+    lassign $p x v
+    note "band: the four-output mean [fmt [expr {$v * 1e6}]] uA at $xname [fmt $x] ($state) lies outside main's $range band [fmt [expr {$lo * 1e6}]]..[fmt [expr {$hi * 1e6}]] uA: no figure"
     return 0
+}
+
+proc xy {xs ys} {
+    set pts {}
+    foreach x $xs y $ys { lappend pts [list $x $y] }
+    return $pts
 }
 
 # The same over every point of a sweep.
@@ -117,16 +151,6 @@ proc window_ok_x {xname xs vcols names lo hi state} {
     return $ok
 }
 
-proc started_ok_x {xname xs va vaname lo hi state} {
-    set pts {}
-    foreach x $xs y $va { lappend pts [list $x $y] }
-    set p [outlier $pts $lo $hi]
-    if {$p eq ""} { return 1 }
-    lassign $p x v
-    note "not started: $vaname [fmt $v] V at $xname [fmt $x] ($state) outside [fmt $lo]..[fmt $hi] V: no figure"
-    return 0
-}
-
 proc averages {ts cols ta tb} {
     set l {}
     foreach ys $cols { lappend l [avg_window $ts $ys $ta $tb] }
@@ -139,20 +163,21 @@ proc names4 {base} { return [list ${base}0 ${base}1 ${base}2 ${base}3] }
 # Benches
 
 # One steady state of a transient run: the four output averages if the window and started
-# checks hold, else "". Always returns the four vout averages as well.
-proc steady_state {tab par where ta tb state} {
+# checks hold (and main's band for RANGE, unless RANGE is ""), else "". Always returns the four
+# vout averages as well.
+proc steady_state {tab par where ta tb state range} {
     set ts [col $tab time $where]
     set iout [cols4 $tab iout $where]
     set vout [cols4 $tab vout $where]
-    set va [col $tab va $where]
     set lo [par $par win_lo]
     set hi [par $par win_hi]
-    set vmin [par $par va_min]
-    set vmax [par $par va_max]
     set iav [averages $ts $iout $ta $tb]
     set vav [averages $ts $vout $ta $tb]
     set ok [window_ok_t $ts $vout [names4 vout] $ta $tb $lo $hi "$state window"]
-    if {![started_ok_t $ts $va $ta $tb $vmin $vmax "$state window"]} { set ok 0 }
+    set kpts [window_points $ts [col $tab kick $where] $ta $tb]
+    set spts [window_points $ts [col $tab sense $where] $ta $tb]
+    if {![started_ok $kpts $spts time "$state window"]} { set ok 0 }
+    if {$range ne "" && ![band_ok [list [list $ta [mean $iav]]] $range time "$state window"]} { set ok 0 }
     return [list [expr {$ok ? $iav : ""}] $vav]
 }
 
@@ -161,8 +186,8 @@ proc bench_main {dir} {
     set tab [table_of $dir main]
     set par [pars_of $dir main]
     set ts [col $tab time $where]
-    lassign [steady_state $tab $par $where [par $par t_low_a] [par $par t_low_b] low] ilow vlow
-    lassign [steady_state $tab $par $where [par $par t_high_a] [par $par t_high_b] high] ihigh vhigh
+    lassign [steady_state $tab $par $where [par $par t_low_a] [par $par t_low_b] low ""] ilow vlow
+    lassign [steady_state $tab $par $where [par $par t_high_a] [par $par t_high_b] high ""] ihigh vhigh
     set ioff [averages $ts [cols4 $tab iout $where] [par $par t_off_a] [par $par t_off_b]]
     if {$ilow ne ""} { figure ilow_ua [expr {[mean $ilow] * 1e6}] }
     if {$ihigh ne ""} { figure ihigh_ua [expr {[mean $ihigh] * 1e6}] }
@@ -177,8 +202,8 @@ proc bench_ratio {dir} {
     set where [file join $dir ratio.txt]
     set tab [table_of $dir ratio]
     set par [pars_of $dir ratio]
-    set ilow [lindex [steady_state $tab $par $where [par $par t_low_a] [par $par t_low_b] low] 0]
-    set ihigh [lindex [steady_state $tab $par $where [par $par t_high_a] [par $par t_high_b] high] 0]
+    set ilow [lindex [steady_state $tab $par $where [par $par t_low_a] [par $par t_low_b] low low] 0]
+    set ihigh [lindex [steady_state $tab $par $where [par $par t_high_a] [par $par t_high_b] high high] 0]
     if {$ilow eq "" || $ihigh eq ""} { return }
     set sl [tcl::mathop::+ {*}$ilow]
     if {$sl == 0} { error "the low-range sum is 0" }
@@ -193,7 +218,7 @@ proc bench_quiescent {dir} {
     set irail [col $tab irail $where]
     set ta [par $par t_a]
     set tb [par $par t_b]
-    lassign [steady_state $tab $par $where $ta $tb quiescent] iav vav
+    lassign [steady_state $tab $par $where $ta $tb quiescent high] iav vav
     set iq [avg_window $ts $irail $ta $tb]
     if {$iav ne ""} { figure iq_ua [expr {$iq * 1e6}] }
     figure vout_min_v [tcl::mathfunc::min {*}$vav]
@@ -204,7 +229,7 @@ proc bench_mismatch {dir} {
     set where [file join $dir mismatch.txt]
     set tab [table_of $dir mismatch]
     set par [pars_of $dir mismatch]
-    set iav [lindex [steady_state $tab $par $where [par $par t_a] [par $par t_b] sample] 0]
+    set iav [lindex [steady_state $tab $par $where [par $par t_a] [par $par t_b] sample low] 0]
     if {$iav eq ""} { return }
     set m [mean $iav]
     if {$m == 0} { error "the mean output current is 0" }
@@ -233,23 +258,11 @@ proc bench_drift {dir} {
     set tref [par $par tref]
     set lo [par $par win_lo]
     set hi [par $par win_hi]
-    # index of the coldest and the hottest point, whichever way the sweep runs
-    set ic 0
-    set ih 0
-    set k 0
-    foreach t $temp {
-        if {$t < [lindex $temp $ic]} { set ic $k }
-        if {$t > [lindex $temp $ih]} { set ih $k }
-        incr k
-    }
-    foreach r {low high} i {il ih} v {vl vh} a {va_l va_h} {
+    foreach r {low high} i {il ih} v {vl vh} k {kick_l kick_h} n {sense_l sense_h} {
         set curve [mean4 [cols4 $tab $i $where]]
         set ok [window_ok_x temp $temp [cols4 $tab $v $where] [names4 $v] $lo $hi "$r range"]
-        set va [col $tab $a $where]
-        if {![started_ok_x temp [list [lindex $temp $ic]] [list [lindex $va $ic]] $a \
-                [par $par va_min_cold] [par $par va_max_cold] "$r range, coldest point"]} { set ok 0 }
-        if {![started_ok_x temp [list [lindex $temp $ih]] [list [lindex $va $ih]] $a \
-                [par $par va_min_hot] [par $par va_max_hot] "$r range, hottest point"]} { set ok 0 }
+        if {![started_ok [xy $temp [col $tab $k $where]] [xy $temp [col $tab $n $where]] temp "$r range"]} { set ok 0 }
+        if {![band_ok [xy $temp $curve] $r temp "$r range"]} { set ok 0 }
         set span [span_pct $temp $curve $tref]
         set iref [iref_meas::interp $temp $curve $tref]
         if {$ok} {
@@ -273,13 +286,12 @@ proc bench_line {dir} {
     set vref [par $par vref]
     set lo [par $par win_lo]
     set hi [par $par win_hi]
-    set vmin [par $par va_min]
-    set vmax [par $par va_max]
     lassign [min_max $vdd] smin smax
-    foreach r {low high} i {il ih} v {vl vh} a {va_l va_h} d {dv_l dv_h} {
+    foreach r {low high} i {il ih} v {vl vh} k {kick_l kick_h} n {sense_l sense_h} d {dv_l dv_h} {
         set curve [mean4 [cols4 $tab $i $where]]
         set ok [window_ok_x vdd $vdd [cols4 $tab $v $where] [names4 $v] $lo $hi "$r range"]
-        if {![started_ok_x vdd $vdd [col $tab $a $where] $a $vmin $vmax "$r range"]} { set ok 0 }
+        if {![started_ok [xy $vdd [col $tab $k $where]] [xy $vdd [col $tab $n $where]] vdd "$r range"]} { set ok 0 }
+        if {![band_ok [xy $vdd $curve] $r vdd "$r range"]} { set ok 0 }
         set dv [col $tab $d $where]
         set span [span_pct $vdd $curve $vref]
         set f($r) {}
@@ -304,8 +316,6 @@ proc bench_compliance {dir} {
     set vref [par $par vref]
     set vlo [par $par vlo]
     set vhi [par $par vhi]
-    set vmin [par $par va_min]
-    set vmax [par $par va_max]
     foreach r {low high} {
         set nums {}
         foreach p [glob -nocomplain -directory $dir -tails compliance_${r}_*.txt] {
@@ -324,12 +334,14 @@ proc bench_compliance {dir} {
             set tab [read_table $where]
             set vs [col $tab vout $where]
             set is [col $tab iout $where]
-            set va [col $tab va $where]
             lappend comps [comp_pct $vs $is $vref $vlo $vhi]
             set di [expr {[iref_meas::interp $vs $is $vhi] - [iref_meas::interp $vs $is $vlo]}]
             if {$di == 0} { error "$where has the same current at vlo and vhi" }
             set rout [expr {($vhi - $vlo) / $di / 1e6}]
-            if {[started_ok_x vout $vs $va va $vmin $vmax "$r range, table $n"]} {
+            set ok [started_ok [xy $vs [col $tab kick $where]] [xy $vs [col $tab sense $where]] vout "$r range, table $n"]
+            # one output of four moves; the others hold their own current
+            if {![band_ok [xy $vs $is] $r vout "$r range, table $n"]} { set ok 0 }
+            if {$ok} {
                 lappend f($r) rout_${r}_${n}_mohm $rout
             } else {
                 set allok 0

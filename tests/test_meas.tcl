@@ -234,7 +234,7 @@ near "read_table first T.im" {lindex [dict get $tab T.im] 0} -1.000998999 1e-9
 same "col ignores case" {llength [iref_meas::col $tab t.re]} 181
 fails "col missing" {iref_meas::col $tab vout0 stb.txt} "missing column vout0*"
 set tab [val {iref_meas::read_table tests/cases/main_ok/main.txt}]
-same "read_table columns" {dict keys $tab} {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va}
+same "read_table columns" {dict keys $tab} {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 kick sense}
 same "read_table main rows" {llength [dict get $tab time]} 201
 near "read_table last time" {lindex [dict get $tab time] end} 40e-6 1e-15
 same "read_table crlf" {llength [dict get [iref_meas::read_table tests/cases/tables/crlf.txt] b]} 3
@@ -242,7 +242,7 @@ fails "read_table missing file" {iref_meas::read_table tests/cases/main_nofile/m
 fails "read_table empty" {iref_meas::read_table tests/cases/main_empty/main.txt} "empty table*"
 fails "read_table header only" {iref_meas::read_table tests/cases/main_headeronly/main.txt} "*header without rows*"
 fails "read_table text field" {iref_meas::read_table tests/cases/main_garbled/main.txt} "*line 50*abc*not a number*"
-fails "read_table short row" {iref_meas::read_table tests/cases/main_short/main.txt} "*line 11: 9 fields*"
+fails "read_table short row" {iref_meas::read_table tests/cases/main_short/main.txt} "*line 11: 10 fields*"
 fails "read_table nan" {iref_meas::read_table tests/cases/main_nan/main.txt} "*nan*not a number*"
 fails "read_table inf" {iref_meas::read_table tests/cases/main_inf/main.txt} "*inf*not a number*"
 fails "read_table hex" {iref_meas::read_table tests/cases/tables/hex.txt} "*0x10*not a number*"
@@ -252,7 +252,7 @@ fails "read_table name three times" {iref_meas::read_table tests/cases/tables/tr
 
 set par [val {iref_meas::read_par tests/cases/main_ok/main.par}]
 near "read_par value" {dict get $par t_high_b} 20e-6 0
-same "read_par keys" {dict size $par} 10
+same "read_par keys" {dict size $par} 8
 fails "read_par missing key" {iref_meas::par [iref_meas::read_par tests/cases/main_nopar/main.par] t_off_b main.par} "missing par key t_off_b*"
 fails "read_par not a number" {iref_meas::read_par tests/cases/main_badpar/main.par} "*4u*not a number*"
 fails "read_par key twice" {iref_meas::read_par tests/cases/tables/dup.par} "*vref given twice*"
@@ -467,10 +467,17 @@ post_note "main window line" main main_window "window: vout2 1.62 V *high window
 post_ok "main window (one sample)" main main_spike {ihigh_ua 10.025 1e-6 ioff_na 5.5 1e-6} $mdiag {ilow_ua}
 post_note "main window line at 7 us" main main_spike "window: vout3 1.55 V at time 7e-06 s (low window)*: no figure"
 # va at 0.2 V in the low window: not started, no ilow_ua
-post_ok "main not started" main main_notstarted {ihigh_ua 10.025 1e-6 ioff_na 5.5 1e-6} $mdiag {ilow_ua}
-post_note "main not-started line" main main_notstarted "not started: va 0.2 V*low window*: no figure"
+# the stalled core of design review R4 (VA below V3, 0.849 uA): no ilow_ua
+post_ok "main stalled core" main main_stalled {ihigh_ua 10.025 1e-6 ioff_na 5.5 1e-6} $mdiag {ilow_ua}
+post_note "main stalled line" main main_stalled "not started: va - v3 -20 mV*low window*: no figure"
+# the kick still on in the low window: no ilow_ua, whatever the current
+post_ok "main kick on" main main_kickon {ihigh_ua 10.025 1e-6 ioff_na 5.5 1e-6} $mdiag {ilow_ua}
+post_note "main kick-on line" main main_kickon "not started: the start-up still kicks (kick 3.3 V*low window): no figure"
 post_ok "ratio" ratio ratio_ok [list ratio [expr {40.1 / 8.04}] 1e-6]
 post_ok "ratio window" ratio ratio_window {} {} {ratio}
+# started, but the low range at 2.613 uA lies beyond main's band: no ratio
+post_ok "ratio beyond the band" ratio ratio_band {} {} {ratio}
+post_note "ratio band line" ratio ratio_band "band: the four-output mean 2.613 uA*low window*1.6..2.4 uA: no figure"
 post_ok "quiescent" quiescent quiescent_ok {iq_ua 25 1e-6 vout_min_v 1.0 1e-9 vout_max_v 1.3 1e-9}
 post_ok "mismatch" mismatch mismatch_ok {
     dev0_pct 1 1e-6 dev1_pct -1 1e-6 dev2_pct 2.5 1e-6 dev3_pct -2.5 1e-6 mean_ua 2.0 1e-9
@@ -485,7 +492,7 @@ post_ok "drift, sweep run hot to cold" drift drift_reversed [list drift_low_pct 
     ilow_ref_ua 2.0 1e-9 ihigh_ref_ua 10.01095 1e-6]
 post_ok "drift, low range stalled cold" drift drift_coldstall [list drift_high_pct $dh 1e-6 ihigh_ref_ua 10.01095 1e-6] \
     {} {drift_low_pct ilow_ref_ua}
-post_note "drift not-started line" drift drift_coldstall "not started: va_l 0.3 V at temp -40*: no figure"
+post_note "drift not-started line" drift drift_coldstall "not started: va - v3 -300 mV at temp -40 (low range): no figure"
 post_ok "line" line line_ok {
     line_low_pct 0.09 1e-6 line_high_pct 0.072 1e-6
     dvab_low_2v7_mv -0.03 1e-9 dvab_low_3v6_mv 0.06 1e-9 dvab_high_2v7_mv 0.12 1e-9 dvab_high_3v6_mv -0.06 1e-9
@@ -494,6 +501,16 @@ post_ok "line" line line_ok {
 post_ok "line short of 3.6 V" line line_short {
     line_low_pct 0.08 1e-6 line_high_pct 0.072 1e-6 dvab_low_2v7_mv -0.03 1e-9 dvab_high_2v7_mv 0.12 1e-9
 } {} {dvab_low_3v6_mv dvab_high_3v6_mv}
+# the stalled core of design review R4 in the low range: no low figures, the high ones printed
+post_ok "line stalled core" line line_stalled {
+    line_high_pct 0.072 1e-6 dvab_high_2v7_mv 0.12 1e-9 dvab_high_3v6_mv -0.06 1e-9
+} {} {line_low_pct dvab_low_2v7_mv dvab_low_3v6_mv}
+post_note "line stalled line" line line_stalled "not started: va - v3 -20 mV at vdd *(low range): no figure"
+# started, but at 0.849 uA, below main's band: no low figures
+post_ok "line below the band" line line_band {
+    line_high_pct 0.072 1e-6 dvab_high_2v7_mv 0.12 1e-9 dvab_high_3v6_mv -0.06 1e-9
+} {} {line_low_pct dvab_low_2v7_mv}
+post_note "line band line" line line_band "band: the four-output mean 0.84* uA at vdd * (low range) lies outside main's low band 1.6..2.4 uA: no figure"
 
 puts "--- post.tcl compliance, startup, stb, psr, sequence"
 
@@ -508,6 +525,10 @@ post_ok "compliance worst in table 2" compliance compliance_b {
 post_fails "compliance tables 1 and 3, no 2" compliance compliance_gap "*numbered 1, 3*"
 post_fails "compliance without a high table" compliance compliance_nohigh "*compliance_high_1.txt*"
 post_fails "compliance sweep from 0.7 V" compliance compliance_short "*0.6 lies outside*"
+# started, but the low output at 0.849 uA: no low figures, the high ones printed
+post_ok "compliance below the band" compliance compliance_band {
+    comp_high_pct 0.45 1e-9 rout_high_1_mohm 20 1e-6
+} {} {comp_low_pct rout_low_1_mohm}
 
 set st [expr {2.0 * log(100)}]
 post_ok "startup worst in output 3" startup startup_a [list settle_us $st 0.01 final_ua 2.0 1e-6]
@@ -577,7 +598,7 @@ puts "--- post.tcl bad input"
 post_fails "missing table" main main_nofile "*missing file*main.txt*"
 post_fails "missing par file" main main_noparfile "*missing file*main.par*"
 post_fails "garbled row" main main_garbled "*line 50*abc*not a number*"
-post_fails "short row" main main_short "*line 11: 9 fields, the header has 10*"
+post_fails "short row" main main_short "*line 11: 10 fields, the header has 11*"
 post_fails "nan field" main main_nan "*nan*not a number*"
 post_fails "inf field" main main_inf "*inf*not a number*"
 post_fails "missing par key" main main_nopar "*missing par key t_off_b*"

@@ -72,14 +72,15 @@ proc copy_case {from to {rename {}}} {
 #         mean 2.01 uA; vout 0.9 1.0 1.1 1.2 V
 #   high: 10.0 10.2 9.8 10.1 uA, mean 10.025 uA; vout 0.8 0.95 1.3 1.4 V
 #   off:  1 2 3 -0.5 nA, sum 5.5 nA; vout 1.7 V (outside the window: the off state is not checked)
-#   va:   0.7 V in the low and high states, 0 otherwise
+#   kick: -3.3 V (latched off) and sense 40 mV (VA above V3) in the low and high states;
+#         3.3 V and -0.5 V otherwise (design review R4)
 # Options: vout2_high (vout2 in the high state), spike (vout3 at the sample t = 7 us),
-# va_low (va in the low state).
+# sense_low and kick_low (in the low state), low_scale (every low-state current times it).
 
 proc main_rows {args} {
-    array set o {vout2_high 1.3 spike "" va_low 0.7}
+    array set o {vout2_high 1.3 spike "" sense_low 0.04 kick_low -3.3 low_scale 1.0}
     array set o $args
-    set lowI {2.0e-6 2.0e-6 1.9e-6 2.04e-6}
+    set lowI [lmap i {2.0e-6 2.0e-6 1.9e-6 2.04e-6} { expr {$i * $o(low_scale)} }]
     set highI {10.0e-6 10.2e-6 9.8e-6 10.1e-6}
     set offI {1e-9 2e-9 3e-9 -0.5e-9}
     set lowV {0.9 1.0 1.1 1.2}
@@ -89,11 +90,11 @@ proc main_rows {args} {
         set t [expr {$k * 0.2e-6}]
         set us [expr {$k * 0.2}]
         if {$k < 10} {
-            set i {0 0 0 0}; set v {1.7 1.7 1.7 1.7}; set va 0.0
+            set i {0 0 0 0}; set v {1.7 1.7 1.7 1.7}; set st {3.3 -0.5}
         } elseif {$k < 60} {
             set i $lowI
-            lset i 0 [expr {2.0e-6 + 0.2e-6 * ($us - 4.0) / 6.0}]
-            set v $lowV; set va $o(va_low)
+            lset i 0 [expr {(2.0e-6 + 0.2e-6 * ($us - 4.0) / 6.0) * $o(low_scale)}]
+            set v $lowV; set st [list $o(kick_low) $o(sense_low)]
             if {$k == 35 && $o(spike) ne ""} { lset v 3 $o(spike) }
         } elseif {$k < 110} {
             # 12..13 us ramp from the low to the high values
@@ -103,7 +104,7 @@ proc main_rows {args} {
                 lappend i [expr {$a + $x * ($b - $a)}]
                 lappend v [expr {$va0 + $x * ($vb - $va0)}]
             }
-            set va 0.7
+            set st {-3.3 0.04}
         } else {
             set x [expr {min(1.0, ($us - 22.0) / 1.0)}]
             set i {}; set v {}
@@ -111,17 +112,17 @@ proc main_rows {args} {
                 lappend i [expr {$a + $x * ($b - $a)}]
                 lappend v [expr {$vb + $x * (1.7 - $vb)}]
             }
-            set va [expr {0.7 * (1.0 - $x)}]
+            set st [expr {$x < 1.0 ? {-3.3 0.04} : {3.3 -0.5}}]
         }
-        lappend rows [concat [list $t] $i $v [list $va]]
+        lappend rows [concat [list $t] $i $v $st]
     }
     return $rows
 }
 
-set main_cols {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va}
+set main_cols {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 kick sense}
 set main_par {
     "t_low_a 4e-6" "t_low_b 10e-6" "t_high_a 14e-6" "t_high_b 20e-6"
-    "t_off_a 26e-6" "t_off_b 38e-6" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"
+    "t_off_a 26e-6" "t_off_b 38e-6" "win_lo 0.6" "win_hi 1.5"
 }
 
 write_table main_ok main.txt $main_cols [main_rows]
@@ -133,8 +134,13 @@ write_par main_window main.par $main_par
 write_table main_spike main.txt $main_cols [main_rows spike 1.55]
 write_par main_spike main.par $main_par
 
-write_table main_notstarted main.txt $main_cols [main_rows va_low 0.2]
-write_par main_notstarted main.par $main_par
+# the stalled core of design review R4: VA = VB = 0.506 V, below V3 (0.526 V), 0.849 uA an output,
+# the kick latched off: no ilow_ua
+write_table main_stalled main.txt $main_cols [main_rows sense_low -0.02 low_scale [expr {0.849 / 2.0}]]
+write_par main_stalled main.par $main_par
+# the kick still on in the low state: no ilow_ua
+write_table main_kickon main.txt $main_cols [main_rows kick_low 3.3]
+write_par main_kickon main.par $main_par
 
 # Broken inputs, each main_ok with one fault.
 set good [read_raw main_ok main.txt]
@@ -187,8 +193,8 @@ write_par main_empty main.par $main_par
 
 # a column missing (vout3)
 set rows {}
-foreach r [main_rows] { lappend rows [concat [lrange $r 0 end-2] [lrange $r end end]] }
-write_table main_nocol main.txt {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 va} $rows
+foreach r [main_rows] { lappend rows [concat [lrange $r 0 end-3] [lrange $r end-1 end]] }
+write_table main_nocol main.txt {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 kick sense} $rows
 write_par main_nocol main.par $main_par
 
 # the off window runs past the end of the data (40 us)
@@ -200,36 +206,40 @@ write_table ratio_ok ratio.txt $main_cols [main_rows]
 write_par ratio_ok ratio.par [concat [lrange $main_par 0 3] [lrange $main_par 6 end]]
 write_table ratio_window ratio.txt $main_cols [main_rows vout2_high 1.62]
 write_par ratio_window ratio.par [concat [lrange $main_par 0 3] [lrange $main_par 6 end]]
+# a started core whose low range runs at 1.3 times (mean 2.613 uA), beyond main's band: no ratio
+write_table ratio_band ratio.txt $main_cols [main_rows low_scale 1.3]
+write_par ratio_band ratio.par [concat [lrange $main_par 0 3] [lrange $main_par 6 end]]
 
 # ---------------------------------------------------------------------------------------
 # quiescent: 0..20 us; irail ramps 20 -> 30 uA over the window 5..15 us (average 25 uA);
-# vout 1.0 1.1 1.2 1.3 V; va 0.7 V.
+# vout 1.0 1.1 1.2 1.3 V; started.
 set rows {}
 for {set k 0} {$k <= 100} {incr k} {
     set us [expr {$k * 0.2}]
     set ir [expr {20e-6 + 10e-6 * ($us - 5.0) / 10.0}]
-    lappend rows [list [expr {$k * 0.2e-6}] $ir 10e-6 10e-6 10e-6 10e-6 1.0 1.1 1.2 1.3 0.7]
+    lappend rows [list [expr {$k * 0.2e-6}] $ir 10e-6 10e-6 10e-6 10e-6 1.0 1.1 1.2 1.3 -3.3 0.04]
 }
-write_table quiescent_ok quiescent.txt {time irail iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 va} $rows
-write_par quiescent_ok quiescent.par {"t_a 5e-6" "t_b 15e-6" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"}
+write_table quiescent_ok quiescent.txt {time irail iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3 kick sense} $rows
+write_par quiescent_ok quiescent.par {"t_a 5e-6" "t_b 15e-6" "win_lo 0.6" "win_hi 1.5"}
 
 # ---------------------------------------------------------------------------------------
 # mismatch: 2.02 1.98 2.05 1.95 uA, mean 2.0 uA, deviations +1 -1 +2.5 -2.5 %
 set rows {}
 for {set k 0} {$k <= 100} {incr k} {
-    lappend rows [list [expr {$k * 0.1e-6}] 2.02e-6 1.98e-6 2.05e-6 1.95e-6 1.0 1.0 1.0 1.0 0.7]
+    lappend rows [list [expr {$k * 0.1e-6}] 2.02e-6 1.98e-6 2.05e-6 1.95e-6 1.0 1.0 1.0 1.0 -3.3 0.04]
 }
 write_table mismatch_ok mismatch.txt $main_cols $rows
-write_par mismatch_ok mismatch.par {"t_a 2e-6" "t_b 9e-6" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"}
+write_par mismatch_ok mismatch.par {"t_a 2e-6" "t_b 9e-6" "win_lo 0.6" "win_hi 1.5"}
 
 # ---------------------------------------------------------------------------------------
 # drift: -40..125 C in 5 C steps.
 #   low:  mean 2 uA (1 + 2e-4 (T - 27)): span 2e-4 * 165 = 3.3 %, I(27) = 2 uA
 #   high: mean 10 uA (1 + 1e-6 (T - 60)^2): max at -40 (1.01), min at 60 (1.0); I(27) by
 #         interpolation between 25 C (1.001225) and 30 C (1.0009): 1.001095; span 1 / 1.001095 %
-#   outputs spread +1 -1 +2 -2 % about the mean; vl 1.0 V, vh 1.2 V; va falls 0.8 -> 0.47 V.
+#   outputs spread +1 -1 +2 -2 % about the mean; vl 1.0 V, vh 1.2 V; kick -3.3 V, sense 40 mV
+#   (sense_cold at -40 C in the low range).
 proc drift_rows {args} {
-    array set o {va_cold 0.8 reverse 0}
+    array set o {sense_cold 0.04 reverse 0}
     array set o $args
     set rows {}
     for {set T -40} {$T <= 125} {incr T 5} {
@@ -239,21 +249,19 @@ proc drift_rows {args} {
         foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$lo * (1 + $e)}] }
         foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$hi * (1 + $e)}] }
         lappend r 1.0 1.0 1.0 1.0 1.2 1.2 1.2 1.2
-        set va [expr {$T == -40 ? $o(va_cold) : 0.8 - 0.002 * ($T + 40)}]
-        lappend r $va [expr {0.8 - 0.002 * ($T + 40)}]
+        lappend r -3.3 -3.3 [expr {$T == -40 ? $o(sense_cold) : 0.04}] 0.04
         lappend rows $r
     }
     if {$o(reverse)} { set rows [lreverse $rows] }
     return $rows
 }
-set drift_cols {temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h}
-set drift_par {"tref 27" "win_lo 0.6" "win_hi 1.5" "va_min_cold 0.7" "va_max_cold 0.9"
-    "va_min_hot 0.4" "va_max_hot 0.6"}
+set drift_cols {temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h}
+set drift_par {"tref 27" "win_lo 0.6" "win_hi 1.5"}
 write_table drift_ok drift.txt $drift_cols [drift_rows]
 write_par drift_ok drift.par $drift_par
 write_table drift_reversed drift.txt $drift_cols [drift_rows reverse 1]
 write_par drift_reversed drift.par $drift_par
-write_table drift_coldstall drift.txt $drift_cols [drift_rows va_cold 0.3]
+write_table drift_coldstall drift.txt $drift_cols [drift_rows sense_cold -0.3]
 write_par drift_coldstall drift.par $drift_par
 
 # ---------------------------------------------------------------------------------------
@@ -262,27 +270,36 @@ write_par drift_coldstall drift.par $drift_par
 #   high: mean 10 uA (1 + 2e-3 (V - 3.3)^2): span 0.00072 / 1 = 0.072 %
 #   dv_l = 1e-4 (V - 3.0): -0.03 mV at 2.7, +0.06 mV at 3.6
 #   dv_h = 2e-4 (3.3 - V): +0.12 mV at 2.7, -0.06 mV at 3.6
-proc line_rows {vmax} {
+# Options: scale (every low-range current times it), sense (sense_l).
+proc line_rows {vmax args} {
+    array set o {scale 1.0 sense 0.04}
+    array set o $args
     set rows {}
     for {set k 0} {2.7 + 0.05 * $k <= $vmax + 1e-9} {incr k} {
         set V [expr {2.7 + 0.05 * $k}]
-        set lo [expr {2e-6 * (1 + 1e-3 * ($V - 3.3))}]
+        set lo [expr {2e-6 * $o(scale) * (1 + 1e-3 * ($V - 3.3))}]
         set hi [expr {10e-6 * (1 + 2e-3 * ($V - 3.3) ** 2)}]
         set r [list $V]
         foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$lo * (1 + $e)}] }
         foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$hi * (1 + $e)}] }
-        lappend r 0.6 0.6 0.6 0.6 1.5 1.5 1.5 1.5 0.7 0.7
+        lappend r 0.6 0.6 0.6 0.6 1.5 1.5 1.5 1.5 -3.3 -3.3 $o(sense) 0.04
         lappend r [expr {1e-4 * ($V - 3.0)}] [expr {2e-4 * (3.3 - $V)}]
         lappend rows $r
     }
     return $rows
 }
-set line_cols {vdd il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 va_l va_h dv_l dv_h}
-set line_par {"vref 3.3" "win_lo 0.6" "win_hi 1.5" "va_min 0.5" "va_max 0.9"}
+set line_cols {vdd il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h dv_l dv_h}
+set line_par {"vref 3.3" "win_lo 0.6" "win_hi 1.5"}
 write_table line_ok line.txt $line_cols [line_rows 3.6]
 write_par line_ok line.par $line_par
 write_table line_short line.txt $line_cols [line_rows 3.5]
 write_par line_short line.par $line_par
+# the stalled core of design review R4 in the low range (0.849 uA, VA below V3): no low figures
+write_table line_stalled line.txt $line_cols [line_rows 3.6 scale [expr {0.849 / 2.0}] sense -0.02]
+write_par line_stalled line.par $line_par
+# a started core at 0.849 uA, below main's band: no low figures
+write_table line_band line.txt $line_cols [line_rows 3.6 scale [expr {0.849 / 2.0}]]
+write_par line_band line.par $line_par
 
 # ---------------------------------------------------------------------------------------
 # compliance: each table a line i = I0 (1 + k (v - 1.5)) swept 0.5..1.6 V in 50 mV steps.
@@ -294,30 +311,34 @@ proc comp_rows {i0 k {vstart 0.5}} {
     set rows {}
     for {set n 0} {$vstart + 0.05 * $n <= 1.6 + 1e-9} {incr n} {
         set v [expr {$vstart + 0.05 * $n}]
-        lappend rows [list $v [expr {$i0 * (1 + $k * ($v - 1.5))}] 0.7]
+        lappend rows [list $v [expr {$i0 * (1 + $k * ($v - 1.5))}] -3.3 0.04]
     }
     return $rows
 }
-set comp_par {"vref 1.5" "vlo 0.6" "vhi 1.5" "va_min 0.5" "va_max 0.9"}
+set comp_par {"vref 1.5" "vlo 0.6" "vhi 1.5"}
 foreach {case l1 l2 h1 h2} {compliance_a 0.010 0.004 0.008 0.005 compliance_b 0.004 0.010 0.005 0.008} {
-    write_table $case compliance_low_1.txt {vout iout va} [comp_rows 2e-6 $l1]
-    write_table $case compliance_low_2.txt {vout iout va} [comp_rows 2e-6 $l2]
-    write_table $case compliance_high_1.txt {vout iout va} [comp_rows 10e-6 $h1]
-    write_table $case compliance_high_2.txt {vout iout va} [comp_rows 10e-6 $h2]
+    write_table $case compliance_low_1.txt {vout iout kick sense} [comp_rows 2e-6 $l1]
+    write_table $case compliance_low_2.txt {vout iout kick sense} [comp_rows 2e-6 $l2]
+    write_table $case compliance_high_1.txt {vout iout kick sense} [comp_rows 10e-6 $h1]
+    write_table $case compliance_high_2.txt {vout iout kick sense} [comp_rows 10e-6 $h2]
     write_par $case compliance.par $comp_par
 }
 # tables 1 and 3 of the low range, no 2
-write_table compliance_gap compliance_low_1.txt {vout iout va} [comp_rows 2e-6 0.01]
-write_table compliance_gap compliance_low_3.txt {vout iout va} [comp_rows 2e-6 0.01]
-write_table compliance_gap compliance_high_1.txt {vout iout va} [comp_rows 10e-6 0.01]
+write_table compliance_gap compliance_low_1.txt {vout iout kick sense} [comp_rows 2e-6 0.01]
+write_table compliance_gap compliance_low_3.txt {vout iout kick sense} [comp_rows 2e-6 0.01]
+write_table compliance_gap compliance_high_1.txt {vout iout kick sense} [comp_rows 10e-6 0.01]
 write_par compliance_gap compliance.par $comp_par
 # no high table
-write_table compliance_nohigh compliance_low_1.txt {vout iout va} [comp_rows 2e-6 0.01]
+write_table compliance_nohigh compliance_low_1.txt {vout iout kick sense} [comp_rows 2e-6 0.01]
 write_par compliance_nohigh compliance.par $comp_par
 # a low sweep that starts at 0.7 V
-write_table compliance_short compliance_low_1.txt {vout iout va} [comp_rows 2e-6 0.01 0.7]
-write_table compliance_short compliance_high_1.txt {vout iout va} [comp_rows 10e-6 0.01]
+write_table compliance_short compliance_low_1.txt {vout iout kick sense} [comp_rows 2e-6 0.01 0.7]
+write_table compliance_short compliance_high_1.txt {vout iout kick sense} [comp_rows 10e-6 0.01]
 write_par compliance_short compliance.par $comp_par
+# a started core at 0.849 uA in the low range, below main's band: no low figures
+write_table compliance_band compliance_low_1.txt {vout iout kick sense} [comp_rows 0.849e-6 0.004]
+write_table compliance_band compliance_high_1.txt {vout iout kick sense} [comp_rows 10e-6 0.005]
+write_par compliance_band compliance.par $comp_par
 
 # ---------------------------------------------------------------------------------------
 # startup: 0..60 us in 200 ns steps; the rail ramps 0 -> 3.3 V over 10 us, so t0 (2.699 V) is

@@ -12,12 +12,18 @@ lines, `#` comments). Column names match exactly, or else regardless of case. It
 as `name = number` in the unit that its name ends in (`_ua` uA, `_na` nA, `_v` V, `_mv` mV,
 `_pct` %, `_us` us, `_khz` kHz, `_deg` deg, `_db` dB, `_mohm` MOhm; `ratio`, `_ratio` and `_ok` have no unit).
 
-Checks (design review DR4):
-- window: every output voltage named below, at each sample and both ends of each window used (or
-  at each point of a sweep), lies within `win_lo..win_hi`;
-- started: `va` there lies within `va_min..va_max`.
+Checks (design review DR4 and R4), at each sample and both ends of each window used, or at each
+point of a sweep:
+- window: every output voltage named below lies within `win_lo..win_hi`;
+- started: the start-up's kick is latched off, `kick` = v(kon) - v(koff) below -1 V, and VA lies
+  above the start-up's sense, `sense` = v(va) - v(v3) above 0 (a core stalled in the resistor-only
+  region sits at VA = VB = 0.5 V, inside any window on VA alone);
+- band: the four-output mean lies within main's band for its range, 1.6 to 2.4 uA (low) or 8 to
+  12 uA (high); in compliance, the swept output itself. main alone skips this check, since its
+  rows hold that band themselves.
 
-A failed check prints one line `window: ... : no figure` or `not started: ... : no figure` (no
+A failed check prints one line `window: ... : no figure`, `not started: ... : no figure` or
+`band: ... : no figure` (no
 ` = ` in it), and that state's figures are left out; the other states and the diagnostics are
 still printed, and the exit status is 0. Any bad input (a missing file, an empty table, a header
 without rows, a row of the wrong length, a field that is not a number, nan and inf included, a
@@ -26,13 +32,13 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 
 | BENCH | reads: columns; par keys | prints |
 |---|---|---|
-| main | time iout0..3 vout0..3 va; t_low_a t_low_b t_high_a t_high_b t_off_a t_off_b win_lo win_hi va_min va_max | `ilow_ua`, `ihigh_ua` (mean of the four window averages), `ioff_na` (sum of the four averages over the off window, unchecked); diagnostics `vout_low_min_v` `vout_low_max_v` `vout_high_min_v` `vout_high_max_v` (extremes of the four vout window averages) |
+| main | time iout0..3 vout0..3 kick sense; t_low_a t_low_b t_high_a t_high_b t_off_a t_off_b win_lo win_hi | `ilow_ua`, `ihigh_ua` (mean of the four window averages), `ioff_na` (sum of the four averages over the off window, unchecked); diagnostics `vout_low_min_v` `vout_low_max_v` `vout_high_min_v` `vout_high_max_v` (extremes of the four vout window averages) |
 | ratio | as main, without t_off_* | `ratio` = sum of the four high averages / sum of the four low averages; both windows checked |
-| quiescent | time irail iout0..3 vout0..3 va; t_a t_b win_lo win_hi va_min va_max | `iq_ua` (average of irail, the current drawn from the rail); diagnostics `vout_min_v` `vout_max_v` |
-| mismatch | time iout0..3 vout0..3 va; t_a t_b win_lo win_hi va_min va_max | `dev0_pct`..`dev3_pct` = 100 (I_k - m) / m, `mean_ua` = m, m the mean of the four averages |
-| drift | temp (or ngspice's `temp-sweep`) il0..3 ih0..3 vl0..3 vh0..3 va_l va_h; tref win_lo win_hi va_min_cold va_max_cold va_min_hot va_max_hot | `drift_low_pct`, `drift_high_pct` (span of the four-output mean against tref), `ilow_ref_ua`, `ihigh_ref_ua` (at tref); window check at every point, started check at the coldest and the hottest point |
-| line | vdd il0..3 ih0..3 vl0..3 vh0..3 va_l va_h dv_l dv_h; vref win_lo win_hi va_min va_max | `line_low_pct`, `line_high_pct` (span against vref), `dvab_low_2v7_mv` `dvab_low_3v6_mv` `dvab_high_2v7_mv` `dvab_high_3v6_mv` (dv at 2.7 and 3.6 V); a rail value that the sweep does not reach leaves its pair out with a note line |
-| compliance | `compliance_low_N.txt` and `compliance_high_N.txt`, N = 1..K without gaps, at least one of each: vout iout va; vref vlo vhi va_min va_max | `comp_low_pct`, `comp_high_pct` (worst comp_pct over the range's tables), `rout_low_N_mohm`, `rout_high_N_mohm` = (vhi - vlo) / (i(vhi) - i(vlo)); started check at every point, no window check |
+| quiescent | time irail iout0..3 vout0..3 kick sense; t_a t_b win_lo win_hi | `iq_ua` (average of irail, the current drawn from the rail); diagnostics `vout_min_v` `vout_max_v` |
+| mismatch | time iout0..3 vout0..3 kick sense; t_a t_b win_lo win_hi | `dev0_pct`..`dev3_pct` = 100 (I_k - m) / m, `mean_ua` = m, m the mean of the four averages |
+| drift | temp (or ngspice's `temp-sweep`) il0..3 ih0..3 vl0..3 vh0..3 kick_l kick_h sense_l sense_h; tref win_lo win_hi | `drift_low_pct`, `drift_high_pct` (span of the four-output mean against tref), `ilow_ref_ua`, `ihigh_ref_ua` (at tref) |
+| line | vdd il0..3 ih0..3 vl0..3 vh0..3 kick_l kick_h sense_l sense_h dv_l dv_h; vref win_lo win_hi | `line_low_pct`, `line_high_pct` (span against vref), `dvab_low_2v7_mv` `dvab_low_3v6_mv` `dvab_high_2v7_mv` `dvab_high_3v6_mv` (dv at 2.7 and 3.6 V); a rail value that the sweep does not reach leaves its pair out with a note line |
+| compliance | `compliance_low_N.txt` and `compliance_high_N.txt`, N = 1..K without gaps, at least one of each: vout iout kick sense; vref vlo vhi | `comp_low_pct`, `comp_high_pct` (worst comp_pct over the range's tables), `rout_low_N_mohm`, `rout_high_N_mohm` = (vhi - vlo) / (i(vhi) - i(vlo)); no window check |
 | startup | time vrail iout0..3; vdd band_pct tf_a tf_b final_min final_max | `settle_us`, the worst of the four outputs' settle, and `final_ua`, the mean of their final values (an analog figure that shows mismatch acting where every sample settles before t0); exits 1 when a final value lies outside final_min..final_max (main's band), or on "never settles" or "rail never reaches" |
 | stb | frequency, T as a complex pair; no par file | `pm_deg`, `gm_db` (or the line `gain margin: phase never reaches -180 deg`), `ugf_khz` |
 | psr | `psr_low.txt`, `psr_high.txt`: frequency, iout as a complex pair; vdd idc_low idc_high fpsr | `psr_low_db`, `psr_high_db` = 20 log10((1/vdd) / (\|iout(fpsr)\| / idc)), \|iout\| interpolated in log f |
@@ -66,8 +72,8 @@ Where these differ from a literal reading of the bench list:
 - phase_margin refuses a loop whose phase at the lowest frequency lies beyond +-90 deg: T(0) must
   be real and positive, so positive feedback at DC (phase +180 deg) is an error, never a margin.
   The stb sweep must start below the loop's dominant pole.
-- drift takes the started check at the coldest and the hottest point, which are the first and
-  last rows of a rising sweep, and either way round for a falling one.
+- drift and compliance write, for each point, the worst kick (the largest) and the worst sense
+  (the smallest) over that point's window.
 - compliance tables must be numbered 1..K without a gap: a missing table is a run that did not
   finish, and fails.
 - main and quiescent print their vout diagnostics even when a check withholds the currents: they
