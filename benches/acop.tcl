@@ -22,20 +22,26 @@ proc env_path {name} {
 }
 
 # ---- bench table -------------------------------------------------------------
-# circuit file, probe nodes (VA VB PG OTA output) and cases {range_hi table}
+# circuit file, probe nodes (VA VB PG OTA output), the start-up's instance and cases {range_hi table}
 set benches {
     stb {
         circuit benches/stb_circuit.spi
         probes  {xdut.va xdut.vb xdut.pg oo}
+        startup xdut.xsu
         cases   {{1 stb}}
     }
     psr {
         circuit benches/psr_circuit.spi
         probes  {xdut.xloop.va xdut.xloop.vb xdut.xloop.pg xdut.ota_out}
+        startup xdut.xloop.xsu
         cases   {{0 psr_low} {1 psr_high}}
     }
 }
 set tolerance 1e-3
+# started (design review R4): kick = v(kon) - v(koff) below -1 V, VA above the sense V3; and the
+# four-output mean within main's band, A
+set kick_max -1.0
+set band {0 {1.6e-6 2.4e-6} 1 {8.0e-6 12.0e-6}}
 
 # ---- decks -------------------------------------------------------------------
 proc deck_head {title range} {
@@ -165,6 +171,32 @@ proc op_check {last op probes table tolerance} {
     return $lines
 }
 
+# ---- a started core at the transient's end, within main's band ------------------
+proc started_check {last va startup range table} {
+    set value {}
+    foreach name [list v($va) v($startup.kon) v($startup.koff) v($startup.v3) \
+            i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs)] {
+        if {![dict exists $last $name]} { fail "$table: no $name in the transient" }
+        dict set value $name [lindex [dict get $last $name] 1]
+    }
+    set kick [expr {[dict get $value v($startup.kon)] - [dict get $value v($startup.koff)]}]
+    set sense [expr {[dict get $value v($va)] - [dict get $value v($startup.v3)]}]
+    set mean [expr {([dict get $value i(v.xl0.vs)] + [dict get $value i(v.xl1.vs)] \
+        + [dict get $value i(v.xl2.vs)] + [dict get $value i(v.xl3.vs)]) / 4.0}]
+    if {$kick >= $::kick_max} {
+        fail [format "%s: not started: the start-up still kicks (kick %.3f V): no figure" $table $kick]
+    }
+    if {$sense <= 0} {
+        fail [format "%s: not started: va - v3 %.2f mV: no figure" $table [expr {$sense * 1e3}]]
+    }
+    lassign [dict get $::band $range] lo hi
+    if {$mean < $lo || $mean > $hi} {
+        fail [format "%s: band: the four-output mean %.4g uA lies outside main's band %.4g..%.4g uA: no figure" \
+            $table [expr {$mean * 1e6}] [expr {$lo * 1e6}] [expr {$hi * 1e6}]]
+    }
+    return [format "iout_%s_ua = %.5g" $table [expr {$mean * 1e6}]]
+}
+
 # ---- main --------------------------------------------------------------------
 proc main {argv} {
     global benches bench circuit probes root tolerance
@@ -194,6 +226,7 @@ proc main {argv} {
         file delete -force start.raw
         run_ngspice start_$table.sp start_$table.log
         set last [raw_last_point start.raw]
+        puts [started_check $last [lindex $probes 0] [dict get $benches $bench startup] $range $table]
         set nodeset {}
         dict for {name kv} $last {
             lassign $kv kind value

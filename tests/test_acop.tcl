@@ -55,5 +55,22 @@ fails op_beyond_second {op_check $last [dict create v(xdut.va) 0.66 v(oo) 0.7085
 fails op_below {op_check $last [dict create v(xdut.va) 0.6585 v(oo) 0.71] {xdut.va oo} stb 1e-3} "*1.500 mV*"
 fails op_no_probe {op_check $last $op {xdut.vb} stb 1e-3} "*no node v(xdut.vb)*"
 
+# ---- a started core at the transient's end (design review R4) -------------------------
+proc started {case range} {
+    return [started_check [raw_last_point $::cases/$case.raw] xdut.va xdut.xsu $range test]
+}
+if {[catch {started start_run 0} line]} {
+    miss started_ok "error: $line"
+} elseif {$line eq "iout_test_ua = 2"} {
+    pass started_ok
+} else {
+    miss started_ok "line '$line'"
+}
+fails started_kickon {started start_kickon 0} "*still kicks (kick 3.300 V)*"
+fails started_stalled {started start_stalled 0} "*va - v3 -20.00 mV*"
+fails started_band_low {started start_band 0} "*mean 2.6 uA*1.6..2.4 uA*"
+fails started_band_high {started start_run 1} "*mean 2 uA*8..12 uA*"
+fails started_missing {started start_ok 0} "*no v(xdut.xsu.kon)*"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -623,3 +623,25 @@ write_raw acop start_short.raw "Title: * transient start\nDate: test case\nPlotn
 write_raw acop start_novalues.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\n"
 write_raw acop op_ok.txt " v(xdut.va)      v(oo)\n 6.6004e-01  7.1e-01\n"
 write_raw acop op_short.txt " v(xdut.va)      v(oo)\n 6.6004e-01\n"
+
+# acop/start_run*.raw: one point of a running circuit for started_check (design review R4).
+#   start_run.raw     kick -3.3 V, va - v3 40 mV, outputs 2.0 2.1 1.9 2.0 uA (mean 2.0)
+#   start_kickon.raw  kon 3.3 V, koff 0: the kick still on
+#   start_stalled.raw va 0.506 V below v3 0.526 V, outputs 0.849 uA
+#   start_band.raw    started, outputs 2.6 uA (beyond the low band, inside none)
+proc run_raw {kon koff va v3 currents} {
+    set names [list v(xdut.va) v(xdut.xsu.kon) v(xdut.xsu.koff) v(xdut.xsu.v3) \
+        i(v.xl0.vs) i(v.xl1.vs) i(v.xl2.vs) i(v.xl3.vs)]
+    set values [concat [list $va $kon $koff $v3] $currents]
+    set t "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\n"
+    append t "No. Variables: [expr {[llength $names] + 1}]\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n"
+    set k 0
+    foreach n $names { append t "\t[incr k]\t$n\t[expr {[string match v(* $n] ? {voltage} : {current}}]\n" }
+    append t "Values:\n 0\t1.1e-04\n"
+    foreach v $values { append t "\t$v\n" }
+    return $t
+}
+write_raw acop start_run.raw [run_raw 0.0 3.3 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
+write_raw acop start_kickon.raw [run_raw 3.3 0.0 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
+write_raw acop start_stalled.raw [run_raw 0.0 3.3 0.506 0.526 {0.849e-6 0.849e-6 0.849e-6 0.849e-6}]
+write_raw acop start_band.raw [run_raw 0.0 3.3 0.70 0.66 {2.6e-6 2.6e-6 2.6e-6 2.6e-6}]
