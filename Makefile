@@ -7,7 +7,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 CELLS    := iref_ptat_core iref_ctat_pair iref_ota iref_startup iref_out_mirror iref_ctrl_ls
-CONFIGS  := signoff/iref.toml
+CONFIGS  := signoff/iref.toml $(wildcard signoff/iref_*.toml)
 BENCHES  := main op drift line compliance ratio mismatch startup stb quiescent psr sequence
 CORNER   ?= tt_3v3_27c
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -73,3 +73,5 @@ $(BENCHES:%=bench-%): bench-%: netlist
 
 clean:
 	rm -rf build spec
+
+include layout/layout.mk

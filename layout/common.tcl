@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------
+# common.tcl  drawing helpers shared by the layout scripts
+# ------------------------------------------------------------------
+
+drc off
+snap internal
+set kit $env(PDK_ROOT)/ihp-sg13g2
+
+proc rect {type x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $type
+}
+
+proc port_label {name type x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $type
+}
+
+# one cell made by the kit's generator, kept as a definition only
+proc unit_cell {device args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device unit_probe {*}$args
+    set def [instance list celldef unit_probe]
+    delete
+    return $def
+}
+
+# an instance with its own origin at (x, y)
+proc place {def name x y {orient 0}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$orient == 0} {
+        getcell $def child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $def $orient child 0 0 parent ${x}um ${y}um
+    }
+    identify $name
+}
+
+# ring of substrate ties, inner edges given; the diffusion is wider than
+# its contacts because Magic puts the cuts at the contact area's edge
+proc ptap_ring {x1 y1 x2 y2 {width 1.0}} {
+    foreach {type inset} {psd 0 psc 0.3} {
+        set a [expr {$x1 - $width + $inset}]
+        set b [expr {$y1 - $width + $inset}]
+        set c [expr {$x2 + $width - $inset}]
+        set d [expr {$y2 + $width - $inset}]
+        set e [expr {$x1 - $inset}]
+        set f [expr {$y1 - $inset}]
+        set g [expr {$x2 + $inset}]
+        set h [expr {$y2 + $inset}]
+        rect $type $a $b $c $f
+        rect $type $a $h $c $d
+        rect $type $a $f $e $h
+        rect $type $g $f $c $h
+    }
+}
+
+proc new_top {name} {
+    cellname rename (UNNAMED) $name
+    load $name
+}
+
+proc write_top {name} {
+    load $name
+    select top cell
+    file mkdir build/layout/raw
+    gds write build/layout/raw/$name.gds
+}
