@@ -46,7 +46,3 @@ T {CC: cap_cmim 30u x 30u (about 1.35 pF), the dominant pole at OUT, sized by th
 C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l17 lab=OUT}
 C {lab_pin.sym} 200 -70 0 0 {name=l18 lab=VSS}
-T {Cw1: wire-load estimate of D1 (about 20 um), goes when the block is drawn} -200 0 0 0 0.2 0.2 {}
-C {capa.sym} -100 60 0 0 {name=Cw1 value=4f m=1}
-C {lab_pin.sym} -100 30 0 0 {name=l19 lab=D1}
-C {lab_pin.sym} -100 90 0 0 {name=l20 lab=VSS}
