@@ -153,8 +153,3 @@ C {lab_pin.sym} 820 -110 0 0 {name=l89 lab=Q2C}
 C {lab_pin.sym} 780 -80 0 0 {name=l90 lab=Q2C}
 C {lab_pin.sym} 820 -50 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 820 -80 0 0 {name=l92 lab=VSS}
-T {Cw1: wire-load estimate of the Q2 collector net across the npn array (about 50 um),
-goes when the block is drawn} 400 -300 0 0 0.2 0.2 {}
-C {capa.sym} 460 -220 0 0 {name=Cw1 value=10f m=1}
-C {lab_pin.sym} 460 -250 0 0 {name=l93 lab=Q2C}
-C {lab_pin.sym} 460 -190 0 0 {name=l94 lab=VSS}

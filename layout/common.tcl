@@ -55,6 +55,46 @@ proc ptap_ring {x1 y1 x2 y2 {width 1.0}} {
     }
 }
 
+# ------------------------------------------------------------------
+# buses and drops; each script sets bus_y (centre) and bus_on (metal3
+# fed by metal2 from gate bars, or metal4 fed by metal3)
+# ------------------------------------------------------------------
+
+proc buses {x1 x2} {
+    foreach net [array names ::bus_y] {
+        set y $::bus_y($net)
+        rect $::bus_on($net) $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    }
+}
+
+proc square {type x y half} {
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# from a metal2 point (x, y_from) to its bus
+proc drop {x y_from net} {
+    set y $::bus_y($net)
+    set y1 [expr {min($y, $y_from)}]
+    set y2 [expr {max($y, $y_from)}]
+    if {$::bus_on($net) eq "m3"} {
+        rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        square via2 $x $y 0.2
+    } else {
+        square via2 $x $y_from 0.2
+        rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        square via3 $x $y 0.2
+    }
+}
+
+# a metal1 tab on the outer side of a guard ring (side -1 left, +1 right), lifted to its bus
+proc ring_tie {x y side net} {
+    set inner [expr {$x - $side * 0.6}]
+    set outer [expr {$x + $side * 0.4}]
+    rect m1 [expr {min($inner, $outer)}] [expr {$y - 0.3}] [expr {max($inner, $outer)}] [expr {$y + 0.3}]
+    square via1 $x $y 0.2
+    drop $x $y $net
+}
+
 proc new_top {name} {
     cellname rename (UNNAMED) $name
     load $name
