@@ -12,7 +12,7 @@ Xmd1 pg out 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 Xmd2 pg out 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 Vpg pg 0 2.4
 .control
-dc Vdiff -5m 5m 10u
+dc Vdiff -25m 25m 10u
 let slope = -deriv(v(out))
 let vd = v(inn) - v(inp)
 meas dc offset_v find vd when v(out)=0.8

@@ -7,7 +7,7 @@ LAYOUT_DIR   := build/layout
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BUILT := $(wildcard $(LAYOUT_CELLS:%=layout/%.tcl))
 
-.PHONY: layout pictures
+.PHONY: layout extracted pictures
 layout: $(LAYOUT_BUILT:layout/%.tcl=$(LAYOUT_DIR)/%.gds)
 
 # Magic's GDS lacks EXTBlock over rppd; finish_gds.py adds it
@@ -18,8 +18,18 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
 	@test -s $(LAYOUT_DIR)/raw/$*.gds || { tail -n 20 $(LAYOUT_DIR)/raw/$*.log; echo "$<: Magic wrote no GDS" >&2; exit 1; }
 	klayout -zz -r layout/finish_gds.py -rd source=$(LAYOUT_DIR)/raw/$*.gds -rd target=$@
 
+# signoff's extraction writes each npn13G2 without the schematic's selft=0, and self-heating
+# stalls the whole-circuit transients; the copy that signoff/iref.toml simulates puts it back
+EXTRACTED_DIR := build/extracted
+extracted: $(EXTRACTED_DIR)/iref_ptat_core.selft0.spice
+
+$(EXTRACTED_DIR)/%.selft0.spice: $(LAYOUT_DIR)/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	sed -E 's/^(X[^ ]+ ([^ ]+ ){4}npn13g2( [^ ]+)*) *$$/\1 selft=0/' $(EXTRACTED_DIR)/$*.spice > $@
+	@grep -q "npn13g2.* selft=0" $@ || { echo "$@: no npn13g2 was given selft=0" >&2; rm -f $@; exit 1; }
+
 pictures: $(LAYOUT_BUILT:layout/%.tcl=doc/layout_%.png)
 
 doc/layout_%.png: $(LAYOUT_DIR)/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd source=$< -rd target=$@
-check: layout
+check: layout extracted

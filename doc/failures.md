@@ -115,3 +115,27 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
     changed netlists, and `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` on the changed
     schematics. Next: a slew boost active only while the kick is on (a tail unit switched by Z), and
     a pull-down stack whose gates do not couple Y to the rail.
+
+## Layout
+
+Failures met while drawing the core in Magic (layout/*.tcl). Each was found by `signoff run
+signoff/BLOCK.toml` on the extracted layout, in its drc or lvs check, and each fix is in the script.
+
+19. **Metal2 area (M2.d) at every rppd head (iref_ctat_pair, drc).** Cause: Magic's rppd generator
+    adds a Metal2 pad with a Via1 on each head by default, 0.133 um^2 against the 0.144 um^2 minimum.
+    Fix: the unit segment is generated with 'vias 0'; the strings are linked on Metal1 only.
+20. **Contact enclosure in the substrate ring (Cnt.c, Cnt.g2; iref_ctat_pair, drc).** Cause: the ring
+    was painted as a contact area (psc) exactly as wide as its diffusion, and Magic places the cuts
+    at the edge of that area, leaving less than 0.07 um of Activ and 0.09 um of pSD around them.
+    Fix: the ring is psd 1.0 um wide with a psc strip 0.4 um wide inside it.
+21. **pSD enclosure of the gate (pSD.i, pSD.j; iref_ota, drc).** Cause: with the gate contact dropped
+    on one side (topc 0 or botc 0), the generator pulls the guard ring in, so the ring's implant lies
+    closer than 0.4 um to the thick-oxide gate. Fix: both gate contacts kept; drains and sources
+    leave each device on Metal3 through a Via2 at the middle of their strips.
+22. **Contact and Metal1 spacing between guard rings (Cnt.b, M1.b; iref_ota, drc).** Cause: units
+    placed at 5.7 um put two rings side by side with their cuts closer than 0.18 um. Fix: a 5.4 um
+    pitch, at which neighbouring rings coincide and the row shares one ring.
+23. **D1 shorted to OUT (iref_ota, lvs).** Cause: the load row sat on the pair's grid, so the Metal3
+    drop of a pair drain (to OUT) and that of a load drain (to D1) had the same x and overlapped
+    between the two buses. Fix: the load row is placed half a pitch off the pair, and the core's
+    driver row likewise.
