@@ -103,6 +103,6 @@ proc new_top {name} {
 proc write_top {name} {
     load $name
     select top cell
-    file mkdir build/layout/raw
-    gds write build/layout/raw/$name.gds
+    file mkdir build/magic
+    gds write build/magic/$name.gds
 }

@@ -4,6 +4,7 @@
 
 LAYOUT_CELLS := iref_ctat_pair iref_ota iref_ptat_core
 LAYOUT_DIR   := build/layout
+RAW_DIR      := build/magic
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BUILT := $(wildcard $(LAYOUT_CELLS:%=layout/%.tcl))
 
@@ -13,10 +14,10 @@ layout: $(LAYOUT_BUILT:layout/%.tcl=$(LAYOUT_DIR)/%.gds)
 # Magic's GDS lacks EXTBlock over rppd; finish_gds.py adds it
 $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	@mkdir -p $(LAYOUT_DIR)/raw; rm -f $(LAYOUT_DIR)/raw/$*.gds $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(LAYOUT_DIR)/raw/$*.log 2>&1
-	@test -s $(LAYOUT_DIR)/raw/$*.gds || { tail -n 20 $(LAYOUT_DIR)/raw/$*.log; echo "$<: Magic wrote no GDS" >&2; exit 1; }
-	klayout -zz -r layout/finish_gds.py -rd source=$(LAYOUT_DIR)/raw/$*.gds -rd target=$@
+	@mkdir -p $(RAW_DIR) $(LAYOUT_DIR); rm -f $(RAW_DIR)/$*.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(RAW_DIR)/$*.log 2>&1
+	@test -s $(RAW_DIR)/$*.gds || { tail -n 20 $(RAW_DIR)/$*.log; echo "$<: Magic wrote no GDS" >&2; exit 1; }
+	klayout -zz -r layout/finish_gds.py -rd source=$(RAW_DIR)/$*.gds -rd target=$@
 
 # signoff's extraction writes each npn13G2 without the schematic's selft=0, and self-heating
 # stalls the whole-circuit transients; the copy that signoff/iref.toml simulates puts it back
@@ -32,4 +33,6 @@ pictures: $(LAYOUT_BUILT:layout/%.tcl=doc/layout_%.png)
 
 doc/layout_%.png: $(LAYOUT_DIR)/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd source=$< -rd target=$@
+
+# make check signs off the drawn core as built
 check: layout extracted
