@@ -19,14 +19,17 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
 	@test -s $(RAW_DIR)/$*.gds || { tail -n 20 $(RAW_DIR)/$*.log; echo "$<: Magic wrote no GDS" >&2; exit 1; }
 	klayout -zz -r layout/finish_gds.py -rd source=$(RAW_DIR)/$*.gds -rd target=$@
 
-# signoff's extraction writes each npn13G2 without the schematic's selft=0, and self-heating
-# stalls the whole-circuit transients; the copy that signoff/iref.toml simulates puts it back
+# The copy of signoff's extraction that signoff/iref.toml simulates. signoff writes each npn13G2
+# without the schematic's selft=0, and self-heating stalls the whole-circuit transients, so it is
+# put back. The dummy npn13G2, all four terminals on VSS, are dropped as the LVS check drops them,
+# because their unbiased inner nodes stop the power-up transient at ff and -40 C.
 EXTRACTED_DIR := build/extracted
 extracted: $(EXTRACTED_DIR)/iref_ptat_core.selft0.spice
 
 $(EXTRACTED_DIR)/%.selft0.spice: $(LAYOUT_DIR)/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
-	sed -E 's/^(X[^ ]+ ([^ ]+ ){4}npn13g2( [^ ]+)*) *$$/\1 selft=0/' $(EXTRACTED_DIR)/$*.spice > $@
+	sed -E -e '/^X[^ ]+ ([^ ]+) \1 \1 \1 npn13g2( |$$)/d' \
+	  -e 's/^(X[^ ]+ ([^ ]+ ){4}npn13g2( [^ ]+)*) *$$/\1 selft=0/' $(EXTRACTED_DIR)/$*.spice > $@
 	@grep -q "npn13g2.* selft=0" $@ || { echo "$@: no npn13g2 was given selft=0" >&2; rm -f $@; exit 1; }
 
 pictures: $(LAYOUT_BUILT:layout/%.tcl=doc/layout_%.png)

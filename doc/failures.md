@@ -139,3 +139,16 @@ signoff/BLOCK.toml` on the extracted layout, in its drc or lvs check, and each f
     drop of a pair drain (to OUT) and that of a load drain (to D1) had the same x and overlapped
     between the two buses. Fix: the load row is placed half a pitch off the pair, and the core's
     driver row likewise.
+24. **Drift stopped at 12 us with 'timestep too small' at a Q2 unit (drift bench, tt_3v3_27c,
+    extracted core).** Cause: signoff's extraction writes each npn13G2 without the schematic's
+    selft=0, so the kit's self-heating network came back, and its thermal node stalls ngspice as in
+    item 5. Fix: `make extracted` copies signoff's extraction with selft=0 on every npn13G2, and
+    signoff/iref.toml gives that copy as the core's extracted netlist. Drift then 0.4006% (low) and
+    0.3973% (high) at tt, against 0.4006% and 0.3969% on the schematic (`signoff sim
+    signoff/iref.toml drift --corner tt_3v3_27c`, with and without `--schematic`).
+25. **Power-up transient stopped at 3.5 us at -40 C (drift bench, ff_3v6_125c, extracted core).**
+    Cause: the sixteen dummy npn13G2, collector, base, emitter and substrate all on VSS, have inner
+    nodes that no bias defines; at ff and -40 C their conductances are so small that ngspice's step
+    fell to 6e-20 s. The same transient with the dummies left out of the netlist ran through.
+    Fix: the extracted copy drops every npn13G2 whose four terminals are on one net, as the LVS
+    check does; the dummies stay drawn.

@@ -61,9 +61,11 @@ and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at ea
 
 signoff/iref.toml names the three layouts, so every whole-circuit bench simulates their extracted
 netlists. signoff's extraction writes each npn13G2 without the schematic's selft=0, and with
-self-heating on, the drift bench stopped at 12 us with 'timestep too small' at a Q2 unit. The core's
-netlist is therefore signoff's extraction with selft=0 added to every npn13G2 (`make extracted`),
-given to signoff through the cell's `extracted` key.
+self-heating on, the drift bench stopped at 12 us with 'timestep too small' at a Q2 unit. The
+sixteen dummy npn13G2, every terminal on VSS, stopped the power-up transient at ff and -40 C. The
+core's netlist is therefore signoff's extraction with selft=0 added to every npn13G2 and the
+dummy npn13G2 left out, as the LVS check leaves them out (`make extracted`), given to signoff
+through the cell's `extracted` key (doc/failures.md, 24 and 25).
 
 The table below gives the drift and line figures at typical on the extracted core.
 
@@ -97,6 +99,6 @@ The make targets of the layout are listed below.
 | target | what it does |
 |---|---|
 | `make layout` | runs each layout/BLOCK.tcl in Magic and writes build/layout/BLOCK.gds |
-| `make extracted` | signoff's extraction of the core with selft=0 on every npn13G2, build/extracted/iref_ptat_core.selft0.spice |
+| `make extracted` | signoff's extraction of the core with selft=0 on every npn13G2 and without the dummy npn13G2, build/extracted/iref_ptat_core.selft0.spice |
 | `make pictures` | doc/layout_BLOCK.png from each GDS (layout/picture.py, KLayout); the PNGs are generated, never edited |
 | `make check` | builds both of the above before `signoff run` on every configuration in signoff/ |
