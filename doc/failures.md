@@ -118,8 +118,9 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
 
 ## Layout
 
-Failures met while drawing the core in Magic (layout/*.tcl). Each was found by `signoff run
-signoff/BLOCK.toml` on the extracted layout, in its drc or lvs check, and each fix is in the script.
+Failures met while drawing the core in Magic (layout/*.tcl) and simulating it. Items 19 to 23 were
+found by the drc or lvs check of `signoff run signoff/BLOCK.toml`, and their fixes are in the
+scripts; items 24 and 25 were found by whole-circuit benches on the extracted core.
 
 19. **Metal2 area (M2.d) at every rppd head (iref_ctat_pair, drc).** Cause: Magic's rppd generator
     adds a Metal2 pad with a Via1 on each head by default, 0.133 um^2 against the 0.144 um^2 minimum.
