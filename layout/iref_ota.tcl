@@ -44,7 +44,7 @@ foreach name $load {
 
 # gate lines on metal3 fed by metal2, the rest on metal4 fed by metal3
 set bus_x1 -5.0
-set bus_x2 35.0
+set bus_x2 35.8
 array set bus_y   {INN 7.0 INP 6.0 TAIL -5.0 D1 -6.0 OUT -7.0 VSS -8.0 D1G -16.0}
 array set bus_on  {INN m3  INP m3  TAIL m4   D1 m4   OUT m4   VSS m4   D1G m3}
 buses $bus_x1 $bus_x2
@@ -120,10 +120,10 @@ rect m5   31.5 [expr {$y - 0.8}] 33.5 [expr {$y + 0.8}]
 rect via5 31.7 [expr {$y - 0.6}] 33.3 [expr {$y + 0.6}]
 rect m6   31.3 [expr {$y - 1.0}] [expr {$x_cap - 14.0}] [expr {$y + 1.0}]
 
-# VSS: metal4 bus up to the bottom plate on metal5
+# VSS: metal4 bus up to the bottom plate on metal5, 1 um clear of OUT's pad
 set y $bus_y(VSS)
-rect via4 34.0 [expr {$y - 0.25}] 34.8 [expr {$y + 0.25}]
-rect m5   33.9 [expr {$y - 0.4}] [expr {$x_cap - 15.0}] [expr {$y + 0.4}]
+rect via4 34.6 [expr {$y - 0.25}] 35.4 [expr {$y + 0.25}]
+rect m5   34.5 [expr {$y - 0.4}] [expr {$x_cap - 15.0}] [expr {$y + 0.4}]
 
 # ------------------------------------------------------------------
 # ports
