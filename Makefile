@@ -7,8 +7,8 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 CELLS    := iref_ptat_core iref_ctat_pair iref_ota iref_startup iref_out_mirror iref_ctrl_ls
-CONFIGS  := signoff/iref.toml
-BENCHES  := main op drift line compliance ratio mismatch startup stb quiescent psr sequence loopopen raildip
+CONFIGS  := signoff/iref.toml $(wildcard signoff/iref_*.toml)
+BENCHES  := main op drift line line_held compliance ratio mismatch startup stb quiescent psr sequence loopopen raildip
 CORNER   ?= tt_3v3_27c
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
@@ -81,3 +81,5 @@ $(BENCHES:%=bench-%): bench-%: netlist
 
 clean:
 	rm -rf build spec
+
+include layout/layout.mk

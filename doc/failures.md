@@ -140,3 +140,41 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     rail reaches 2.7 V, so settle_us is 0 in all 20 and the sign-off command found nothing that
     shows the samples differ. Fix: the startup measurement also prints final_ua, the mean of the
     four final values (1.716 to 1.987 uA over the samples at ss_2v7_m40c).
+
+## Layout
+
+Failures met while drawing the core in Magic (layout/*.tcl) and simulating it. Items 19 to 23 were
+found by the drc or lvs check of `signoff run signoff/BLOCK.toml`, and their fixes are in the
+scripts; items 24 and 25 were found by whole-circuit benches on the extracted core.
+
+21. **Metal2 area (M2.d) at every rppd head (iref_ctat_pair, drc).** Cause: Magic's rppd generator
+    adds a Metal2 pad with a Via1 on each head by default, 0.133 um^2 against the 0.144 um^2 minimum.
+    Fix: the unit segment is generated with 'vias 0'; the strings are linked on Metal1 only.
+22. **Contact enclosure in the substrate ring (Cnt.c, Cnt.g2; iref_ctat_pair, drc).** Cause: the ring
+    was painted as a contact area (psc) exactly as wide as its diffusion, and Magic places the cuts
+    at the edge of that area, leaving less than 0.07 um of Activ and 0.09 um of pSD around them.
+    Fix: the ring is psd 1.0 um wide with a psc strip 0.4 um wide inside it.
+23. **pSD enclosure of the gate (pSD.i, pSD.j; iref_ota, drc).** Cause: with the gate contact dropped
+    on one side (topc 0 or botc 0), the generator pulls the guard ring in, so the ring's implant lies
+    closer than 0.4 um to the thick-oxide gate. Fix: both gate contacts kept; drains and sources
+    leave each device on Metal3 through a Via2 at the middle of their strips.
+24. **Contact and Metal1 spacing between guard rings (Cnt.b, M1.b; iref_ota, drc).** Cause: units
+    placed at 5.7 um put two rings side by side with their cuts closer than 0.18 um. Fix: a 5.4 um
+    pitch, at which neighbouring rings coincide and the row shares one ring.
+25. **D1 shorted to OUT (iref_ota, lvs).** Cause: the load row sat on the pair's grid, so the Metal3
+    drop of a pair drain (to OUT) and that of a load drain (to D1) had the same x and overlapped
+    between the two buses. Fix: the load row is placed half a pitch off the pair, and the core's
+    driver row likewise.
+26. **Drift stopped at 12 us with 'timestep too small' at a Q2 unit (drift bench, tt_3v3_27c,
+    extracted core).** Cause: signoff's extraction writes each npn13G2 without the schematic's
+    selft=0, so the kit's self-heating network came back, and its thermal node stalls ngspice as in
+    item 5. Fix: `make extracted` copies signoff's extraction with selft=0 on every npn13G2, and
+    signoff/iref.toml gives that copy as the core's extracted netlist. Drift then 0.4006% (low) and
+    0.3973% (high) at tt, against 0.4006% and 0.3969% on the schematic (`signoff sim
+    signoff/iref.toml drift --corner tt_3v3_27c`, with and without `--schematic`).
+27. **Power-up transient stopped at 3.5 us at -40 C (drift bench, ff_3v6_125c, extracted core).**
+    Cause: the sixteen dummy npn13G2, collector, base, emitter and substrate all on VSS, have inner
+    nodes that no bias defines; at ff and -40 C their conductances are so small that ngspice's step
+    fell to 6e-20 s. The same transient with the dummies left out of the netlist ran through.
+    Fix: the extracted copy drops every npn13G2 whose four terminals are on one net, as the LVS
+    check does; the dummies stay drawn.
