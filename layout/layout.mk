@@ -11,13 +11,13 @@ LAYOUT_BUILT := $(wildcard $(LAYOUT_CELLS:%=layout/%.tcl))
 .PHONY: layout extracted pictures
 layout: $(LAYOUT_BUILT:layout/%.tcl=$(LAYOUT_DIR)/%.gds)
 
-# Magic's GDS lacks EXTBlock over rppd; finish_gds.py adds it
-$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.py
+# Magic's GDS lacks EXTBlock over rppd; finish_gds.tcl adds it
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.tcl meas/gds.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(RAW_DIR) $(LAYOUT_DIR); rm -f $(RAW_DIR)/$*.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(RAW_DIR)/$*.log 2>&1
 	@test -s $(RAW_DIR)/$*.gds || { tail -n 20 $(RAW_DIR)/$*.log; echo "$<: Magic wrote no GDS" >&2; exit 1; }
-	klayout -zz -r layout/finish_gds.py -rd source=$(RAW_DIR)/$*.gds -rd target=$@
+	tclsh layout/finish_gds.tcl $(RAW_DIR)/$*.gds $@
 
 # The copy of signoff's extraction that signoff/iref.toml simulates. signoff writes each npn13G2
 # without the schematic's selft=0, and self-heating stalls the whole-circuit transients, so it is

@@ -610,21 +610,21 @@ write_par tables dup.par {"vref 3.3" "vref 3.6"}
 
 
 # ---------------------------------------------------------------------------------------
-# acop/: inputs of tests/test_acop.tcl (benches/acop.tcl). start_*.raw are ASCII raw files of a
+# twopass/: inputs of tests/test_twopass.tcl (benches/twopass.tcl). start_*.raw are ASCII raw files of a
 # transient, two points, the last with v(xdut.va) = 0.66 V and v(oo) = 0.71 V; op_*.txt one-row
 # operating points as wrdata writes them.
 #   start_nan.raw       a NaN at the last point: fails
 #   start_short.raw     the last point one value short: fails
 #   start_novalues.raw  no Values section: fails
 #   op_short.txt        a row shorter than its header: fails
-write_raw acop start_ok.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n\t7.100000000000000e-01\n\t-1.2e-05\n"
-write_raw acop start_nan.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n\tnan\n\t-1.2e-05\n"
-write_raw acop start_short.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n"
-write_raw acop start_novalues.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\n"
-write_raw acop op_ok.txt " v(xdut.va)      v(oo)\n 6.6004e-01  7.1e-01\n"
-write_raw acop op_short.txt " v(xdut.va)      v(oo)\n 6.6004e-01\n"
+write_raw twopass start_ok.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n\t7.100000000000000e-01\n\t-1.2e-05\n"
+write_raw twopass start_nan.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n\tnan\n\t-1.2e-05\n"
+write_raw twopass start_short.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\nValues:\n 0\t1.0e-04\n\t6.500000000000000e-01\n\t7.000000000000000e-01\n\t-1.0e-05\n\n 1\t1.1e-04\n\t6.600000000000000e-01\n"
+write_raw twopass start_novalues.raw "Title: * transient start\nDate: test case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.va)\tvoltage\n\t2\tv(oo)\tvoltage\n\t3\ti(vrail)\tcurrent\n"
+write_raw twopass op_ok.txt " v(xdut.va)      v(oo)\n 6.6004e-01  7.1e-01\n"
+write_raw twopass op_short.txt " v(xdut.va)      v(oo)\n 6.6004e-01\n"
 
-# acop/start_run*.raw: one point of a running circuit for started_check (design review R4).
+# twopass/start_run*.raw: one point of a running circuit for started_check (design review R4).
 #   start_run.raw     kick -3.3 V, va - v3 40 mV, outputs 2.0 2.1 1.9 2.0 uA (mean 2.0)
 #   start_kickon.raw  kon 3.3 V, koff 0: the kick still on
 #   start_stalled.raw va 0.506 V below v3 0.526 V, outputs 0.849 uA
@@ -641,7 +641,7 @@ proc run_raw {kon koff va v3 currents} {
     foreach v $values { append t "\t$v\n" }
     return $t
 }
-write_raw acop start_run.raw [run_raw 0.0 3.3 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
-write_raw acop start_kickon.raw [run_raw 3.3 0.0 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
-write_raw acop start_stalled.raw [run_raw 0.0 3.3 0.506 0.526 {0.849e-6 0.849e-6 0.849e-6 0.849e-6}]
-write_raw acop start_band.raw [run_raw 0.0 3.3 0.70 0.66 {2.6e-6 2.6e-6 2.6e-6 2.6e-6}]
+write_raw twopass start_run.raw [run_raw 0.0 3.3 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
+write_raw twopass start_kickon.raw [run_raw 3.3 0.0 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
+write_raw twopass start_stalled.raw [run_raw 0.0 3.3 0.506 0.526 {0.849e-6 0.849e-6 0.849e-6 0.849e-6}]
+write_raw twopass start_band.raw [run_raw 0.0 3.3 0.70 0.66 {2.6e-6 2.6e-6 2.6e-6 2.6e-6}]

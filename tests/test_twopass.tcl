@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_acop.tcl  known answers of benches/acop.tcl
+# test_twopass.tcl  known answers of benches/twopass.tcl
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source benches/acop.tcl
+source benches/twopass.tcl
 
 set passed 0
 set failed 0
-set cases tests/cases/acop
+set cases tests/cases/twopass
 
 proc pass {name} { incr ::passed; puts "ok   $name" }
 proc miss {name why} { incr ::failed; puts "MISS $name: $why" }
@@ -71,6 +71,43 @@ fails started_stalled {started start_stalled 0} "*va - v3 -20.00 mV*"
 fails started_band_low {started start_band 0} "*mean 2.6 uA*1.6..2.4 uA*"
 fails started_band_high {started start_run 1} "*mean 2 uA*8..12 uA*"
 fails started_missing {started start_ok 0} "*no v(xdut.xsu.kon)*"
+
+# ---- the line benches' two sweeps joined ------------------------------------------------
+proc sweep {scale offset} {
+    set t [dict create v-sweep {3.6 3.55 2.7}]
+    foreach k {0 1 2 3} {
+        dict set t i$k [lmap v {3.6 3.55 2.7} { expr {$scale * (1 + 0.001 * $v) + $k * 1e-8} }]
+        dict set t v$k [lmap v {3.6 3.55 2.7} { expr {1.0 + $offset} }]
+    }
+    dict set t kick {-3.6 -3.55 -2.7}
+    dict set t sense [list [expr {0.04 + $offset}] 0.04 0.04]
+    dict set t dv {1e-4 2e-4 3e-4}
+    return $t
+}
+set scratch build/tests/twopass
+file mkdir $scratch
+set f [open $scratch/line.txt w]
+puts -nonewline $f [join_line_tables [sweep 2e-6 0.0] [sweep 10e-6 0.1]]
+close $f
+set joined [iref_meas::read_table $scratch/line.txt]
+if {[dict keys $joined] eq {vdd il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h dv_l dv_h}} {
+    pass join_columns
+} else {
+    miss join_columns "columns [dict keys $joined]"
+}
+# il2 is the low sweep's i2 and ih2 the high one's, point by point
+near join_low  {lindex [dict get $joined il2] 1} [expr {2e-6 * (1 + 0.00355) + 2e-8}] 1e-15
+near join_high {lindex [dict get $joined ih2] 1} [expr {10e-6 * (1 + 0.00355) + 2e-8}] 1e-15
+near join_vout_high {lindex [dict get $joined vh0] 2} 1.1 1e-12
+near join_sense_high {lindex [dict get $joined sense_h] 0} 0.14 1e-12
+near join_vdd {lindex [dict get $joined vdd] 2} 2.7 1e-12
+set other [sweep 10e-6 0.1]
+dict set other v-sweep {3.6 3.5 2.7}
+fails join_other_points {join_line_tables [sweep 2e-6 0.0] $other} "*differ at 3.55 V and 3.5 V*"
+set short [sweep 10e-6 0.1]
+dict set short v-sweep {3.6 3.55}
+fails join_short {join_line_tables [sweep 2e-6 0.0] $short} "*3 and 2 points*"
+fails join_missing {join_line_tables [dict remove [sweep 2e-6 0.0] kick] [sweep 10e-6 0.1]} "*kick*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

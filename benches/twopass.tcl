@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
-# acop.tcl  AC benches about a settled transient
+# twopass.tcl  benches about a settled transient
 # ----------------------------------------------------------------------------
 #
-#   tclsh benches/acop.tcl stb|psr      (a signoff command bench, from the project root)
+#   tclsh benches/twopass.tcl stb|psr|line|line_held      (a signoff command bench)
 #
-# ngspice's own transient operating point stops at Q1 at ss_2v7_m40c, so each case runs twice:
-# a transient start of the circuit, then the same circuit with .nodeset from the transient's end,
-# whose operating point must agree with it within 1 mV at VA, VB, PG and the OTA output before the
-# AC runs are judged.
+# ngspice's own transient operating point stops at Q1 at ss_2v7_m40c and on the extracted core,
+# so each case runs twice: a transient start of the circuit, then the same circuit with .nodeset
+# from the transient's end, whose operating point must agree with it within 1 mV at VA, VB, PG
+# and the OTA output before the AC runs or DC sweeps about it are judged.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas/iref_meas.tcl]
@@ -35,6 +35,20 @@ set benches {
         probes  {xdut.xloop.va xdut.xloop.vb xdut.xloop.pg xdut.ota_out}
         startup xdut.xloop.xsu
         cases   {{0 psr_low} {1 psr_high}}
+    }
+    line {
+        circuit benches/line_circuit.spi
+        probes  {xdut.xloop.va xdut.xloop.vb xdut.xloop.pg xdut.ota_out}
+        startup xdut.xloop.xsu
+        control benches/line_dc.ctl
+        cases   {{0 line_low} {1 line_high}}
+    }
+    line_held {
+        circuit benches/line_held_circuit.spi
+        probes  {xdut.xloop.va xdut.xloop.vb xdut.xloop.pg xdut.ota_out}
+        startup xdut.xloop.xsu
+        control benches/line_dc.ctl
+        cases   {{0 line_low} {1 line_high}}
     }
 }
 set tolerance 1e-3
@@ -75,7 +89,7 @@ op
 set wr_singlescale
 set wr_vecnames
 wrdata op_$table.txt $probes
-[string map [list @table@ $table] [read_text [file join $::root benches/${::bench}_ac.ctl]]]
+[string map [list @table@ $table] [read_text [file join $::root $::control]]]
 quit
 .endc
 .end
@@ -197,16 +211,44 @@ proc started_check {last va startup range table} {
     return [format "iout_%s_ua = %.5g" $table [expr {$mean * 1e6}]]
 }
 
+# ---- the line benches' two sweeps in one table, as meas/post.tcl reads it --------------
+# Each sweep: the scale (v-sweep) and i0..i3 v0..v3 kick sense dv; both over the same rail points.
+proc join_line_tables {low high} {
+    set names {}
+    set columns {}
+    foreach {from to} {v-sweep vdd i0 il0 i1 il1 i2 il2 i3 il3} { lappend names $to; lappend columns [dict get $low $from] }
+    foreach k {0 1 2 3} { lappend names ih$k; lappend columns [dict get $high i$k] }
+    foreach k {0 1 2 3} { lappend names vl$k; lappend columns [dict get $low v$k] }
+    foreach k {0 1 2 3} { lappend names vh$k; lappend columns [dict get $high v$k] }
+    foreach {name table from} {kick_l low kick kick_h high kick sense_l low sense sense_h high sense dv_l low dv dv_h high dv} {
+        lappend names $name
+        lappend columns [dict get [set $table] $from]
+    }
+    set rails [dict get $high v-sweep]
+    if {[llength $rails] != [llength [lindex $columns 0]]} { fail "the two sweeps have [llength [lindex $columns 0]] and [llength $rails] points" }
+    foreach a [lindex $columns 0] b $rails {
+        if {abs($a - $b) > 1e-9} { fail "the two sweeps differ at $a V and $b V" }
+    }
+    set text "[join $names]\n"
+    set n [llength [lindex $columns 0]]
+    for {set i 0} {$i < $n} {incr i} {
+        append text [join [lmap c $columns { format %.10e [lindex $c $i] }]] \n
+    }
+    return $text
+}
+
 # ---- main --------------------------------------------------------------------
 proc main {argv} {
-    global benches bench circuit probes root tolerance
+    global benches bench circuit probes root tolerance control
     if {[llength $argv] != 1 || ![dict exists $benches [lindex $argv 0]]} {
-        puts stderr "usage: tclsh benches/acop.tcl stb|psr"
+        puts stderr "usage: tclsh benches/twopass.tcl stb|psr|line|line_held"
         exit 2
     }
     set bench [lindex $argv 0]
     set circuit [dict get $benches $bench circuit]
     set probes [dict get $benches $bench probes]
+    set control benches/${bench}_ac.ctl
+    if {[dict exists $benches $bench control]} { set control [dict get $benches $bench control] }
     set dir [env_path SIGNOFF_DIR]
     env_path SIGNOFF_HEADER
     env_path SIGNOFF_NETLIST
@@ -254,9 +296,15 @@ proc main {argv} {
         }
         write_text psr.par $par
     }
-    if {[catch {exec tclsh [file join $root meas/post.tcl] $bench $dir 2>@1} out]} {
+    set post $bench
+    if {$bench in {line line_held}} {
+        write_text line.txt [join_line_tables [iref_meas::read_table line_low.txt] [iref_meas::read_table line_high.txt]]
+        write_text line.par "vref 3.3\nwin_lo 0.6\nwin_hi 1.5\n"
+        set post line
+    }
+    if {[catch {exec tclsh [file join $root meas/post.tcl] $post $dir 2>@1} out]} {
         puts $out
-        fail "post.tcl $bench failed"
+        fail "post.tcl $post failed"
     }
     puts $out
 }
@@ -264,7 +312,7 @@ proc main {argv} {
 # sourced by the tests: procedures only
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {main $::argv} msg]} {
-        puts stderr "acop: [lindex [split $msg \n] 0]"
+        puts stderr "twopass: [lindex [split $msg \n] 0]"
         exit 1
     }
 }

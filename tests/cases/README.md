@@ -10,5 +10,5 @@ One folder a case, named BENCH_what; the folder is the DIR of `tclsh meas/post.t
 The signals behind each case and their known answers are described in make_cases.tcl; the
 checks themselves are in test_meas.tcl. `tables/` holds inputs for read_table and read_par
 alone (a table without a header, a blank line inside, a name three times, a hexadecimal field,
-CRLF line ends, a par key given twice). `acop/` holds the raw files and operating points of
-tests/test_acop.tcl (benches/acop.tcl).
+CRLF line ends, a par key given twice). `twopass/` holds the raw files and operating points of
+tests/test_twopass.tcl (benches/twopass.tcl).
