@@ -109,6 +109,15 @@ proc write_text {path text} {
     close $f
 }
 
+# the kit's compiled models, one thread
+proc write_spiceinit {} {
+    set init {set num_threads=1}
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend init "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
+    }
+    write_text .spiceinit "[join $init \n]\n"
+}
+
 proc run_ngspice {deck log} {
     if {[catch {exec ngspice -b $deck > $log 2>@1} msg]} {
         fail "ngspice $deck failed: [lindex [split $msg \n] 0] (log $log)"
@@ -254,11 +263,7 @@ proc main {argv} {
     env_path SIGNOFF_NETLIST
     cd $dir
 
-    set init {set num_threads=1}
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        lappend init "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
-    }
-    write_text .spiceinit "[join $init \n]\n"
+    write_spiceinit
 
     foreach case [dict get $benches $bench cases] {
         lassign $case range table

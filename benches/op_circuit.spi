@@ -1,8 +1,8 @@
-* op: the whole circuit's operating point after a transient start (a failed DC operating point would
-* leave the self-biased loop anywhere), high range. Prints (DR1) v(pg) and its distance below the rail,
-* the OTA output's margin below the OTA tail node (tail - out - |VDS(sat)| of the output device M2),
-* and |VDS| - |VDS(sat)| in mV of every device meant to be saturated. Switches, the start-up's weak
-* pull-up and kick and the level shifters' logic are left out: they sit at a rail by design.
+* ----------------------------------------------------------------------------
+* op_circuit.spi  operating point after a transient start (DR1)
+* ----------------------------------------------------------------------------
+* Device lists come from benches/op.tcl: the drawn blocks' devices are renumbered by extraction.
+* Switches, the start-up's weak stacks and kick and the level shifters sit at a rail by design.
 .include ../top/iref_top.spice
 .include fixture.spice
 .csparam vdd_c = {vdd}
@@ -41,7 +41,14 @@ else
   let dvab_mv = (v(xdut.xloop.va)[n] - v(xdut.xloop.vb)[n]) * 1e3
   let tail = v(xdut.xloop.ota_tail)[n]
   let oout = v(xdut.ota_out)[n]
-  let ota_margin = tail - oout - abs(@n.xdut.xloop.xota.xm2.nsg13_hv_pmos[vdss])
+    let vdss_m2 = 0
+  foreach d $ota_m2
+    let v = abs(@n.xdut.xloop.xota.{$d}.nsg13_hv_pmos[vdss])
+    if v > vdss_m2
+      let vdss_m2 = v
+    end
+  end
+  let ota_margin = tail - oout - vdss_m2
   echo "pg_v = $&pg"
   echo "vddio_minus_pg_v = $&vdd_pg"
   echo "va_v = $&va"
@@ -51,49 +58,49 @@ else
   echo "ota_margin_v = $&ota_margin"
   * sat_min_mv: the least |VDS| - |VDS(sat)| over every device listed below (project row dr1_saturated)
   let smin = 1e9
-  foreach d xmp0a xmp0b xmaa xmab xmba xmbb xmt xmra xmrb xmc
+  foreach d $core_pmos
     let s = (abs(@n.xdut.xloop.xcore.{$d}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xloop.xcore.{$d}.nsg13_hv_pmos[vdss])) * 1e3
     if s < smin
       let smin = s
     end
     echo "sat_core_{$d}_mv = $&s"
   end
-  foreach d xmd1 xmd2
+  foreach d $core_nmos
     let s = (@n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vdss]) * 1e3
     if s < smin
       let smin = s
     end
     echo "sat_core_{$d}_mv = $&s"
   end
-  foreach d xm1 xm2
+  foreach d $ota_pmos
     let s = (abs(@n.xdut.xloop.xota.{$d}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xloop.xota.{$d}.nsg13_hv_pmos[vdss])) * 1e3
     if s < smin
       let smin = s
     end
     echo "sat_ota_{$d}_mv = $&s"
   end
-  foreach d xm3 xm4
+  foreach d $ota_nmos
     let s = (@n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vdss]) * 1e3
     if s < smin
       let smin = s
     end
     echo "sat_ota_{$d}_mv = $&s"
   end
-  foreach d xms3 xmst xmc1
+  foreach d $startup_pmos
     let s = (abs(@n.xdut.xloop.xsu.{$d}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xloop.xsu.{$d}.nsg13_hv_pmos[vdss])) * 1e3
     if s < smin
       let smin = s
     end
     echo "sat_su_{$d}_mv = $&s"
   end
-  foreach d xml1
+  foreach d $startup_nmos
     let s = (@n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vdss]) * 1e3
     if s < smin
       let smin = s
     end
     echo "sat_su_{$d}_mv = $&s"
   end
-  foreach d xmk0 xmn0 xmbc xmk0_0 xmn0_0 xmk0_4 xmn0_4 xmk1_0 xmn1_0 xmk1_4 xmn1_4 xmk2_0 xmn2_0 xmk2_4 xmn2_4 xmk3_0 xmn3_0 xmk3_4 xmn3_4
+  foreach d $mirror_nmos
     let s = (@n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vdss]) * 1e3
     if s < smin
       let smin = s
@@ -103,4 +110,3 @@ else
   echo "sat_min_mv = $&smin"
 end
 .endc
-.end

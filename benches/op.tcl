@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# op.tcl  operating point of every device meant to be saturated
+# ----------------------------------------------------------------------------
+#
+#   tclsh benches/op.tcl      (a signoff command bench, from the project root)
+#
+# Extraction renumbers the drawn blocks' devices, so their lists are read from the netlist that
+# signoff hands over: every MOS of the core and the OTA whose drain and source differ (dummies
+# tie them). The start-up and the output mirror stay schematic and keep their names.
+
+source [file join [file dirname [file normalize [info script]]] twopass.tcl]
+
+set startup_pmos {xms3 xmst xmc1}
+set startup_nmos {xml1}
+set mirror_nmos  {xmk0 xmn0 xmbc xmk0_0 xmn0_0 xmk0_4 xmn0_4 xmk1_0 xmn1_0 xmk1_4 xmn1_4 xmk2_0 xmn2_0 xmk2_4 xmn2_4 xmk3_0 xmn3_0 xmk3_4 xmn3_4}
+
+# MOS instances of one subcircuit: list of {name drain gate source model}
+proc mos_of {netlist cell} {
+    set text [string map [list "\n+" " "] [read_text $netlist]]
+    set inside 0
+    set found 0
+    set devices {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+            if {$inside} { set found 1 }
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} { set inside 0; continue }
+        if {!$inside || ![string match x* [lindex $words 0]]} { continue }
+        set model [lindex $words 5]
+        if {$model ni {sg13_hv_pmos sg13_hv_nmos}} { continue }
+        lappend devices [list [lindex $words 0] [lindex $words 1] [lindex $words 2] [lindex $words 3] $model]
+    }
+    if {!$found} { fail "$netlist: no subcircuit $cell" }
+    return $devices
+}
+
+# names of the devices of MODEL that carry current, optionally only those with their gate on GATE
+proc pick {devices model {gate ""}} {
+    set names {}
+    foreach d $devices {
+        lassign $d name drain g source m
+        if {$m ne $model || $drain eq $source} { continue }
+        if {$gate ne "" && $g ne $gate} { continue }
+        lappend names $name
+    }
+    return $names
+}
+
+proc device_lists {netlist} {
+    set core [mos_of $netlist iref_ptat_core]
+    set ota [mos_of $netlist iref_ota]
+    set lists [dict create \
+        core_pmos [pick $core sg13_hv_pmos] core_nmos [pick $core sg13_hv_nmos] \
+        ota_pmos [pick $ota sg13_hv_pmos] ota_nmos [pick $ota sg13_hv_nmos] \
+        ota_m2 [pick $ota sg13_hv_pmos inn] \
+        startup_pmos $::startup_pmos startup_nmos $::startup_nmos mirror_nmos $::mirror_nmos]
+    dict for {name values} $lists {
+        if {[llength $values] == 0} { fail "$netlist: no device for $name" }
+    }
+    return $lists
+}
+
+proc op_main {} {
+    set dir [env_path SIGNOFF_DIR]
+    set netlist [env_path SIGNOFF_NETLIST]
+    set header [env_path SIGNOFF_HEADER]
+    set lists [device_lists $netlist]
+    cd $dir
+    write_spiceinit
+    set sets {}
+    dict for {name values} $lists { lappend sets "set $name = ( $values )" }
+    write_text op.sp "* op
+.include $header
+.include $netlist
+.options method=gear reltol=1e-4 itl4=200 vntol=1e-5
+.control
+[join $sets \n]
+.endc
+.include [file join $::root benches/op_circuit.spi]
+.end
+"
+    run_ngspice op.sp op.log
+    set printed 0
+    foreach line [split [read_text op.log] \n] {
+        if {[regexp {^[a-z0-9_]+ = \S+$} $line]} { puts $line; incr printed }
+        if {[string match "op: *" $line]} { puts $line }
+    }
+    if {!$printed} { puts "op: no figure" }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {op_main} msg]} {
+        puts stderr "op: [lindex [split $msg \n] 0]"
+        exit 1
+    }
+}
