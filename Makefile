@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist schematics symbols test check pending crossings montecarlo $(BENCHES:%=bench-%) clean
+.PHONY: all netlist schematics symbols test check rules pending crossings montecarlo $(BENCHES:%=bench-%) clean
 all: netlist
 	signoff sim signoff/iref.toml main --corner tt_3v3_27c
 
@@ -61,12 +61,16 @@ test: netlist
 	done; \
 	echo "$$tp passed, $$tf failed"; exit $$rc
 
-check: netlist test
+check: netlist test rules
 	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
 	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
 pending:
 	@cat signoff/pending
+
+# LU.b and wide-metal spacing, measured by the project on each drawn block's GDS
+rules: layout
+	tclsh meas/rules.tcl $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
 # outside CI: the crossings and the long Monte Carlo, each written to its record in doc/
 CORES ?= 4
