@@ -18,11 +18,33 @@ set segment [unit_cell rppd w 0.5 l 33.4 bar 0 guard 0 vias 0]
 # buses
 # ------------------------------------------------------------------
 
-array set bus_y  {PGF 6.5 PG_GATE 5.5 VDDIO -5 PG -6 VA -7 VB -8 OTA_TAIL -9 IREF -10 ICAS -11 VSS -12}
-array set bus_on {PGF m3  PG_GATE m3  VDDIO m4 PG m4 VA m4 VB m4 OTA_TAIL m4 IREF m4 ICAS m4 VSS m4}
+# VA and VB run between VSS shields, and only as far as their drops reach:
+# coupling from PG and the copies' drains onto them stopped the power-up
+# transient at ff (doc/failures.md, 26)
+array set bus_y  {PGF 6.5 PG_GATE 5.5 VDDIO -5 PG -6 OTA_TAIL -7 IREF -8 ICAS -9 VSS -10 VSS2 -12 VSS3 -14}
+array set bus_on {PGF m3  PG_GATE m3  VDDIO m4 PG m4 OTA_TAIL m4 IREF m4 ICAS m4 VSS m4 VSS2 m4 VSS3 m4}
 set bus_x1 -6.0
 set bus_x2 71.5
 buses $bus_x1 $bus_x2
+
+array set bus_y  {VA -11 VB -13}
+array set bus_on {VA m4  VB m4}
+array set bus_span {VA {13.6 41.4} VB {19.0 43.6}}
+foreach net {VA VB} {
+    lassign $bus_span($net) x1 x2
+    rect m4 $x1 [expr {$bus_y($net) - 0.25}] $x2 [expr {$bus_y($net) + 0.25}]
+}
+
+# a drop to VSS that also ties the shields it passes
+proc vss_drop {x y_from} {
+    drop $x $y_from VSS
+    foreach shield {VSS2 VSS3} {
+        set y $::bus_y($shield)
+        if {$y > min($y_from, $::bus_y(VSS)) && $y < max($y_from, $::bus_y(VSS))} {
+            square via3 $x $y 0.2
+        }
+    }
+}
 
 # the driver's gate line runs under the driver only
 set bus_y(MD_G) -20.0
@@ -86,6 +108,9 @@ foreach name $driver {
 }
 ring_tie [expr {$xn(0) - 3.3}] $y_driver -1 VSS
 ring_tie [expr {$xn(3) + 3.3}] $y_driver 1 VSS
+foreach x [list [expr {$xn(0) - 3.3}] [expr {$xn(3) + 3.3}]] {
+    foreach shield {VSS2 VSS3} { square via3 $x $bus_y($shield) 0.2 }
+}
 
 # ------------------------------------------------------------------
 # npn array, 5 x 5 common centroid
@@ -180,7 +205,7 @@ foreach x {36.8 44.8} {
 # ring to the VSS bus, at columns clear of the mirror's drops
 foreach x {10.8 27.0} {
     square via1 $x [expr {$ring_top + 0.5}] 0.2
-    drop $x [expr {$ring_top + 0.5}] VSS
+    vss_drop $x [expr {$ring_top + 0.5}]
 }
 
 # ------------------------------------------------------------------
@@ -231,7 +256,9 @@ r1_stub $x_vb 1 [expr {$y_vb + 0.2}]
 
 foreach net {VDDIO PG VA VB OTA_TAIL IREF ICAS VSS MD_G PGF} {
     set y $bus_y($net)
-    set x [expr {$net eq "MD_G" ? [expr {$xn(0) - 3.0}] : $bus_x1}]
+    set x $bus_x1
+    if {$net eq "MD_G"} { set x [expr {$xn(0) - 3.0}] }
+    if {$net in {VA VB}} { set x [lindex $bus_span($net) 0] }
     port_label $net $bus_on($net) $x [expr {$y - 0.25}] [expr {$x + 1.0}] [expr {$y + 0.25}]
 }
 
