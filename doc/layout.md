@@ -26,7 +26,9 @@ Each MOS unit carries its own guard ring, and units are placed at a 5.4 um pitch
 of neighbours coincide, so a row shares one well (PMOS) or one substrate tie (NMOS). Drains and
 sources leave a unit on Metal3 through a Via2 at the middle of their strips and end on Metal4 buses
 below the row. Gate lines are Metal3 buses above the row, fed on Metal2. A row whose drops would meet
-those of another row is placed half a pitch off it.
+those of another row is placed half a pitch off it. In the core, VA and VB run only as far as their
+drops reach, each between VSS shields, so that no other net couples more than 0.8 fF onto either
+(PG onto VA, 0.78 fF, in signoff's extraction).
 
 The npn array is abutted at the kit cell's pitch (6.7 um by 7.11 um). In each cell the collector and
 base are joined on Metal1 and led to a Metal2 track beside the cell (Q2C, or VA for Q1), and the
@@ -45,17 +47,18 @@ layout, and the time that each run took on this machine.
 
 | block | DRC | LVS | row | limit | tt_3v3_27c | ss_2v7_m40c | ff_3v6_125c | run time |
 |---|---|---|---|---|---|---|---|---|
-| iref_ctat_pair | 0 errors | match | r2_match (R2A against R2B, nominal) | within 0.1% | 0.0000% | 0.0000% | 0.0000% | 17 s |
+| iref_ctat_pair | 0 errors | match | r2_match (R2A against R2B, nominal) | within 0.1% | 0.0000% | 0.0000% | 0.0000% | 9 s |
 | iref_ctat_pair | | | r2_match_3sigma (30 samples) | at most 0.6% | 0.459% | | | |
-| iref_ota | 0 errors | match | ota_gain (open loop, output at 0.8 V) | at least 40 dB | 49.60 dB | 49.83 dB | 47.52 dB | 8 s |
-| iref_ptat_core | 0 errors | match | ptat_current (VA = VB under forced equal currents) | 0.5 to 1.3 uA | 0.805 uA | 0.568 uA | 1.182 uA | 19 s |
+| iref_ota | 0 errors | match | ota_gain (open loop, output at 0.8 V) | at least 40 dB | 49.60 dB | 49.83 dB | 47.52 dB | 10 s |
+| iref_ptat_core | 0 errors | match | ptat_current (VA = VB under forced equal currents) | 0.5 to 1.3 uA | 0.805 uA | 0.568 uA | 1.182 uA | 16 s, with the fault |
 | iref_ptat_core | | | ptat_current_tt | 0.765 to 0.845 uA | 0.805 uA | | | |
 
 The same benches print more figures that no row holds. The R2 strings measure 547.2 kOhm (tt),
 596.1 kOhm (ss) and 502.6 kOhm (ff). The OTA's systematic offset at its operating point is -0.50 mV
 (tt), -0.15 mV (ss) and -1.15 mV (ff). The core's delta-VBE at 1 uA is 55.06 mV (tt), 42.31 mV (ss)
 and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at each corner
-(`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`).
+(`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`). The pex check gives
+296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA and 206 fF in the core.
 
 ## 4. The whole circuit on the extracted core
 
@@ -67,21 +70,28 @@ core's netlist is therefore signoff's extraction with selft=0 added to every npn
 dummy npn13G2 left out, as the LVS check leaves them out (`make extracted`), given to signoff
 through the cell's `extracted` key (doc/failures.md, 24 and 25).
 
-The table below gives the drift and line figures at typical on the extracted core.
+The table below gives the whole-circuit rows run on the extracted core as it now stands, against
+the same benches on the schematic (`--schematic`), all on this branch.
 
-| row | limit | extracted core | schematic | runs |
-|---|---|---|---|---|
-| drift_low | at most 3% | 0.4006% | 0.4006% | `signoff sim signoff/iref.toml drift --corner tt_3v3_27c`, and the same with `--schematic` |
-| drift_high | at most 3% | 0.3973% | 0.3969% | the same runs |
-| line_low, line_high | at most 0.5% | not measured | 0.0056% | `signoff sim signoff/iref.toml line --corner tt_3v3_27c`, and the same with `--schematic` |
-| phase_margin | at least 55 deg | not measured | met (README) | `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` |
+| row | corner | limit | extracted core | schematic | bench run |
+|---|---|---|---|---|---|
+| drift_low | tt_3v3_27c | at most 3% | 0.4006% | 0.4006% | `signoff sim signoff/iref.toml drift --corner tt_3v3_27c` |
+| drift_high | tt_3v3_27c | at most 3% | 0.3973% | 0.3969% | the same run |
+| drift_low | ff_3v6_125c | at most 3% | 0.4470% | | `signoff sim signoff/iref.toml drift --corner ff_3v6_125c` |
+| drift_high | ff_3v6_125c | at most 3% | 0.4673% | | the same run |
+| seq_vdd_loss_off | ff_3v6_125c, 1 us ramps | at most 10 nA | 4.65 nA | 4.65 nA | `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=1u` |
+| seq_on_vdd_first, seq_on_vdd_late, seq_on_en_toggle | ff_3v6_125c, 1 us ramps | 1 | 1 | 1 | the same run |
+| line_low, line_high | tt_3v3_27c | at most 0.5% | not measured | 0.0056% | `signoff sim signoff/iref.toml line --corner tt_3v3_27c` |
+| phase_margin | tt_3v3_27c | at least 55 deg | not measured | met (README) | `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` |
 
 The line, stb and psr benches take their operating point from ngspice's optran, which stops with
 'timestep too small' at an npn13G2 on the extracted core. It stops the same way on the schematic
 once the OTA's input pair is written as two halves of 5 um each, which is electrically the same
 pair, so the benches' operating point and not the layout is at fault. These rows stay unmeasured on
 the extracted core until the benches take their operating point from a settled power-up transient,
-as the drift bench does (design review R2).
+as the drift bench does (design review R2). The op bench reads VDS(sat) of devices by their
+schematic names, which the extraction renumbers, so the rows dr1_ota_margin and dr1_saturated are
+unmeasured on it as well. All four are listed in signoff/pending.
 
 ## 5. Planted layout fault
 
