@@ -79,6 +79,8 @@ the same benches on the schematic (`--schematic`), all on this branch.
 | drift_high | tt_3v3_27c | at most 3% | 0.3973% | 0.3969% | the same run |
 | drift_low | ff_3v6_125c | at most 3% | 0.4470% | 0.4475% | `signoff sim signoff/iref.toml drift --corner ff_3v6_125c` |
 | drift_high | ff_3v6_125c | at most 3% | 0.4673% | 0.4673% | the same run |
+| drift_low | ss_2v7_m40c | at most 3% | 0.5444% | 0.5444% | `signoff sim signoff/iref.toml drift --corner ss_2v7_m40c` |
+| drift_high | ss_2v7_m40c | at most 3% | 0.5394% | 0.5393% | the same run |
 | seq_vdd_loss_off | ff_3v6_125c, 1 us ramps | at most 10 nA | 4.65 nA | 4.65 nA | `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=1u` |
 | seq_on_vdd_first, seq_on_vdd_late, seq_on_en_toggle | ff_3v6_125c, 1 us ramps | 1 | 1 | 1 | the same run |
 | line_low, line_high | tt_3v3_27c | at most 0.5% | not measured | 0.0056% | `signoff sim signoff/iref.toml line --corner tt_3v3_27c` |
