@@ -27,8 +27,9 @@ of neighbours coincide, so a row shares one well (PMOS) or one substrate tie (NM
 sources leave a unit on Metal3 through a Via2 at the middle of their strips and end on Metal4 buses
 below the row. Gate lines are Metal3 buses above the row, fed on Metal2. A row whose drops would meet
 those of another row is placed half a pitch off it. In the core, VA and VB run only as far as their
-drops reach, each between VSS shields, so that no other net couples more than 0.8 fF onto either
-(PG onto VA, 0.78 fF, in signoff's extraction).
+drops reach, each between VSS shields, so that no net of the mirror couples more than 0.8 fF onto
+either (PG onto VA, 0.78 fF, in signoff's extraction). The largest coupling left is 2.7 fF from Q2C
+onto VA, inside the npn array.
 
 The npn array is abutted at the kit cell's pitch (6.7 um by 7.11 um). In each cell the collector and
 base are joined on Metal1 and led to a Metal2 track beside the cell (Q2C, or VA for Q1), and the
@@ -81,7 +82,7 @@ the same benches on the schematic (`--schematic`), all on this branch.
 | drift_high | ff_3v6_125c | at most 3% | 0.4673% | 0.4673% | the same run |
 | drift_low | ss_2v7_m40c | at most 3% | 0.5444% | 0.5444% | `signoff sim signoff/iref.toml drift --corner ss_2v7_m40c` |
 | drift_high | ss_2v7_m40c | at most 3% | 0.5394% | 0.5393% | the same run |
-| seq_vdd_loss_off | ff_3v6_125c, 1 us ramps | at most 10 nA | 4.65 nA | 4.65 nA | `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=1u` |
+| seq_vdd_loss_off, seq_vdd_late_off | ff_3v6_125c, 1 us ramps | at most 10 nA | 4.65 nA, 0.67 nA | 4.65 nA, 0.67 nA | `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=1u` |
 | seq_on_vdd_first, seq_on_vdd_late, seq_on_en_toggle | ff_3v6_125c, 1 us ramps | 1 | 1 | 1 | the same run |
 | line_low, line_high | tt_3v3_27c | at most 0.5% | not measured | 0.0056% | `signoff sim signoff/iref.toml line --corner tt_3v3_27c` |
 | phase_margin | tt_3v3_27c | at least 55 deg | not measured | met (README) | `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` |
@@ -93,7 +94,7 @@ pair, so the benches' operating point and not the layout is at fault. These rows
 the extracted core until the benches take their operating point from a settled power-up transient,
 as the drift bench does (design review R2). The op bench reads VDS(sat) of devices by their
 schematic names, which the extraction renumbers, so the rows dr1_ota_margin and dr1_saturated are
-unmeasured on it as well. All four are listed in signoff/pending.
+unmeasured on it as well. These rows are listed in signoff/pending.
 
 ## 5. Planted layout fault
 
@@ -113,4 +114,4 @@ The make targets of the layout are listed below.
 | `make layout` | runs each layout/BLOCK.tcl in Magic and writes build/layout/BLOCK.gds |
 | `make extracted` | signoff's extraction of the core with selft=0 on every npn13G2 and without the dummy npn13G2, build/extracted/iref_ptat_core.selft0.spice |
 | `make pictures` | doc/layout_BLOCK.png from each GDS (layout/picture.py, KLayout); the PNGs are generated, never edited |
-| `make check` | builds both of the above before `signoff run` on every configuration in signoff/ |
+| `make check` | builds the layout and the extracted core before `signoff run` on every configuration in signoff/ |
