@@ -1,30 +1,214 @@
-Design review: cases that held for the plan
-============================================
+Design review
+=============
 
-Cases from a second reading of the plan (architecture and specification) that held, each in short,
-with what the design does about it and where it is shown. The first review's findings, DR1 to DR8,
-are in the review table, doc/review.md, which also lists these cases.
+The plan of saa_dualrange_iref and its first whole circuit were reviewed by working concrete
+cases through them at the worst corner, with real loads and parasitics. Every fault that a
+reviewer could show is listed below with its failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Benches named here run in CI at the three corners
+of signoff/iref.limits.toml through ``signoff run``; the core (iref_ptat_core, iref_ota,
+iref_ctat_pair) is simulated as its extracted layout, the rest as schematic. "Outside CI" means a
+make target whose result is recorded in doc/.
 
-1. Power order and VDD loss were held by no row
------------------------------------------------
+1. Review of the plan
+---------------------
 
-*Case.* With both rails up, EN high and the outputs on, VDD is switched off. Both pull-downs of the
-EN level shifter lose their gate drive, and its latch keeps EN_HV high; only the VDD-present
-detector can turn the outputs off. A detector too weak to override the latch would leave all four
-outputs sinking current. The specification's main_off row measures EN low with VDD present, so it
-would pass with this fault, and the sequence bench printed figures that no row held.
+The first review read the plan before any circuit. Table 1 lists its findings.
 
-*Held for the plan:* yes. The limits have no sequence figure.
+.. list-table:: Table 1. Findings on the plan
+   :header-rows: 1
+   :widths: 6 30 10 30 24
 
-*What was done.* The detector gates the shifter's outputs (EN_HV = NOR(xb, detb), ENB_HV =
-NAND(x, vok)) rather than fighting its latch. The project's own configuration, signoff/iref.toml,
-holds the sequence bench at every corner and both rail ramps (1 us, 100 us) with five rows:
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - A 5T PMOS-input OTA cannot drive PG, which sits near VDDIO - 0.9 V: the loop saturates at
+       tt and ff above about 2.4 V.
+     - blocks main, line, drift and stb
+     - The OTA drives an hv NMOS driver MD under a diode-connected master MP0, so PG = VDDIO - VSG
+       by construction; inputs in+ = VA, in- = VB; CC at the OTA output.
+     - ``op`` at every corner and at the crossings ss, -40 C, 3.6 V and ff, 125 C, 2.7 V (rows
+       dr1_ota_margin, dr1_saturated and their crossing rows); ``stb`` at every corner and both
+       crossings (phase_margin, pm_ss_3v6, pm_ff_2v7).
+   * - DR2
+     - Released at 40% of nominal at ss, -40 C, the core stays in the resistor-only region, where
+       the OTA sees less than its own offset and the loop stalls.
+     - blocks main at ss
+     - Diode-referred release: eight npn13G2 at I/16 make V3, and the comparator releases only once
+       VA = VBE(Q1) rises above it; latched until EN falls or the rail drops.
+     - ``loopopen`` at every corner (dr2_release_margin, dr2_release_below_op) and with 10
+       mismatch samples at ss (dr2_release_margin_mismatch); ``startup`` with 20 mismatch samples
+       at ss at both rails (settle_ss_mismatch); ``mismatch`` (mismatch_mean).
+   * - DR3
+     - At ff, 125 C and 0.6 V the output stack needs 0.62 V of VDS(sat) and Rout of 45 MOhm spends
+       the whole 1% row.
+     - blocks compliance
+     - Bottom device at gm/Id 12 (11.5u / 4.2u), cascode at gm/Id 17 (16u / 2u); Rout 0.26 to
+       1.7 GOhm a unit.
+     - ``compliance`` at -40, 27 and 125 C inside the deck at every corner (compliance_low,
+       compliance_high).
+   * - DR4
+     - Diode loads from VDDIO hold the outputs at 1.7 to 2.9 V and move with the rail, so line
+       measures Rout and quiescent counts delivered current.
+     - benches measure the wrong thing
+     - Each output feeds a diode-connected PMOS from a fixed 2.0 V bench supply; every bench prints
+       no figure when an output leaves 0.6 to 1.5 V.
+     - The window check of meas/post.tcl and its tests; ``line_held`` with every output held at
+       0.6 V and at 1.5 V (line_held_low, line_held_high).
+   * - DR5
+     - VDD falling with EN high leaves the level shifter latched on; the outputs go on sinking.
+     - outputs on with VDD absent
+     - A VDD-present detector in the VDDIO domain gates the shifter's outputs.
+     - ``sequence`` at both ramps (seq_vdd_loss_off, seq_vdd_late_off, seq_on_vdd_first,
+       seq_on_vdd_late, seq_on_en_toggle).
+   * - DR6
+     - R2 = 620 kOhm with the kit's VBE gives 1.86 uA at tt.
+     - blocks main_low_tt
+     - R1 = 4 and R2 = 32 units of one rppd segment, the unit length setting 2.0 uA.
+     - ``main`` at tt (main_low_tt, main_high_tt); ``drift`` at every corner.
+   * - DR7
+     - With the 100 us ramp the core settles before the rail passes 2.7 V and the settle measure
+       goes negative or finds nothing.
+     - settle unmeasured
+     - t0 from the ramp, settle = max(0, last exit - t0), the final value checked against main's
+       band.
+     - Known-answer tests of the settle measurement in tests/test_meas.tcl.
+   * - DR8
+     - With the OTA on PG, PG moves 0.9 V over the line sweep and the OTA's finite gain leaves
+       0.66% of line error.
+     - blocks line
+     - Solved by DR1: the OTA output barely moves.
+     - ``line`` prints v(va) - v(vb) at 2.7 and 3.6 V.
 
-- ``seq_vdd_loss_off``: the four outputs' summed current after VDD falls with EN high, at most 10 nA;
-- ``seq_vdd_late_off``: the same while VDDIO is up and VDD is still absent, at most 10 nA;
-- ``seq_on_vdd_first``, ``seq_on_vdd_late``, ``seq_on_en_toggle``: each output ends within
-  main_low's band (1.6 to 2.4 uA) after VDD comes up first, after VDD comes up late, and after EN
-  is toggled in the middle of start-up.
+2. Second review of the plan
+----------------------------
 
-*Shown by.* ``signoff sim signoff/iref.toml sequence --corner CORNER`` on the schematic, at each of
-the three corners; the figures are in the README's table of results.
+A second reading of the plan found one case that held for the plan but that no row watched. Table
+2 lists it.
+
+.. list-table:: Table 2. Case of the second review
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - main_off only measures EN low with VDD present, so a detector too weak to overcome the
+       latched shifter would pass sign-off.
+     - fault not caught
+     - Project rows on the sequence bench hold the off-state current after VDD loss and while VDD
+       is absent, and the on state after each power order.
+     - ``sequence`` at every corner and both ramps (the DR5 rows).
+
+3. Review of the first whole circuit
+------------------------------------
+
+The first whole circuit was run at the corners and crossings, with mismatch under other seeds
+and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed.
+
+.. list-table:: Table 3. Findings on the first whole circuit
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The kick pulled PG beside MD and held the core at 89 to 94% of final, so release came late:
+       18.9 us at ss_2v7_m40c, 32 us in one mismatch sample, 29.9 us at ss, -40 C, 3.6 V.
+     - blocks settle
+     - The kick charges MD_G from VDDIO through a weak PMOS, clamped by a replica of MD, and never
+       acts on PG; a full-swing latch switches it.
+     - ``startup`` at every corner, both ramps and ranges (settle), at the crossings (settle_ss_3v6,
+       settle_ff_2v7) and with mismatch (settle_ss_mismatch).
+   * - R2
+     - ngspice's transient operating point stops at Q1 at ss_2v7_m40c, so phase_margin had no value
+       there.
+     - blocks phase_margin
+     - stb, psr and the line benches run twice: a transient start, then the AC run or DC sweep
+       about its end with .nodeset, judged only when the operating point agrees within 1 mV at
+       VA, VB, PG and the OTA output (benches/twopass.tcl).
+     - ``stb`` and ``psr`` at every corner and both crossings; tests/test_twopass.tcl.
+   * - R3
+     - PSR_PLACEHOLDER
+     - stretch row missed
+     - PSRFIX_PLACEHOLDER
+     - ``psr`` at every corner (psr_low, psr_high, stretch).
+   * - R4
+     - A core stalled in the resistor-only region (VA = VB = 0.506 V, 0.849 uA) passed the benches'
+       VA window, and line and compliance held no current band.
+     - a broken circuit could pass
+     - Every bench judges "started" from the start-up itself (kick latched off, VA above V3) and
+       holds main's band; no figure otherwise.
+     - The stalled core's table and its neighbours in tests/cases (main_stalled, main_kickon,
+       ratio_band, line_stalled, line_band, compliance_band, twopass start_stalled).
+   * - R5
+     - The crossings that the specification's ranges allow had not been run.
+     - corners not closed
+     - ``make crossings`` and ``make montecarlo``, outside CI; the crossings of DR1 and R1 are rows
+       in CI.
+     - doc/crossings.md and doc/montecarlo.md.
+   * - R6
+     - RANGE_PLACEHOLDER
+     - glitch at every range change
+     - RANGEFIX_PLACEHOLDER
+     - ``rangechange`` at every corner (project rows), ``enpulse`` (EN pulsed low for 1 us).
+   * - R7
+     - The rail lost for 10 us came back 19.1 us after it passed 2.7 V again at ss; the 10 ns
+       return edge stopped ngspice.
+     - margin, and benches that stop
+     - Fixed with R1; the rail monitor re-arms the kick; benches draw fast edges in 1 ns segments.
+     - ``raildip`` at every corner, both ranges (dip15_back, dip0_back, dip15_peak).
+
+4. Review of the changed plan
+-----------------------------
+
+The fixes of Table 3 were reviewed by hand calculation before they were built. Table 4 lists the
+faults of the fixes themselves.
+
+.. list-table:: Table 4. Findings on the changed plan
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - 5 pF from PG to VDDIO moves PG's pole inside the loop's crossover and costs about 30 deg of
+       phase margin.
+     - blocks phase_margin
+     - C1FIX_PLACEHOLDER
+     - ``stb`` at every corner and both crossings; ``psr``.
+   * - C2
+     - At make, the sixteen range gates take about 1 pC from the outputs' gate line and pull every
+       output to about 5%.
+     - blocks the range-change rows
+     - C2FIX_PLACEHOLDER
+     - ``rangechange`` at every corner.
+   * - C3
+     - VA - V3 of 18 mV at -40 C against 4.5 to 6 mV of comparator offset; a sample that never trips
+       leaves the kick on and parks the core near 3.1 uA.
+     - risk at ss and with mismatch
+     - V3 from eight npn at I/16 (32.6 mV at ss, -40 C); release latched; kick switched at full
+       swing.
+     - ``loopopen`` (dr2_release_margin and its mismatch row); ``startup`` with mismatch.
+   * - C4
+     - A MOS resistor in the gate-line filter couples about 75 mV/V of rail onto the line.
+     - stretch row
+     - C4FIX_PLACEHOLDER
+     - ``psr`` at every corner.
+   * - C5
+     - In a dip to 1.5 V the starved OTA leaves an unclamped kick that drives the core to ten
+       times nominal.
+     - risk for the rail-dip rows
+     - The kick is clamped by a diode-connected unit of MD while it is on.
+     - ``raildip`` (dip15_peak, at most twice the value before the dip).

@@ -178,7 +178,7 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     fell to 6e-20 s. The same transient with the dummies left out of the netlist ran through.
     Fix: the extracted copy drops every npn13G2 whose four terminals are on one net, as the LVS
     check does; the dummies stay drawn.
-26. **Power-up transient stopped at 95 us when the rail came back (sequence bench, ff_3v6_125c,
+28. **Power-up transient stopped at 95 us when the rail came back (sequence bench, ff_3v6_125c,
     1 us ramps, extracted core).** Cause: the Metal4 buses of VA and VB ran the whole 77 um of the
     mirror row beside PG and OTA_TAIL, coupling 8.6 fF from PG onto VA, 7.8 fF from OTA_TAIL onto
     VB and 7.9 fF between VA and VB; the rail's 1 us return kicked both nodes and ngspice's step
