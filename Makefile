@@ -32,9 +32,10 @@ $(NETDIR)/%.spice: cells/%.sch | $(NETDIR)
 $(NETDIR):
 	mkdir -p $@
 
-# cells/iref_ctat_pair.sch is typed out by its generator
+# cells/iref_ctat_pair.sch and cells/iref_out_mirror.sch are typed out by their generators
 schematics:
 	tclsh cells/gen_ctat_pair.tcl cells/iref_ctat_pair.sch
+	tclsh cells/gen_out_mirror.tcl cells/iref_out_mirror.sch
 
 # symbols, made from each schematic's pins by xschem's make_sym.awk, then marked as generated;
 # into cells/, or into SYMDIR (tests/test_generated.tcl compares the committed symbols with them)

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Tests of what the project generates and of the netlists' unit rules:
-#  - cells/iref_ctat_pair.sch is what cells/gen_ctat_pair.tcl types out;
+#  - cells/iref_ctat_pair.sch and cells/iref_out_mirror.sch are what their generators type out;
 #  - each committed symbol is what `make symbols` makes from its schematic;
 #  - no instance in a built netlist multiplies a device or subcircuit (m= other than 1, Nx other
 #    than 1): copies made with m or Nx share one mismatch draw, so matched units are repeated.
@@ -41,12 +41,14 @@ check "unit rule ignores comments" \
 # the generated schematic
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] iref_gen_[pid]]
 file mkdir $tmp
-if {[catch {exec tclsh cells/gen_ctat_pair.tcl [file join $tmp iref_ctat_pair.sch]} err]} {
-    check "gen_ctat_pair.tcl runs" 0 $err
-} else {
-    check "iref_ctat_pair.sch equals its generator's output" \
-        [expr {[slurp cells/iref_ctat_pair.sch] eq [slurp [file join $tmp iref_ctat_pair.sch]]}] \
-        "run make schematics and commit the result"
+foreach {script cell} {gen_ctat_pair.tcl iref_ctat_pair gen_out_mirror.tcl iref_out_mirror} {
+    if {[catch {exec tclsh cells/$script [file join $tmp $cell.sch]} err]} {
+        check "$script runs" 0 $err
+    } else {
+        check "$cell.sch equals its generator's output" \
+            [expr {[slurp cells/$cell.sch] eq [slurp [file join $tmp $cell.sch]]}] \
+            "run make schematics and commit the result"
+    }
 }
 
 # the generated symbols: `make symbols` into the scratch folder, compared with the committed ones
