@@ -14,7 +14,8 @@ package provide iref_meas 1.0
 
 namespace eval iref_meas {
     namespace export read_table read_par read_par_rows col par interp avg_window min_max \
-        window_points span_pct comp_pct worst settle phase_margin in_window isnum
+        window_points span_pct comp_pct worst settle settle_from excursion_pct phase_margin \
+        in_window isnum
     # A number as written by ngspice or by hand: plain decimal or e-notation. nan, inf and
     # hexadecimal are refused (Tcl's own `string is double` would take them).
     variable numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -373,6 +374,45 @@ proc iref_meas::settle {ts rail ys vdd band_pct tfa tfb} {
     set tk1 [lindex $ts $k+1]
     set texit [expr {$tk + ($level - $yk) / ($yk1 - $yk) * ($tk1 - $tk)}]
     return [expr {max(0.0, $texit - $t0)}]
+}
+
+# settle_from ts ys t0 yref band_pct tb -> time in s from t0 to the last exit of y from
+# band_pct of yref over [t0, tb], never below 0. y at tb outside the band is "never settles".
+proc iref_meas::settle_from {ts ys t0 yref band_pct tb} {
+    lassign [check_window settle_from $ts $ys $t0 $tb] a b
+    check_num settle_from:yref $yref
+    check_num settle_from:band_pct $band_pct
+    if {$band_pct <= 0} { error "settle_from: band_pct $band_pct is not positive" }
+    if {$yref == 0} { error "settle_from: the reference value is 0, a relative band is undefined" }
+    set band [expr {$band_pct / 100.0 * abs($yref)}]
+    set pts [window_points $ts $ys $a $b]
+    if {abs([lindex $pts end 1] - $yref) > $band} {
+        error "settle_from: never settles ([g [lindex $pts end 1]] at [g $b] s is outside [g $band_pct]% of [g $yref])"
+    }
+    for {set i [expr {[llength $pts] - 2}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $pts $i] tk yk
+        if {abs($yk - $yref) > $band} {
+            lassign [lindex $pts $i+1] tk1 yk1
+            set level [expr {$yk > $yref ? $yref + $band : $yref - $band}]
+            set texit [expr {$tk + ($level - $yk) / ($yk1 - $yk) * ($tk1 - $tk)}]
+            return [expr {max(0.0, $texit - $a)}]
+        }
+    }
+    return 0.0
+}
+
+# excursion_pct ts ys ta tb lo hi -> how far y leaves [lo, hi] over [ta, tb], in % of the
+# bound it crosses: 100 max(0, (y - hi) / hi, (lo - y) / lo); lo and hi positive.
+proc iref_meas::excursion_pct {ts ys ta tb lo hi} {
+    check_num excursion_pct:lo $lo
+    check_num excursion_pct:hi $hi
+    if {$lo <= 0 || $hi < $lo} { error "excursion_pct: bounds $lo..$hi are not 0 < lo <= hi" }
+    set worst 0.0
+    foreach p [window_points $ts $ys $ta $tb] {
+        set y [lindex $p 1]
+        set worst [expr {max($worst, ($y - $hi) / $hi, ($lo - $y) / $lo)}]
+    }
+    return [expr {100.0 * $worst}]
 }
 
 # phase_margin fs tre tim -> dict pm_deg gm_db ugf_hz for the loop gain T = tre + j tim,

@@ -14,6 +14,7 @@ source [file join [file dirname [file normalize [info script]]] iref_meas.tcl]
 namespace import iref_meas::read_table iref_meas::read_par iref_meas::read_par_rows \
     iref_meas::col iref_meas::avg_window iref_meas::window_points \
     iref_meas::span_pct iref_meas::comp_pct iref_meas::worst iref_meas::settle \
+    iref_meas::settle_from iref_meas::excursion_pct \
     iref_meas::phase_margin iref_meas::in_window iref_meas::isnum iref_meas::min_max
 
 set out {}
@@ -454,9 +455,88 @@ proc bench_sequence {dir} {
     foreach p $figs { figure {*}$p }
 }
 
+proc bench_rangechange {dir} {
+    set where [file join $dir rangechange.txt]
+    set tab [table_of $dir rangechange]
+    set par [pars_of $dir rangechange]
+    set ts [col $tab time $where]
+    set iout [cols4 $tab iout $where]
+    set vout [cols4 $tab vout $where]
+    set band [par $par band_pct]
+    set lo [par $par win_lo]
+    set hi [par $par win_hi]
+
+    # steady states: before the rise, after it, after the fall
+    set ok 1
+    foreach state {low high end} range {low high low} {
+        set ta [par $par ${state}_a]
+        set tb [par $par ${state}_b]
+        set av($state) [averages $ts $iout $ta $tb]
+        set imin [par $par ${range}_min]
+        set imax [par $par ${range}_max]
+        foreach i $av($state) name [names4 iout] {
+            if {$i < $imin || $i > $imax} {
+                error "$name [fmt $i] A over the $state window lies outside main's band [fmt $imin]..[fmt $imax] A"
+            }
+        }
+        if {![window_ok_t $ts $vout [names4 vout] $ta $tb $lo $hi "$state window"]} { set ok 0 }
+    }
+    if {!$ok} { return }
+
+    # each edge: excursion until the next steady window, settling to 1% of the new value
+    foreach dir {up down} edge {t_up t_down} from {low high} to {high end} {
+        set t0 [par $par $edge]
+        set ta [par $par ${to}_a]
+        set tb [par $par ${to}_b]
+        if {$t0 >= $ta} { error "$edge [fmt $t0] s is not before ${to}_a [fmt $ta] s" }
+        set exc {}
+        set settles {}
+        foreach ys $iout a $av($from) b $av($to) name [names4 iout] {
+            lappend exc [excursion_pct $ts $ys $t0 $ta [expr {min($a, $b)}] [expr {max($a, $b)}]]
+            if {[catch {settle_from $ts $ys $t0 $b $band $tb} t]} { error "$name, $dir edge: $t" }
+            lappend settles $t
+        }
+        figure rc_${dir}_exc_pct [worst $exc]
+        figure rc_${dir}_settle_us [expr {[worst $settles] * 1e6}]
+    }
+}
+
+proc bench_enpulse {dir} {
+    set where [file join $dir enpulse.txt]
+    set tab [table_of $dir enpulse]
+    set par [pars_of $dir enpulse]
+    set ts [col $tab time $where]
+    set iout [cols4 $tab iout $where]
+    set vout [cols4 $tab vout $where]
+    set ta [par $par pre_a]
+    set tb [par $par pre_b]
+    set t0 [par $par t_rise]
+    set tend [par $par t_end]
+    set band [par $par band_pct]
+    set imin [par $par i_min]
+    set imax [par $par i_max]
+    if {$tb > $t0} { error "pre_b [fmt $tb] s lies after t_rise [fmt $t0] s" }
+    set pre [averages $ts $iout $ta $tb]
+    foreach i $pre name [names4 iout] {
+        if {$i < $imin || $i > $imax} {
+            error "$name [fmt $i] A before the pulse lies outside main's band [fmt $imin]..[fmt $imax] A"
+        }
+    }
+    if {![window_ok_t $ts $vout [names4 vout] $ta $tb [par $par win_lo] [par $par win_hi] "before the pulse"]} {
+        return
+    }
+    set times {}
+    foreach ys $iout i $pre name [names4 iout] {
+        if {[catch {settle_from $ts $ys $t0 $i $band $tend} t]} { error "$name: $t" }
+        lappend times $t
+    }
+    figure en_settle_us [expr {[worst $times] * 1e6}]
+    figure en_pre_ua [expr {[mean $pre] * 1e6}]
+}
+
 # ---------------------------------------------------------------------------------------
 
-set benches {main ratio quiescent mismatch drift line compliance startup stb psr sequence}
+set benches {main ratio quiescent mismatch drift line compliance startup stb psr sequence rangechange enpulse}
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh meas/post.tcl BENCH DIR (BENCH one of: [join $benches {, }])"

@@ -395,6 +395,43 @@ lassign [run 60e-6 20e-9 3.3 10e-6 {t {expr {2e-6}}}] ts rail ys
 fails "settle final window reversed" {iref_meas::settle $ts $rail $ys 3.3 1 60e-6 50e-6} "*not before*"
 
 # =======================================================================================
+puts "--- settle_from and excursion_pct"
+
+# wave TEND STEP LAMBDA -> {ts ys}, y = LAMBDA(t) every STEP from 0 to TEND
+proc wave {tend step lam} {
+    set ts {}
+    set ys {}
+    for {set k 0} {$k * $step <= $tend * (1 + 1e-12)} {incr k} {
+        set t [expr {$k * $step}]
+        lappend ts $t
+        lappend ys [apply $lam $t]
+    }
+    return [list $ts $ys]
+}
+
+# 2 uA, a step to 10 uA at 10 us approached with tau 1 us: in 1 % of 10 uA after ln(80) us
+lassign [wave 40e-6 20e-9 {t {expr {$t < 10e-6 ? 2e-6 : 10e-6 - 8e-6 * exp(-($t - 10e-6) / 1e-6)}}}] ts ys
+near "settle_from rising step" {expr {[iref_meas::settle_from $ts $ys 10e-6 10e-6 1 40e-6] * 1e6}} [expr {log(80)}] 0.005
+# the same falling to 2 uA: in 1 % of 2 uA after ln(400) us
+lassign [wave 40e-6 20e-9 {t {expr {$t < 10e-6 ? 10e-6 : 2e-6 + 8e-6 * exp(-($t - 10e-6) / 1e-6)}}}] ts ys
+near "settle_from falling step" {expr {[iref_meas::settle_from $ts $ys 10e-6 2e-6 1 40e-6] * 1e6}} [expr {log(400)}] 0.005
+near "settle_from band of 2 %" {expr {[iref_meas::settle_from $ts $ys 10e-6 2e-6 2 40e-6] * 1e6}} [expr {log(200)}] 0.005
+# already inside the band from t0 on: 0
+near "settle_from settled from the start" {iref_meas::settle_from $ts $ys 35e-6 2e-6 1 40e-6} 0 0
+# a value that ends 5 % off its reference never settles
+fails "settle_from never settles" {iref_meas::settle_from $ts $ys 10e-6 1.9e-6 1 40e-6} "*never settles*"
+fails "settle_from window past the data" {iref_meas::settle_from $ts $ys 10e-6 2e-6 1 50e-6} "*outside the data*"
+fails "settle_from reference 0" {iref_meas::settle_from $ts $ys 10e-6 0 1 40e-6} "*reference value is 0*"
+
+# a bump to 12 uA above a 2..10 uA span: 20 % of 10 uA; a dip to 1 uA below it: 50 % of 2 uA
+lassign [wave 10e-6 0.1e-6 {t {expr {abs($t - 3e-6) < 1e-9 ? 12e-6 : (abs($t - 6e-6) < 1e-9 ? 1e-6 : 5e-6)}}}] ts ys
+near "excursion_pct above the span" {iref_meas::excursion_pct $ts $ys 0 4e-6 2e-6 10e-6} 20 1e-9
+near "excursion_pct below the span" {iref_meas::excursion_pct $ts $ys 5e-6 10e-6 2e-6 10e-6} 50 1e-9
+near "excursion_pct worst of both" {iref_meas::excursion_pct $ts $ys 0 10e-6 2e-6 10e-6} 50 1e-9
+near "excursion_pct inside the span" {iref_meas::excursion_pct $ts $ys 7e-6 10e-6 2e-6 10e-6} 0 0
+fails "excursion_pct bounds reversed" {iref_meas::excursion_pct $ts $ys 0 10e-6 10e-6 2e-6} "*bounds*"
+
+# =======================================================================================
 puts "--- phase_margin"
 
 # two poles, 1 kHz and 1 MHz, A0 1000: no -180 deg crossing
@@ -528,6 +565,30 @@ post_ok "psr" psr psr_ok {psr_low_db 46 1e-6 psr_high_db 52 1e-6}
 post_ok "sequence" sequence sequence_ok {
     off1_na 8 1e-6 on1_ok 1 0 on1_ua 2.0 1e-9 off2_na 12 1e-6 on2_ok 0 0 on2_ua 2.125 1e-9
 }
+
+puts "--- post.tcl rangechange, enpulse"
+
+# up edge: the final window [90, 100] us of tau 4 us still lies 8 e^-t/4 under 10 uA, so its
+# average (the reference) is 1.6 nA low and the band edge 8 e^-x/4 = 0.01 yf + 10u - yf
+set yf [expr {10e-6 - 8e-6 * 4e-6 * (exp(-7.5) - exp(-10.0)) / 10e-6}]
+set up [expr {4.0 * log(8e-6 / (0.01 * $yf + 10e-6 - $yf))}]
+set down [expr {2.0 * log(400)}]
+set rc_want [list rc_up_exc_pct 15 1e-3 rc_up_settle_us $up 0.005 rc_down_exc_pct 12.5 1e-3 rc_down_settle_us $down 0.005]
+post_ok "rangechange worst in outputs 3, 1, 2, 0" rangechange rangechange_a $rc_want
+post_ok "rangechange worst in outputs 0, 2, 1, 3" rangechange rangechange_b $rc_want
+post_fails "rangechange high range outside main's band" rangechange rangechange_band "*iout2*outside main's band*"
+post_fails "rangechange never settles after the fall" rangechange rangechange_never "*iout0, down edge*never settles*"
+post_note "rangechange output leaves the window" rangechange rangechange_window "window: vout3*no figure"
+post_ok "rangechange output leaves the window, no figure" rangechange rangechange_window {} {} \
+    {rc_up_exc_pct rc_up_settle_us rc_down_exc_pct rc_down_settle_us}
+post_fails "rangechange without t_down" rangechange rangechange_nopar "*missing par key t_down*"
+post_fails "rangechange without its table" rangechange rangechange_nofile "*missing file*rangechange.txt*"
+
+post_ok "enpulse worst in output 2" enpulse enpulse_a [list en_settle_us [expr {5 + log(100)}] 0.005 en_pre_ua 2.0 1e-6]
+post_ok "enpulse worst in output 0, overshooting" enpulse enpulse_b [list en_settle_us [expr {4 + 2 * log(30)}] 0.005 en_pre_ua 2.0 1e-6]
+post_fails "enpulse output 1 back 5 % high" enpulse enpulse_never "*iout1*never settles*"
+post_fails "enpulse before the pulse outside the band" enpulse enpulse_band "*iout0*outside main's band*"
+post_fails "enpulse without its table" enpulse enpulse_nofile "*missing file*enpulse.txt*"
 
 puts "--- post.tcl bad input"
 

@@ -442,6 +442,109 @@ write_par sequence_ok sequence.par {
 }
 
 # ---------------------------------------------------------------------------------------
+# rangechange: 0..140 us in 0.1 us steps, RANGE up at 60 us and down at 100 us; every vout 1.0 V.
+# Low L = 2 uA, high H = 10 uA. Up: H - (H - L) exp(-(t - 60u) / tau), in the 1 % band of H
+# after tau ln(80); down: L + (H - L) exp(-(t - 100u) / tau), in the band of L after tau ln(400).
+#   rangechange_a: tau up 1 2 3 4 us (worst output 3: 4 ln 80 = 17.528 us), down 2 1 0.5 0.5 us
+#     (worst output 0: 2 ln 400 = 11.983 us); one sample of output 1 at 65 us is 11.5 uA
+#     (15 % above H), one of output 2 at 103 us is 1.75 uA (12.5 % below L)
+#   rangechange_b: the same with the outputs in the other order (worst outputs 0 and 3)
+#   rangechange_band: rangechange_a with output 2 at 13 uA in the high range
+#   rangechange_never: rangechange_a with output 0 stepping 10 % up at 135 us, inside the end window
+#   rangechange_window: rangechange_a with vout3 at 1.6 V through the high window
+#   rangechange_nopar: rangechange_a without t_down; rangechange_nofile: no table
+proc rangechange_rows {up down spikes {high {10e-6 10e-6 10e-6 10e-6}} {drift {0 0 0 0}} {vout3 {}}} {
+    set rows {}
+    for {set k 0} {$k <= 1400} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        set r [list $t]
+        foreach tu $up td $down h $high d $drift o {0 1 2 3} {
+            if {$t <= 60e-6} {
+                set y 2e-6
+            } elseif {$t <= 100e-6} {
+                set y [expr {$h - ($h - 2e-6) * exp(-($t - 60e-6) / $tu)}]
+            } else {
+                set y0 [expr {$h - ($h - 2e-6) * exp(-40e-6 / $tu)}]
+                set y [expr {2e-6 + ($y0 - 2e-6) * exp(-($t - 100e-6) / $td)}]
+                if {$t >= 135e-6} { set y [expr {$y * (1 + $d)}] }
+            }
+            if {[dict exists $spikes $o,$k]} { set y [dict get $spikes $o,$k] }
+            lappend r $y
+        }
+        set v3 [expr {$vout3 ne "" && $t >= 85e-6 && $t <= 100e-6 ? $vout3 : 1.0}]
+        lappend rows [concat $r 1.0 1.0 1.0 $v3]
+    }
+    return $rows
+}
+set rc_cols {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3}
+set rc_par {"t_up 60e-6" "t_down 100e-6" "low_a 50e-6" "low_b 60e-6" "high_a 90e-6" "high_b 100e-6"
+    "end_a 130e-6" "end_b 140e-6" "low_min 1.6e-6" "low_max 2.4e-6" "high_min 8e-6" "high_max 12e-6"
+    "band_pct 1" "win_lo 0.6" "win_hi 1.5"}
+set rc_up {1e-6 2e-6 3e-6 4e-6}
+set rc_down {2e-6 1e-6 0.5e-6 0.5e-6}
+set rc_spikes [dict create 1,650 11.5e-6 2,1030 1.75e-6]
+write_table rangechange_a rangechange.txt $rc_cols [rangechange_rows $rc_up $rc_down $rc_spikes]
+write_par rangechange_a rangechange.par $rc_par
+write_table rangechange_b rangechange.txt $rc_cols [rangechange_rows [lreverse $rc_up] [lreverse $rc_down] \
+    [dict create 2,650 11.5e-6 1,1030 1.75e-6]]
+write_par rangechange_b rangechange.par $rc_par
+write_table rangechange_band rangechange.txt $rc_cols \
+    [rangechange_rows $rc_up $rc_down $rc_spikes {10e-6 10e-6 13e-6 10e-6}]
+write_par rangechange_band rangechange.par $rc_par
+write_table rangechange_never rangechange.txt $rc_cols \
+    [rangechange_rows $rc_up $rc_down $rc_spikes {10e-6 10e-6 10e-6 10e-6} {0.1 0 0 0}]
+write_par rangechange_never rangechange.par $rc_par
+write_table rangechange_window rangechange.txt $rc_cols \
+    [rangechange_rows $rc_up $rc_down $rc_spikes {10e-6 10e-6 10e-6 10e-6} {0 0 0 0} 1.6]
+write_par rangechange_window rangechange.par $rc_par
+write_table rangechange_nopar rangechange.txt $rc_cols [rangechange_rows $rc_up $rc_down $rc_spikes]
+write_par rangechange_nopar rangechange.par [lsearch -all -inline -not $rc_par "t_down *"]
+write_par rangechange_nofile rangechange.par $rc_par
+
+# ---------------------------------------------------------------------------------------
+# enpulse: 0..101 us in 0.1 us steps; EN low 60..61 us. Before: P = 2.0 2.1 1.9 2.0 uA (mean 2.0).
+# Output k is 0 until 61u + d, then P (1 - s exp(-(t - 61u - d) / tau)); it enters the 1 % band
+# of P at d + tau ln(100) (s = 1) or d + tau ln(30) (s = -0.3, an overshoot of 30 %).
+#   enpulse_a: d 2 3 5 1 us, tau 1 us, s 1: worst output 2, 5 + ln 100 = 9.605 us
+#   enpulse_b: output 0 overshoots (d 4 us, tau 2 us, s -0.3): 4 + 2 ln 30 = 10.802 us, the others
+#     d 1 us, tau 1 us
+#   enpulse_never: enpulse_a with output 1 coming back to 1.05 P
+#   enpulse_band: enpulse_a judged against a band of 2.5..3 uA
+#   enpulse_nofile: no table
+proc enpulse_rows {delays taus signs {ends {1 1 1 1}}} {
+    set rows {}
+    for {set k 0} {$k <= 1010} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        set r [list $t]
+        foreach p {2.0e-6 2.1e-6 1.9e-6 2.0e-6} d $delays tau $taus s $signs e $ends {
+            if {$t < 60e-6} {
+                set y $p
+            } elseif {$t <= 61e-6 + $d} {
+                set y 0.0
+            } else {
+                set y [expr {$e * $p * (1 - $s * exp(-($t - 61e-6 - $d) / $tau))}]
+            }
+            lappend r $y
+        }
+        lappend rows [concat $r 1.2 1.2 1.2 1.2]
+    }
+    return $rows
+}
+set en_cols {time iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3}
+set en_par {"t_rise 61e-6" "pre_a 50e-6" "pre_b 60e-6" "t_end 101e-6" "band_pct 1" "win_lo 0.6"
+    "win_hi 1.5" "i_min 1.6e-6" "i_max 2.4e-6"}
+write_table enpulse_a enpulse.txt $en_cols [enpulse_rows {2e-6 3e-6 5e-6 1e-6} {1e-6 1e-6 1e-6 1e-6} {1 1 1 1}]
+write_par enpulse_a enpulse.par $en_par
+write_table enpulse_b enpulse.txt $en_cols [enpulse_rows {4e-6 1e-6 1e-6 1e-6} {2e-6 1e-6 1e-6 1e-6} {-0.3 1 1 1}]
+write_par enpulse_b enpulse.par $en_par
+write_table enpulse_never enpulse.txt $en_cols \
+    [enpulse_rows {2e-6 3e-6 5e-6 1e-6} {1e-6 1e-6 1e-6 1e-6} {1 1 1 1} {1 1.05 1 1}]
+write_par enpulse_never enpulse.par $en_par
+write_table enpulse_band enpulse.txt $en_cols [enpulse_rows {2e-6 3e-6 5e-6 1e-6} {1e-6 1e-6 1e-6 1e-6} {1 1 1 1}]
+write_par enpulse_band enpulse.par [lreplace $en_par end-1 end "i_min 2.5e-6" "i_max 3e-6"]
+write_par enpulse_nofile enpulse.par $en_par
+
+# ---------------------------------------------------------------------------------------
 # tables/: inputs for read_table and read_par on their own.
 #   novecnames.txt  rows without a header (wrdata without set wr_vecnames): fails
 #   blankline.txt   a blank line between rows (two sweeps in one file): fails

@@ -37,6 +37,8 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | stb | frequency, T as a complex pair; no par file | `pm_deg`, `gm_db` (or the line `gain margin: phase never reaches -180 deg`), `ugf_khz` |
 | psr | `psr_low.txt`, `psr_high.txt`: frequency, iout as a complex pair; vdd idc_low idc_high fpsr | `psr_low_db`, `psr_high_db` = 20 log10((1/vdd) / (\|iout(fpsr)\| / idc)), \|iout\| interpolated in log f |
 | sequence | time iout0..3; lines `off NAME ta tb` and `on NAME ta tb lo hi` (other `key value` lines ignored) | `NAME_na`: largest \|sum of the four\| over [ta, tb] (samples and both ends); `NAME_ok` 1 when each output's average lies in [lo, hi], else 0, and `NAME_ua`, the mean of the four |
+| rangechange | time iout0..3 vout0..3; t_up t_down low_a low_b high_a high_b end_a end_b low_min low_max high_min high_max band_pct win_lo win_hi | `rc_up_exc_pct`, `rc_down_exc_pct`: the worst `excursion_pct` of the four outputs from the edge to the next steady window, against each output's own averages before and after; `rc_up_settle_us`, `rc_down_settle_us`: the worst `settle_from` the edge to the end of the next window, towards that window's average; exits 1 when a window's average lies outside main's band for its range |
+| enpulse | time iout0..3 vout0..3; t_rise pre_a pre_b t_end band_pct win_lo win_hi i_min i_max | `en_settle_us`: the worst `settle_from` t_rise to t_end towards each output's average over [pre_a, pre_b]; `en_pre_ua`, the mean of those averages; exits 1 when one lies outside i_min..i_max |
 
 ## The library's procedures
 
@@ -52,6 +54,8 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | `comp_pct vs is vref vlo vhi` | 100 max \|i(v) - i(vref)\| / \|i(vref)\| over vlo..vhi, ends interpolated |
 | `worst values`, `in_window values lo hi` | the largest; 1 if all lie in [lo, hi] |
 | `settle ts rail ys vdd band_pct tfa tfb` | design review DR7: t0 where the rail first reaches min(2.7, vdd) - 1 mV; final value the average over [tfa, tfb]; max(0, last re-entry into the band - t0) |
+| `settle_from ts ys t0 yref band_pct tb` | max(0, last exit of y from band_pct of yref over [t0, tb] - t0); y at tb outside the band fails ("never settles") |
+| `excursion_pct ts ys ta tb lo hi` | 100 max(0, (y - hi) / hi, (lo - y) / lo) over [ta, tb], samples and both ends |
 | `phase_margin fs tre tim` | dict pm_deg gm_db ugf_hz; the smallest 180 + phase over all crossings of \|T\| = 1 (log f, dB interpolation); gm_db at the first -180 deg of the unwrapped phase, or `none` |
 
 Where these differ from a literal reading of the bench list:
