@@ -70,7 +70,7 @@ text -1200 -1000 0.4 "* --------------------------------------------------------
 set pins 0
 set y -800
 foreach {kind name} {
-    iopin VDDIO iopin VSS ipin IREF ipin ICAS ipin EN ipin ENB ipin RNG ipin RNGB ipin BP
+    iopin VDDIO iopin VSS ipin IREF ipin ICAS ipin EN ipin ENB ipin RNG ipin RNGB
     iopin NG iopin NCAS iopin IOUT0 iopin IOUT1 iopin IOUT2 iopin IOUT3
 } {
     pin $kind $y $name
@@ -101,6 +101,8 @@ mos nmos MSR1 300 -750 NCAS RNG ncs VSS 0.6u 0.45u
 mos nmos MSR2 450 -750 ncs RNGB VSS VSS 0.6u 0.45u
 string_of rhigh CR 600 -750 ncs ncr 4 250e-6
 mos nmos MSR3 900 -750 ncr ENB VSS VSS 2u 0.5u
+mos nmos MSR4 1050 -750 ncs bpe ncr VSS 0.6u 0.45u
+text 940 -680 0.15 "MSR4 shorts RCR during the start-up bypass, so ncr follows NCAS at power-up"
 text 940 -700 0.15 "holds ncr low with EN low, whatever RNG"
 
 # ------------------------------------------------------------------
@@ -109,16 +111,16 @@ text 940 -700 0.15 "holds ncr low with EN low, whatever RNG"
 text -800 -600 0.25 "Gate-line filter"
 text -800 -570 0.15 "Two rppd sections (about 520 kOhm each) with 2.4 pF each, plus the twenty bottom gates on NGF: 45 to 52 dB of supply rejection at 1 MHz."
 text -800 -550 0.15 "rppd keeps the corner spread near 1 dB; rhigh would move it by 8 dB. The filter carries no MOS whose gate sees the rail while it filters."
-text -800 -530 0.15 "MBP1 and MBP2 short it while BP is high (start-up, EN rise, every range edge), because its 7 us time constant would otherwise set the settling."
+text -800 -530 0.15 "MBP1 and MBP2 short it while bp is high (until NG has run for a while, and after every range edge), because its 7 us time constant would otherwise set the settling."
 string_of rppd N1 -800 -450 NG ngm 4 250e-6
 mim CNM -550 -450 ngm VSS 40e-6
 string_of rppd N2 -450 -450 ngm NGF 4 250e-6
 mim CNF -200 -450 NGF VSS 40e-6
-mos nmos MBP1 -100 -450 NG BP ngm VSS 0.3u 0.45u
-mos nmos MBP2 50 -450 ngm BP NGF VSS 0.3u 0.45u
+mos nmos MBP1 -100 -450 NG bp ngm VSS 0.3u 0.45u
+mos nmos MBP2 50 -450 ngm bp NGF VSS 0.3u 0.45u
 mim CNG 200 -450 NG VSS 35e-6
 text 240 -500 0.15 "CNG 1.8 pF: NG lags NCAS at EN rise, no overshoot"
-mim CNC 450 -450 NCAS VSS 60e-6
+mim CNC 450 -450 NCAS VSS 40e-6
 text 490 -500 0.15 "CNC 5.4 pF: NCAS holds while ncr charges"
 
 text 700 -600 0.2 "Wire loads, go when the block is drawn"
@@ -126,6 +128,60 @@ wire Cw_ngf 700 -450 NGF 30f
 wire Cw_ncr 800 -450 ncr 20f
 wire Cw_ngm 900 -450 ngm 5f
 wire Cw_ncs 1000 -450 ncs 5f
+
+# ------------------------------------------------------------------
+# Filter bypass
+
+text 1200 -900 0.25 "Filter bypass"
+text 1200 -870 0.15 "bp = EN.edb + RNG.rdb + RNGB.rdt. ed lags EN through 5.4 MOhm of rhigh into 4.2 pF and is held empty while EN is low or while NG is"
+text 1200 -850 0.15 "below its run level (MRUN off, idle high), so the bypass lasts from power-up until about 20 us after the reference runs (14 us ff 125 C, 33 us ss -40 C)."
+text 1200 -830 0.15 "rd lags RNG the same way, so every range edge opens a 6 to 19 us bypass. rhigh's negative TC stretches both where the start-up is slowest."
+mos nmos MRUN 1200 -750 idle NG VSS VSS 2u 2u
+text 1240 -700 0.15 "copy of MN0 at a 0.36 ratio, about 0.7 uA"
+mos pmos MIU1 1350 -750 VDDIO VSS iu VDDIO 0.3u 40u
+mos pmos MIU2 1500 -750 iu VSS idle VDDIO 0.3u 40u
+text 1390 -700 0.15 "pull-up about 0.05 uA"
+string_of rhigh TE 1650 -750 EN ed 4 400e-6
+mim CTE 1900 -750 ed VSS 53e-6
+mos nmos MTE1 2000 -750 ed ENB VSS VSS 1u 0.45u
+mos nmos MTE2 2150 -750 ed idle VSS VSS 1u 0.45u
+string_of rhigh TR 2300 -750 RNG rd 4 400e-6
+mim CTR 2550 -750 rd VSS 53e-6
+text 1200 -620 0.15 "Slow-input inverters: long channels bound the crossing current while ed and rd ramp; MIEP/MIEN trip near 0.6 VDDIO."
+mos pmos MIEP 1200 -550 VDDIO ed edb VDDIO 1u 1u
+mos nmos MIEN 1200 -400 edb ed VSS VSS 0.3u 8u
+mos pmos MIRP 1350 -550 VDDIO rd rdb VDDIO 0.3u 4u
+mos nmos MIRN 1350 -400 rdb rd VSS VSS 0.3u 4u
+mos pmos MITP 1500 -550 VDDIO rdb rdt VDDIO 0.6u 0.4u
+mos nmos MITN 1500 -400 rdt rdb VSS VSS 0.3u 0.45u
+text 1650 -620 0.15 "AOI222 to bpb"
+mos nmos MA1 1650 -400 bpb EN s1 VSS 0.5u 0.45u
+mos nmos MA2 1650 -250 s1 edb VSS VSS 0.5u 0.45u
+mos nmos MA3 1800 -400 bpb RNG s2 VSS 0.5u 0.45u
+mos nmos MA4 1800 -250 s2 rdb VSS VSS 0.5u 0.45u
+mos nmos MA5 1950 -400 bpb RNGB s3 VSS 0.5u 0.45u
+mos nmos MA6 1950 -250 s3 rdt VSS VSS 0.5u 0.45u
+mos pmos MA7 2100 -550 VDDIO EN a1 VDDIO 1u 0.4u
+mos pmos MA8 2250 -550 VDDIO edb a1 VDDIO 1u 0.4u
+mos pmos MA9 2400 -550 a1 RNG a2 VDDIO 1u 0.4u
+mos pmos MA10 2550 -550 a1 rdb a2 VDDIO 1u 0.4u
+mos pmos MA11 2700 -550 a2 RNGB bpb VDDIO 1u 0.4u
+mos pmos MA12 2850 -550 a2 rdt bpb VDDIO 1u 0.4u
+mos pmos MNEP1 2100 -150 VDDIO EN bpeb VDDIO 0.5u 0.4u
+mos pmos MNEP2 2250 -150 VDDIO edb bpeb VDDIO 0.5u 0.4u
+mos nmos MNEN1 2100 0 bpeb EN n1 VSS 0.5u 0.45u
+mos nmos MNEN2 2250 0 n1 edb VSS VSS 0.5u 0.45u
+mos pmos MBEP 2400 -150 VDDIO bpeb bpe VDDIO 0.5u 0.4u
+mos nmos MBEN 2400 0 bpe bpeb VSS VSS 0.3u 0.45u
+text 2100 -200 0.15 "bpe = EN.edb, the start-up part of bp alone"
+text 2100 -620 0.15 "bp driver 0.3u/4u: slow edges keep the switches' charge on NGF small"
+mos pmos MBPP 3000 -550 VDDIO bpb bp VDDIO 0.3u 4u
+mos nmos MBPN 3000 -400 bp bpb VSS VSS 0.3u 4u
+set x 2100
+foreach node {idle iu edb rdb rdt bpb bp a1 a2 s1 s2 s3 bpeb bpe n1} {
+    wire Cw_$node $x -250 $node 5f
+    incr x 100
+}
 
 # ------------------------------------------------------------------
 # Reference and cascode bias

@@ -14,15 +14,14 @@
 
 .subckt iref_loop VDDIO VDD VSS EN RANGE IOUT0 IOUT1 IOUT2 IOUT3 OTA_OUT MD_G
 * control: VDD-level EN and RANGE to VDDIO levels, gated by the VDD-present detector (DR5)
-Xls VDDIO VDD VSS EN RANGE en_hv enb_hv rng_hv rngb_hv bp_hv iref_ctrl_ls
+Xls VDDIO VDD VSS EN RANGE en_hv enb_hv rng_hv rngb_hv iref_ctrl_ls
 * Banba core: PTAT core with its PMOS mirror, CTAT pair, OTA, start-up
 Xcore VDDIO VSS va vb pg MD_G ota_tail iref icas pg iref_ptat_core
 Xctat va vb VSS iref_ctat_pair
 Xota VDDIO VSS va vb OTA_OUT ota_tail iref_ota
 Xsu VDDIO VSS va MD_G pg en_hv enb_hv iref_startup
-* low-voltage cascode output mirror, four outputs, range units switched at their cascode gates,
-* bottom gates on a filtered line that bp_hv bypasses after EN rise and range edges
-Xmir VDDIO VSS iref icas en_hv enb_hv rng_hv rngb_hv bp_hv ng ncas IOUT0 IOUT1 IOUT2 IOUT3 iref_out_mirror
+* low-voltage cascode output mirror, four outputs, range units switched at their gates
+Xmir VDDIO VSS iref icas en_hv enb_hv rng_hv rngb_hv ng ncas IOUT0 IOUT1 IOUT2 IOUT3 iref_out_mirror
 * Estimated wire loads of the nets between blocks (about 0.2 fF per um of route; they go when
 * the level is drawn). pg runs to every PMOS copy (about 100 um); va and vb join the core, the CTAT
 * pair, the OTA and the start-up sense (about 80 um); ota_out and md_g join the OTA, the driver and the
@@ -43,7 +42,6 @@ Cw_en en_hv VSS 30f
 Cw_enb enb_hv VSS 30f
 Cw_rng rng_hv VSS 30f
 Cw_rngb rngb_hv VSS 30f
-Cw_bp bp_hv VSS 30f
 Cw_o0 IOUT0 VSS 50f
 Cw_o1 IOUT1 VSS 50f
 Cw_o2 IOUT2 VSS 50f
