@@ -16,7 +16,6 @@ C {opin.sym} -600 0 0 0 {name=p6 lab=EN_HV}
 C {opin.sym} -600 30 0 0 {name=p7 lab=ENB_HV}
 C {opin.sym} -600 60 0 0 {name=p8 lab=RNG_HV}
 C {opin.sym} -600 90 0 0 {name=p9 lab=RNGB_HV}
-C {opin.sym} -600 120 0 0 {name=p10 lab=BP_HV}
 
 T {VDD-domain inverters (lv, on VDD). Each input sees one gate; the pair gives the shifter its true and complement drives.} 0 -120 0 0 0.2 0.2 {}
 T {L = 0.5u, not minimum: speed is of no use on static controls, and the longer channel cuts the leakage at ff, 125 C.} 0 -95 0 0 0.2 0.2 {}
@@ -289,182 +288,12 @@ C {lab_pin.sym} 1670 2020 0 0 {name=lt29 lab=RNGB_HV}
 C {lab_pin.sym} 1630 2050 0 0 {name=lt30 lab=RNG_HV}
 C {lab_pin.sym} 1670 2080 0 0 {name=lt31 lab=VSS}
 C {lab_pin.sym} 1670 2050 0 0 {name=lt32 lab=VSS}
-T {Filter bypass BP_HV = EN_HV.edb + RNG_HV.rdb + RNGB_HV.rdt: high for a while after EN rises and after every range edge} 0 2400 0 0 0.2 0.2 {}
-T {ed lags EN_HV and rd lags RNG_HV through 5.4 MOhm of rhigh into 4.2 pF; MTE empties ed whenever EN is low, so a short EN pulse restarts the timer.} 0 2425 0 0 0.15 0.15 {}
-T {Bypass after EN rise about 20 us at tt (14 us ff, 125 C; 33 us ss, -40 C), after a range edge 6 to 19 us; rhigh's own spread sets it, and its} 0 2445 0 0 0.15 0.15 {}
-T {negative TC makes it longest where the start-up is slowest.} 0 2465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 60 2550 0 0 {name=RTE1 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 2520 0 0 {name=lt33 lab=EN_HV}
-C {lab_pin.sym} 60 2580 0 0 {name=lt34 lab=te_1}
-C {sg13g2_pr/rhigh.sym} 120 2550 0 0 {name=RTE2 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 2520 0 0 {name=lt35 lab=te_1}
-C {lab_pin.sym} 120 2580 0 0 {name=lt36 lab=te_2}
-C {sg13g2_pr/rhigh.sym} 180 2550 0 0 {name=RTE3 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 180 2520 0 0 {name=lt37 lab=te_2}
-C {lab_pin.sym} 180 2580 0 0 {name=lt38 lab=te_3}
-C {sg13g2_pr/rhigh.sym} 240 2550 0 0 {name=RTE4 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 2520 0 0 {name=lt39 lab=te_3}
-C {lab_pin.sym} 240 2580 0 0 {name=lt40 lab=ed}
-C {sg13g2_pr/cap_cmim.sym} 300 2550 0 0 {name=CTE model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 2520 0 0 {name=lt41 lab=ed}
-C {lab_pin.sym} 300 2580 0 0 {name=lt42 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2550 0 0 {name=MTE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2520 0 0 {name=lt43 lab=ed}
-C {lab_pin.sym} 380 2550 0 0 {name=lt44 lab=ENB_HV}
-C {lab_pin.sym} 420 2580 0 0 {name=lt45 lab=VSS}
-C {lab_pin.sym} 420 2550 0 0 {name=lt46 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 560 2550 0 0 {name=RTR1 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 2520 0 0 {name=lt47 lab=RNG_HV}
-C {lab_pin.sym} 560 2580 0 0 {name=lt48 lab=tr_1}
-C {sg13g2_pr/rhigh.sym} 620 2550 0 0 {name=RTR2 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 2520 0 0 {name=lt49 lab=tr_1}
-C {lab_pin.sym} 620 2580 0 0 {name=lt50 lab=tr_2}
-C {sg13g2_pr/rhigh.sym} 680 2550 0 0 {name=RTR3 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 2520 0 0 {name=lt51 lab=tr_2}
-C {lab_pin.sym} 680 2580 0 0 {name=lt52 lab=tr_3}
-C {sg13g2_pr/rhigh.sym} 740 2550 0 0 {name=RTR4 w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 740 2520 0 0 {name=lt53 lab=tr_3}
-C {lab_pin.sym} 740 2580 0 0 {name=lt54 lab=rd}
-C {sg13g2_pr/cap_cmim.sym} 800 2550 0 0 {name=CTR model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 2520 0 0 {name=lt55 lab=rd}
-C {lab_pin.sym} 800 2580 0 0 {name=lt56 lab=VSS}
-T {Slow-input inverters: long channels bound the crossing current while ed and rd ramp. MIEP/MIEN trip high (about 0.6 VDDIO) to stretch the EN bypass.} 0 2650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2750 0 0 {name=MIEP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2720 0 0 {name=lt57 lab=VDDIO}
-C {lab_pin.sym} -20 2750 0 0 {name=lt58 lab=ed}
-C {lab_pin.sym} 20 2780 0 0 {name=lt59 lab=edb}
-C {lab_pin.sym} 20 2750 0 0 {name=lt60 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MIEN l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2870 0 0 {name=lt61 lab=edb}
-C {lab_pin.sym} -20 2900 0 0 {name=lt62 lab=ed}
-C {lab_pin.sym} 20 2930 0 0 {name=lt63 lab=VSS}
-C {lab_pin.sym} 20 2900 0 0 {name=lt64 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2750 0 0 {name=MIRP l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2720 0 0 {name=lt65 lab=VDDIO}
-C {lab_pin.sym} 180 2750 0 0 {name=lt66 lab=rd}
-C {lab_pin.sym} 220 2780 0 0 {name=lt67 lab=rdb}
-C {lab_pin.sym} 220 2750 0 0 {name=lt68 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2900 0 0 {name=MIRN l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2870 0 0 {name=lt69 lab=rdb}
-C {lab_pin.sym} 180 2900 0 0 {name=lt70 lab=rd}
-C {lab_pin.sym} 220 2930 0 0 {name=lt71 lab=VSS}
-C {lab_pin.sym} 220 2900 0 0 {name=lt72 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2750 0 0 {name=MITP l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2720 0 0 {name=lt73 lab=VDDIO}
-C {lab_pin.sym} 380 2750 0 0 {name=lt74 lab=rdb}
-C {lab_pin.sym} 420 2780 0 0 {name=lt75 lab=rdt}
-C {lab_pin.sym} 420 2750 0 0 {name=lt76 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2900 0 0 {name=MITN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2870 0 0 {name=lt77 lab=rdt}
-C {lab_pin.sym} 380 2900 0 0 {name=lt78 lab=rdb}
-C {lab_pin.sym} 420 2930 0 0 {name=lt79 lab=VSS}
-C {lab_pin.sym} 420 2900 0 0 {name=lt80 lab=VSS}
-T {AOI222 to bpb, 0.5u/0.45u NMOS, 1u/0.4u PMOS} 600 2650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2900 0 0 {name=MA1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2870 0 0 {name=lt81 lab=bpb}
-C {lab_pin.sym} 580 2900 0 0 {name=lt82 lab=EN_HV}
-C {lab_pin.sym} 620 2930 0 0 {name=lt83 lab=s1}
-C {lab_pin.sym} 620 2900 0 0 {name=lt84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 3050 0 0 {name=MA2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3020 0 0 {name=lt85 lab=s1}
-C {lab_pin.sym} 580 3050 0 0 {name=lt86 lab=edb}
-C {lab_pin.sym} 620 3080 0 0 {name=lt87 lab=VSS}
-C {lab_pin.sym} 620 3050 0 0 {name=lt88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 2900 0 0 {name=MA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 2870 0 0 {name=lt89 lab=bpb}
-C {lab_pin.sym} 730 2900 0 0 {name=lt90 lab=RNG_HV}
-C {lab_pin.sym} 770 2930 0 0 {name=lt91 lab=s2}
-C {lab_pin.sym} 770 2900 0 0 {name=lt92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 3050 0 0 {name=MA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 3020 0 0 {name=lt93 lab=s2}
-C {lab_pin.sym} 730 3050 0 0 {name=lt94 lab=rdb}
-C {lab_pin.sym} 770 3080 0 0 {name=lt95 lab=VSS}
-C {lab_pin.sym} 770 3050 0 0 {name=lt96 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 2900 0 0 {name=MA5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2870 0 0 {name=lt97 lab=bpb}
-C {lab_pin.sym} 880 2900 0 0 {name=lt98 lab=RNGB_HV}
-C {lab_pin.sym} 920 2930 0 0 {name=lt99 lab=s3}
-C {lab_pin.sym} 920 2900 0 0 {name=lt100 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 3050 0 0 {name=MA6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3020 0 0 {name=lt101 lab=s3}
-C {lab_pin.sym} 880 3050 0 0 {name=lt102 lab=rdt}
-C {lab_pin.sym} 920 3080 0 0 {name=lt103 lab=VSS}
-C {lab_pin.sym} 920 3050 0 0 {name=lt104 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2750 0 0 {name=MA7 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2720 0 0 {name=lt105 lab=VDDIO}
-C {lab_pin.sym} 580 2750 0 0 {name=lt106 lab=EN_HV}
-C {lab_pin.sym} 620 2780 0 0 {name=lt107 lab=p1}
-C {lab_pin.sym} 620 2750 0 0 {name=lt108 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 2750 0 0 {name=MA8 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 2720 0 0 {name=lt109 lab=VDDIO}
-C {lab_pin.sym} 730 2750 0 0 {name=lt110 lab=edb}
-C {lab_pin.sym} 770 2780 0 0 {name=lt111 lab=p1}
-C {lab_pin.sym} 770 2750 0 0 {name=lt112 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2750 0 0 {name=MA9 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2720 0 0 {name=lt113 lab=p1}
-C {lab_pin.sym} 880 2750 0 0 {name=lt114 lab=RNG_HV}
-C {lab_pin.sym} 920 2780 0 0 {name=lt115 lab=p2}
-C {lab_pin.sym} 920 2750 0 0 {name=lt116 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1050 2750 0 0 {name=MA10 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1070 2720 0 0 {name=lt117 lab=p1}
-C {lab_pin.sym} 1030 2750 0 0 {name=lt118 lab=rdb}
-C {lab_pin.sym} 1070 2780 0 0 {name=lt119 lab=p2}
-C {lab_pin.sym} 1070 2750 0 0 {name=lt120 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2750 0 0 {name=MA11 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2720 0 0 {name=lt121 lab=p2}
-C {lab_pin.sym} 1180 2750 0 0 {name=lt122 lab=RNGB_HV}
-C {lab_pin.sym} 1220 2780 0 0 {name=lt123 lab=bpb}
-C {lab_pin.sym} 1220 2750 0 0 {name=lt124 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1350 2750 0 0 {name=MA12 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 2720 0 0 {name=lt125 lab=p2}
-C {lab_pin.sym} 1330 2750 0 0 {name=lt126 lab=rdt}
-C {lab_pin.sym} 1370 2780 0 0 {name=lt127 lab=bpb}
-C {lab_pin.sym} 1370 2750 0 0 {name=lt128 lab=VDDIO}
-T {BP_HV driver 0.3u/4u: slow edges on the bypass switches keep their charge on NGF small} 1500 2650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2750 0 0 {name=MBPP l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2720 0 0 {name=lt129 lab=VDDIO}
-C {lab_pin.sym} 1480 2750 0 0 {name=lt130 lab=bpb}
-C {lab_pin.sym} 1520 2780 0 0 {name=lt131 lab=BP_HV}
-C {lab_pin.sym} 1520 2750 0 0 {name=lt132 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2900 0 0 {name=MBPN l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2870 0 0 {name=lt133 lab=BP_HV}
-C {lab_pin.sym} 1480 2900 0 0 {name=lt134 lab=bpb}
-C {lab_pin.sym} 1520 2930 0 0 {name=lt135 lab=VSS}
-C {lab_pin.sym} 1520 2900 0 0 {name=lt136 lab=VSS}
-T {Wire-load estimates of the timer and gate nodes, about 25 um each} 1700 2400 0 0 0.15 0.15 {}
-C {capa.sym} 1700 2550 0 0 {name=Cw_edb value=5f m=1}
-C {lab_pin.sym} 1700 2520 0 0 {name=lt137 lab=edb}
-C {lab_pin.sym} 1700 2580 0 0 {name=lt138 lab=VSS}
-C {capa.sym} 1800 2550 0 0 {name=Cw_rdb value=5f m=1}
-C {lab_pin.sym} 1800 2520 0 0 {name=lt139 lab=rdb}
-C {lab_pin.sym} 1800 2580 0 0 {name=lt140 lab=VSS}
-C {capa.sym} 1900 2550 0 0 {name=Cw_rdt value=5f m=1}
-C {lab_pin.sym} 1900 2520 0 0 {name=lt141 lab=rdt}
-C {lab_pin.sym} 1900 2580 0 0 {name=lt142 lab=VSS}
-C {capa.sym} 2000 2550 0 0 {name=Cw_bpb value=5f m=1}
-C {lab_pin.sym} 2000 2520 0 0 {name=lt143 lab=bpb}
-C {lab_pin.sym} 2000 2580 0 0 {name=lt144 lab=VSS}
-C {capa.sym} 2100 2550 0 0 {name=Cw_p1 value=5f m=1}
-C {lab_pin.sym} 2100 2520 0 0 {name=lt145 lab=p1}
-C {lab_pin.sym} 2100 2580 0 0 {name=lt146 lab=VSS}
-C {capa.sym} 2200 2550 0 0 {name=Cw_p2 value=5f m=1}
-C {lab_pin.sym} 2200 2520 0 0 {name=lt147 lab=p2}
-C {lab_pin.sym} 2200 2580 0 0 {name=lt148 lab=VSS}
-C {capa.sym} 2300 2550 0 0 {name=Cw_s1 value=5f m=1}
-C {lab_pin.sym} 2300 2520 0 0 {name=lt149 lab=s1}
-C {lab_pin.sym} 2300 2580 0 0 {name=lt150 lab=VSS}
-C {capa.sym} 2400 2550 0 0 {name=Cw_s2 value=5f m=1}
-C {lab_pin.sym} 2400 2520 0 0 {name=lt151 lab=s2}
-C {lab_pin.sym} 2400 2580 0 0 {name=lt152 lab=VSS}
-C {capa.sym} 2500 2550 0 0 {name=Cw_s3 value=5f m=1}
-C {lab_pin.sym} 2500 2520 0 0 {name=lt153 lab=s3}
-C {lab_pin.sym} 2500 2580 0 0 {name=lt154 lab=VSS}
-C {capa.sym} 2600 2550 0 0 {name=Cw_b1 value=5f m=1}
-C {lab_pin.sym} 2600 2520 0 0 {name=lt155 lab=b1}
-C {lab_pin.sym} 2600 2580 0 0 {name=lt156 lab=VSS}
-C {capa.sym} 2700 2550 0 0 {name=Cw_b2 value=5f m=1}
-C {lab_pin.sym} 2700 2520 0 0 {name=lt157 lab=b2}
-C {lab_pin.sym} 2700 2580 0 0 {name=lt158 lab=VSS}
+C {capa.sym} 1700 2400 0 0 {name=Cw_b1 value=5f m=1}
+C {lab_pin.sym} 1700 2370 0 0 {name=lt33 lab=b1}
+C {lab_pin.sym} 1700 2430 0 0 {name=lt34 lab=VSS}
+C {capa.sym} 1800 2400 0 0 {name=Cw_b2 value=5f m=1}
+C {lab_pin.sym} 1800 2370 0 0 {name=lt35 lab=b2}
+C {lab_pin.sym} 1800 2430 0 0 {name=lt36 lab=VSS}
 
 T {Wire-load estimates, go when the block is drawn (about 0.2 fF per um of expected wire)} 2000 -100 0 0 0.2 0.2 {}
 C {capa.sym} 2000 0 0 0 {name=Cw1 value=5f m=1}
