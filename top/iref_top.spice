@@ -20,7 +20,8 @@ Xcore VDDIO VSS va vb pg MD_G ota_tail iref icas pg iref_ptat_core
 Xctat va vb VSS iref_ctat_pair
 Xota VDDIO VSS va vb OTA_OUT ota_tail iref_ota
 Xsu VDDIO VSS va MD_G pg en_hv enb_hv iref_startup
-* low-voltage cascode output mirror, four outputs, range units switched at their gates
+* low-voltage cascode output mirror, four outputs, range units switched at their cascode gates,
+* every bottom gate on a filtered line that the mirror bypasses at start and on range edges
 Xmir VDDIO VSS iref icas en_hv enb_hv rng_hv rngb_hv ng ncas IOUT0 IOUT1 IOUT2 IOUT3 iref_out_mirror
 * Estimated wire loads of the nets between blocks (about 0.2 fF per um of route; they go when
 * the level is drawn). pg runs to every PMOS copy (about 100 um); va and vb join the core, the CTAT
