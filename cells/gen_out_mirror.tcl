@@ -111,13 +111,12 @@ text 940 -700 0.15 "holds ncr low with EN low, whatever RNG"
 text -800 -600 0.25 "Gate-line filter"
 text -800 -570 0.15 "Two rppd sections (about 520 kOhm each) with 2.4 pF each, plus the twenty bottom gates on NGF: 45 to 52 dB of supply rejection at 1 MHz."
 text -800 -550 0.15 "rppd keeps the corner spread near 1 dB; rhigh would move it by 8 dB. The filter carries no MOS whose gate sees the rail while it filters."
-text -800 -530 0.15 "MBP1 and MBP2 short it while bp is high (until NG has run for a while, and after every range edge), because its 7 us time constant would otherwise set the settling."
+text -800 -530 0.15 "MBP shorts it while bp is high (until NG has run for a while, and after every range edge), because its 7 us time constant would otherwise set the settling; ngm follows through both halves."
 string_of rppd N1 -800 -450 NG ngm 4 250e-6
 mim CNM -550 -450 ngm VSS 40e-6
 string_of rppd N2 -450 -450 ngm NGF 4 250e-6
 mim CNF -200 -450 NGF VSS 40e-6
-mos nmos MBP1 -100 -450 NG bp ngm VSS 0.3u 0.45u
-mos nmos MBP2 50 -450 ngm bp NGF VSS 0.3u 0.45u
+mos nmos MBP -100 -450 NG bp NGF VSS 0.3u 0.45u
 mim CNG 200 -450 NG VSS 35e-6
 text 240 -500 0.15 "CNG 1.8 pF: NG lags NCAS at EN rise, no overshoot"
 mim CNC 450 -450 NCAS VSS 40e-6
