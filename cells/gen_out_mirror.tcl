@@ -173,9 +173,10 @@ mos nmos MNEN2 2250 0 n1 edb VSS VSS 0.5u 0.45u
 mos pmos MBEP 2400 -150 VDDIO bpeb bpe VDDIO 0.5u 0.4u
 mos nmos MBEN 2400 0 bpe bpeb VSS VSS 0.3u 0.45u
 text 2100 -200 0.15 "bpe = EN.edb, the start-up part of bp alone"
-text 2100 -620 0.15 "bp driver 0.3u/4u: slow edges keep the switches' charge on NGF small"
+text 2100 -620 0.15 "bp falls over about 2 us (MBPN 0.3u/40u into CBP 1 pF): a fast release stops ngspice at Q1 at ss, -40 C"
 mos pmos MBPP 3000 -550 VDDIO bpb bp VDDIO 0.3u 4u
-mos nmos MBPN 3000 -400 bp bpb VSS VSS 0.3u 4u
+mos nmos MBPN 3000 -400 bp bpb VSS VSS 0.3u 40u
+mim CBP 3150 -400 bp VSS 26e-6
 set x 2100
 foreach node {idle iu edb rdb rdt bpb bp a1 a2 s1 s2 s3 bpeb bpe n1} {
     wire Cw_$node $x -250 $node 5f
