@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 CELLS    := iref_ptat_core iref_ctat_pair iref_ota iref_startup iref_out_mirror iref_ctrl_ls
 CONFIGS  := signoff/iref.toml $(wildcard signoff/iref_*.toml)
-BENCHES  := main op drift line line_held compliance ratio mismatch startup stb quiescent psr sequence loopopen raildip
+BENCHES  := main op drift line line_held compliance ratio mismatch startup stb quiescent psr sequence loopopen raildip rangechange enpulse
 CORNER   ?= tt_3v3_27c
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
@@ -32,9 +32,10 @@ $(NETDIR)/%.spice: cells/%.sch | $(NETDIR)
 $(NETDIR):
 	mkdir -p $@
 
-# cells/iref_ctat_pair.sch is typed out by its generator
+# cells/iref_ctat_pair.sch and cells/iref_out_mirror.sch are typed out by their generators
 schematics:
 	tclsh cells/gen_ctat_pair.tcl cells/iref_ctat_pair.sch
+	tclsh cells/gen_out_mirror.tcl cells/iref_out_mirror.sch
 
 # symbols, made from each schematic's pins by xschem's make_sym.awk, then marked as generated;
 # into cells/, or into SYMDIR (tests/test_generated.tcl compares the committed symbols with them)

@@ -245,27 +245,55 @@ C {lab_pin.sym} 620 2170 0 0 {name=l143 lab=a1}
 C {lab_pin.sym} 580 2200 0 0 {name=l144 lab=vok}
 C {lab_pin.sym} 620 2230 0 0 {name=l145 lab=VSS}
 C {lab_pin.sym} 620 2200 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MB1P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 1800 0 0 {name=l147 lab=rb}
-C {lab_pin.sym} 1220 1830 0 0 {name=l148 lab=RNG_HV}
-C {lab_pin.sym} 1220 1770 0 0 {name=l149 lab=VDDIO}
-C {lab_pin.sym} 1220 1800 0 0 {name=l150 lab=VDDIO}
-T {range buffers 1u/0.4u and 0.5u/0.45u: one per latch node, so both nodes carry the same load} 1240 1760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2000 0 0 {name=MB1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1970 0 0 {name=l151 lab=RNG_HV}
-C {lab_pin.sym} 1180 2000 0 0 {name=l152 lab=rb}
-C {lab_pin.sym} 1220 2030 0 0 {name=l153 lab=VSS}
-C {lab_pin.sym} 1220 2000 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MB2P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1800 0 0 {name=l155 lab=r}
-C {lab_pin.sym} 1520 1830 0 0 {name=l156 lab=RNGB_HV}
-C {lab_pin.sym} 1520 1770 0 0 {name=l157 lab=VDDIO}
-C {lab_pin.sym} 1520 1800 0 0 {name=l158 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2000 0 0 {name=MB2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1970 0 0 {name=l159 lab=RNGB_HV}
-C {lab_pin.sym} 1480 2000 0 0 {name=l160 lab=r}
-C {lab_pin.sym} 1520 2030 0 0 {name=l161 lab=VSS}
-C {lab_pin.sym} 1520 2000 0 0 {name=l162 lab=VSS}
+T {Range outputs, break-before-make: RNG_HV = NOR(rb, RNGB_HV), RNGB_HV = NOR(r, RNG_HV)} 1200 1700 0 0 0.2 0.2 {}
+T {Each rises only after the other has fallen, so the range switches in the output mirror never conduct together.} 1200 1725 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MB1P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=lt1 lab=VDDIO}
+C {lab_pin.sym} 1180 1800 0 0 {name=lt2 lab=rb}
+C {lab_pin.sym} 1220 1830 0 0 {name=lt3 lab=b1}
+C {lab_pin.sym} 1220 1800 0 0 {name=lt4 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1900 0 0 {name=MB3P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1870 0 0 {name=lt5 lab=b1}
+C {lab_pin.sym} 1180 1900 0 0 {name=lt6 lab=RNGB_HV}
+C {lab_pin.sym} 1220 1930 0 0 {name=lt7 lab=RNG_HV}
+C {lab_pin.sym} 1220 1900 0 0 {name=lt8 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2050 0 0 {name=MB1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2020 0 0 {name=lt9 lab=RNG_HV}
+C {lab_pin.sym} 1180 2050 0 0 {name=lt10 lab=rb}
+C {lab_pin.sym} 1220 2080 0 0 {name=lt11 lab=VSS}
+C {lab_pin.sym} 1220 2050 0 0 {name=lt12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 2050 0 0 {name=MB3N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 2020 0 0 {name=lt13 lab=RNG_HV}
+C {lab_pin.sym} 1330 2050 0 0 {name=lt14 lab=RNGB_HV}
+C {lab_pin.sym} 1370 2080 0 0 {name=lt15 lab=VSS}
+C {lab_pin.sym} 1370 2050 0 0 {name=lt16 lab=VSS}
+T {series PMOS 2u/0.4u, NMOS 0.5u/0.45u; one NOR per latch node, equal loads} 1240 1760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1800 0 0 {name=MB2P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 0 {name=lt17 lab=VDDIO}
+C {lab_pin.sym} 1480 1800 0 0 {name=lt18 lab=r}
+C {lab_pin.sym} 1520 1830 0 0 {name=lt19 lab=b2}
+C {lab_pin.sym} 1520 1800 0 0 {name=lt20 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1900 0 0 {name=MB4P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1870 0 0 {name=lt21 lab=b2}
+C {lab_pin.sym} 1480 1900 0 0 {name=lt22 lab=RNG_HV}
+C {lab_pin.sym} 1520 1930 0 0 {name=lt23 lab=RNGB_HV}
+C {lab_pin.sym} 1520 1900 0 0 {name=lt24 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2050 0 0 {name=MB2N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2020 0 0 {name=lt25 lab=RNGB_HV}
+C {lab_pin.sym} 1480 2050 0 0 {name=lt26 lab=r}
+C {lab_pin.sym} 1520 2080 0 0 {name=lt27 lab=VSS}
+C {lab_pin.sym} 1520 2050 0 0 {name=lt28 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 2050 0 0 {name=MB4N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 2020 0 0 {name=lt29 lab=RNGB_HV}
+C {lab_pin.sym} 1630 2050 0 0 {name=lt30 lab=RNG_HV}
+C {lab_pin.sym} 1670 2080 0 0 {name=lt31 lab=VSS}
+C {lab_pin.sym} 1670 2050 0 0 {name=lt32 lab=VSS}
+C {capa.sym} 1700 2400 0 0 {name=Cw_b1 value=5f m=1}
+C {lab_pin.sym} 1700 2370 0 0 {name=lt33 lab=b1}
+C {lab_pin.sym} 1700 2430 0 0 {name=lt34 lab=VSS}
+C {capa.sym} 1800 2400 0 0 {name=Cw_b2 value=5f m=1}
+C {lab_pin.sym} 1800 2370 0 0 {name=lt35 lab=b2}
+C {lab_pin.sym} 1800 2430 0 0 {name=lt36 lab=VSS}
 
 T {Wire-load estimates, go when the block is drawn (about 0.2 fF per um of expected wire)} 2000 -100 0 0 0.2 0.2 {}
 C {capa.sym} 2000 0 0 0 {name=Cw1 value=5f m=1}

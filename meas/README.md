@@ -45,6 +45,8 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | raildip | time vrail iout0..3; vdd band_pct ref_window final_min final_max, and lines `dip NAME ta tc` | for each dip and output k: `NAME_backk_us`, from the rail passing min(2.7 V, vdd) again to the last exit from band_pct of the average over [ta - ref_window, ta], and `NAME_peakk_ua`, the largest current over [ta, tc]; `NAME_back_us` (the worst) and `NAME_peak_ratio` (the largest peak over its output's value before the dip, no unit); exits 1 when a value before the dip lies outside final_min..final_max, an output is still outside its band at tc, or the rail does not fall and return |
 | loopopen | time vrail iout0..3 va vb v3 koff; vdd offset3s_mv t_sweep | `release_pct`: the mean output current where koff first rises through vdd / 2, against its value where va - vb last falls through 0 (the loop's balance); `oplow_pct`, the same where va - vb last falls through offset3s_mv; `release_room_pct` = oplow_pct - release_pct; `dvab_release_mv` and `vav3_release_mv` (va - vb and va - v3 at release); `margin_ratio` = dvab_release_mv / offset3s_mv, signed, no unit; `offset3s_mv`; `inom_ua`; exits 1 when koff never rises or rises before t_sweep, or the sweep does not reach the balance after the offset |
 | sequence | time iout0..3; lines `off NAME ta tb` and `on NAME ta tb lo hi` (other `key value` lines ignored) | `NAME_na`: largest \|sum of the four\| over [ta, tb] (samples and both ends); `NAME_ok` 1 when each output's average lies in [lo, hi], else 0, and `NAME_ua`, the mean of the four |
+| rangechange | time iout0..3 vout0..3; t_up t_down low_a low_b high_a high_b end_a end_b low_min low_max high_min high_max band_pct win_lo win_hi | `rc_up_exc_pct`, `rc_down_exc_pct`: the worst `excursion_pct` of the four outputs from the edge to the next steady window, against each output's own averages before and after; `rc_up_settle_us`, `rc_down_settle_us`: the worst `settle_from` the edge to the end of the next window, towards that window's average; exits 1 when a window's average lies outside main's band for its range |
+| enpulse | time iout0..3 vout0..3; t_rise pre_a pre_b t_end band_pct win_lo win_hi i_min i_max | `en_settle_us`: the worst `settle_from` t_rise to t_end towards each output's average over [pre_a, pre_b]; `en_pre_ua`, the mean of those averages; exits 1 when one lies outside i_min..i_max |
 
 ## The library's procedures
 
@@ -63,6 +65,8 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | `rail_return ts rail vdd ta tc` | the first time in [ta, tc] that the rail, having fallen below min(2.7, vdd) - 1 mV, reaches it again |
 | `recover ts rail ys vdd band_pct tw ta tc` | dict back_s peak ref of one dip: ref the average over [ta - tw, ta]; back_s from rail_return to the last exit from the band, never below 0; peak the largest y over [ta, tc] |
 | `last_fall ts ys level ?ta?`, `first_rise ts ys level ?ta?` | the last fall of y through level, or its first rise, at or after ta, interpolated |
+| `settle_from ts ys t0 yref band_pct tb` | max(0, last exit of y from band_pct of yref over [t0, tb] - t0); y at tb outside the band fails ("never settles") |
+| `excursion_pct ts ys ta tb lo hi` | 100 max(0, (y - hi) / hi, (lo - y) / lo) over [ta, tb], samples and both ends |
 | `phase_margin fs tre tim` | dict pm_deg gm_db ugf_hz; the smallest 180 + phase over all crossings of \|T\| = 1 (log f, dB interpolation); gm_db at the first -180 deg of the unwrapped phase, or `none` |
 
 Where these differ from a literal reading of the bench list:
