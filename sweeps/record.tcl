@@ -17,14 +17,14 @@ set crossings {
     {"slow MOS and npn, low rppd"     sweeps/crossings.toml ss_resbcs_2v7_m40c {}    {}}
     {"fast MOS and npn, high rppd"    sweeps/crossings.toml ff_reswcs_3v6_125c {}    {}}
 }
-set crossing_benches {main op stb startup line_held compliance sequence psr}
+set crossing_benches {main op stb startup line_held compliance sequence psr rangechange enpulse raildip loopopen}
 # rows that the specification holds at typical alone
 set typical_rows {main_low_tt main_high_tt quiescent}
 
 # label, configuration, bench, corner, options
 set montecarlo {
     {"mismatch, 200 samples, seed 2027"            signoff/iref.toml mismatch tt_3v3_27c  {--samples 200 --seed 2027}}
-    {"start-up at ss, 100 samples, seed 2027"      signoff/iref.toml startup  ss_2v7_m40c {--samples 100 --seed 2027}}
+    {"start-up at ss, 1 us ramp, 100 samples, seed 2027" signoff/iref.toml startup ss_2v7_m40c {--samples 100 --seed 2027 --at tramp=1u --at vdd=2.7}}
 }
 
 # ---- one run -----------------------------------------------------------------
