@@ -1,4 +1,6 @@
-# saa_dualrange_iref: build, benches and checks.
+# ----------------------------------------------------------------------------
+# Makefile  build, benches and checks
+# ----------------------------------------------------------------------------
 #   make            netlists from xschem, then the whole circuit at typical (main bench), printing its figures
 #   make netlist    the leaf cells' netlists, build/netlist/CELL.spice
 #   make check      the project's own tests, then `signoff run` on every configuration in signoff/,

@@ -1,4 +1,7 @@
-* blk_iref_ctat_pair: R2A and R2B each fed from the rail through an equal bench resistor
+* ----------------------------------------------------------------------------
+* blk_iref_ctat_pair.sp  R2A against R2B, block bench
+* ----------------------------------------------------------------------------
+* R2A and R2B each fed from the rail through an equal bench resistor
 .param rfeed = 2.2Meg
 .csparam rfeed_c = {rfeed}
 Xdut va vb 0 iref_ctat_pair

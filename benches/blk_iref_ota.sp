@@ -1,4 +1,7 @@
-* blk_iref_ota: the OTA open loop at the core's operating point, inputs at an npn diode's VBE
+* ----------------------------------------------------------------------------
+* blk_iref_ota.sp  open-loop gain of the OTA, block bench
+* ----------------------------------------------------------------------------
+* The OTA open loop at the core's operating point, inputs at an npn diode's VBE
 .param itail = 1u
 Xdut vdd 0 inp inn out tail iref_ota
 Vdd vdd 0 {vdd}

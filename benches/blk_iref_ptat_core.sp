@@ -1,4 +1,7 @@
-* blk_iref_ptat_core: Q1 and the Q2 branch with R1 fed equal forced currents, the mirror off
+* ----------------------------------------------------------------------------
+* blk_iref_ptat_core.sp  PTAT current under forced currents, block bench
+* ----------------------------------------------------------------------------
+* Q1 and the Q2 branch with R1 fed equal forced currents, the mirror off
 Xdut vdd 0 va vb vdd 0 tail iref icas vdd iref_ptat_core
 Vdd vdd 0 {vdd}
 Vtail tail 0 0

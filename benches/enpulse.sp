@@ -1,4 +1,7 @@
-* enpulse: EN pulsed low for 1 us while the IP runs
+* ----------------------------------------------------------------------------
+* enpulse.sp  EN pulsed low while running
+* ----------------------------------------------------------------------------
+* EN pulsed low for 1 us while the IP runs
 * ------------------------------------------------------------------
 * enpulse.sp  EN low for 1 us while running
 * ------------------------------------------------------------------

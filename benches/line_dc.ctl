@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------
+* line_dc.ctl  rail sweeps of the line benches
+* ----------------------------------------------------------------------------
 * the rail swept from 3.6 V down to 2.7 V, each point from the last
 dc vrail 3.6 2.7 -0.05
 let i0 = i(v.xl0.vs)

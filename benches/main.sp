@@ -1,4 +1,7 @@
-* main: the whole circuit, transient: rails up, EN high, RANGE low, RANGE high, EN low.
+* ----------------------------------------------------------------------------
+* main.sp  main function of the whole circuit
+* ----------------------------------------------------------------------------
+* The whole circuit, transient: rails up, EN high, RANGE low, RANGE high, EN low.
 * Prints (through meas/post.tcl) ilow_ua and ihigh_ua (mean of the four outputs) and ioff_na
 * (sum of the four with EN low), and each state's output voltages; no figure where an output
 * leaves 0.6 to 1.5 V or the core has not started.

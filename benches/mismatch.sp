@@ -1,4 +1,7 @@
-* mismatch: the whole circuit at low range, one mismatch sample a run (signoff draws the seed).
+* ----------------------------------------------------------------------------
+* mismatch.sp  output matching, one sample a run
+* ----------------------------------------------------------------------------
+* The whole circuit at low range, one mismatch sample a run (signoff draws the seed).
 * Prints (through meas/post.tcl) dev0_pct..dev3_pct, each output's deviation from the four-output
 * mean, and mean_ua, the mean itself (DR2: a stalled core moves all four alike).
 .include ../top/iref_top.spice

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------
+* psr_ac.ctl  AC analysis of the psr bench
+* ----------------------------------------------------------------------------
 * output current and its response to the rail
 let idc = i(v.xl0.vs)
 echo "vdd $&vdd_c" > @table@.par

@@ -1,4 +1,7 @@
-* quiescent: the whole circuit in the high range; the rail current from a transient (a failed
+* ----------------------------------------------------------------------------
+* quiescent.sp  rail current in the high range
+* ----------------------------------------------------------------------------
+* The whole circuit in the high range; the rail current from a transient (a failed
 * operating point would leave the self-biased loop anywhere). The delivered currents flow from the
 * loads' own supply, not from the rail, so the rail current is the quiescent current alone.
 * Prints (through meas/post.tcl) iq_ua and the output voltages.

@@ -1,4 +1,7 @@
-* rangechange: RANGE switched low to high and back while the IP runs
+* ----------------------------------------------------------------------------
+* rangechange.sp  RANGE switched while running
+* ----------------------------------------------------------------------------
+* RANGE switched low to high and back while the IP runs
 * ------------------------------------------------------------------
 * rangechange.sp  RANGE edges while running, both directions
 * ------------------------------------------------------------------

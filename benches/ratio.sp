@@ -1,4 +1,7 @@
-* ratio: the whole circuit with nominal devices, both ranges in one transient.
+* ----------------------------------------------------------------------------
+* ratio.sp  high-to-low range ratio
+* ----------------------------------------------------------------------------
+* The whole circuit with nominal devices, both ranges in one transient.
 * Prints (through meas/post.tcl) ratio = sum of the four high-range outputs over the sum of the four
 * low-range outputs; no figure where an output leaves 0.6 to 1.5 V or the core has not started.
 .include ../top/iref_top.spice

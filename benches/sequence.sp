@@ -1,4 +1,7 @@
-* sequence: power-up orders and VDD loss (DR5), and EN toggled during start-up, with rail ramps of
+* ----------------------------------------------------------------------------
+* sequence.sp  power-up orders and VDD loss
+* ----------------------------------------------------------------------------
+* Power-up orders and VDD loss (DR5), and EN toggled during start-up, with rail ramps of
 * {tramp}; RANGE low; EN follows VDD (its core-domain buffer runs on VDD). T = tramp.
 *   A  VDD up first (0..T), then VDDIO (T+5u..2T+5u)           -> on window vddfirst
 *   B  VDD falls with EN high (2T+55u..3T+55u)                  -> off window vddloss

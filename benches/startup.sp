@@ -1,4 +1,7 @@
-* startup: VDD and EN up first, then the rail ramps from 0 to {vdd} in {tramp}, RANGE at {range_hi}.
+* ----------------------------------------------------------------------------
+* startup.sp  settling from the rail ramp
+* ----------------------------------------------------------------------------
+* VDD and EN up first, then the rail ramps from 0 to {vdd} in {tramp}, RANGE at {range_hi}.
 * Prints (through meas/post.tcl) settle_us: from t0, the time the rail reaches min(2.7 V, vdd), to the
 * last exit of any output from 1% of its final value, max(0, ...) (DR7); the final value is taken late
 * in the run, and the run fails when it lies outside main's band for this range.

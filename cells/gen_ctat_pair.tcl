@@ -1,4 +1,7 @@
 #!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# gen_ctat_pair.tcl  types out the CTAT pair schematic
+# ----------------------------------------------------------------------------
 # Types out cells/iref_ctat_pair.sch: R2A (VA to VSS) and R2B (VB to VSS), each a series string of
 # N units of the rppd unit segment that also builds R1 in iref_ptat_core (w 0.5u, l 33.4u).
 # Run as `make schematics`; the output says that it is generated. Usage: tclsh cells/gen_ctat_pair.tcl OUT.sch

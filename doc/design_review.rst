@@ -45,8 +45,7 @@ The first review read the plan before any circuit. Table 1 lists its findings.
      - At ff, 125 C and 0.6 V the output stack needs 0.62 V of VDS(sat) and Rout of 45 MOhm spends
        the whole 1% row.
      - blocks compliance
-     - Bottom device at gm/Id 12 (11.5u / 4.2u), cascode at gm/Id 17 (16u / 2u); Rout 0.26 to
-       1.7 GOhm a unit.
+     - Bottom device at gm/Id 12 (11.5u / 4.2u), cascode at gm/Id 17 (16u / 2u).
      - ``compliance`` at -40, 27 and 125 C inside the deck at every corner (compliance_low,
        compliance_high).
    * - DR4
@@ -137,9 +136,12 @@ and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed
        VA, VB, PG and the OTA output (benches/twopass.tcl).
      - ``stb`` and ``psr`` at every corner and both crossings; tests/test_twopass.tcl.
    * - R3
-     - PSR_PLACEHOLDER
+     - Supply rejection 9.2 dB at 1 MHz at tt in the low range: PG carries about 30 fF against
+       MP0's 13 uS, so the copies' VSG ripples by 16 mV per volt of rail, and NG adds 8.7 mV/V.
      - stretch row missed
-     - PSRFIX_PLACEHOLDER
+     - Every output's bottom gate sits on NGF, filtered from NG by two rppd and cmim sections
+       (about 520 kOhm and 2.4 pF each); NCAS is decoupled; PG is untouched. The filter is
+       bypassed while the core starts (about 20 us) and for 6 to 19 us after each RANGE edge.
      - ``psr`` at every corner (psr_low, psr_high, stretch).
    * - R4
      - A core stalled in the resistor-only region (VA = VB = 0.506 V, 0.849 uA) passed the benches'
@@ -156,10 +158,14 @@ and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed
        in CI.
      - doc/crossings.md and doc/montecarlo.md.
    * - R6
-     - RANGE_PLACEHOLDER
+     - RANGE switched while running: rng_hv and rngb_hv overlap for about 10 ns and short NG, so
+       every output drops near zero for 0.5 us, and high to low peaks at 15 uA.
      - glitch at every range change
-     - RANGEFIX_PLACEHOLDER
-     - ``rangechange`` at every corner (project rows), ``enpulse`` (EN pulsed low for 1 us).
+     - The range units are switched at their cascode gates through a 2.7 MOhm ramp, their bottom
+       gates always on NGF; the range outputs of the control are break-before-make.
+     - ``rangechange`` at every corner (range_up_excursion, range_down_excursion, at most 10%;
+       range_up_settle, range_down_settle, at most 20 us); ``enpulse`` (en_pulse_settle, at most
+       20 us after EN pulsed low for 1 us).
    * - R7
      - The rail lost for 10 us came back 19.1 us after it passed 2.7 V again at ss; the 10 ns
        return edge stopped ngspice.
@@ -186,13 +192,15 @@ faults of the fixes themselves.
      - 5 pF from PG to VDDIO moves PG's pole inside the loop's crossover and costs about 30 deg of
        phase margin.
      - blocks phase_margin
-     - C1FIX_PLACEHOLDER
+     - Nothing is put on PG. A filtered gate line for MR and MC (PGF) was tried and loads PG
+       too (51.6 deg with 26 kOhm), so PGF stays tied to PG and the filter sits on the NMOS side.
      - ``stb`` at every corner and both crossings; ``psr``.
    * - C2
      - At make, the sixteen range gates take about 1 pC from the outputs' gate line and pull every
        output to about 5%.
      - blocks the range-change rows
-     - C2FIX_PLACEHOLDER
+     - The range units never switch their bottom gates; NCAS, decoupled by 2.4 pF, gives the
+       cascode gates their charge through the ramp resistor.
      - ``rangechange`` at every corner.
    * - C3
      - VA - V3 of 18 mV at -40 C against 4.5 to 6 mV of comparator offset; a sample that never trips
@@ -204,7 +212,8 @@ faults of the fixes themselves.
    * - C4
      - A MOS resistor in the gate-line filter couples about 75 mV/V of rail onto the line.
      - stretch row
-     - C4FIX_PLACEHOLDER
+     - The filter is rppd and cap_cmim only; its bypass switches are NMOS whose gates sit at VSS
+       while it filters.
      - ``psr`` at every corner.
    * - C5
      - In a dip to 1.5 V the starved OTA leaves an unclamped kick that drives the core to ten

@@ -1,4 +1,7 @@
-# iref_meas: the measurement procedures behind the benches of saa_dualrange_iref.
+# ----------------------------------------------------------------------------
+# iref_meas.tcl  measurement procedures of the benches
+# ----------------------------------------------------------------------------
+# The measurement procedures behind the benches of saa_dualrange_iref.
 #
 # Units throughout: time in s, current in A, voltage in V, frequency in Hz.
 # Every procedure raises a Tcl error with a one-line message on bad input (a missing file,

@@ -1,4 +1,7 @@
-# post.tcl: the figures of one bench run, from the table and parameters that its deck wrote.
+# ----------------------------------------------------------------------------
+# post.tcl  figures of one bench run
+# ----------------------------------------------------------------------------
+# The figures of one bench run, from the table and parameters that its deck wrote.
 #
 #   tclsh meas/post.tcl BENCH DIR
 #

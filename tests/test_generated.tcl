@@ -1,4 +1,7 @@
 #!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_generated.tcl  generated schematics and symbols
+# ----------------------------------------------------------------------------
 # Tests of what the project generates and of the netlists' unit rules:
 #  - cells/iref_ctat_pair.sch and cells/iref_out_mirror.sch are what their generators type out;
 #  - each committed symbol is what `make symbols` makes from its schematic;

@@ -1,4 +1,7 @@
-# test_meas.tcl: known-answer tests of meas/iref_meas.tcl and meas/post.tcl.
+# ----------------------------------------------------------------------------
+# test_meas.tcl  known answers of the measurement
+# ----------------------------------------------------------------------------
+# Known-answer tests of meas/iref_meas.tcl and meas/post.tcl.
 #
 #   tclsh tests/test_meas.tcl        (from the project root; exit 0 when all pass)
 #

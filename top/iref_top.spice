@@ -1,4 +1,7 @@
-* saa_dualrange_iref: top level (hand-written SPICE).
+* ----------------------------------------------------------------------------
+* iref_top.spice  top level of the IP
+* ----------------------------------------------------------------------------
+* Top level (hand-written SPICE).
 * Two levels: iref_loop holds the six leaf blocks and the estimated wire loads of the nets between
 * them, with the OTA output (OTA_OUT) and the driver gate (MD_G) as two ports; iref_top ties them.
 * The stb bench instantiates iref_loop and breaks the loop between those two ports, so it copies no

@@ -1,4 +1,7 @@
-# make_cases.tcl: writes the test inputs of tests/test_meas.tcl, one folder a case.
+# ----------------------------------------------------------------------------
+# make_cases.tcl  test inputs of the measurement
+# ----------------------------------------------------------------------------
+# Writes the test inputs of tests/test_meas.tcl, one folder a case.
 #
 #   tclsh tests/cases/make_cases.tcl ?DIR?      (DIR defaults to this script's folder)
 #
