@@ -36,7 +36,7 @@ base are joined on Metal1 and led to a Metal2 track beside the cell (Q2C, or VA 
 emitter pad is joined to the column's VSS track. A ring of substrate ties surrounds the array and
 R1, and every point of the array lies within 19.4 um of it (LU.b allows 20 um).
 
-Magic writes rppd without EXTBlock (111/0). layout/finish_gds.py adds it over each resistor's
+Magic writes rppd without EXTBlock (111/0). layout/finish_gds.tcl adds it over each resistor's
 implant and salicide block, as the kit's own rppd cell has it, and writes the final GDS.
 
 ## 3. Sign-off of each block
@@ -84,17 +84,17 @@ the same benches on the schematic (`--schematic`), all on this branch.
 | drift_high | ss_2v7_m40c | at most 3% | 0.5394% | 0.5393% | the same run |
 | seq_vdd_loss_off, seq_vdd_late_off | ff_3v6_125c, 1 us ramps | at most 10 nA | 4.65 nA, 0.67 nA | 4.65 nA, 0.67 nA | `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=1u` |
 | seq_on_vdd_first, seq_on_vdd_late, seq_on_en_toggle | ff_3v6_125c, 1 us ramps | 1 | 1 | 1 | the same run |
-| line_low, line_high | tt_3v3_27c | at most 0.5% | not measured | 0.0056% | `signoff sim signoff/iref.toml line --corner tt_3v3_27c` |
-| phase_margin | tt_3v3_27c | at least 55 deg | not measured | met (README) | `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` |
+| line_low, line_high | tt_3v3_27c | at most 0.5% | 0.0056% | 0.0056% | `signoff sim signoff/iref.toml line --corner tt_3v3_27c` |
+| phase_margin | tt_3v3_27c | at least 55 deg | 65.4 deg | 67.9 deg | `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` |
 
-The line, stb and psr benches take their operating point from ngspice's optran, which stops with
-'timestep too small' at an npn13G2 on the extracted core. It stops the same way on the schematic
-once the OTA's input pair is written as two halves of 5 um each, which is electrically the same
-pair, so the benches' operating point and not the layout is at fault. These rows stay unmeasured on
-the extracted core until the benches take their operating point from a settled power-up transient,
-as the drift bench does (design review R2). The op bench reads VDS(sat) of devices by their
-schematic names, which the extraction renumbers, so the rows dr1_ota_margin and dr1_saturated are
-unmeasured on it as well. These rows are listed in signoff/pending.
+The line, stb and psr benches once took their operating point from ngspice's optran, which stops
+with 'timestep too small' at an npn13G2 on the extracted core, and on the schematic too once the
+OTA's input pair is written as two halves of 5 um each. They now run twice (benches/twopass.tcl):
+a power-up transient, then the AC runs or DC sweeps about its end, judged only when the operating
+point agrees with the transient within 1 mV (design review R2). The op bench reads the drawn
+blocks' device names from the netlist that it is given (benches/op.tcl), since extraction
+renumbers them. The figures of every row on the extracted core at the three corners are those of
+CI's `signoff run`, gathered in the README.
 
 ## 5. Planted layout fault
 
@@ -114,4 +114,5 @@ The make targets of the layout are listed below.
 | `make layout` | runs each layout/BLOCK.tcl in Magic and writes build/layout/BLOCK.gds |
 | `make extracted` | signoff's extraction of the core with selft=0 on every npn13G2 and without the dummy npn13G2, build/extracted/iref_ptat_core.selft0.spice |
 | `make pictures` | doc/layout_BLOCK.png from each GDS (layout/picture.py, KLayout); the PNGs are generated, never edited |
+| `make rules` | LU.b and the wide-metal spacing rules measured by the project's own script (meas/rules.tcl) on each GDS; part of `make check` |
 | `make check` | builds the layout and the extracted core before `signoff run` on every configuration in signoff/ |
