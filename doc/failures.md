@@ -41,8 +41,12 @@ and stay in signoff/pending; no limit of the specification is in that state now.
    with 'timestep too small' and NaN node voltages, with and without a supply ramp, a 10 or 20 ns
    step, or vntol 10 uV (scratch runs of the stb deck). Attempt 3: drift and compliance no longer
    need a DC solution: each temperature is its own power-up transient, as in the main bench
-   (items 15 and 16), and both run at every corner. Still open: stb and psr need an AC operating
-   point, and have none at ss_2v7_m40c (listed in signoff/pending with the figures at tt and ff).
+   (items 15 and 16), and both run at every corner. Fix: stb, psr and line run twice
+   (benches/twopass.tcl): the main bench's power-up transient, then the same circuit with .nodeset
+   from the transient's last point, whose operating point agrees with the transient within 1 mV at
+   VA, VB, PG and the OTA output before the AC runs or DC sweeps are judged. Phase margin at
+   ss_2v7_m40c is then 66.4 deg on the schematic
+   (`signoff sim signoff/iref.toml stb --corner ss_2v7_m40c`).
 
 ## Output mirror (iref_out_mirror)
 
@@ -186,3 +190,18 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     netlist ran through. Fix: VA and VB run only as far as their drops reach, each between VSS
     shields; the largest coupling from another net onto either is now 0.78 fF (PG onto VA), and the
     run passes every sequence row there.
+
+## Benches on the extracted core
+
+29. **Line, stb and psr unmeasured on the extracted core (line, stb, psr benches, every corner).**
+    Cause: ngspice's transient operating point (optran) stops with 'timestep too small' at an
+    npn13G2 once the core is extracted, and on the schematic once the OTA pair is written as two
+    halves. Fix: the two-pass benches of item 6. Line on the extracted core is then 0.0056% at
+    tt_3v3_27c and phase margin 65.4 deg (`signoff sim signoff/iref.toml line stb --corner
+    tt_3v3_27c`).
+30. **DR1 rows unmeasured on the extracted core (op bench).** Cause: the bench read VDS(sat) by the
+    schematic's device names (@n.xdut.xloop.xota.xm2...), and the extraction renumbers devices.
+    Fix: benches/op.tcl reads the core's and the OTA's device names from the netlist that signoff
+    hands over, every MOS whose drain and source differ, and M2 as the PMOS with its gate on INN;
+    dr1_ota_margin 0.560 V and dr1_saturated 136.4 mV at tt_3v3_27c on the extracted core
+    (`signoff sim signoff/iref.toml op --corner tt_3v3_27c`).
