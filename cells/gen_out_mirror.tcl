@@ -170,8 +170,8 @@ mos pmos MNEP1 2100 -150 VDDIO EN bpeb VDDIO 0.5u 0.4u
 mos pmos MNEP2 2250 -150 VDDIO edb bpeb VDDIO 0.5u 0.4u
 mos nmos MNEN1 2100 0 bpeb EN n1 VSS 0.5u 0.45u
 mos nmos MNEN2 2250 0 n1 edb VSS VSS 0.5u 0.45u
-mos pmos MBEP 2400 -150 VDDIO bpeb bpe VDDIO 0.5u 0.4u
-mos nmos MBEN 2400 0 bpe bpeb VSS VSS 0.3u 0.45u
+mos pmos MBEP 2400 -150 VDDIO bpeb bpe VDDIO 0.5u 4u
+mos nmos MBEN 2400 0 bpe bpeb VSS VSS 0.3u 4u
 text 2100 -200 0.15 "bpe = EN.edb, the start-up part of bp alone"
 text 2100 -620 0.15 "bp falls over about 2 us (MBPN 0.3u/40u into CBP 1 pF): a fast release stops ngspice at Q1 at ss, -40 C"
 mos pmos MBPP 3000 -550 VDDIO bpb bp VDDIO 0.3u 4u
