@@ -56,6 +56,63 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
    units' gate line floated and junction leakage lifted it to 0.76 V. Fix: MSR4, a pull-down on that
    line when EN is low.
 
+19. **Supply rejection 9.2 dB (low) and 11.5 dB (high) at 1 MHz, tt (psr bench; stretch row 40 dB).**
+    Cause: PG ripples against the rail by 21 mV/V at 1 MHz (its 30 fF to ground against MP0's gm),
+    so the reference copy MR modulates IREF and NG follows at 7.5 to 10.7 mV/V; every output gate sat
+    on NG. Attempt 1: a PGF line filtered from PG (rppd, cmim to VDDIO) for MR and MC. The resistor's
+    own capacitance to the substrate and the wire load hold PGF to ground, so with 1.35 pF the line
+    rippled at 45 mV/V, worse than PG; with 15 pF the floor fell to 2.7 mV/V, but the 26 to 106 kOhm
+    that settles it in time loads PG and cut the loop to 511 kHz, and to 51.6 deg of phase margin at
+    26 kOhm (stb, scratch copy at tt; limit 55 deg). PGF stays tied to PG in the top level. Attempt 2:
+    one rppd section (265 kOhm, 5.4 pF) from NG to the outputs' gate line NGF: 36.5 dB (low) at tt,
+    31.4 dB at ff. Attempt 3 (kept): two rppd sections of about 520 kOhm with 2.4 pF each, the twenty
+    bottom gates on NGF, NCAS decoupled: 54.3 dB (low) and 52.3 dB (high) at tt_3v3_27c (`signoff sim
+    signoff/iref.toml psr --corner tt_3v3_27c`), 58.6 and 56.6 dB at ss_2v7_m40c (a scratch copy of the
+    psr deck whose operating point is a .nodeset from an 80 us transient of the same circuit; it
+    matches the transient within 0.1 mV and gives 54.34 dB at tt, as the bench does). rppd rather than
+    rhigh, because rhigh's spread over the corners (about 0.6 to 1.45 of typical) would move the
+    figure by about 8 dB a section.
+20. **Range change collapsed every output (scratch rangechange deck, tt).** With the range units
+    switched at their cascode gates, so that their bottom gates never take charge from the gate line,
+    the sixteen cascode gates drew about 1.1 pC from NCAS at make: NCAS fell to 0.29 V, the outputs
+    to 0.04 uA, and NG overshot to 0.82 V (21.5 uA at the end of the edge). At break, the fast pull-down
+    turned the units off at once and their bottom channels took their charge back from NG: 24 mV down,
+    1.57 uA on every output. rng_hv and rngb_hv also overlapped, which shorted NCAS to VSS through the
+    pass and pull-down switches. Fix: break-before-make range outputs (item 23), 2.7 MOhm of rhigh
+    between the switches and the cascode-gate line ncr, so that ncr ramps over several us both ways,
+    and a 2.4 pF cmim on NCAS: excursion 0.3% and settling 5.1 us (up) and 2.5 us (down) at tt
+    (`signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`).
+21. **The gate-line filter set the settling (scratch rangechange deck, tt, then startup bench).**
+    Cause: the filter's time constant, about 7 us with the bottom gates, left the outputs 2.5% low
+    20 us after EN and put 10 us on every start. Attempt 1: bypass switches across both sections,
+    on for a fixed time after EN rises: met at the 1 us ramps, but on the 100 us ramp EN_HV rises with
+    the rail long before the core starts, the bypass had expired, and settle was 24.4 us at tt
+    (`signoff sim signoff/iref.toml startup --corner tt_3v3_27c`). Fix: the timer is held empty while
+    NG is below its run level (MRUN, a copy of the reference at 0.36 ratio, against a 0.05 uA
+    pull-up), so the bypass lasts until about 20 us after the reference runs; the range ramp
+    resistor is shorted during that time. Settle then 0 us on the 100 us ramps and 13.8 us (low),
+    14.8 us (high) on the 1 us ramps at tt, against 12.9 and 13.1 us before the filter; 19.8 and
+    19.7 us at ss_2v7_m40c against 18.9 and 19.0 us (startup bench, --samples 0).
+22. **Transient stopped with 'timestep too small' at Q1 as EN rose (scratch rangechange deck, ss).**
+    Cause: the first timer logic had no load on its inner nodes, so its edges took sub-ps steps while
+    Q1 sat cold at zero current. Fix: the wire-load estimates of every logic node (5 fF) and a slow
+    0.3u / 4u driver for the bypass line. A trial without CNG (1.8 pF on NG) stopped the same way at
+    the bypass release at ss (startup bench, high range), so CNG stays. A release in a few ns also
+    stopped the line bench's transient operating point at Q1 at ss_2v7_m40c, where the first cut
+    passed; the bypass line now falls over about 2 us (0.3u / 40u into 1 pF), and the line bench runs
+    there again (`signoff sim signoff/iref.toml line --corner ss_2v7_m40c`, 0.0057%).
+    The fast edge of the start-up bypass line bpe stopped the drift bench (ff_3v6_125c, at 65 C) and
+    the sequence bench (tt_3v3_27c, 100 us ramps) the same way at EN rise; its driver is now
+    0.3u / 4u and 0.5u / 4u, and both run.
+
+24. **Sequence bench stopped at Q1 at ff_3v6_125c on the 100 us ramps (`signoff sim
+    signoff/iref.toml sequence --corner ff_3v6_125c`). Still open, listed in signoff/pending.**
+    ngspice stops with 'timestep too small' at Q1 at 662 us, while VDD returns with the core off and
+    Q1 at zero current (the fragility of item 15); the first cut ran there. With the first cut's
+    range inverters in place of the break-before-make NORs the run completes, and with weaker
+    feedback devices in the NORs (2u / 2u) it completes too, but the 1 us ramp at the same corner
+    then stops at 94.7 us. Both ramps run at tt_3v3_27c and ss_2v7_m40c, and the 1 us ramp at ff.
+
 ## Control (iref_ctrl_ls)
 
 10. **EN_HV pulsed to 1.2 to 1.5 V on a 1 us VDDIO ramp with VDD absent (block bench, ss and ff).**
@@ -68,6 +125,10 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
     capacitors that wake both latches in the off state.
 13. **Detector pull-up 205 nA at ff, -40 C, 3.6 V (block bench; aim 0.2 uA).** Fix: seven 0.3u / 40u
     devices in series instead of six: 176 nA.
+23. **rng_hv and rngb_hv high together for about 10 ns at every range edge (review finding R6).**
+    Cause: each range output was a plain inverter on one latch node. Fix: cross-coupled NORs,
+    RNG_HV = NOR(rb, RNGB_HV) and RNGB_HV = NOR(r, RNG_HV), so each rises only after the other has
+    fallen; the mirror's pass switch and pull-down never conduct together.
 
 ## Start-up and solver (whole circuit, continued)
 

@@ -25,3 +25,17 @@ doc/design_review.rst.
 | case | held for the plan? | what was done | run or row |
 |---|---|---|---|
 | 1. VDD loss and the power orders are held by no row: main_off only measures EN low with VDD present, so a detector too weak to overcome the latched shifter would pass sign-off | yes: the limits have no sequence figure | project rows at every corner on the sequence bench, both ramps: the largest summed output current after VDD falls with EN high and while VDD is absent at most 10 nA, and each output back within main_low's band after VDD first, VDD late and an EN toggle | rows `seq_vdd_loss_off`, `seq_vdd_late_off`, `seq_on_vdd_first`, `seq_on_vdd_late`, `seq_on_en_toggle` in signoff/iref.toml |
+
+## Review of the first whole circuit: output mirror and control
+
+The findings of the review of the first whole circuit that fall to the output mirror and the
+control, with the changes of the plan's own review that apply to them.
+
+| id | finding, in short | what was done | bench or row that shows it |
+|---|---|---|---|
+| R3 | supply rejection 9 to 11 dB at 1 MHz | every output's bottom gate on NGF, filtered from NG by two rppd sections (about 520 kOhm and 2.4 pF each), NCAS decoupled; PG and PGF untouched (doc/failures.md, 19) | `psr` bench, stretch rows psr_low and psr_high at tt and ff; at ss a scratch copy with a transient operating point until the bench has one |
+| R6 | a range change drops every output to near zero and peaks at 15 uA | range units switched at their cascode gates through a 2.7 MOhm ramp, bottom gates always on NGF; break-before-make range outputs; the filter bypassed for 6 to 19 us after each edge | `rangechange` bench, every corner, project rows range_up_excursion, range_down_excursion (at most 10%), range_up_settle, range_down_settle (at most 20 us) |
+| C1 | a capacitor on PG costs 30 deg of phase margin | nothing on PG; a filtered PGF was tried and also loads PG (51.6 deg at 26 kOhm), so PGF stays tied to PG | `stb` bench |
+| C2 | range units that take their gate charge from the gate line pull every output to 5% | the range units never switch their bottom gates; NCAS holds the cascode gates' charge through the ramp resistor and 2.4 pF | `rangechange` bench |
+| C4 | a MOS resistor in the filter couples the rail | the filter is rppd and cmim only; its bypass switches are NMOS with their gates at VSS while it filters | `psr` bench |
+| - | the filter's time constant (about 7 us) would set every start | the bypass is held on until the reference line has run about 20 us | `startup` bench (settle row), `enpulse` bench (project row en_pulse_settle, at most 20 us after a 1 us EN pulse, both ranges) |
