@@ -66,8 +66,9 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
     26 kOhm (stb, scratch copy at tt; limit 55 deg). PGF stays tied to PG in the top level. Attempt 2:
     one rppd section (265 kOhm, 5.4 pF) from NG to the outputs' gate line NGF: 36.5 dB (low) at tt,
     31.4 dB at ff. Attempt 3 (kept): two rppd sections of about 520 kOhm with 2.4 pF each, the twenty
-    bottom gates on NGF, NCAS decoupled: 54.3 dB (low) and 52.3 dB (high) at tt_3v3_27c (`signoff sim
-    signoff/iref.toml psr --corner tt_3v3_27c`), 58.6 and 56.6 dB at ss_2v7_m40c (a scratch copy of the
+    bottom gates on NGF, NCAS decoupled: 54.5 dB (low) and 52.6 dB (high) at tt_3v3_27c, 51.7 and 48.8 dB
+    at ff_3v6_125c (`signoff sim signoff/iref.toml psr --corner CORNER`), 57.3 and 57.1 dB at
+    ss_2v7_m40c (a scratch copy of the
     psr deck whose operating point is a .nodeset from an 80 us transient of the same circuit; it
     matches the transient within 0.1 mV and gives 54.34 dB at tt, as the bench does). rppd rather than
     rhigh, because rhigh's spread over the corners (about 0.6 to 1.45 of typical) would move the
@@ -80,7 +81,8 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
     1.57 uA on every output. rng_hv and rngb_hv also overlapped, which shorted NCAS to VSS through the
     pass and pull-down switches. Fix: break-before-make range outputs (item 23), 2.7 MOhm of rhigh
     between the switches and the cascode-gate line ncr, so that ncr ramps over several us both ways,
-    and a 2.4 pF cmim on NCAS: excursion 0.3% and settling 5.1 us (up) and 2.5 us (down) at tt
+    and a 2.4 pF cmim on NCAS: excursion 0.58% (up) and 0.08% (down), settling 5.3 us (up) and 2.6 us
+    (down) at tt
     (`signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`).
 21. **The gate-line filter set the settling (scratch rangechange deck, tt, then startup bench).**
     Cause: the filter's time constant, about 7 us with the bottom gates, left the outputs 2.5% low
@@ -90,9 +92,10 @@ settle_ss_mismatch, has three recorded attempts and is still missed (item 18).
     (`signoff sim signoff/iref.toml startup --corner tt_3v3_27c`). Fix: the timer is held empty while
     NG is below its run level (MRUN, a copy of the reference at 0.36 ratio, against a 0.05 uA
     pull-up), so the bypass lasts until about 20 us after the reference runs; the range ramp
-    resistor is shorted during that time. Settle then 0 us on the 100 us ramps and 13.8 us (low),
-    14.8 us (high) on the 1 us ramps at tt, against 12.9 and 13.1 us before the filter; 19.8 and
-    19.7 us at ss_2v7_m40c against 18.9 and 19.0 us (startup bench, --samples 0).
+    resistor is shorted during that time. Settle then 0 us on the 100 us ramps and 14.4 us (low),
+    14.2 us (high) on the 1 us ramps at tt, against 12.9 and 13.1 us before the filter; 19.7 and
+    19.6 us at ss_2v7_m40c against 18.9 and 19.0 us (startup bench, --samples 0). The extra time is
+    NG's slew: in bypass the reference's 2 uA charges the filter's capacitors and the twenty gates.
 22. **Transient stopped with 'timestep too small' at Q1 as EN rose (scratch rangechange deck, ss).**
     Cause: the first timer logic had no load on its inner nodes, so its edges took sub-ps steps while
     Q1 sat cold at zero current. Fix: the wire-load estimates of every logic node (5 fF) and a slow
