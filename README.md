@@ -33,7 +33,7 @@ Pins of `iref_top` (top/iref_top.spice), in order: VDDIO, VDD, VSS, EN, RANGE, I
 
 Every figure below is from the schematic view (no block is drawn yet), simulated by the sign-off
 command's bench runs on this commit's design, `signoff sim signoff/iref.toml BENCH --out build/all_BENCH`
-(each row at its own corners and with its own samples), run on 2026-12-25. The rows settle_ss_mismatch, match_out0..3 and mismatch_mean were not run again after the output mirror gained its gate-line filter; their figures are the first cut's. CI re-runs all of them through `signoff run`. "Limit" is the
+(each row at its own corners and with its own samples), run on 2026-12-25. The row settle_ss_mismatch was not run again after the output mirror gained its gate-line filter; its figure is the first cut's. CI re-runs all of them through `signoff run`. "Limit" is the
 specification's, or the project's own row where marked (project).
 
 | row | what | limit | figure (lowest to highest over corners, runs or samples) | corners of the two ends | bench | state |
@@ -47,14 +47,14 @@ specification's, or the project's own row where marked (project).
 | line_low, line_high | (max - min) / I(3.3 V), 2.7 to 3.6 V | at most 0.5% | 0.0054 to 0.0057% | all | line | met |
 | compliance_low, compliance_high | IOUT0 0.6 to 1.5 V at -40, 27, 125 C | at most 1% | 0.025 to 0.088% | tt (low) | compliance | met |
 | ratio | high / low range | 4.95 to 5.05 | 4.9985 to 5.0023 | ff / tt | ratio | met |
-| match_out0..3 | each output against the mean, 3 sigma, 50 samples | within 6% | 3.14, 3.35, 3.48, 3.54% | tt_3v3_27c | mismatch | met |
+| match_out0..3 | each output against the mean, 3 sigma, 50 samples | within 6% | 3.06, 3.45, 3.25, 3.24% | tt_3v3_27c | mismatch | met |
 | settle | start-up from the rail, 1 us and 100 us ramps | at most 20 us | 0 to 19.74 us | ss (low, 1 us) | startup | met |
 | phase_margin | loop phase margin | at least 55 deg | 67.4 deg (tt), 69.6 deg (ff) | tt / ff | stb | open: unmeasured at ss (pending) |
 | quiescent | rail current, high range, tt | at most 30 uA | 12.99 uA | tt_3v3_27c | quiescent | met |
 | model_low, model_high | model against transistors | within 1% | none |  |  | open: not built (pending) |
 | psr_low, psr_high | supply rejection at 1 MHz (stretch) | at least 40 dB | 48.8 to 54.5 dB | ff / tt | psr | stretch met at tt and ff; unmeasured at ss (pending; 57.1 to 57.3 dB there with a transient operating point, doc/failures.md 19) |
 | settle_ss_mismatch (project) | start-up, 20 mismatch samples, ss, both ramps | at most 20 us | 0 to 31.97 us, 8 of 40 over | ss_2v7_m40c | startup | open: missed (pending, doc/failures.md 18) |
-| mismatch_mean (project) | four-output mean, each of 50 samples | 1.6 to 2.4 uA | 1.871 to 2.203 uA | tt_3v3_27c | mismatch | met |
+| mismatch_mean (project) | four-output mean, each of 50 samples | 1.6 to 2.4 uA | 1.844 to 2.148 uA | tt_3v3_27c | mismatch | met |
 | seq_vdd_loss_off (project) | sum of 4 outputs after VDD falls, EN high | at most 10 nA | 0.24 to 6.67 nA | ff (1 us) | sequence | open: unmeasured at ff, 100 us (pending, doc/failures.md 24) |
 | seq_vdd_late_off (project) | sum of 4 outputs, VDDIO up, VDD absent | at most 10 nA | 0.06 to 1.64 nA | ff (1 us) | sequence | open: unmeasured at ff, 100 us (pending) |
 | seq_on_vdd_first, seq_on_vdd_late, seq_on_en_toggle (project) | each output back in 1.6 to 2.4 uA | 1 | 1 in the 5 runs that complete | all | sequence | open: unmeasured at ff, 100 us (pending) |
