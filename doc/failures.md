@@ -112,12 +112,15 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     0.3u / 4u and 0.5u / 4u, and both run.
 
 36. **Sequence bench stopped at Q1 at ff_3v6_125c on the 100 us ramps (`signoff sim
-    signoff/iref.toml sequence --corner ff_3v6_125c`). Still open, listed in signoff/pending.**
+    signoff/iref.toml sequence --corner ff_3v6_125c`), with the first cut's start-up.**
     ngspice stops with 'timestep too small' at Q1 at 662 us, while VDD returns with the core off and
     Q1 at zero current (the fragility of item 15); the first cut ran there. With the first cut's
     range inverters in place of the break-before-make NORs the run completes, and with weaker
     feedback devices in the NORs (2u / 2u) it completes too, but the 1 us ramp at the same corner
     then stops at 94.7 us. Both ramps run at tt_3v3_27c and ss_2v7_m40c, and the 1 us ramp at ff.
+    Fix: none needed in the end. With the new start-up (item 18) and the drawn core the run
+    completes and every sequence row is met there (1.60 nA and 1.47 nA off, every on state in
+    main_low's band; `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=100u`).
 
 ## Control (iref_ctrl_ls)
 
