@@ -30,9 +30,9 @@ set montecarlo {
 
 # ---- one run -----------------------------------------------------------------
 # Returns {command rows}; rows are {name state text}, state met, missed or unmeasured.
-proc run_sim {config bench corner options cores tag} {
+proc run_sim {config benches corner options cores tag} {
     set out [file join build sweeps $tag]
-    set cmd [list signoff sim $config $bench --corner $corner -j $cores --out $out {*}$options]
+    set cmd [list signoff sim $config {*}$benches --corner $corner -j $cores --out $out {*}$options]
     catch {exec {*}$cmd 2>@1} log
     set rows {}
     foreach line [split $log \n] {
@@ -78,7 +78,7 @@ proc write_record {path title intro table_intro records} {
     puts $f [join $commands \n]
     puts $f "\n## 2. Rows\n"
     puts $f "$table_intro Of [expr {$met + $other}] results, $met are met and $other are missed or unmeasured.\n"
-    puts $f "| run | case | bench | row | state | figure |"
+    puts $f "| run | case | benches | row | state | figure |"
     puts $f "|---|---|---|---|---|---|"
     puts $f [join $body \n]
     close $f
@@ -99,13 +99,11 @@ if {$what eq "crossings"} {
     set k 0
     foreach c $crossings {
         lassign $c label config corner at extra
-        foreach bench $crossing_benches {
-            set options [list --samples 0 {*}$extra]
-            if {$at ne ""} { lappend options --at $at }
-            lassign [run_sim $config $bench $corner $options $cores x[incr k]] cmd rows
-            lappend records [list $label $bench $cmd $rows]
-            puts "$label $bench: [llength $rows] rows"
-        }
+        set options [list --samples 0 {*}$extra]
+        if {$at ne ""} { lappend options --at $at }
+        lassign [run_sim $config $crossing_benches $corner $options $cores x[incr k]] cmd rows
+        lappend records [list $label [join $crossing_benches {, }] $cmd $rows]
+        puts "$label: [llength $rows] rows"
     }
     lassign [write_record doc/crossings.md "Crossings" \
         "Each bench below ran once, on the schematic view (drawn blocks: their extracted netlists), at a crossing that the specification's ranges allow beyond the three sign-off corners, with mismatch left out (`--samples 0`). Rows held at typical alone (main_low_tt, main_high_tt, quiescent) are left out. The passives' crossings are the corners of sweeps/crossings.toml." \
