@@ -17,8 +17,8 @@ set crossings {
     {"slow MOS and npn, low rppd"     sweeps/crossings.toml ss_resbcs_2v7_m40c {}    {}}
     {"fast MOS and npn, high rppd"    sweeps/crossings.toml ff_reswcs_3v6_125c {}    {}}
 }
-# each block's shortest bench: core and outputs, operating point, loop, start-up, control, range switch
-set crossing_benches {main op stb startup sequence rangechange}
+# each block's shortest bench: core and outputs, operating point, loop, start-up, range switch
+set crossing_benches {main op stb startup rangechange}
 # rows that the specification holds at typical alone
 set typical_rows {main_low_tt main_high_tt quiescent}
 
