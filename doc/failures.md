@@ -118,9 +118,10 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     range inverters in place of the break-before-make NORs the run completes, and with weaker
     feedback devices in the NORs (2u / 2u) it completes too, but the 1 us ramp at the same corner
     then stops at 94.7 us. Both ramps run at tt_3v3_27c and ss_2v7_m40c, and the 1 us ramp at ff.
-    Fix: none needed in the end. With the new start-up (item 18) and the drawn core the run
-    completes and every sequence row is met there (1.60 nA and 1.47 nA off, every on state in
-    main_low's band; `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=100u`).
+    With the new start-up (item 18) and the core as first drawn the run completed (1.60 nA and
+    1.47 nA off; `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=100u`, on a
+    build of the core from before its VA and VB shields, item 28). On the current core, in CI's
+    `signoff run`, it stops again at 662 us at a Q2 unit. Still open, listed in signoff/pending.
 
 ## Control (iref_ctrl_ls)
 
@@ -272,3 +273,19 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     hands over, every MOS whose drain and source differ, and M2 as the PMOS with its gate on INN;
     dr1_ota_margin 0.560 V and dr1_saturated 136.4 mV at tt_3v3_27c on the extracted core
     (`signoff sim signoff/iref.toml op --corner tt_3v3_27c`).
+37. **Line sweep stopped at 3.5 V at ss_2v7_m40c (line and line_held benches, high range, CI's
+    `signoff run`).** Cause, read from the log: the high-range DC sweep from 3.6 V steps to 3.55 V
+    and stops with 'timestep too small' at a Q2 unit of the extracted core at 3.5 V; the low-range
+    sweep and the other corners complete, and the outputs held at 1.5 V complete at ss too. Not
+    fixed yet (no attempt recorded): a smaller rail step near the top of the sweep, or each rail
+    point from its own transient, are the next tries. Listed in signoff/pending.
+38. **Back within 1% 26.5 us after a dip to 1.5 V at tt_3v3_27c (raildip bench, project row
+    dip15_back, limit 20 us; CI's `signoff run`).** Likely cause, not yet confirmed from the
+    waveforms: a dip to 1.5 V does not reset the output mirror's filter bypass, so the outputs'
+    filtered gate line (NGF, two rppd and cmim sections, about 7 us each) settles the step that the
+    dip leaves on it at its own pace; 26 us is near three of those time constants. At ss the
+    outputs are back in 3.2 us. Not fixed yet (no attempt recorded). Listed in signoff/pending.
+39. **Rail-dip runs stopped at ff_3v6_125c (raildip bench, both ranges, CI's `signoff run`).**
+    Cause, read from the log: at the 10 ns return of the rail from 0 V (95.1 us) ngspice stops with
+    'timestep too small' at VDDIO, despite the 1 ns segments of item 19. Not fixed yet (no attempt
+    recorded). Listed in signoff/pending.
