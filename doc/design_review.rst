@@ -55,13 +55,13 @@ The first review read the plan before any circuit. Table 1 lists its findings.
      - Each output feeds a diode-connected PMOS from a fixed 2.0 V bench supply; every bench prints
        no figure when an output leaves 0.6 to 1.5 V.
      - The window check of meas/post.tcl and its tests; ``line_held`` with every output held at
-       0.6 V and at 1.5 V (line_held_low, line_held_high).
+       0.6 V and at 1.5 V (line_held_low, line_held_high; unmeasured at ss with 0.6 V, pending).
    * - DR5
      - VDD falling with EN high leaves the level shifter latched on; the outputs go on sinking.
      - outputs on with VDD absent
      - A VDD-present detector in the VDDIO domain gates the shifter's outputs.
      - ``sequence`` at both ramps (seq_vdd_loss_off, seq_vdd_late_off, seq_on_vdd_first,
-       seq_on_vdd_late, seq_on_en_toggle).
+       seq_on_vdd_late, seq_on_en_toggle; unmeasured at ff on the 100 us ramps, pending).
    * - DR6
      - R2 = 620 kOhm with the kit's VBE gives 1.86 uA at tt.
      - blocks main_low_tt
@@ -142,7 +142,7 @@ and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed
      - Every output's bottom gate sits on NGF, filtered from NG by two rppd and cmim sections
        (about 520 kOhm and 2.4 pF each); NCAS is decoupled; PG is untouched. The filter is
        bypassed while the core starts (about 20 us) and for 6 to 19 us after each RANGE edge.
-     - ``psr`` at every corner (psr_low, psr_high, stretch).
+     - ``psr`` at every corner (psr_low, psr_high, stretch): 44.4 to 52.8 dB.
    * - R4
      - A core stalled in the resistor-only region (VA = VB = 0.506 V, 0.849 uA) passed the benches'
        VA window, and line and compliance held no current band.
@@ -171,7 +171,8 @@ and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed
        return edge stopped ngspice.
      - margin, and benches that stop
      - Fixed with R1; the rail monitor re-arms the kick; benches draw fast edges in 1 ns segments.
-     - ``raildip`` at every corner, both ranges (dip15_back, dip0_back, dip15_peak).
+     - ``raildip`` at every corner, both ranges (dip15_back, dip0_back, dip15_peak). Open: at
+       tt the 1.5 V dip takes 26.5 us, and at ff the runs stop at the rail's return (signoff/pending).
 
 4. Review of the changed plan
 -----------------------------
