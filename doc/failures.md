@@ -289,3 +289,8 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     Cause, read from the log: at the 10 ns return of the rail from 0 V (95.1 us) ngspice stops with
     'timestep too small' at VDDIO, despite the 1 ns segments of item 19. Not fixed yet (no attempt
     recorded). Listed in signoff/pending.
+40. **stb unmeasured at the crossing ff, 125 C, 3.6 V with wcs passives (`make crossings`,
+    doc/crossings.md).** Cause, read from the log: the start pass of benches/twopass.tcl warns
+    'singular matrix: check node xdut.xmir.te_3' (the output mirror's range timer, a node between
+    rhigh and cmim), and the runner refuses any log with that warning. Not fixed yet (no attempt
+    recorded): whether the warning is harmless there was not checked. Listed in signoff/pending.
