@@ -52,10 +52,6 @@ set benches {
     }
 }
 set tolerance 1e-3
-# started (design review R4): kick = v(kon) - v(koff) below -1 V, VA above the sense V3; and the
-# four-output mean within main's band, A
-set kick_max -1.0
-set band {0 {1.6e-6 2.4e-6} 1 {8.0e-6 12.0e-6}}
 
 # ---- decks -------------------------------------------------------------------
 proc deck_head {title range} {
@@ -131,7 +127,6 @@ proc run_ngspice {deck log} {
 proc raw_last_point {path} {
     set lines [split [read_text $path] \n]
     set names {}
-    set i 0
     set nvars -1
     set state head
     foreach line $lines {
@@ -206,13 +201,13 @@ proc started_check {last va startup range table} {
     set sense [expr {[dict get $value v($va)] - [dict get $value v($startup.v3)]}]
     set mean [expr {([dict get $value i(v.xl0.vs)] + [dict get $value i(v.xl1.vs)] \
         + [dict get $value i(v.xl2.vs)] + [dict get $value i(v.xl3.vs)]) / 4.0}]
-    if {$kick >= $::kick_max} {
+    if {$kick >= $iref_meas::kick_max} {
         fail [format "%s: not started: the start-up still kicks (kick %.3f V): no figure" $table $kick]
     }
-    if {$sense <= 0} {
+    if {$sense <= $iref_meas::sense_min} {
         fail [format "%s: not started: va - v3 %.2f mV: no figure" $table [expr {$sense * 1e3}]]
     }
-    lassign [dict get $::band $range] lo hi
+    lassign [dict get $iref_meas::band [expr {$range ? "high" : "low"}]] lo hi
     if {$mean < $lo || $mean > $hi} {
         fail [format "%s: band: the four-output mean %.4g uA lies outside main's band %.4g..%.4g uA: no figure" \
             $table [expr {$mean * 1e6}] [expr {$lo * 1e6}] [expr {$hi * 1e6}]]

@@ -25,6 +25,12 @@ namespace eval iref_meas {
     # Relative slack at the ends of a sweep or run: a 2.7 to 3.6 V sweep written with 11
     # digits may end at 3.5999999999 V. This is 1e-9 of the sweep, far below any step.
     variable edge_tol 1e-9
+    # Started (design review R4): the start-up's kick latched off, kick = v(kon) - v(koff) below
+    # kick_max, and VA above its sense, sense = v(va) - v(v3) above sense_min. main's band holds
+    # the four-output mean, A, in each range.
+    variable kick_max -1.0
+    variable sense_min 0.0
+    variable band {low {1.6e-6 2.4e-6} high {8.0e-6 12.0e-6}}
 }
 
 # ---------------------------------------------------------------------------------------

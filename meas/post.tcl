@@ -97,24 +97,19 @@ proc window_ok_t {ts vcols names ta tb lo hi state} {
     return $ok
 }
 
-# Started (design review R4): the start-up's kick latched off, kick = v(kon) - v(koff) below
-# kick_max, and VA above the start-up's sense, sense = v(va) - v(v3) above sense_min. A core
+# Started and main's band (design review R4), with their values in iref_meas.tcl. A core
 # stalled in the resistor-only region sits at VA = VB = 0.5 V, inside any window on VA alone.
-set kick_max -1.0
-set sense_min 0.0
-# main's band for the four-output mean, A
-array set band {low {1.6e-6 2.4e-6} high {8.0e-6 12.0e-6}}
 
 # kpts, spts: {x y} points of kick and sense
 proc started_ok {kpts spts xname state} {
     set ok 1
-    set p [outlier $kpts -Inf $::kick_max]
+    set p [outlier $kpts -Inf $iref_meas::kick_max]
     if {$p ne ""} {
         lassign $p x v
         note "not started: the start-up still kicks (kick [fmt $v] V at $xname [fmt $x], $state): no figure"
         set ok 0
     }
-    set p [outlier $spts $::sense_min Inf]
+    set p [outlier $spts $iref_meas::sense_min Inf]
     if {$p ne ""} {
         lassign $p x v
         note "not started: va - v3 [fmt [expr {$v * 1e3}]] mV at $xname [fmt $x] ($state): no figure"
@@ -125,7 +120,7 @@ proc started_ok {kpts spts xname state} {
 
 # the four-output mean, at each {x mean} point, within main's band for RANGE
 proc band_ok {pts range xname state} {
-    lassign $::band($range) lo hi
+    lassign [dict get $iref_meas::band $range] lo hi
     set p [outlier $pts $lo $hi]
     if {$p eq ""} { return 1 }
     lassign $p x v
