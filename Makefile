@@ -9,7 +9,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 CELLS    := iref_ptat_core iref_ctat_pair iref_ota iref_startup iref_out_mirror iref_ctrl_ls
-CONFIGS  := signoff/iref.toml $(wildcard signoff/iref_*.toml)
+BLOCK_CONFIGS := $(wildcard signoff/iref_*.toml)
 BENCHES  := main op drift line line_held compliance ratio mismatch startup stb quiescent psr sequence loopopen raildip rangechange enpulse
 CORNER   ?= tt_3v3_27c
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -64,9 +64,16 @@ test: netlist
 	done; \
 	echo "$$tp passed, $$tf failed"; exit $$rc
 
+# the drawn blocks' configurations run beside the whole circuit's, each into its own log
 check: netlist test rules
-	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; \
-	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
+	@rc=0; mkdir -p build/check; pids=""; \
+	for c in $(BLOCK_CONFIGS); do \
+	  signoff run $$c > build/check/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/iref.toml || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(BLOCK_CONFIGS); do cat build/check/$$(basename $$c .toml).log; done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
 pending:
 	@cat signoff/pending

@@ -54,18 +54,20 @@ set benches {
 set tolerance 1e-3
 
 # ---- decks -------------------------------------------------------------------
-proc deck_head {title range} {
+# KLU for the transient; ngspice 45's KLU ends an op from .nodeset with 'doAnalyses: out of
+# memory', so the second pass keeps Sparse 1.3
+proc deck_head {title range solver} {
     return [join [list "* $title" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".param range_hi=$range" \
-        ".options method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
+        ".options $solver method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
         ".include [file join $::root $::circuit]"] \n]
 }
 
 # the transient start: rails, EN and RANGE as in the main bench, then 100 us to settle
 proc deck_start {range} {
-    return "[deck_head {transient start} $range]
+    return "[deck_head {transient start} $range klu]
 .control
 set filetype=ascii
 tran 20n 110u 109u 50n
@@ -78,7 +80,7 @@ quit
 
 proc deck_ac {range table} {
     set probes [join [lmap n $::probes { string cat "v($n)" }]]
-    return "[deck_head {AC about the transient's end} $range]
+    return "[deck_head {AC about the transient's end} $range sparse]
 .include nodeset.spi
 .control
 op
@@ -107,7 +109,7 @@ proc write_text {path text} {
 
 # the kit's compiled models, one thread
 proc write_spiceinit {} {
-    set init {set num_threads=1}
+    set init [list {set num_threads=1}]
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         lappend init "osdi '$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi'"
     }

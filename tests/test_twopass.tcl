@@ -109,5 +109,28 @@ dict set short v-sweep {3.6 3.55}
 fails join_short {join_line_tables [sweep 2e-6 0.0] $short} "*3 and 2 points*"
 fails join_missing {join_line_tables [dict remove [sweep 2e-6 0.0] kick] [sweep 10e-6 0.1]} "*kick*"
 
+# ---- decks and the ngspice start-up file -----------------------------------------------
+set ::env(SIGNOFF_HEADER) header.spice
+set ::env(SIGNOFF_NETLIST) cells.spice
+set ::circuit benches/stb_circuit.spi
+set ::probes {xdut.va oo}
+set ::control benches/stb_ac.ctl
+proc deck_options {deck} {
+    foreach line [split $deck \n] { if {[string match ".options *" $line]} { return $line } }
+    return ""
+}
+if {[string match ".options klu *" [deck_options [deck_start 1]]]} { pass deck_start_klu } else { miss deck_start_klu [deck_options [deck_start 1]] }
+if {[string match ".options sparse *" [deck_options [deck_ac 1 stb]]]} { pass deck_ac_sparse } else { miss deck_ac_sparse [deck_options [deck_ac 1 stb]] }
+set here [pwd]
+set scratch [file join $root build tests twopass_init]
+file mkdir $scratch
+cd $scratch
+set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+write_spiceinit
+set init [split [read_text .spiceinit] \n]
+cd $here
+if {[lindex $init 0] eq "set num_threads=1"} { pass spiceinit_threads } else { miss spiceinit_threads "first line '[lindex $init 0]'" }
+if {[llength [lsearch -all -glob $init "osdi *"]] == 4} { pass spiceinit_osdi } else { miss spiceinit_osdi "lines $init" }
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
