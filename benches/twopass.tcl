@@ -54,20 +54,20 @@ set benches {
 set tolerance 1e-3
 
 # ---- decks -------------------------------------------------------------------
-# KLU for the transient; ngspice 45's KLU ends an op from .nodeset with 'doAnalyses: out of
-# memory', so the second pass keeps Sparse 1.3
-proc deck_head {title range solver} {
+# rshunt as in signoff/iref.toml: without it ngspice 45's KLU ends the op from .nodeset with
+# 'doAnalyses: out of memory'
+proc deck_head {title range} {
     return [join [list "* $title" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".param range_hi=$range" \
-        ".options $solver method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
+        ".options klu rshunt=1e12 method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
         ".include [file join $::root $::circuit]"] \n]
 }
 
 # the transient start: rails, EN and RANGE as in the main bench, then 100 us to settle
 proc deck_start {range} {
-    return "[deck_head {transient start} $range klu]
+    return "[deck_head {transient start} $range]
 .control
 set filetype=ascii
 tran 20n 110u 109u 50n
@@ -80,7 +80,7 @@ quit
 
 proc deck_ac {range table} {
     set probes [join [lmap n $::probes { string cat "v($n)" }]]
-    return "[deck_head {AC about the transient's end} $range sparse]
+    return "[deck_head {AC about the transient's end} $range]
 .include nodeset.spi
 .control
 op

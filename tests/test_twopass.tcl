@@ -119,8 +119,10 @@ proc deck_options {deck} {
     foreach line [split $deck \n] { if {[string match ".options *" $line]} { return $line } }
     return ""
 }
-if {[string match ".options klu *" [deck_options [deck_start 1]]]} { pass deck_start_klu } else { miss deck_start_klu [deck_options [deck_start 1]] }
-if {[string match ".options sparse *" [deck_options [deck_ac 1 stb]]]} { pass deck_ac_sparse } else { miss deck_ac_sparse [deck_options [deck_ac 1 stb]] }
+foreach {name deck} [list deck_start [deck_start 1] deck_ac [deck_ac 1 stb]] {
+    set options [deck_options $deck]
+    if {[string match ".options klu rshunt=1e12 *" $options]} { pass ${name}_solver } else { miss ${name}_solver $options }
+}
 set here [pwd]
 set scratch [file join $root build tests twopass_init]
 file mkdir $scratch
