@@ -294,3 +294,19 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     'singular matrix: check node xdut.xmir.te_3' (the output mirror's range timer, a node between
     rhigh and cmim), and the runner refuses any log with that warning. Not fixed yet (no attempt
     recorded): whether the warning is harmless there was not checked. Listed in signoff/pending.
+
+## Run time of the sign-off
+
+41. **CI took 62 minutes (`.ci/run` on a clean clone, commit d966163; aim 30).** Cause, read from
+    ngspice's `rusage all` on a startup run at ss_2v7_m40c: this ngspice defaults to Sparse 1.3, and
+    48 s of the run's 66 s went to factoring the extracted core's 2249 equations. Attempt 1: a
+    larger time-step limit (200 ns against 50 ns) and a shorter tail: 52 s and 42 s, figures
+    unchanged. Attempt 2: `.options klu`: 13 s, settle 7.93 us against 7.98 us; but the compliance
+    bench hung at -40 C after KLU called node xdut.xloop.xmir.cr_1 singular (Sparse runs that
+    temperature in 93 s), and three of about 200 runs of `signoff run` stopped with 'timestep too
+    small' at a Q2 unit (startup at ss_2v7_m40c, 3.6 V, sample 1; sequence at tt_3v3_27c on the
+    1 us ramps; raildip at ff_3v6_125c in the high range). Fix: KLU with rshunt = 1 Tohm at every
+    node (signoff/iref.toml, benches/twopass.tcl, benches/op.tcl); all four of those runs then
+    complete (compliance's first temperature in 27 s, within 0.02% of Sparse's currents). Also
+    found: benches/twopass.tcl wrote its .spiceinit with 'set' and 'num_threads=1' on two lines, so
+    its runs took ngspice's default of two threads; it now writes one line, with a test.
