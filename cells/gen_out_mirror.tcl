@@ -73,7 +73,7 @@ text -1200 -1000 0.4 "* --------------------------------------------------------
 set pins 0
 set y -800
 foreach {kind name} {
-    iopin VDDIO iopin VSS ipin IREF ipin ICAS ipin EN ipin ENB ipin RNG ipin RNGB
+    iopin VDDIO iopin VSS ipin IREF ipin ICAS ipin EN ipin ENB ipin RNG ipin RNGB ipin RST
     iopin NG iopin NCAS iopin IOUT0 iopin IOUT1 iopin IOUT2 iopin IOUT3
 } {
     pin $kind $y $name
@@ -135,8 +135,8 @@ wire Cw_ncs 1000 -450 ncs 5f
 # Filter bypass
 
 text 1200 -900 0.25 "Filter bypass"
-text 1200 -870 0.15 "bp = EN.edb + RNG.rdb + RNGB.rdt. ed lags EN through 5.4 MOhm of rhigh into 4.2 pF and is held empty while EN is low or while NG is"
-text 1200 -850 0.15 "below its run level (MRUN off, idle high), so the bypass lasts from power-up until about 20 us after the reference runs (14 us ff 125 C, 33 us ss -40 C)."
+text 1200 -870 0.15 "bp = EN.edb + RNG.rdb + RNGB.rdt. ed lags EN through 5.4 MOhm of rhigh into 4.2 pF and is held empty while EN is low, while NG is"
+text 1200 -850 0.15 "below its run level (MRUN off, idle high) or while the start-up's rail monitor is asserted (RST high), so the bypass lasts from power-up until about 20 us after the reference runs (14 us ff 125 C, 33 us ss -40 C)."
 text 1200 -830 0.15 "rd lags RNG the same way, so every range edge opens a 6 to 19 us bypass. rhigh's negative TC stretches both where the start-up is slowest."
 mos nmos MRUN 1200 -750 idle NG VSS VSS 2u 2u
 text 1240 -700 0.15 "copy of MN0 at a 0.36 ratio, about 0.7 uA"
@@ -149,6 +149,8 @@ mos nmos MTE1 2000 -750 ed ENB VSS VSS 1u 0.45u
 mos nmos MTE2 2150 -750 ed idle VSS VSS 1u 0.45u
 string_of rhigh TR 2300 -750 RNG rd 4 400e-6
 mim CTR 2550 -750 rd VSS 53e-6
+mos nmos MTE3 2700 -750 ed RST VSS VSS 1u 0.45u
+text 2660 -690 0.15 "In a dip to 1.5 V the reference keeps NG above its run level, so idle stays low. RST empties ed instead, and NGF follows NG through the bypass as the rail returns."
 text 1200 -620 0.15 "Slow-input inverters: long channels bound the crossing current while ed and rd ramp; MIEP/MIEN trip near 0.6 VDDIO."
 mos pmos MIEP 1200 -550 VDDIO ed edb VDDIO 1u 1u
 mos nmos MIEN 1200 -400 edb ed VSS VSS 0.3u 8u

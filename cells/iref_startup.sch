@@ -14,6 +14,7 @@ C {iopin.sym} -560 -370 0 0 {name=p4 lab=MD_G}
 C {iopin.sym} -560 -340 0 0 {name=p5 lab=PG}
 C {ipin.sym} -560 -310 0 0 {name=p6 lab=EN}
 C {ipin.sym} -560 -280 0 0 {name=p7 lab=ENB}
+C {opin.sym} -560 -250 0 0 {name=p8 lab=RST}
 T {sense: one core unit into Q3A..Q3H,
 V3 = VBE at I / 16 per npn} -380 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -360 -300 0 0 {name=MS3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -183,7 +184,8 @@ C {lab_pin.sym} 360 100 0 0 {name=l120 lab=VSS}
 T {Q3A..Q3H: eight instances, never Nx, so each draws its own area mismatch;
 selft=0, since the thermal node stalls the solver at zero current} -380 0 0 0 0.2 0.2 {}
 T {rail monitor: RST high while VDDIO is below two VSG and a VGS,
-about 2.2 V at ss and -40 C; weak stacks, about 0.1 uA each} -380 200 0 0 0.2 0.2 {}
+about 2.2 V at ss and -40 C; weak stacks, about 0.1 uA each.
+RST also empties the output mirror's bypass timer} -380 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -360 300 0 0 {name=MP1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -340 270 0 0 {name=l121 lab=VDDIO}
 C {lab_pin.sym} -380 300 0 0 {name=l122 lab=N1}

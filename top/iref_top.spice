@@ -22,14 +22,15 @@ Xls VDDIO VDD VSS EN RANGE en_hv enb_hv rng_hv rngb_hv iref_ctrl_ls
 Xcore VDDIO VSS va vb pg MD_G ota_tail iref icas pg iref_ptat_core
 Xctat va vb VSS iref_ctat_pair
 Xota VDDIO VSS va vb OTA_OUT ota_tail iref_ota
-Xsu VDDIO VSS va MD_G pg en_hv enb_hv iref_startup
+Xsu VDDIO VSS va MD_G pg en_hv enb_hv rst iref_startup
 * low-voltage cascode output mirror, four outputs, range units switched at their cascode gates,
-* every bottom gate on a filtered line that the mirror bypasses at start and on range edges
-Xmir VDDIO VSS iref icas en_hv enb_hv rng_hv rngb_hv ng ncas IOUT0 IOUT1 IOUT2 IOUT3 iref_out_mirror
+* every bottom gate on a filtered line that the mirror bypasses at start, on range edges and
+* while the start-up's rail monitor (rst) is asserted
+Xmir VDDIO VSS iref icas en_hv enb_hv rng_hv rngb_hv rst ng ncas IOUT0 IOUT1 IOUT2 IOUT3 iref_out_mirror
 * Estimated wire loads of the nets between blocks (about 0.2 fF per um of route; they go when
 * the level is drawn). pg runs to every PMOS copy (about 100 um); va and vb join the core, the CTAT
 * pair, the OTA and the start-up sense (about 80 um); ota_out and md_g join the OTA, the driver and the
-* start-up (about 40 um each side); iref and icas cross to the output mirror (about 100 um);
+* start-up (about 40 um each side); iref, icas and rst cross to the output mirror (about 100 um);
 * ng and ncas run along the twenty output units (about 150 um); the control lines about 150 um;
 * each output runs to the edge of the block (about 250 um).
 Cw_pg pg VSS 20f
@@ -40,6 +41,7 @@ Cw_mdg MD_G VSS 8f
 Cw_tail ota_tail VSS 6f
 Cw_iref iref VSS 20f
 Cw_icas icas VSS 20f
+Cw_rst rst VSS 20f
 Cw_ng ng VSS 30f
 Cw_ncas ncas VSS 30f
 Cw_en en_hv VSS 30f
