@@ -170,9 +170,11 @@ and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed
      - The rail lost for 10 us came back 19.1 us after it passed 2.7 V again at ss; the 10 ns
        return edge stopped ngspice.
      - margin, and benches that stop
-     - Fixed with R1; the rail monitor re-arms the kick; benches draw fast edges in 1 ns segments.
-     - ``raildip`` at every corner, both ranges (dip15_back, dip0_back, dip15_peak). Open: at
-       tt the 1.5 V dip takes 26.5 us, and at ff the runs stop at the rail's return (signoff/pending).
+     - Fixed with R1. The rail monitor re-arms the kick and closes the output mirror's filter
+       bypass, since a dip to 1.5 V that the reference rides out would otherwise leave NGF to
+       recover through the filter (26.5 us at tt). Benches draw fast edges in 1 ns segments, and
+       the rail-dip bench holds a breakpoint grid over each return and the 200 ns after it.
+     - ``raildip`` at every corner, both ranges (dip15_back, dip0_back, dip15_peak).
 
 4. Review of the changed plan
 -----------------------------

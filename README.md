@@ -47,12 +47,14 @@ The pins of `iref_top` (top/iref_top.spice) are listed below in port order.
 ## 3. Results
 
 Every figure below comes from CI's `.ci/run` on a clean clone of this project on 2026-12-25
-(`signoff run signoff/iref.toml`, each row at its own corners, crossings and samples). The core
-(iref_ptat_core, iref_ota, iref_ctat_pair) is simulated as its extracted layout, and the output
-mirror, the start-up and the control as schematics; signoff's own wording calls such rows "on the
-schematic" because part of the circuit is. The rows without "(project)" in signoff/iref.toml are the
-specification's; the others are the project's own. Rows not met stand in signoff/pending, which CI
-prints, and `signoff run` ends SIGNOFF OPEN while they do.
+(`signoff run signoff/iref.toml`, each row at its own corners, crossings and samples), except the
+three rail-dip rows, which come from `signoff sim signoff/iref.toml raildip` at each corner after
+the fixes of doc/failures.md, items 38 and 39. The core (iref_ptat_core, iref_ota, iref_ctat_pair)
+is simulated as its extracted layout, and the output mirror, the start-up and the control as
+schematics; signoff's own wording calls such rows "on the schematic" because part of the circuit is.
+The rows without "(project)" in signoff/iref.toml are the specification's; the others are the
+project's own. Rows not met stand in signoff/pending, which CI prints, and `signoff run` ends
+SIGNOFF OPEN while they do.
 
 | row | figure (worst, limit, spread over corners, runs or samples) | state |
 |---|---|---|
@@ -83,9 +85,9 @@ prints, and `signoff run` ends SIGNOFF OPEN while they do.
 | dr2_release_margin | 3.089153 (at least 1) at ss_2v7_m40c; 3 values from 3.0892 to 4.6926 | met |
 | dr2_release_margin_mismatch | 2.143586 (at least 1) at ss_2v7_m40c sample 7; 10 values from 2.1436 to 3.4904 | met |
 | dr2_release_below_op | 17.30733 % (at least 0) at ss_2v7_m40c; 3 values from 17.307 to 50.762 | met |
-| dip15_back | 26.5 us (tt, low range), 24.6 us (tt, high), 3.2 us (ss), at most 20 us; unmeasured at ff, where the runs stop | missed at tt (pending) |
-| dip0_back | 5.7 us (tt), 7.3 us (ss), at most 20 us; unmeasured at ff | open (pending) |
-| dip15_peak | 1.001 (tt and ss), at most 2; unmeasured at ff | open (pending) |
+| dip15_back | 2.715 us (at most 20) at tt_3v3_27c range_hi=0; 6 values from 0 to 2.715 | met |
+| dip0_back | 7.274 us (at most 20) at ss_2v7_m40c range_hi=0; 6 values from 3.236 to 7.274 | met |
+| dip15_peak | 1.0052 (at most 2) at tt_3v3_27c range_hi=0; 6 values from 1.0001 to 1.0052 | met |
 | mismatch_mean | 2.21682 uA (at least 1.6, at most 2.4) at tt_3v3_27c sample 11; 50 values from 1.8141 to 2.2168 | met |
 | seq_vdd_loss_off | 0.24 to 6.67 nA in five runs, at most 10 nA; unmeasured at ff on the 100 us ramps, where the run stops | open (pending) |
 | seq_vdd_late_off | 0.06 to 1.64 nA in five runs, at most 10 nA; unmeasured at ff on the 100 us ramps | open (pending) |
