@@ -32,9 +32,11 @@ Vrail vrail_src 0 pwl(0 0 5u 0 6u {vdd}
 + 95018n {0.8 * vdd} 95019n {0.9 * vdd} 95020n {vdd}
 + 95040n {vdd} 95070n {vdd} 95100n {vdd} 95150n {vdd} 95200n {vdd} 95300n {vdd} 95500n {vdd} 96000n {vdd})
 
-* Breakpoint grid on each return: every 0.25 ns over the edge, then every 2 ns for 200 ns. The
-* 1 ns segments alone still stop at ff_3v6_125c, inside the 1.5 V return and 100 ns after the 0 V
-* return (doc/failures.md, 39). The grid sources drive nothing; only their corners count.
+* Breakpoint grid on each return, every 0.25 ns over the edge and every 2 ns for 200 ns after it.
+* With the 1 ns segments alone the runs at ff_3v6_125c still stop inside the 1.5 V return and
+* 100 ns after the 0 V return (doc/failures.md, 39). The grid sources drive nothing, and only their
+* corners count. Each pulse keeps a width, because ngspice sets no later corners for a pulse of
+* zero width.
 Vgrid1 grid1 0 pulse(0 1 45010n 0.25n 0.25n 0.25n 1n 10)
 Vgrid2 grid2 0 pulse(0 1 45020n 2n 2n 2n 8n 25)
 Vgrid3 grid3 0 pulse(0 1 95010n 0.25n 0.25n 0.25n 1n 10)
