@@ -281,21 +281,26 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     point from its own transient, are the next tries. Listed in signoff/pending.
 38. **Back within 1% 26.5 us after a dip to 1.5 V at tt_3v3_27c (raildip bench, project row
     dip15_back, limit 20 us; CI's `signoff run`).** Cause, read from the waveforms of a scratch copy
-    of the bench (low range): the reference does not stop in the dip. NG sags from 0.683 V to
-    0.597 V, which keeps MRUN on, so idle stays at 13 mV and the bypass timer ed stays charged at
-    2.27 V. The bypass therefore stays open and NGF falls only to 0.651 V through the filter.
-    After the return NG is back within 2 mV in 1 us, while NGF climbs back at the filter's pace:
-    every output at 1.29 uA 1 us after the return, 1.90 uA after 15 us and 1.98 uA after 25 us.
-    The start-up's rail monitor did see the dip (RST at 1.64 V from 1 us into it). At ss_2v7_m40c
-    the reference stops in the dip, so idle empties the timer (3.2 us), and at ff_3v6_125c the core
-    runs through the dip unchanged (VA 0.520 V) with RST low. Attempt 1 (kept): RST leaves the
-    start-up as a port and drives MTE3, a third pull-down on ed beside those of ENB and idle, so a
-    dip that asserts the rail monitor closes the bypass as a start does. NGF then follows NG down
-    in the dip and back after it, and the bypass opens again about 24 us after the return with no
-    step in the outputs. Back within 1% in 2.71 us (low) and 2.63 us (high) at tt_3v3_27c, 2.58 and
-    2.52 us at ss_2v7_m40c and 0 us at ff_3v6_125c; after the 0 V dip 5.76 and 3.83 us at tt, 7.27
-    and 5.21 us at ss and 4.72 and 3.24 us at ff; peak 1.005 times the value before the dip at most
-    (`signoff sim signoff/iref.toml raildip --corner CORNER`, with the grid of item 39).
+    of the bench (low range): the reference does not stop in the dip. NG sags from 0.683 V to 0.597
+    V, which keeps MRUN on, so idle stays at 13 mV and the bypass timer ed stays charged at 2.27 V.
+    The bypass therefore stays open and NGF falls only to 0.651 V through the filter. After the
+    return NG is back within 2 mV in 1 us, while NGF climbs back at the filter's pace: every output
+    at 1.29 uA 1 us after the return, 1.90 uA after 15 us and 1.98 uA after 25 us. The start-up's
+    rail monitor did see the dip (RST at 1.64 V from 1 us into it). At ff_3v6_125c the core runs
+    through the dip unchanged (VA 0.520 V) with RST low. At ss_2v7_m40c the dip at 40 us still falls
+    inside the start-up's own bypass (ed at 1.52 V, bp high), which hid the fault there (3.2 us). A
+    scratch copy with both dips 30 us later, after the bypass has opened, takes 30.2 us at ss.
+    Attempt 1 (kept): RST leaves the start-up as a port and drives MTE3, a third pull-down on ed
+    beside those of ENB and idle, so a dip that asserts the rail monitor closes the bypass as a
+    start does. NGF then follows NG down in the dip and back after it, and the bypass opens again
+    about 24 us after the return with no step in the outputs. Back within 1% in 2.71 us (low) and
+    2.63 us (high) at tt_3v3_27c, 2.58 and 2.52 us at ss_2v7_m40c and 0 us at ff_3v6_125c; after the
+    0 V dip 5.76 and 3.83 us at tt, 7.27 and 5.21 us at ss and 4.72 and 3.24 us at ff; peak 1.005
+    times the value before the dip at most (`signoff sim signoff/iref.toml raildip --corner CORNER`,
+    with the grid of item 39), and 2.53 us at ss in the scratch copy with the later dips. At
+    tt_3v3_27c the main, startup, rangechange, enpulse and psr benches give the figures of the
+    design before the change within 0.001 us, 0.001% and 0.001 dB, and the sequence bench meets its
+    five rows there.
 39. **Rail-dip runs stopped at ff_3v6_125c (raildip bench, both ranges, CI's `signoff run`).**
     Cause, read from the waveforms of scratch copies that save every node: on each 10 ns return of
     the rail, the inner nodes of the weak long-channel stacks swing far outside the rails. On the
@@ -306,20 +311,18 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     of a gate up to 80 um long is drawn at once from an inner node that holds a few fF, which
     overstates such swings on a 10 ns edge. The nodes relax over the next 100 ns, and Newton fails
     there: at 95.118 us in the low range, between the bench's corners at 95.100 and 95.150 us (the
-    node named is VDDIO, where every displacement current returns), and at 45.0165 us inside the
-    1.5 V return in the high range (named at a Q2 unit). The edge is part of the row, so the
-    bench's step was changed rather than the circuit. Attempt 1: both returns drawn in 0.25 ns
-    segments; the high range then ran through, and the low range still stopped at 95.118 us.
-    Attempt 2: 1 ns segments
-    with corners every 2 ns for 200 ns after each return; the low range ran through, and the high
-    range stopped at 45.0165 us. Runs of attempts 1 and 2: scratch copies of the bench's
-    ff_3v6_125c decks before item 38's fix. Attempt 3 (kept): both, drawn as four grid sources
-    that drive nothing (0.25 ns over each return, 2 ns for the 200 ns after it). A first grid of
-    PULSE sources with zero width stopped at 45.0165 us again in both ranges, because ngspice 45
-    sets only the first corner of such a pulse; the grid pulses have a width of one spacing. Both
-    ranges then run through at ff_3v6_125c, the run holds about 6% more time points, and the
-    tt_3v3_27c figures move by less than 0.01 us (`signoff sim signoff/iref.toml raildip --corner
-    ff_3v6_125c`).
+    node named is VDDIO, where every displacement current returns), and at 45.0165 us inside the 1.5
+    V return in the high range (named at a Q2 unit). The edge is part of the row, so the bench's
+    step was changed rather than the circuit. Attempt 1: both returns drawn in 0.25 ns segments; the
+    high range then ran through, and the low range still stopped at 95.118 us. Attempt 2: 1 ns
+    segments with corners every 2 ns for 200 ns after each return; the low range ran through, and
+    the high range stopped at 45.0165 us. Runs of attempts 1 and 2: scratch copies of the bench's
+    ff_3v6_125c decks before item 38's fix. Attempt 3 (kept): both, drawn as four grid sources that
+    drive nothing (0.25 ns over each return, 2 ns for the 200 ns after it). A first grid of PULSE
+    sources with zero width stopped at 45.0165 us again in both ranges, because ngspice 45 sets only
+    the first corner of such a pulse; the grid pulses have a width of one spacing. Both ranges then
+    run through at ff_3v6_125c, the run holds about 6% more time points, and the tt_3v3_27c figures
+    move by less than 0.01 us (`signoff sim signoff/iref.toml raildip --corner ff_3v6_125c`).
 40. **stb unmeasured at the crossing ff, 125 C, 3.6 V with wcs passives (`make crossings`,
     doc/crossings.md).** Cause, read from the log: the start pass of benches/twopass.tcl warns
     'singular matrix: check node xdut.xmir.te_3' (the output mirror's range timer, a node between
