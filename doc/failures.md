@@ -300,7 +300,9 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     with the grid of item 39), and 2.53 us at ss in the scratch copy with the later dips. At
     tt_3v3_27c the main, startup, rangechange, enpulse and psr benches give the figures of the
     design before the change within 0.001 us, 0.001% and 0.001 dB, and the sequence bench meets its
-    five rows there.
+    five rows there. The bench's dips then moved to 70 and 120 us, after the bypass has opened at
+    every corner, so the row exercises this path at ss too: 2.50 us (low) and 2.44 us (high) at
+    ss_2v7_m40c (`signoff sim signoff/iref.toml raildip --corner ss_2v7_m40c`, KLU of item 41).
 39. **Rail-dip runs stopped at ff_3v6_125c (raildip bench, both ranges, CI's `signoff run`).**
     Cause, read from the waveforms of scratch copies that save every node: on each 10 ns return of
     the rail, the inner nodes of the weak long-channel stacks swing far outside the rails. On the
