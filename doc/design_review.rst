@@ -141,7 +141,8 @@ and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed
      - stretch row missed
      - Every output's bottom gate sits on NGF, filtered from NG by two rppd and cmim sections
        (about 520 kOhm and 2.4 pF each); NCAS is decoupled; PG is untouched. The filter is
-       bypassed while the core starts (about 20 us) and for 6 to 19 us after each RANGE edge.
+       bypassed while the core starts (about 20 us), for 6 to 19 us after each RANGE edge and
+       for about 24 us after a rail dip that the rail monitor sees (R7).
      - ``psr`` at every corner (psr_low, psr_high, stretch): 44.4 to 52.8 dB.
    * - R4
      - A core stalled in the resistor-only region (VA = VB = 0.506 V, 0.849 uA) passed the benches'
