@@ -1,10 +1,6 @@
 * ----------------------------------------------------------------------------
-* enpulse.sp  EN pulsed low while running
+* enpulse.sp  EN pulsed low for 1 us while running
 * ----------------------------------------------------------------------------
-* EN pulsed low for 1 us while the IP runs
-* ------------------------------------------------------------------
-* enpulse.sp  EN low for 1 us while running
-* ------------------------------------------------------------------
 .include ../top/iref_top.spice
 .include fixture.spice
 .param range_hi=0

@@ -1,10 +1,6 @@
 * ----------------------------------------------------------------------------
-* rangechange.sp  RANGE switched while running
+* rangechange.sp  RANGE switched both ways while running
 * ----------------------------------------------------------------------------
-* RANGE switched low to high and back while the IP runs
-* ------------------------------------------------------------------
-* rangechange.sp  RANGE edges while running, both directions
-* ------------------------------------------------------------------
 .include ../top/iref_top.spice
 .include fixture.spice
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top

@@ -2,9 +2,6 @@
 # ----------------------------------------------------------------------------
 # gen_out_mirror.tcl  types out the output mirror schematic
 # ----------------------------------------------------------------------------
-# ------------------------------------------------------------------
-# gen_out_mirror.tcl  types out cells/iref_out_mirror.sch
-# ------------------------------------------------------------------
 # Usage: tclsh cells/gen_out_mirror.tcl OUT.sch (make schematics)
 
 set out [lindex $argv 0]
