@@ -121,7 +121,9 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     With the new start-up (item 18) and the core as first drawn the run completed (1.60 nA and
     1.47 nA off; `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=100u`, on a
     build of the core from before its VA and VB shields, item 28). On the current core, in CI's
-    `signoff run`, it stops again at 662 us at a Q2 unit. Still open, listed in signoff/pending.
+    `signoff run`, it stopped again at 662 us at a Q2 unit. Fix: KLU with rshunt (item 41); every
+    ramp then runs through at the three corners, off at most 6.67 nA (`.ci/run` on a clean clone of
+    7430df4, which also ran the sequence bench at ss_2v7_m40c in under 4 minutes, against 15).
 
 ## Control (iref_ctrl_ls)
 
@@ -276,9 +278,10 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
 37. **Line sweep stopped at 3.5 V at ss_2v7_m40c (line and line_held benches, high range, CI's
     `signoff run`).** Cause, read from the log: the high-range DC sweep from 3.6 V steps to 3.55 V
     and stops with 'timestep too small' at a Q2 unit of the extracted core at 3.5 V; the low-range
-    sweep and the other corners complete, and the outputs held at 1.5 V complete at ss too. Not
-    fixed yet (no attempt recorded): a smaller rail step near the top of the sweep, or each rail
-    point from its own transient, are the next tries. Listed in signoff/pending.
+    sweep and the other corners complete, and the outputs held at 1.5 V complete at ss too. Fix:
+    KLU with rshunt (item 41); both ranges then sweep the whole rail at ss_2v7_m40c, with the
+    outputs on their loads and held at 0.6 V and 1.5 V (line at most 0.0057%, `.ci/run` on a clean
+    clone of 7430df4).
 38. **Back within 1% 26.5 us after a dip to 1.5 V at tt_3v3_27c (raildip bench, project row
     dip15_back, limit 20 us; CI's `signoff run`).** Cause, read from the waveforms of a scratch copy
     of the bench (low range): the reference does not stop in the dip. NG sags from 0.683 V to 0.597
@@ -328,8 +331,9 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
 40. **stb unmeasured at the crossing ff, 125 C, 3.6 V with wcs passives (`make crossings`,
     doc/crossings.md).** Cause, read from the log: the start pass of benches/twopass.tcl warns
     'singular matrix: check node xdut.xmir.te_3' (the output mirror's range timer, a node between
-    rhigh and cmim), and the runner refuses any log with that warning. Not fixed yet (no attempt
-    recorded): whether the warning is harmless there was not checked. Listed in signoff/pending.
+    rhigh and cmim), and the runner refuses any log with that warning. Fix: rshunt of item 41,
+    which gives every such node a path to ground of 1 Tohm; the start pass then runs without the
+    warning, and phase margin is met there (doc/crossings.md, `make crossings` on KLU with rshunt).
 
 ## Run time of the sign-off
 
@@ -343,6 +347,7 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     small' at a Q2 unit (startup at ss_2v7_m40c, 3.6 V, sample 1; sequence at tt_3v3_27c on the
     1 us ramps; raildip at ff_3v6_125c in the high range). Fix: KLU with rshunt = 1 Tohm at every
     node (signoff/iref.toml, benches/twopass.tcl, benches/op.tcl); all four of those runs then
-    complete (compliance's first temperature in 27 s, within 0.02% of Sparse's currents). Also
+    complete (compliance's first temperature in 27 s, within 0.02% of Sparse's currents), and
+    `.ci/run` on a clean clone of 7430df4 took 16 minutes on a shared machine. Also
     found: benches/twopass.tcl wrote its .spiceinit with 'set' and 'num_threads=1' on two lines, so
     its runs took ngspice's default of two threads; it now writes one line, with a test.
