@@ -121,7 +121,12 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     With the new start-up (item 18) and the core as first drawn the run completed (1.60 nA and
     1.47 nA off; `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=100u`, on a
     build of the core from before its VA and VB shields, item 28). On the current core, in CI's
-    `signoff run`, it stopped again at 662 us at a Q2 unit. Fix: KLU with rshunt (item 41); every
+    `signoff run`, it stopped again at 662 us at a Q2 unit. Cause, from a scratch copy that saved
+    every node: at 662.45 us VDD (0.626 V) crosses the VDD-present detector's threshold, EN_HV rises
+    to 3.59 V within about 50 ns before the core has started, and with 100 ns steps ngspice cannot
+    follow Q2 through that edge. Under Sparse, a 10 ns step limit (8.9 minutes a run) and
+    breakpoint windows over the ramps and the detector's band (3 to 8 minutes a run) both carried
+    the runs through; neither was kept. Fix: KLU with rshunt (item 41); every
     ramp then runs through at the three corners, off at most 6.67 nA (`.ci/run` on a clean clone of
     7430df4, which also ran the sequence bench at ss_2v7_m40c in under 4 minutes, against 15).
 
@@ -278,7 +283,14 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
 37. **Line sweep stopped at 3.5 V at ss_2v7_m40c (line and line_held benches, high range, CI's
     `signoff run`).** Cause, read from the log: the high-range DC sweep from 3.6 V steps to 3.55 V
     and stops with 'timestep too small' at a Q2 unit of the extracted core at 3.5 V; the low-range
-    sweep and the other corners complete, and the outputs held at 1.5 V complete at ss too. Fix:
+    sweep and the other corners complete, and the outputs held at 1.5 V complete at ss too. Nothing
+    happens in the circuit there (scratch sweeps in 25 to 5 mV steps complete, and the current
+    changes by 0.0002% from 3.55 to 3.5 V): the kit's OSDI MOS models get no gmin, so a node held
+    only by off channels sees about 1 fS, and the loop has a second DC solution with the core off.
+    Under Sparse, 10 mV steps met a singular matrix at RCR, and a scratch 10 mV sweep with rshunt
+    fell onto the off solution (the bench's started check refuses such a table); a rail stepped in
+    a transient (5 us ramps, 45 us holds) agreed with the DC sweep within 1.1e-5% of the current
+    and was not kept. Fix:
     KLU with rshunt (item 41); both ranges then sweep the whole rail at ss_2v7_m40c, with the
     outputs on their loads and held at 0.6 V and 1.5 V (line at most 0.0057%, `.ci/run` on a clean
     clone of 7430df4).
@@ -331,7 +343,11 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
 40. **stb unmeasured at the crossing ff, 125 C, 3.6 V with wcs passives (`make crossings`,
     doc/crossings.md).** Cause, read from the log: the start pass of benches/twopass.tcl warns
     'singular matrix: check node xdut.xmir.te_3' (the output mirror's range timer, a node between
-    rhigh and cmim), and the runner refuses any log with that warning. Fix: rshunt of item 41,
+    rhigh and cmim), and the runner refuses any log with that warning. The node lies between two
+    rhigh segments and touches nothing else; a Newton guess at the all-zero operating point pushed
+    it to kilovolts, where the rhigh model's current no longer changes. Under Sparse, starting with
+    gmin stepping (`.options noopiter`) removed the warning (70.5 deg at the crossing) and was not
+    kept. Fix: rshunt of item 41,
     which gives every such node a path to ground of 1 Tohm; the start pass then runs without the
     warning, and phase margin is met there (doc/crossings.md, `make crossings` on KLU with rshunt).
 
@@ -347,7 +363,18 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     small' at a Q2 unit (startup at ss_2v7_m40c, 3.6 V, sample 1; sequence at tt_3v3_27c on the
     1 us ramps; raildip at ff_3v6_125c in the high range). Fix: KLU with rshunt = 1 Tohm at every
     node (signoff/iref.toml, benches/twopass.tcl, benches/op.tcl); all four of those runs then
-    complete (compliance's first temperature in 27 s, within 0.02% of Sparse's currents), and
+    complete (compliance's first temperature in 27 s, within 0.02% of Sparse's currents; the
+    shunts alone move the main bench's outputs by -0.014% in the low range and -0.028% in the
+    high range at tt_3v3_27c, scratch copies of its deck with and without rshunt), and
     `.ci/run` on a clean clone of 7430df4 took 16 minutes on a shared machine. Also
     found: benches/twopass.tcl wrote its .spiceinit with 'set' and 'num_threads=1' on two lines, so
     its runs took ngspice's default of two threads; it now writes one line, with a test.
+42. **Two of 300 Monte Carlo samples stopped at a Q2 unit in start-up (`make montecarlo` on KLU with
+    rshunt, commit 490f089).** Sample 20270197 of the mismatch bench at tt_3v3_27c stopped with
+    'timestep too small' at 12.0 us, and sample 20270037 of the startup bench at ss_2v7_m40c at
+    6.05 us, both at the first Q2 unit while the core comes up. Each run completes under Sparse, with
+    trtol 3 (about 10% slower) or with abstol 0.1 pA (about 8% slower), and the figures agree within
+    0.01% (dev0_pct 1.302149 in both; settle 8.1097 us against 8.1097 us under Sparse; scratch copies
+    of the two decks). rshunt 10 pS also carried the start-up, but moved its settle from 8.11 to
+    7.86 us, so it was not taken. Fix: abstol = 1e-13 with KLU and rshunt (signoff/iref.toml,
+    benches/twopass.tcl, benches/op.tcl).
