@@ -138,7 +138,7 @@ The table below lists what else was run and where its record is.
 | what | how | record |
 |---|---|---|
 | crossings: slow and cold at the high rail, fast and hot at the low rail, the passives against the transistors | `make crossings` (main, op, stb, startup, rangechange at each crossing, outside CI): 72 of 72 rows met | doc/crossings.md |
-| long Monte Carlo: 200 mismatch samples at tt, 100 start-ups at ss_2v7_m40c on the 1 us ramp, under another seed | `make montecarlo` (outside CI); every row met (match 3.04 to 3.55% at 3 sigma, settle at most 8.35 us). It ran on the core as built before its VA and VB shields (layout/iref_ptat_core.tcl, failure note 28), whose build was not redone before the run; the record stands until it is run again | doc/montecarlo.md |
+| long Monte Carlo: 200 mismatch samples at tt, 100 start-ups at ss_2v7_m40c on the 1 us ramp, under another seed | `make montecarlo` (outside CI, on the extracted core): every row met (match 3.11 to 3.55% at 3 sigma, settle at most 8.29 us over 100 start-ups) | doc/montecarlo.md |
 | planted faults: the OTA's inputs swapped (caught by main_low), three Q2 collectors left open in the core's layout (caught by lvs) | [[fault]] entries run by `signoff run` | tests/faults/ |
 | LU.b and wide-metal spacing, measured by the project | `make rules`, part of `make check` | meas/rules.tcl, with its tests |
 | design review findings DR1 to DR8, R1 to R7, C1 to C5 | the benches and rows named in the review table | doc/design_review.rst |
