@@ -50,7 +50,8 @@ symbols:
 	done
 
 # the project's own tests; each ends in 'N passed, N failed', and the total closes the target
-TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl
+TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl \
+         tests/test_model.tcl tests/test_model_tb.tcl
 test: netlist
 	@mkdir -p build/tests; rc=0; tp=0; tf=0; \
 	for t in $(TESTS); do \

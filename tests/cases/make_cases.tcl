@@ -749,3 +749,86 @@ write_raw twopass start_run.raw [run_raw 0.0 3.3 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6
 write_raw twopass start_kickon.raw [run_raw 3.3 0.0 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
 write_raw twopass start_stalled.raw [run_raw 0.0 3.3 0.506 0.526 {0.849e-6 0.849e-6 0.849e-6 0.849e-6}]
 write_raw twopass start_band.raw [run_raw 0.0 3.3 0.70 0.66 {2.6e-6 2.6e-6 2.6e-6 2.6e-6}]
+
+# ---------------------------------------------------------------------------------------
+# model/: inputs of tests/test_model.tcl (benches/model.tcl), as the model bench's decks and its
+# Icarus run write them. Every output of the circuit is 2.0 uA (low) and 10.0 uA (high).
+#   circuit_ok.txt       -40, 27 and 125 C, started, outputs at 0.9 to 1.3 V
+#   model_late.txt       IOUT2 at 125 C 2.03 uA (1.5%, the worst), IOUT0 at -40 C 1.99 uA (0.5%);
+#                        high range IOUT3 at 27 C 9.9 uA (1.0%)
+#   model_early.txt      the same errors in the other order: 1.5% at -40 C, 0.5% at 125 C;
+#                        high range 2.0% at -40 C (IOUT1 10.2 uA) and 0.5% at 125 C
+#   model_notemp.txt     no row at 125 C: fails
+#   model_garbled.txt    a field 'nan': fails
+#   circuit_stalled.txt  kick at 27 C in the high range -0.4 V: the core not started, fails
+#   mirror_low.txt, mirror_high.txt  gain 0.999 and ratio 5.002 at every temperature, for 2 uA in
+#   core.txt             I = 2 uA (1 + 2e-5 d - 5e-7 d^2), d = T - 27, at 3.3 V, and 1 - 0.6e-3 of
+#                        that at 2.7 V (line sensitivity +1e-3 /V)
+#   startup.txt          rail 0 to 3.3 V over 5 to 6 us, current up linearly from 7 to 8 us, down
+#                        at 40 us, up again from 46 to 47 us; rail down to 0 V over 75 to 105 us,
+#                        vrst following the rail from 90.5 us
+set temps {-40 27 125}
+proc circuit_rows {kick27h} {
+    set rows {}
+    foreach t $::temps v {1.3 1.2 1.1} {
+        set kh [expr {$t == 27 ? $kick27h : -3.3}]
+        lappend rows [concat $t [lrepeat 4 2.0e-6] [lrepeat 4 1.0e-5] [lrepeat 4 $v] [lrepeat 4 [expr {$v - 0.2}]] \
+            [list -3.3 $kh 0.04 0.04]]
+    }
+    return $rows
+}
+set circuit_names {temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h}
+write_table model circuit_ok.txt $circuit_names [circuit_rows -3.3]
+write_table model circuit_stalled.txt $circuit_names [circuit_rows -0.4]
+set model_names {temp il0 il1 il2 il3 ih0 ih1 ih2 ih3}
+write_table model model_late.txt $model_names {
+    {-40 1.99e-6 2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.0e-5}
+    {27 2.0e-6 2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 0.99e-5}
+    {125 2.0e-6 2.0e-6 2.03e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.0e-5}
+}
+write_table model model_early.txt $model_names {
+    {-40 2.03e-6 2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.02e-5 1.0e-5 1.0e-5}
+    {27 2.0e-6 2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.0e-5}
+    {125 2.0e-6 2.0e-6 1.99e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.005e-5}
+}
+write_table model model_notemp.txt $model_names {
+    {-40 2.0e-6 2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.0e-5}
+    {27 2.0e-6 2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.0e-5}
+}
+write_raw model model_garbled.txt "[header_line $model_names]\n[row_line {-40 2.0e-6 2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.0e-5}]\n 2.7000000000e+01  nan [row_line {2.0e-6 2.0e-6 2.0e-6 1.0e-5 1.0e-5 1.0e-5 1.0e-5}]\n"
+
+set mirror_temps {-40 0 27 80 125}
+set low {}
+set high {}
+foreach t $mirror_temps v {0.73 0.70 0.68 0.64 0.60} {
+    lappend low [concat $t [lrepeat 4 [expr {0.999 * 2e-6}]] [list $v 1.0]]
+    lappend high [concat $t [lrepeat 4 [expr {0.999 * 5.002 * 2e-6}]] [list $v 1.0]]
+}
+write_table model mirror_low.txt {temp il0 il1 il2 il3 viref vicas} $low
+write_table model mirror_high.txt {temp ih0 ih1 ih2 ih3 viref vicas} $high
+set rows {}
+foreach t $mirror_temps {
+    set d [expr {$t - 27.0}]
+    set i [expr {2e-6 * (1 + 2e-5 * $d - 5e-7 * $d * $d)}]
+    lappend rows [list $t $i [expr {$i * (1 - 0.6e-3)}] -3.3 -2.7 0.04 0.04]
+}
+write_table model core.txt {temp iref iref_alt kick_a kick_b sense_a sense_b} $rows
+
+set rows {}
+for {set k 0} {$k <= 1050} {incr k} {
+    set t [expr {$k * 0.1e-6}]
+    set us [expr {$k * 0.1}]
+    set rail [expr {$us < 5 ? 0.0 : $us < 6 ? 3.3 * ($us - 5) : $us < 75 ? 3.3 : 3.3 * (105 - $us) / 30.0}]
+    if {$us < 7 || ($us >= 40.1 && $us < 46)} {
+        set i 0.0
+    } elseif {$us < 8} {
+        set i [expr {2e-6 * ($us - 7)}]
+    } elseif {$us >= 46 && $us < 47} {
+        set i [expr {2e-6 * ($us - 46)}]
+    } else {
+        set i 2e-6
+    }
+    set rst [expr {$us >= 90.5 ? $rail : 0.0}]
+    lappend rows [list $t $rail $i $rst]
+}
+write_table model startup.txt {time vrail icopy vrst} $rows
