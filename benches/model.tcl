@@ -4,10 +4,8 @@
 #
 #   tclsh benches/model.tcl      (a signoff command bench, from the project root)
 #
-# The model's parameters come from block runs at the corner, never from the whole circuit that
-# it is compared with: the output mirror fed by ideal currents (op at each temperature), the core
-# with its start-up and the mirror's input as its load (a power-up transient at each temperature),
-# and one start-up run at the corner's own temperature for the delays and the rail monitor.
+# Every parameter of the model comes from a block run at the corner. The whole circuit is only
+# compared with the model, never fitted to it.
 
 source [file join [file dirname [file normalize [info script]]] twopass.tcl]
 

@@ -55,7 +55,9 @@ The first review read the plan before any circuit. Table 1 lists its findings.
      - Each output feeds a diode-connected PMOS from a fixed 2.0 V bench supply; every bench prints
        no figure when an output leaves 0.6 to 1.5 V.
      - The window check of meas/post.tcl and its tests; ``line_held`` with every output held at
-       0.6 V and at 1.5 V (line_held_low, line_held_high; unmeasured at ss with 0.6 V, pending).
+       0.6 V and at 1.5 V (line_held_low, line_held_high; unmeasured at ss with 0.6 V, pending);
+       ``model``, whose mirror run and whole-circuit runs put the outputs on the same loads and
+       apply the same window.
    * - DR5
      - VDD falling with EN high leaves the level shifter latched on; the outputs go on sinking.
      - outputs on with VDD absent

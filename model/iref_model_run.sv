@@ -5,19 +5,19 @@
 
 module iref_model_run;
 
-    parameter real I0      = 2.0e-6;
-    parameter real A1      = 0.0;
-    parameter real A2      = 0.0;
-    parameter real S       = 0.0;
-    parameter real G0      = 1.0;
-    parameter real G1      = 0.0;
-    parameter real G2      = 0.0;
-    parameter real R0      = 5.0;
-    parameter real R1      = 0.0;
-    parameter real R2      = 0.0;
-    parameter real T_RAIL  = 5.0e-6;
-    parameter real T_EN    = 5.0e-6;
-    parameter real V_MON   = 2.0;
+    parameter real I0      = 2.00678e-6;
+    parameter real A1      = 1.897e-5;
+    parameter real A2      = -5.673e-7;
+    parameter real S       = 2.33e-5;
+    parameter real G0      = 0.99986;
+    parameter real G1      = 6.45e-7;
+    parameter real G2      = -7.7e-10;
+    parameter real R0      = 4.99976;
+    parameter real R1      = -3.18e-7;
+    parameter real R2      = -1.39e-8;
+    parameter real T_RAIL  = 1.33e-6;
+    parameter real T_EN    = 1.45e-6;
+    parameter real V_MON   = 1.68;
     parameter real VDDIO_V = 3.3;
     parameter real VDD_V   = 1.2;
 

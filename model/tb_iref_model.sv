@@ -11,8 +11,10 @@ module tb_iref_model;
     localparam real S      = 1.0e-3;
     localparam real G0     = 0.999;
     localparam real G1     = 1.0e-6;
+    localparam real G2     = -2.0e-9;
     localparam real R0     = 5.002;
     localparam real R1     = -1.0e-6;
+    localparam real R2     = 1.0e-9;
     localparam real T_RAIL = 3.0e-6;
     localparam real T_EN   = 2.0e-6;
     localparam real V_MON  = 2.0;
@@ -25,7 +27,7 @@ module tb_iref_model;
     real  iout [0:3];
 
     iref_model #(
-        .I0(I0), .A1(A1), .A2(A2), .S(S), .G0(G0), .G1(G1), .R0(R0), .R1(R1),
+        .I0(I0), .A1(A1), .A2(A2), .S(S), .G0(G0), .G1(G1), .G2(G2), .R0(R0), .R1(R1), .R2(R2),
         .T_RAIL(T_RAIL), .T_EN(T_EN), .V_MON(V_MON)
     ) dut (
         .VDDIO(vddio), .VDD(vdd), .VSS(vss), .EN(en), .RANGE(range_hi),
@@ -60,7 +62,7 @@ module tb_iref_model;
         real d;
         d = temp - 27.0;
         return I0 * (1.0 + A1 * d + A2 * d * d) * (1.0 + S * (rail - 3.3))
-               * G0 * (1.0 + G1 * d) * (high ? R0 * (1.0 + R1 * d) : 1.0);
+               * G0 * (1.0 + G1 * d + G2 * d * d) * (high ? R0 * (1.0 + R1 * d + R2 * d * d) : 1.0);
     endfunction
 
     // rail in 100 mV steps of 10 ns

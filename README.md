@@ -77,8 +77,8 @@ SIGNOFF OPEN while they do.
 | settle | 7.975724 us (at most 20) at ss_2v7_m40c range_hi=0 tramp=1u; 12 values from 0 to 7.9757 | met |
 | phase_margin | 63.74883 deg (at least 55) at ss_2v7_m40c; 3 values from 63.749 to 67.88 | met |
 | quiescent | 13.13666 uA (at most 30) at tt_3v3_27c | met |
-| model_low | not built yet | open (pending) |
-| model_high | not built yet | open (pending) |
+| model_low | 0.04188 % (at most 1) at tt_3v3_27c; 3 values from 0.027514 to 0.04188 (`signoff sim signoff/iref.toml model` at each corner) | met |
+| model_high | 0.024867 % (at most 1) at ss_2v7_m40c; 3 values from 0.0062176 to 0.024867 (as model_low) | met |
 | settle_ss_mismatch | 8.34869 us (at most 20) at ss_2v7_m40c range_hi=0 tramp=1u vdd=2.7 sample 4; 80 values from 0 to 8.3487 | met |
 | settle_ss_3v6 | 7.56176 us (at most 20) at ss_2v7_m40c range_hi=0 tramp=1u vdd=3.6; 4 values from 0 to 7.5618 | met |
 | settle_ff_2v7 | 5.407944 us (at most 20) at ff_3v6_125c range_hi=0 tramp=1u vdd=2.7; 4 values from 0 to 5.4079 | met |
@@ -139,7 +139,7 @@ The table below lists what else was run and where its record is.
 |---|---|---|
 | crossings: slow and cold at the high rail, fast and hot at the low rail, the passives against the transistors | `make crossings` (main, op, stb, startup, rangechange at each crossing, outside CI): 72 of 72 rows met | doc/crossings.md |
 | long Monte Carlo: 200 mismatch samples at tt, 100 start-ups at ss_2v7_m40c on the 1 us ramp, under another seed | `make montecarlo` (outside CI); every row met (match 3.04 to 3.55% at 3 sigma, settle at most 8.35 us). It ran on the core as built before its VA and VB shields (layout/iref_ptat_core.tcl, failure note 28), whose build was not redone before the run; the record stands until it is run again | doc/montecarlo.md |
-| planted faults: the OTA's inputs swapped (caught by main_low), three Q2 collectors left open in the core's layout (caught by lvs) | [[fault]] entries run by `signoff run` | tests/faults/ |
+| planted faults: the OTA's inputs swapped (caught by main_low), three Q2 collectors left open in the core's layout (caught by lvs), a diode-connected clamp on the output mirror's input (caught by model_low) | [[fault]] entries run by `signoff run` | tests/faults/ |
 | LU.b and wide-metal spacing, measured by the project | `make rules`, part of `make check` | meas/rules.tcl, with its tests |
 | design review findings DR1 to DR8, R1 to R7, C1 to C5 | the benches and rows named in the review table | doc/design_review.rst |
 | design failures, cause and fix | | doc/failures.md |
@@ -147,8 +147,8 @@ The table below lists what else was run and where its record is.
 ## 5. Use
 
 Tools this project needs, all on the machine: the sign-off command `signoff`, ngspice 45, xschem,
-Magic, KLayout (for `make pictures` only), tclsh with tcllib, and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`.
+Magic, KLayout (for `make pictures` only), tclsh with tcllib, Icarus Verilog 13 (the model), and the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
     make             # netlists from xschem, then the whole circuit at typical (main bench)
     make layout      # the drawn core: Magic scripts in layout/ to build/layout/BLOCK.gds
@@ -171,8 +171,9 @@ The folders of the project are listed below.
 |---|---|
 | cells/ | the six leaf cells, one xschem schematic and symbol each; iref_ctat_pair.sch and iref_out_mirror.sch are typed out by gen_ctat_pair.tcl and gen_out_mirror.tcl (`make schematics`) |
 | top/iref_top.spice | the hand-written top level: iref_loop (blocks and wire loads) and iref_top |
-| benches/ | the benches: plain ngspice decks, the two-pass runner twopass.tcl (stb, psr, line, line_held) and op.tcl, fixture.spice (source impedances and loads) |
+| benches/ | the benches: plain ngspice decks, the two-pass runner twopass.tcl (stb, psr, line, line_held), op.tcl, the model bench model.tcl, fixture.spice (source impedances and loads) |
 | meas/ | the measurement (Tcl) that turns each run into figures, and the rule measurement; see meas/README.md |
+| model/ | the real-number SystemVerilog model of iref_top, its testbench and the harness of the model bench; see model/README.md |
 | layout/ | Magic scripts of the drawn core, their make rules (layout.mk), the GDS finishing step and the picture generator |
 | sweeps/ | the crossings and long Monte Carlo runs (record.tcl, crossings.toml) |
 | tests/ | the project's own tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |

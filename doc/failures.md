@@ -378,3 +378,19 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     of the two decks). rshunt 10 pS also carried the start-up, but moved its settle from 8.11 to
     7.86 us, so it was not taken. Fix: abstol = 1e-13 with KLU and rshunt (signoff/iref.toml,
     benches/twopass.tcl, benches/op.tcl).
+
+## Model bench
+
+43. **The core's block run refused for 'singular matrix: check node q.xsu.xq3h.qnpn13g2#collector'
+    (benches/model.tcl at tt_3v3_27c, first cut, on the header and netlist of a signoff run).**
+    Cause, read from the log: the warning came at the initial transient solution of the third
+    temperature, with the rail at 0 V and IREF and ICAS held at the mirror's input voltages
+    (0.68 V and 1.00 V) by fixed sources, so the reference copies' drains sat above a dead rail.
+    Attempt 1 (kept): the two load sources scaled with the rail below 3.3 V; the warning stayed.
+    Fix: each power-up transient starts with uic from all nodes at 0 V, the state of a dead rail,
+    so the operating point that found the node singular is not solved. The core current at 27 C
+    is 2.00682 uA before and after, and the run takes 12 s for five temperatures.
+44. **No rail-monitor threshold at ff_3v6_125c (`signoff sim signoff/iref.toml model --corner
+    ff_3v6_125c`: 'first_rise: never rises through 0').** Cause: the start-up run let the rail fall
+    only to 1.0 V, and at 125 C the core still ran at 1.2 V while RST had risen to 66 mV at 1.04 V.
+    Fix: the rail falls to 0 V over 30 us; the monitor asserts at 0.88 V at ff, 1.68 V at tt.
