@@ -98,12 +98,13 @@ is missing or garbled, the core has not started, or an output leaves 0.6 to 1.5 
 | err_low_pct | largest 100 \|I_model - I_circuit\| / I_circuit over the five temperatures and four outputs, low range |
 | err_high_pct | the same in the high range |
 
-The figures at each corner are listed below, with the bench's run time on one core.
+The figures at each corner are listed below, with the bench's run time on one core of a shared
+machine (`signoff sim signoff/iref.toml model --corner CORNER`, extraction included).
 
 | corner | err_low_pct | err_high_pct | run time |
 |---|---|---|---|
 | tt_3v3_27c | 0.0419 | 0.0062 | 87 s |
-| ss_2v7_m40c | 0.0324 | 0.0249 | 81 s |
+| ss_2v7_m40c | 0.0324 | 0.0249 | 81 s and 151 s in two runs |
 | ff_3v6_125c | 0.0275 | 0.0085 | 81 s |
 
 The planted fault tests/faults/mirror_clamp_on_input.patch adds a power-down clamp on the output
