@@ -10,7 +10,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 CELLS    := iref_ptat_core iref_ctat_pair iref_ota iref_startup iref_out_mirror iref_ctrl_ls
 BLOCK_CONFIGS := $(wildcard signoff/iref_*.toml)
-BENCHES  := main op drift line line_held compliance ratio mismatch startup stb quiescent psr sequence loopopen raildip rangechange enpulse
+BENCHES  := main op drift line line_held compliance ratio mismatch startup stb quiescent psr sequence loopopen raildip rangechange enpulse model
 CORNER   ?= tt_3v3_27c
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
@@ -50,7 +50,8 @@ symbols:
 	done
 
 # the project's own tests; each ends in 'N passed, N failed', and the total closes the target
-TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl
+TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl \
+         tests/test_model.tcl tests/test_model_tb.tcl
 test: netlist
 	@mkdir -p build/tests; rc=0; tp=0; tf=0; \
 	for t in $(TESTS); do \
