@@ -366,7 +366,11 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     complete (compliance's first temperature in 27 s, within 0.02% of Sparse's currents; the
     shunts alone move the main bench's outputs by -0.014% in the low range and -0.028% in the
     high range at tt_3v3_27c, scratch copies of its deck with and without rshunt), and
-    `.ci/run` on a clean clone of 7430df4 took 16 minutes on a shared machine. Also
+    `.ci/run` on a clean clone of 7430df4 took 16 minutes on a shared machine. The raildip bench
+    then dropped its 10 ns step limit for the 50 ns of the other benches, its corners and grid
+    kept: 1.1 minutes a run at ff_3v6_125c, figures within 0.09 us of the 10 ns runs (dip0_back 4.71
+    against 4.72 us at ff, dip15_back 2.50 against 2.50 us at ss; `signoff sim signoff/iref.toml
+    raildip --corner CORNER`). Also
     found: benches/twopass.tcl wrote its .spiceinit with 'set' and 'num_threads=1' on two lines, so
     its runs took ngspice's default of two threads; it now writes one line, with a test.
 42. **Two of 300 Monte Carlo samples stopped at a Q2 unit in start-up (`make montecarlo` on KLU with
