@@ -381,7 +381,13 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     0.01% (dev0_pct 1.302149 in both; settle 8.1097 us against 8.1097 us under Sparse; scratch copies
     of the two decks). rshunt 10 pS also carried the start-up, but moved its settle from 8.11 to
     7.86 us, so it was not taken. Fix: abstol = 1e-13 with KLU and rshunt (signoff/iref.toml,
-    benches/twopass.tcl, benches/op.tcl).
+    benches/twopass.tcl, benches/op.tcl). CI's next run (`.ci/run` on a clean clone of 42f9efe)
+    then stopped the sequence bench at tt_3v3_27c on the 100 us ramps at 765.0 us, EN's falling
+    edge, again at the first Q2 unit, and the run fails the same way under Sparse, with gmin 0.1 pS
+    or with abstol 0.01 pA. It completes with trtol 3 or with chgtol below the default 10 fC, which
+    lets the step control see the small charges of a core that stops (0.37 nA and 0.079 nA off,
+    1 fC; scratch copies of the deck). Fix: chgtol = 1e-15 (1 fC) with the options above; main at
+    tt takes about 18% longer, and the two samples above still complete.
 
 ## Model bench
 
