@@ -166,6 +166,21 @@ proc check_rows {tab where kicks senses {vouts {}} {win {0.6 1.5}}} {
     }
 }
 
+# main's band: every output of every row, il* in the low range's, ih* in the high range's
+proc check_band {tab where} {
+    set temps [iref_meas::col $tab temp $where]
+    foreach {prefix range} {il low ih high} {
+        lassign [dict get $iref_meas::band $range] lo hi
+        foreach k {0 1 2 3} {
+            foreach t $temps i [iref_meas::col $tab $prefix$k $where] {
+                if {$i < $lo || $i > $hi} {
+                    fail "$where: $prefix$k [iref_meas::g $i] A at [iref_meas::g $t] C lies outside main's band for the $range range"
+                }
+            }
+        }
+    }
+}
+
 # start-up table (time vrail icopy vrst) -> T_RAIL T_EN V_MON
 proc startup_params {tab vdd t_en t_fall tf_a tf_b te_a te_b} {
     foreach name {time vrail icopy vrst} { iref_meas::check_list startup:$name [iref_meas::col $tab $name startup] 2 }
@@ -432,6 +447,7 @@ proc model_main {} {
     run_ngspice circuit.sp circuit.log
     set circuit [iref_meas::read_table circuit.txt]
     check_rows $circuit circuit {kick_l kick_h} {sense_l sense_h} {vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3}
+    check_band $circuit circuit
 
     set lines {}
     lappend lines [format "i0_ua = %.6g" [expr {[dict get $params I0] * 1e6}]]

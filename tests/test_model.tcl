@@ -51,6 +51,13 @@ if {[catch {check_rows $circuit circuit $kicks $senses $vouts} msg]} { miss rows
 fails rows_stalled {check_rows [case circuit_stalled.txt] circuit $kicks $senses $vouts} "*not started at 27 C (kick_h -0.400 V)*"
 fails rows_window {check_rows $circuit circuit $kicks $senses $vouts {0.6 1.25}} "*window: vl0 1.300 V at -40 C*"
 
+# ---- main's band ----------------------------------------------------------------
+if {[catch {check_band $circuit circuit} msg]} { miss band_ok $msg } else { pass band_ok }
+set low_out [dict replace $circuit il2 [lreplace [dict get $circuit il2] 0 0 1.5e-6]]
+fails band_low {check_band $low_out circuit} "*il2 1.5e-06 A at -40 C*low range*"
+set high_out [dict replace $circuit ih0 [lreplace [dict get $circuit ih0] end end 12.5e-6]]
+fails band_high {check_band $high_out circuit} "*ih0 1.25e-05 A*high range*"
+
 # ---- parameters from the block runs --------------------------------------------------
 set mirror [mirror_params [case mirror_low.txt] [case mirror_high.txt] 2e-6 27]
 near mirror_gain {dict get $mirror G0} 0.999 1e-9
