@@ -4,6 +4,7 @@
 .include ../top/iref_top.spice
 .include fixture.spice
 .csparam vcore_c = {vcore}
+.csparam range_c = {range_hi * vcore}
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Xl0 out0 vload bench_load
 Xl1 out1 vload bench_load

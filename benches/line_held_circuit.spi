@@ -5,6 +5,7 @@
 .include ../top/iref_top.spice
 .include fixture.spice
 .csparam vcore_c = {vcore}
+.csparam range_c = {range_hi * vcore}
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Vhold vhold 0 {vhold}
 Xl0 out0 vhold bench_hold

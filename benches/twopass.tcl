@@ -7,7 +7,7 @@
 # ngspice's own transient operating point stops at Q1 at ss_2v7_m40c and on the extracted core,
 # so each case runs twice: a transient start of the circuit, then the same circuit with .nodeset
 # from the transient's end, whose operating point must agree with it within 1 mV at VA, VB, PG
-# and the OTA output before the AC runs or DC sweeps about it are judged.
+# and the OTA output before the AC runs or rail steps from it are judged.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas/iref_meas.tcl]
@@ -40,14 +40,14 @@ set benches {
         circuit benches/line_circuit.spi
         probes  {xdut.xloop.va xdut.xloop.vb xdut.xloop.pg xdut.ota_out}
         startup xdut.xloop.xsu
-        control benches/line_dc.ctl
+        control benches/line_rail.ctl
         cases   {{0 line_low} {1 line_high}}
     }
     line_held {
         circuit benches/line_held_circuit.spi
         probes  {xdut.xloop.va xdut.xloop.vb xdut.xloop.pg xdut.ota_out}
         startup xdut.xloop.xsu
-        control benches/line_dc.ctl
+        control benches/line_rail.ctl
         cases   {{0 line_low} {1 line_high}}
     }
 }
@@ -217,12 +217,12 @@ proc started_check {last va startup range table} {
     return [format "iout_%s_ua = %.5g" $table [expr {$mean * 1e6}]]
 }
 
-# ---- the line benches' two sweeps in one table, as meas/post.tcl reads it --------------
-# Each sweep: the scale (v-sweep) and i0..i3 v0..v3 kick sense dv; both over the same rail points.
+# ---- the line benches' two rail steps in one table, as meas/post.tcl reads it ----------
+# Each table: vdd, i0..i3 v0..v3 kick sense dv; both over the same rail points.
 proc join_line_tables {low high} {
     set names {}
     set columns {}
-    foreach {from to} {v-sweep vdd i0 il0 i1 il1 i2 il2 i3 il3} { lappend names $to; lappend columns [dict get $low $from] }
+    foreach {from to} {vdd vdd i0 il0 i1 il1 i2 il2 i3 il3} { lappend names $to; lappend columns [dict get $low $from] }
     foreach k {0 1 2 3} { lappend names ih$k; lappend columns [dict get $high i$k] }
     foreach k {0 1 2 3} { lappend names vl$k; lappend columns [dict get $low v$k] }
     foreach k {0 1 2 3} { lappend names vh$k; lappend columns [dict get $high v$k] }
@@ -230,10 +230,10 @@ proc join_line_tables {low high} {
         lappend names $name
         lappend columns [dict get [set $table] $from]
     }
-    set rails [dict get $high v-sweep]
-    if {[llength $rails] != [llength [lindex $columns 0]]} { fail "the two sweeps have [llength [lindex $columns 0]] and [llength $rails] points" }
+    set rails [dict get $high vdd]
+    if {[llength $rails] != [llength [lindex $columns 0]]} { fail "the two tables have [llength [lindex $columns 0]] and [llength $rails] points" }
     foreach a [lindex $columns 0] b $rails {
-        if {abs($a - $b) > 1e-9} { fail "the two sweeps differ at $a V and $b V" }
+        if {abs($a - $b) > 1e-9} { fail "the two tables differ at $a V and $b V" }
     }
     set text "[join $names]\n"
     set n [llength [lindex $columns 0]]

@@ -133,8 +133,8 @@ and in real use (rail dips, mode changes, slow rails). Table 3 lists what failed
      - ngspice's transient operating point stops at Q1 at ss_2v7_m40c, so phase_margin had no value
        there.
      - blocks phase_margin
-     - stb, psr and the line benches run twice: a transient start, then the AC run or DC sweep
-       about its end with .nodeset, judged only when the operating point agrees within 1 mV at
+     - stb, psr and the line benches run twice: a transient start, then the AC run or rail steps
+       from its end with .nodeset, judged only when the operating point agrees within 1 mV at
        VA, VB, PG and the OTA output (benches/twopass.tcl).
      - ``stb`` and ``psr`` at every corner and both crossings; tests/test_twopass.tcl.
    * - R3

@@ -74,7 +74,7 @@ fails started_missing {started start_ok 0} "*no v(xdut.xsu.kon)*"
 
 # ---- the line benches' two sweeps joined ------------------------------------------------
 proc sweep {scale offset} {
-    set t [dict create v-sweep {3.6 3.55 2.7}]
+    set t [dict create vdd {3.6 3.55 2.7}]
     foreach k {0 1 2 3} {
         dict set t i$k [lmap v {3.6 3.55 2.7} { expr {$scale * (1 + 0.001 * $v) + $k * 1e-8} }]
         dict set t v$k [lmap v {3.6 3.55 2.7} { expr {1.0 + $offset} }]
@@ -102,10 +102,10 @@ near join_vout_high {lindex [dict get $joined vh0] 2} 1.1 1e-12
 near join_sense_high {lindex [dict get $joined sense_h] 0} 0.14 1e-12
 near join_vdd {lindex [dict get $joined vdd] 2} 2.7 1e-12
 set other [sweep 10e-6 0.1]
-dict set other v-sweep {3.6 3.5 2.7}
+dict set other vdd {3.6 3.5 2.7}
 fails join_other_points {join_line_tables [sweep 2e-6 0.0] $other} "*differ at 3.55 V and 3.5 V*"
 set short [sweep 10e-6 0.1]
-dict set short v-sweep {3.6 3.55}
+dict set short vdd {3.6 3.55}
 fails join_short {join_line_tables [sweep 2e-6 0.0] $short} "*3 and 2 points*"
 fails join_missing {join_line_tables [dict remove [sweep 2e-6 0.0] kick] [sweep 10e-6 0.1]} "*kick*"
 

@@ -289,11 +289,14 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     only by off channels sees about 1 fS, and the loop has a second DC solution with the core off.
     Under Sparse, 10 mV steps met a singular matrix at RCR, and a scratch 10 mV sweep with rshunt
     fell onto the off solution (the bench's started check refuses such a table); a rail stepped in
-    a transient (5 us ramps, 45 us holds) agreed with the DC sweep within 1.1e-5% of the current
-    and was not kept. Fix:
-    KLU with rshunt (item 41); both ranges then sweep the whole rail at ss_2v7_m40c, with the
-    outputs on their loads and held at 0.6 V and 1.5 V (line at most 0.0057%, `.ci/run` on a clean
-    clone of 7430df4).
+    a transient (5 us ramps, 45 us holds) agreed with the DC sweep within 1.1e-5% of the current.
+    Attempt with KLU and rshunt (item 41): both ranges swept the whole rail at ss_2v7_m40c in CI's
+    run on 7430df4, but in the run on 42f9efe the low-range sweep with the outputs held at 1.5 V
+    fell onto the off solution at 3.55 V (VA - V3 = -300 mV, 21 pA an output), and the started
+    check gave no figure. Fix: the rail stepped in a transient (benches/line_rail.ctl, 50 mV steps,
+    each a 5 us ramp and a 45 us hold, read at the end of its hold), which keeps the core on the
+    branch it started on: line 0.0057% in both ranges at ss_2v7_m40c, on the loads and held at
+    0.6 V and 1.5 V (`signoff sim signoff/iref.toml line line_held --corner ss_2v7_m40c`).
 38. **Back within 1% 26.5 us after a dip to 1.5 V at tt_3v3_27c (raildip bench, project row
     dip15_back, limit 20 us; CI's `signoff run`).** Cause, read from the waveforms of a scratch copy
     of the bench (low range): the reference does not stop in the dip. NG sags from 0.683 V to 0.597

@@ -90,7 +90,7 @@ the same benches on the schematic (`--schematic`), all on this branch.
 The line, stb and psr benches once took their operating point from ngspice's optran, which stops
 with 'timestep too small' at an npn13G2 on the extracted core, and on the schematic too once the
 OTA's input pair is written as two halves of 5 um each. They now run twice (benches/twopass.tcl):
-a power-up transient, then the AC runs or DC sweeps about its end, judged only when the operating
+a power-up transient, then the AC runs or rail steps from its end, judged only when the operating
 point agrees with the transient within 1 mV (design review R2). The op bench reads the drawn
 blocks' device names from the netlist that it is given (benches/op.tcl), since extraction
 renumbers them. The figures of every row on the extracted core at the three corners are those of

@@ -93,5 +93,5 @@ The scripts below measure outside post.tcl. Each has its own known-answer tests,
 |---|---|---|
 | `rules.tcl FILE.gds ...` | LU.b (the farthest point of any N+ area outside a well from its nearest substrate tie, at most 20 um) and the wide-metal spacing rules (0.22 um on Metal1 beside a line wider than 0.3 um, 0.24 um on Metal2 to 5 beside one wider than 0.39 um, over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um), on each drawn block's GDS (`make rules`); exits 1 on a violation, 2 on a file it can't read | tests/test_rules.tcl, on layouts typed out by tests/cases/rule_layouts.tcl |
 | `gds.tcl` | GDSII reading and writing, used by rules.tcl, layout/finish_gds.tcl and the rule layouts | through tests/test_rules.tcl |
-| `../benches/twopass.tcl BENCH` | stb, psr, line and line_held: a power-up transient, then the AC runs or DC sweeps about its end, judged when the operating point agrees within 1 mV at VA, VB, PG and the OTA output, and the core has started within main's band | tests/test_twopass.tcl |
+| `../benches/twopass.tcl BENCH` | stb, psr, line and line_held: a power-up transient, then the AC runs or rail steps from its end, judged when the operating point agrees within 1 mV at VA, VB, PG and the OTA output, and the core has started within main's band | tests/test_twopass.tcl |
 | `../benches/op.tcl` | the op bench's device lists, read from the netlist signoff hands over | tests/test_op.tcl |
