@@ -6,6 +6,7 @@
 #   make check      the project's own tests, then `signoff run` on every configuration in signoff/,
 #                   then the open items (signoff/pending)
 #   make bench-NAME one bench at one corner (CORNER=tt_3v3_27c by default), e.g. make bench-stb CORNER=ff_3v6_125c
+#   make datasheet  doc/datasheet.md's table from a signoff report (REPORT=..., SOURCE=words), and its curves
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 CELLS    := iref_ptat_core iref_ctat_pair iref_ota iref_startup iref_out_mirror iref_ctrl_ls
@@ -16,7 +17,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist schematics symbols test check rules pending crossings montecarlo $(BENCHES:%=bench-%) clean
+.PHONY: all netlist schematics symbols test check rules pending crossings montecarlo datasheet $(BENCHES:%=bench-%) clean
 all: netlist
 	signoff sim signoff/iref.toml main --corner tt_3v3_27c
 
@@ -50,7 +51,8 @@ symbols:
 	done
 
 # the project's own tests; each ends in 'N passed, N failed', and the total closes the target
-TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl
+TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl \
+         tests/test_datasheet.tcl
 test: netlist
 	@mkdir -p build/tests; rc=0; tp=0; tf=0; \
 	for t in $(TESTS); do \
@@ -89,6 +91,36 @@ crossings: netlist
 
 montecarlo: netlist
 	tclsh sweeps/record.tcl montecarlo $(CORES)
+
+# ----------------------------------------------------------------------------
+# datasheet
+# ----------------------------------------------------------------------------
+# outside CI: the table from the report of a whole `signoff run signoff/iref.toml`, then the curves
+# from one `signoff sim` folder a corner (build/datasheet/CORNER, kept and reused)
+REPORT            ?= build/signoff/iref/report.json
+SOURCE            ?= $(REPORT)
+DATASHEET_CORNERS := tt_3v3_27c ss_2v7_m40c ff_3v6_125c
+DATASHEET_BENCHES := drift line compliance startup stb psr
+VENV              := build/venv
+
+datasheet: netlist layout extracted $(VENV)/matplotlib.done
+	@test -f "$(REPORT)" || { echo "datasheet: no report at $(REPORT); run 'signoff run signoff/iref.toml' or give REPORT=PATH" >&2; exit 1; }
+	tclsh meas/datasheet.tcl $(REPORT) signoff/iref.toml doc/datasheet.md "$(SOURCE)"
+	@mkdir -p build/datasheet; for corner in $(DATASHEET_CORNERS); do \
+	  [ -d build/datasheet/$$corner ] && continue; \
+	  echo "signoff sim at $$corner, log build/datasheet/$$corner.log"; rm -rf build/datasheet/$$corner.part; \
+	  signoff sim signoff/iref.toml $(DATASHEET_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out build/datasheet/$$corner.part > build/datasheet/$$corner.log 2>&1 \
+	    || echo "signoff sim at $$corner ended with an error; its curves may be missing"; \
+	  mv build/datasheet/$$corner.part build/datasheet/$$corner; \
+	done
+	$(VENV)/bin/python meas/curves.py build/datasheet doc
+
+# matplotlib is on no machine of this project, so it goes into a virtual environment
+$(VENV)/matplotlib.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
 
 $(BENCHES:%=bench-%): bench-%: netlist
 	signoff sim signoff/iref.toml $* --corner $(CORNER)

@@ -749,3 +749,99 @@ write_raw twopass start_run.raw [run_raw 0.0 3.3 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6
 write_raw twopass start_kickon.raw [run_raw 3.3 0.0 0.70 0.66 {2.0e-6 2.1e-6 1.9e-6 2.0e-6}]
 write_raw twopass start_stalled.raw [run_raw 0.0 3.3 0.506 0.526 {0.849e-6 0.849e-6 0.849e-6 0.849e-6}]
 write_raw twopass start_band.raw [run_raw 0.0 3.3 0.70 0.66 {2.6e-6 2.6e-6 2.6e-6 2.6e-6}]
+
+# ---------------------------------------------------------------------------------------
+# datasheet/: inputs of tests/test_datasheet.tcl (meas/datasheet.tcl), a configuration of five rows
+# and the report and values of a run of it.
+#   main_low   tt 2.0059, ss 1.826, ff 2.2102 uA: worst ff (0.1898 inside 2.4), least 1.826
+#   drift_low  tt 0.4, ss 0.5145, ff 0.45 %: worst ss; its stretch twin the same
+#   model_low  no value, pending: "not measured" with the pending reason
+#   settle     tt 5 and 6 us (two ranges), ss 7.9757 us, ss sample 4 8.3 us: typical 6, worst the sample
+# values_reversed.csv holds the rows of values_ok.csv in reverse order, for the same answer.
+set datasheet_limits {
+[[spec]]
+name = "main_low"
+figure = "main.ilow_ua"
+min = 1.6
+max = 2.4
+unit = "uA"
+about = "low-range output current, \"untrimmed\""
+
+[[spec]]
+name = "drift_low"
+figure = "drift.drift_low_pct"
+max = 3.0
+unit = "%"
+
+[[spec]]
+name = "drift_low_stretch"
+figure = "drift.drift_low_pct"
+max = 1.5
+unit = "%"
+stretch = true
+
+[[spec]]
+name = "model_low"
+figure = "model.err_low_pct"
+max = 1.0
+unit = "%"
+}
+set datasheet_config {include = "tests/cases/datasheet/limits.toml"
+
+[library]
+cells = ["core", "mirror"]
+
+[[cell]]
+name = "core"
+layout = "build/layout/core.gds"
+
+[[spec]]
+name = "settle"
+figure = "startup.settle_us"
+max = 20
+unit = "us"
+at = {tramp = ["1u", "100u"], range_hi = [0, 1]}
+}
+write_raw datasheet limits.toml [string trimleft $datasheet_limits]
+write_raw datasheet config.toml $datasheet_config
+
+set datasheet_values {
+main_low,tt_3v3_27c,2.0059,uA,schematic
+main_low,ss_2v7_m40c,1.826,uA,schematic
+main_low,ff_3v6_125c,2.2102,uA,schematic
+drift_low,tt_3v3_27c,0.4,%,schematic
+drift_low,ss_2v7_m40c,0.5145,%,schematic
+drift_low,ff_3v6_125c,0.45,%,schematic
+drift_low_stretch,tt_3v3_27c,0.4,%,schematic
+drift_low_stretch,ss_2v7_m40c,0.5145,%,schematic
+drift_low_stretch,ff_3v6_125c,0.45,%,schematic
+settle,tt_3v3_27c range_hi=0 tramp=1u,5.0,us,schematic
+settle,tt_3v3_27c range_hi=1 tramp=1u,6.0,us,schematic
+settle,ss_2v7_m40c range_hi=0 tramp=1u,7.9757,us,schematic
+settle,ss_2v7_m40c range_hi=0 tramp=1u sample 4,8.3,us,schematic}
+set datasheet_rows [lrange [split [string trim $datasheet_values] \n] 0 end]
+set datasheet_head "row,where,value,unit,netlist\n"
+write_raw datasheet values_ok.csv "$datasheet_head[join $datasheet_rows \n]\n"
+write_raw datasheet values_reversed.csv "$datasheet_head[join [lreverse $datasheet_rows] \n]\n"
+write_raw datasheet values_garbled.csv "$datasheet_head[join [lreplace $datasheet_rows 1 1 main_low,ss_2v7_m40c,1.8x26,uA,schematic] \n]\n"
+write_raw datasheet values_unknown.csv "$datasheet_head[join [concat $datasheet_rows {nosuch,tt_3v3_27c,1,uA,schematic}] \n]\n"
+
+# report_ok.json and its variants: low_limit judged main_low against 1.5 uA, noitem lacks settle's
+# item, garbled is cut short
+proc datasheet_report {{main_limit "at least 1.6, at most 2.4"} {with_settle 1}} {
+    set items [list \
+        "{\"name\": \"main_low\", \"status\": \"pass\", \"text\": \"2.2102 uA ($main_limit) at ff_3v6_125c; 3 values from 1.826 to 2.2102\"}" \
+        {{"name": "drift_low", "status": "pass", "text": "0.5145 % (at most 3) at ss_2v7_m40c; 3 values from 0.4 to 0.5145"}} \
+        {{"name": "model_low", "status": "fail", "text": "3 of 3 runs gave no value: no bench model; see /tmp/run/spec/model/tt_3v3_27c/run.log", "pending": "not built yet: the model"}}]
+    if {$with_settle} {
+        lappend items {{"name": "settle", "status": "pass", "text": "8.3 us (at most 20) at ss_2v7_m40c range_hi=0 tramp=1u sample 4; 4 values from 5 to 8.3"}}
+    }
+    set notes [list \
+        {"mirror: simulated from the SPICE netlist, with no layout extracted"} \
+        {"stretch row drift_low_stretch, met on the schematic: 0.5145 % (at most 1.5) at ss_2v7_m40c; 3 values from 0.4 to 0.5145"}]
+    return "{\n \"version\": \"1.6c\",\n \"name\": \"iref\",\n \"verdict\": \"OPEN\",\n \"checks\": {\n  \"spec\": {\n   \"status\": \"fail\",\n   \"items\": \[\n    [join $items ",\n    "]\n   \],\n   \"notes\": \[\n    [join $notes ",\n    "]\n   \]\n  }\n }\n}\n"
+}
+write_raw datasheet report_ok.json [datasheet_report]
+write_raw datasheet report_low_limit.json [datasheet_report "at least 1.5, at most 2.4"]
+write_raw datasheet report_noitem.json [datasheet_report "at least 1.6, at most 2.4" 0]
+write_raw datasheet report_garbled.json [string range [datasheet_report] 0 200]

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.tcl  known answers of meas/datasheet.tcl
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source meas/datasheet.tcl
+
+set passed 0
+set failed 0
+set cases tests/cases/datasheet
+
+proc pass {name} { incr ::passed; puts "ok   $name" }
+proc miss {name why} { incr ::failed; puts "MISS $name: $why" }
+
+proc same {name script want} {
+    if {[catch {uplevel 1 $script} got]} { miss $name "error: $got"; return }
+    if {$got eq $want} { pass $name } else { miss $name "got '$got', want '$want'" }
+}
+
+proc fails {name script {pattern *}} {
+    if {![catch {uplevel 1 $script} got]} { miss $name "no error"; return }
+    if {[string match -nocase $pattern $got]} { pass $name } else { miss $name "error '$got'" }
+}
+
+# one row of the table as a list of its cells
+proc cells {values name} {
+    lassign [datasheet::table $::cases/report_ok.json $::cases/$values $::cases/config.toml] verdict table
+    foreach line [split $table \n] {
+        set fields [lmap cell [lrange [split $line |] 1 end-1] { string trim $cell }]
+        if {[lindex $fields 0] eq $name} { return $fields }
+    }
+    error "no row $name"
+}
+
+if {[catch {
+
+# ---- configuration ---------------------------------------------------------------
+lassign [datasheet::config_rows $cases/config.toml] rows drawn
+same config_order {lmap row $rows { dict get $row name }} {main_low drift_low drift_low_stretch model_low settle}
+same config_drawn {set drawn} core
+same config_quoted {dict get [lindex $rows 0] about} {low-range output current, "untrimmed"}
+same config_limit {dict get [lindex $rows 0] limit} {at least 1.6, at most 2.4}
+same config_stretch {dict get [lindex $rows 2] stretch} true
+
+# ---- known answer, in both orders of the values ---------------------------------------
+foreach values {values_ok.csv values_reversed.csv} {
+    set tag [file rootname $values]
+    same ${tag}_main_low {cells $values main_low} \
+        {main_low {at least 1.6, at most 2.4} uA 2.0059 1.826 2.2102 {2.2102 at ff_3v6_125c} {extracted core} main/ff_3v6_125c met}
+    same ${tag}_drift_low {lrange [cells $values drift_low] 3 end} \
+        {0.4 0.4 0.5145 {0.5145 at ss_2v7_m40c} {extracted core} drift/ss_2v7_m40c met}
+    same ${tag}_stretch {lindex [cells $values {drift_low_stretch (stretch)}] 9} met
+    same ${tag}_settle {lrange [cells $values settle] 3 end} \
+        {6 5 8.3 {8.3 at ss_2v7_m40c range_hi=0 tramp=1u sample 4} {extracted core} startup/ss_2v7_m40c_range_hi_0_tramp_1u_sample_4 met}
+    same ${tag}_model_low {lrange [cells $values model_low] 3 end} \
+        {{} {} {} {} {} {} {not measured (pending): not built yet: the model}}
+}
+same verdict {lindex [datasheet::table $cases/report_ok.json $cases/values_ok.csv $cases/config.toml] 0} OPEN
+
+# worst by margin to the nearer limit, either side
+set row [dict create name r min 1.6 max 2.4]
+same worst_high {datasheet::worst $row {{2.0 a} {2.3 b} {1.8 c}}} {2.3 b}
+same worst_low {datasheet::worst $row {{2.0 a} {2.3 b} {1.65 c}}} {1.65 c}
+same worst_first_of_equal {datasheet::worst $row {{2.2 a} {1.8 b}}} {2.2 a}
+
+# ---- missing or garbled input ----------------------------------------------------------
+fails missing_report {datasheet::table $cases/nosuch.json $cases/values_ok.csv $cases/config.toml} "*missing file*nosuch.json*"
+fails garbled_report {datasheet::table $cases/report_garbled.json $cases/values_ok.csv $cases/config.toml} "*not a signoff report*"
+fails missing_item {datasheet::table $cases/report_noitem.json $cases/values_ok.csv $cases/config.toml} "*row settle*no item*"
+fails other_limit {datasheet::table $cases/report_low_limit.json $cases/values_ok.csv $cases/config.toml} "*main_low*at least 1.5*at least 1.6*"
+fails missing_values {datasheet::table $cases/report_ok.json $cases/nosuch.csv $cases/config.toml} "*missing file*nosuch.csv*"
+fails garbled_values {datasheet::table $cases/report_ok.json $cases/values_garbled.csv $cases/config.toml} "*line 3*1.8x26*not a number*"
+fails unknown_row {datasheet::table $cases/report_ok.json $cases/values_unknown.csv $cases/config.toml} "*row nosuch*"
+fails no_markers {datasheet::splice "# title\n\ntext\n" table} "*no pair of marker*"
+
+# ---- the command: a document rewritten between its markers, or left alone ------------------
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] test_datasheet.[pid]]
+file delete -force $scratch
+file mkdir $scratch/run/spec
+file copy $cases/report_ok.json $scratch/run/report.json
+file copy $cases/values_ok.csv $scratch/run/spec/values.csv
+set doc "# Datasheet\n\n$datasheet::begin_marker\nold table\n$datasheet::end_marker\n\nAfter.\n"
+set f [open $scratch/doc.md w]; puts -nonewline $f $doc; close $f
+set tcl [info nameofexecutable]
+if {[catch {exec $tcl meas/datasheet.tcl $scratch/run/report.json $cases/config.toml $scratch/doc.md} out]} {
+    miss command_writes "error: $out"
+} else {
+    set f [open $scratch/doc.md]; set text [read $f]; close $f
+    if {[string first "| main_low |" $text] > 0 && [string first "old table" $text] < 0 && [string match "*\n\nAfter.\n" $text]} {
+        pass command_writes
+    } else {
+        miss command_writes "document: $text"
+    }
+}
+set f [open $scratch/doc.md w]; puts -nonewline $f $doc; close $f
+if {![catch {exec $tcl meas/datasheet.tcl $scratch/nosuch/report.json $cases/config.toml $scratch/doc.md} out]} {
+    miss command_missing_report "exit 0"
+} else {
+    set f [open $scratch/doc.md]; set text [read $f]; close $f
+    if {[string match "*missing file*" $out] && $text eq $doc} { pass command_missing_report } else { miss command_missing_report "'$out'" }
+}
+file delete -force $scratch
+
+} err]} {
+    miss "the test script runs to its end" [lindex [split $err \n] 0]
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -95,3 +95,25 @@ The scripts below measure outside post.tcl. Each has its own known-answer tests,
 | `gds.tcl` | GDSII reading and writing, used by rules.tcl, layout/finish_gds.tcl and the rule layouts | through tests/test_rules.tcl |
 | `../benches/twopass.tcl BENCH` | stb, psr, line and line_held: a power-up transient, then the AC runs or DC sweeps about its end, judged when the operating point agrees within 1 mV at VA, VB, PG and the OTA output, and the core has started within main's band | tests/test_twopass.tcl |
 | `../benches/op.tcl` | the op bench's device lists, read from the netlist signoff hands over | tests/test_op.tcl |
+
+## The datasheet
+
+`datasheet.tcl` writes the electrical characteristics of doc/datasheet.md (`make datasheet`):
+
+    tclsh meas/datasheet.tcl REPORT CONFIG DOC ?SOURCE?
+
+It reads the rows of CONFIG (signoff/iref.toml and the file it includes, in signoff's order), the
+state of each row in REPORT (a signoff report.json: the spec check's items, and its notes for the
+stretch rows) and every value in spec/values.csv beside REPORT. Each row gets its limit, the worst
+of its values at tt_3v3_27c, the least and greatest of all its values, the worst by the margin to
+its nearer limit, the view and the run folder of that worst value, and its state. A row with no
+value is listed as not measured with the report's reason, or its pending reason. The table replaces
+the lines between the two marker comments of DOC. A missing or garbled report or values file, a row
+that the report lacks, a value that is not a number, a row of values.csv that CONFIG lacks, or a
+limit that differs from the one the report judged stops it with one line on stderr, DOC unchanged.
+Its tests are tests/test_datasheet.tcl.
+
+`curves.py` draws doc/datasheet_*.png with matplotlib from the run folders of `signoff sim` at the
+three corners (build/datasheet/CORNER/spec/BENCH/...): drift.txt, line.txt,
+compliance_{low,high}_N.txt, startup.txt with startup.par, stb.txt, psr_{low,high}.txt with their
+.par files. A missing table leaves its curve out and is named in the script's output.

@@ -11,4 +11,5 @@ The signals behind each case and their known answers are described in make_cases
 checks themselves are in test_meas.tcl. `tables/` holds inputs for read_table and read_par
 alone (a table without a header, a blank line inside, a name three times, a hexadecimal field,
 CRLF line ends, a par key given twice). `twopass/` holds the raw files and operating points of
-tests/test_twopass.tcl (benches/twopass.tcl).
+tests/test_twopass.tcl (benches/twopass.tcl). `datasheet/` holds a small configuration and the
+report and values of a run of it, for tests/test_datasheet.tcl (meas/datasheet.tcl).

@@ -1,0 +1,216 @@
+# saa_dualrange_iref datasheet
+
+## 1. Description
+
+saa_dualrange_iref is a bias-current reference for IHP SG13G2. It sinks four matched currents of
+2 uA (RANGE low) or 10 uA (RANGE high) on IOUT0 to IOUT3, from a 2.7 to 3.6 V rail (VDDIO), over a
+die temperature of -40 to 125 C, without trim.
+
+The current is set by a current-mode bandgap of the Banba type. Two diode-connected npn13G2 at 1 : 8
+and the rppd resistor R1 make a PTAT current, and the CTAT pair (R2A and R2B, from the same rppd
+unit) adds VBE / R2, so the sum is nearly flat with temperature. A five-transistor OTA holds VA equal
+to VB through an NMOS driver under a diode-connected PMOS master, whose copies feed the core, the OTA
+tail, the start-up sense and the 2 uA reference. A low-voltage cascode NMOS mirror copies the
+reference to the four outputs, each built from one base unit and four range units, so the ratio of
+the two ranges is a unit count. The range units are switched at their gates and carry no DC current
+in their switches.
+
+The start-up circuit kicks the loop until VA rises above a diode-referred level and then latches
+off, so the core never stays in its resistor-only state. EN and RANGE are core-domain inputs
+(VDD, 1.2 V). Level shifters carry them to VDDIO, and a VDD-present detector holds the IP off
+whenever VDD is absent. Every device is the kit's (sg13_hv MOS, npn13G2, rppd, cap_cmim).
+
+The block diagram below shows the six leaf cells and their nets.
+
+```
+VDDIO ──┬──────────────────────┬──────────────────────────┬──────────────────────────┐
+        │        PMOS mirror (iref_ptat_core): master MP0 (diode, gate = drain = pg)  │
+   iref_startup        MP0     MA      MB      copies ────┼─► OTA tail, start-up sense│
+   charges MD_G         │pg     │       │                 └─► reference 2 uA, cascode bias
+   until VA > V3,       │       ▼       ▼                              │
+   latched off         MD      va      vb                              ▼
+        │        (NMOS driver)  │       R1                 iref_out_mirror: ng -> ngf (filter), ncas
+        │               ▲     Q1 x1   Q2 x8  (diodes)      4 outputs x (1 base + 4 range units)
+        │               │      R2A     R2B  (iref_ctat_pair)  ──► IOUT0..IOUT3 (sinks)
+        └──────────► md_g = ota_out                                    ▲
+             iref_ota: in+ = va, in- = vb; CC at ota_out              │ range units' cascode gates
+                                                                       │
+VDD ── iref_ctrl_ls: EN, RANGE (VDD levels), VDD-present ──► en/enb, rng/rngb (VDDIO levels,
+                                                              break-before-make)
+```
+
+The core (iref_ptat_core, iref_ota, iref_ctat_pair) is drawn in Magic. The output mirror, the
+start-up and the control cells are schematics.
+
+## 2. Pins
+
+The pins of `iref_top` (top/iref_top.spice) are listed below in port order.
+
+| pin | kind | range | function |
+|---|---|---|---|
+| VDDIO | supply | 2.7 to 3.6 V | I/O rail, feeds every analog block |
+| VDD | supply | 1.08 to 1.32 V | core supply, feeds only the input side of the level shifters |
+| VSS | ground | 0 V | one ground, tied to the substrate |
+| EN | input, VDD levels | 0 or VDD | high: on; low: outputs off, below 10 nA in sum |
+| RANGE | input, VDD levels | 0 or VDD | low: 2 uA an output; high: 10 uA an output |
+| IOUT0..IOUT3 | current sinks | 0.6 to 1.5 V | each to the bias input of its client |
+
+## 3. Electrical characteristics
+
+The operating conditions below hold for every figure of this section.
+
+| condition | range | sign-off corners |
+|---|---|---|
+| VDDIO | 2.7 to 3.6 V | tt_3v3_27c (3.3 V), ss_2v7_m40c (2.7 V), ff_3v6_125c (3.6 V) |
+| VDD | 1.08 to 1.32 V | 1.2 V (tt), 1.08 V (ss), 1.32 V (ff) |
+| die temperature | -40 to 125 C | 27 C (tt), -40 C (ss), 125 C (ff) |
+| process | tt, ss, ff MOS; wcs and bcs rppd, MIM and npn13G2 | typical, slow with wcs passives, fast with bcs passives |
+| output voltage | 0.6 to 1.5 V | each output on a diode-connected PMOS from a fixed 2.0 V supply |
+| VDDIO ramp | 1 us and 100 us from 0 V | both, at every corner |
+
+The table below gives every row of the specification and every row that the project adds, as
+measured by one whole `signoff run signoff/iref.toml`. Its columns are the following:
+- typical: the figure at tt_3v3_27c, or the worst of its conditions at tt where the row has several;
+- least, greatest: over every corner, condition and mismatch sample that the row runs (a 3sigma row
+  gives the mean minus and plus three sigma);
+- worst: the figure nearest its limit and where it was measured;
+- view: "extracted core" is the drawn core as extracted, with the output mirror, the start-up and the
+  control as schematics; "model" is the real-number model;
+- run: the run folder under spec/ beside the report.
+
+Rows marked (stretch) are the specification's stretch goals and gate nothing. The table is written
+by `make datasheet` from the report named in its first line.
+
+<!-- generated by `make datasheet` (meas/datasheet.tcl) from a signoff report: do not edit by hand -->
+<!-- end of the generated table -->
+
+## 4. Typical curves
+
+Each curve below is drawn by meas/curves.py from the tables that the benches write in their run
+folders. The runs are `signoff sim signoff/iref.toml drift line compliance startup stb psr --corner
+CORNER --samples 0` at each of the three corners, on the extracted core with the rest as schematic,
+without mismatch (build/datasheet/CORNER).
+
+Figure 1 gives the four-output mean against temperature in each range (drift bench, 13 temperatures,
+each from its own power-up). Q2 at every temperature, and Q1 at the hot end, run at a VBE below the
+range that the npn13G2 model card was fitted on (0.65 to 0.96 V), so these curves lean on the kit's
+model beyond its fit.
+
+![Output current against temperature](datasheet_temperature.png)
+
+Figure 2 gives the change of the four-output mean from its value at 3.3 V over the rail (line bench,
+a DC sweep from 3.6 V down to 2.7 V about a settled transient).
+
+![Output current against the rail](datasheet_rail.png)
+
+Figure 3 gives the current of IOUT0 against its own voltage, against its value at 1.5 V, at -40, 27
+and 125 C at each corner (compliance bench, 0.15 V steps, each held 4 us).
+
+![Output current against output voltage](datasheet_compliance.png)
+
+Figure 4 gives the four-output mean, over its final value, from the rail passing 2.7 V, for the
+1 us and the 100 us ramps in both ranges (startup bench, at each corner's own rail). With the 100 us
+ramp the outputs have settled before the rail reaches 2.7 V.
+
+![Start-up from the rail ramp](datasheet_startup.png)
+
+Figure 5 gives the loop gain of the OTA loop, broken between the OTA output and the driver gate
+(stb bench, Tian's method, RANGE high).
+
+![Loop gain](datasheet_loop.png)
+
+Figure 6 gives the supply rejection of IOUT0, (dV/V) / (dI/I), in each range (psr bench, AC about a
+settled transient). The stretch rows psr_low and psr_high read it at 1 MHz.
+
+![Supply rejection](datasheet_psr.png)
+
+## 5. Layout
+
+The core is drawn as three blocks, each signed off on its own with zero DRC errors and an LVS match
+(`signoff run signoff/BLOCK.toml`). The table below gives their areas, and doc/layout.md describes
+their construction.
+
+| block | contents | area (um^2) |
+|---|---|---|
+| iref_ptat_core | Q1 and Q2a to Q2h in a 5 x 5 npn13G2 array with dummies, R1, the PMOS mirror, the driver | 4685 |
+| iref_ctat_pair | R2A and R2B, 32 rppd units each, interleaved ABBA | 4508 |
+| iref_ota | the input pair as two halves each, the NMOS load, CC (cap_cmim) | 2328 |
+
+The pictures below are made from the GDS by `make pictures` (layout/picture.py, KLayout).
+
+![iref_ptat_core](layout_iref_ptat_core.png)
+
+![iref_ctat_pair](layout_iref_ctat_pair.png)
+
+![iref_ota](layout_iref_ota.png)
+
+## 6. Application notes
+
+### 6.1 Power-up
+
+VDDIO and VDD can come up in either order. While VDD is absent the VDD-present detector holds EN
+low inside the IP, so the outputs stay off (below 10 nA in sum) whatever EN was. The outputs settle
+within 1% of their final value in 20 us from VDDIO passing 2.7 V, for ramps of 1 us to 100 us.
+EN can be toggled while the rail is still rising. Slower ramps were not simulated.
+
+### 6.2 Loss of VDD and rail dips
+
+When VDD falls with EN high, the detector turns the IP off and the outputs fall below 10 nA in sum.
+With VDDIO up, a VDD that arrives late starts the IP as at power-up. A dip of VDDIO to 1.5 V or to
+0 V for 5 us is recovered within 1% in 20 us from the rail passing 2.7 V again. During a dip to
+1.5 V and its recovery no output rises above twice its value before the dip.
+
+### 6.3 Range and enable changes
+
+RANGE can be changed while the IP runs. Every output reaches its new value within 1% in 20 us, and
+leaves the span of its two values by at most 10% on the way. A low pulse of 1 us on EN is recovered
+within 1% in 20 us.
+
+### 6.4 Loads and compliance
+
+Each output is the drain of an NMOS cascode and sinks current from its client. The client must keep
+the output between 0.6 and 1.5 V, where the current stays within 1% of its value at 1.5 V. Every
+figure of this datasheet was measured with each output on a diode-connected hv PMOS (10 um / 2 um)
+from a fixed 2.0 V supply, or held at a fixed voltage. Every bench loads all four outputs, so an
+unused output should be given a load that holds it in that window.
+
+### 6.5 What must not be done
+
+- Do not let an output leave 0.6 to 1.5 V in operation. The output stack is sized to stay
+  saturated down to 0.6 V and no lower, and above 1.5 V no figure was measured.
+- Do not drive EN or RANGE above VDD. They are core-domain inputs, and every bench drives them
+  through two core-domain inverters.
+- Do not expect current while VDD is absent. The IP is held off then, by design.
+
+## 7. Verification
+
+### 7.1 Sign-off
+
+CI runs `make check` on every change: the project's own tests, the layout and its extraction, the
+project's measurement of LU.b and wide-metal spacing, then `signoff run` on every configuration in
+signoff/. `signoff run signoff/iref.toml` runs the benches of the whole circuit at the three
+corners, with mismatch samples at fixed seeds where a row asks for them, and judges every row of
+section 3. Each drawn block is signed off by its own configuration for DRC, LVS and one row on that
+block. The verdict of the run behind section 3 stands in the first line of its table. Rows that are
+not met yet are listed in signoff/pending, which CI prints, and the run ends SIGNOFF OPEN while any
+is listed.
+
+### 7.2 Beyond the sign-off corners
+
+The table below lists the runs made outside CI and where their records are.
+
+| what | run | result | record |
+|---|---|---|---|
+| crossings: slow and cold at 3.6 V, fast and hot at 2.7 V, rppd against the transistors both ways | `make crossings` (main, op, stb, startup, rangechange at each crossing) | 72 of 72 rows met | doc/crossings.md |
+| long Monte Carlo: 200 mismatch samples at tt, 100 start-ups at ss_2v7_m40c on the 1 us ramp, seed 2027 | `make montecarlo` | 9 of 9 rows met; match at most 3.55% (3 sigma), settle at most 8.29 us | doc/montecarlo.md |
+| planted fault: the OTA's inputs swapped | [[fault]] in signoff/iref.toml | caught by main_low | tests/faults/ota_inputs_swapped.patch |
+| planted fault: three Q2 collectors left open in the core's layout | [[fault]] in signoff/iref_ptat_core.toml | caught by lvs | tests/faults/q2_track_short.patch |
+
+### 7.3 Not run
+
+The following was not run, and no figure of this datasheet covers it:
+- the real-number SystemVerilog model and its rows model_low and model_high, which are not built
+  yet, and the planted circuit fault that must move a figure of the model;
+- noise, since no row asks for it;
+- VDDIO ramps slower than 100 us, and outputs outside 0.6 to 1.5 V;
+- the output mirror, the start-up and the control as drawn layout, since they are not drawn.
