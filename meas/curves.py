@@ -58,10 +58,10 @@ def found(path, missing):
     return False
 
 
-def finish(figure, title, source, path):
+def finish(figure, title, source, path, bottom=0.03):
     figure.suptitle(title, fontsize=11)
     figure.text(0.01, 0.01, source, fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 0.97))
+    figure.tight_layout(rect=(0, bottom, 1, 0.97))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"wrote {path}")
@@ -80,10 +80,13 @@ def temperature(runs, doc, missing):
             continue
         table = read_table(path)
         for axis, prefix in zip(axes, ("il", "ih")):
-            current = [value * 1e6 for value in mean_of(table, [f"{prefix}{k}" for k in range(4)])]
-            axis.plot(table["temp"], current, "o-", color=COLORS[corner], markersize=3, label=corner)
+            current = mean_of(table, [f"{prefix}{k}" for k in range(4)])
+            reference = current[table["temp"].index(27)]
+            change = [100 * (value - reference) / reference for value in current]
+            axis.plot(table["temp"], change, "o-", color=COLORS[corner], markersize=3,
+                      label=f"{corner} ({reference * 1e6:.3f} uA at 27 C)")
     for axis, title in zip(axes, ("RANGE = 0", "RANGE = 1")):
-        axis.set(xlabel="temperature (C)", ylabel="output current, mean of four (uA)", title=title)
+        axis.set(xlabel="temperature (C)", ylabel="change from 27 C, mean of four (%)", title=title)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
     finish(figure, "Output current against temperature", source_line("drift"), os.path.join(doc, "datasheet_temperature.png"))
@@ -127,8 +130,10 @@ def compliance(runs, doc, missing):
     for axis, title in zip(axes, ("RANGE = 0", "RANGE = 1")):
         axis.set(xlabel="output voltage (V)", ylabel="change from 1.5 V (%)", title=title)
         axis.grid(alpha=0.3)
-    axes[1].legend(fontsize=6, ncol=1)
-    finish(figure, "Output current against output voltage (IOUT0)", source_line("compliance"), os.path.join(doc, "datasheet_compliance.png"))
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=3, fontsize=7, bbox_to_anchor=(0.5, 0.04))
+    finish(figure, "Output current against output voltage (IOUT0)", source_line("compliance"),
+           os.path.join(doc, "datasheet_compliance.png"), bottom=0.2)
 
 
 # ---- start-up -------------------------------------------------------------------
@@ -187,14 +192,14 @@ def rejection(runs, doc, missing):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         folder = run_folder(runs, corner, "psr")
-        for name, style in (("low", "-"), ("high", "--")):
+        for name, range_hi, style in (("low", 0, "-"), ("high", 1, "--")):
             path = os.path.join(folder, f"psr_{name}.txt")
             if not found(path, missing):
                 continue
             table, pars = read_table(path), read_par(os.path.join(folder, f"psr_{name}.par"))
             response = [abs(complex(re, im)) for re, im in zip(table["iout"], table["iout.im"])]
             db = [20 * math.log10((1 / pars["vdd"]) / (value / abs(pars["idc"]))) for value in response]
-            axis.semilogx(table["frequency"], db, style, color=COLORS[corner], label=f"{corner}, RANGE = {name == 'high' and 1 or 0}")
+            axis.semilogx(table["frequency"], db, style, color=COLORS[corner], label=f"{corner}, RANGE = {range_hi}")
     axis.axvline(1e6, color="0.5", linewidth=0.8)
     axis.set(xlabel="frequency (Hz)", ylabel="supply rejection (dV/V) / (dI/I) (dB)")
     axis.grid(alpha=0.3, which="both")

@@ -178,7 +178,7 @@ proc datasheet::state {report row} {
     if {[dict get $row stretch]} {
         foreach note [dict get $report checks spec notes] {
             if {[regexp "^stretch row [string map {. \\.} $name], (\[^:\]+): (.*)$" $note -> status text]} {
-                return [list [lindex $status 0] $text "" 1]
+                return [list [regsub { on the schematic$} $status ""] $text "" 1]
             }
         }
         error "row $name: the report has no note of this stretch row"
