@@ -99,13 +99,16 @@ montecarlo: netlist
 # from one `signoff sim` folder a corner (build/datasheet/CORNER, kept and reused)
 REPORT            ?= build/signoff/iref/report.json
 SOURCE            ?= $(REPORT)
+VENV              := build/venv
 DATASHEET_CORNERS := tt_3v3_27c ss_2v7_m40c ff_3v6_125c
 DATASHEET_BENCHES := drift line compliance startup stb psr
-VENV              := build/venv
+
+# SOURCE reaches the shell through the environment, so quotes or backquotes in it stay text
+datasheet: export SOURCE := $(SOURCE)
 
 datasheet: netlist layout extracted $(VENV)/matplotlib.done
 	@test -f "$(REPORT)" || { echo "datasheet: no report at $(REPORT); run 'signoff run signoff/iref.toml' or give REPORT=PATH" >&2; exit 1; }
-	tclsh meas/datasheet.tcl $(REPORT) signoff/iref.toml doc/datasheet.md "$(SOURCE)"
+	tclsh meas/datasheet.tcl "$(REPORT)" signoff/iref.toml doc/datasheet.md "$$SOURCE"
 	@mkdir -p build/datasheet; for corner in $(DATASHEET_CORNERS); do \
 	  [ -d build/datasheet/$$corner ] && continue; \
 	  echo "signoff sim at $$corner, log build/datasheet/$$corner.log"; rm -rf build/datasheet/$$corner.part; \

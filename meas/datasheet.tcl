@@ -143,9 +143,37 @@ proc datasheet::number {value} {
     return [format %.5g $value]
 }
 
-# a run folder under spec/, as signoff names it: "ss_2v7_m40c range_hi=0" is ss_2v7_m40c_range_hi_0
+# a run folder under spec/, as signoff names it: "ss_2v7_m40c range_hi=0" is ss_2v7_m40c_range_hi_0,
+# and a statistic "tt_3v3_27c, 3sigma of 50 samples" comes from tt_3v3_27c_sample_1 to _50
 proc datasheet::run_folder {bench where} {
+    if {[regexp {^(.*), \S+ of (\d+) samples$} $where -> base count]} {
+        return "$bench/[string map {{ } _ = _} $base]_sample_1..$count"
+    }
     return "$bench/[string map {{ } _ = _} $where]"
+}
+
+# the typical figure: the worst at the typical corner without mismatch, else the statistic
+# there, else the mean of its mismatch samples there
+proc datasheet::typical_text {row points} {
+    variable typical
+    set plain {}
+    set statistic {}
+    set samples {}
+    foreach point $points {
+        set where [lindex $point 1]
+        if {$where ne $typical && ![string match "$typical\[ ,\]*" $where]} { continue }
+        if {[string match "* sample *" $where]} {
+            lappend samples [lindex $point 0]
+        } elseif {[string match "$typical,*" $where]} {
+            lappend statistic $point
+        } else {
+            lappend plain $point
+        }
+    }
+    if {[llength $plain]} { return [number [lindex [worst $row $plain] 0]] }
+    if {[llength $statistic]} { return [number [lindex [worst $row $statistic] 0]] }
+    if {[llength $samples]} { return [number [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}]] }
+    return "not run"
 }
 
 proc datasheet::view {row netlist core} {
@@ -197,30 +225,25 @@ proc datasheet::state {report row} {
 }
 
 proc datasheet::row_line {report row points core} {
-    variable typical
     set name [dict get $row name]
     lassign [state $report $row] word text pending stretch
     set label [expr {$stretch ? "$name (stretch)" : $name}]
     set limit [dict get $row limit]
     if {![llength $points]} {
         if {$word ni {{not measured} error}} { error "row $name: $word in the report, but no value in values.csv" }
-        set reason [regsub {; see \S+$} [expr {$pending ne "" ? $pending : $text}] ""]
-        set word [expr {$pending ne "" ? "$word (pending)" : $word}]
+        # the reason without the log's path or the list of the figures that were printed
+        set reason [regsub -all {; see \S+$| \(only: [^)]*\)} [expr {$pending ne "" ? $pending : $text}] ""]
+        set word [expr {$pending ne "" ? "not measured (pending)" : "not measured"}]
         return [list $label $limit [dict get $row unit] "" "" "" "" "" "" "$word: $reason"]
     }
     if {$word eq "not measured"} { error "row $name: values in values.csv, but none in the report" }
     if {[regexp {\((at [^)]*)\)} $text -> judged] && $judged ne $limit} {
         error "row $name: the report judged it '$judged', the configuration says '$limit'"
     }
-    set at_typical [lmap point $points {
-        set where [lindex $point 1]
-        expr {$where eq $typical || ([string match "$typical *" $where] && ![string match "* sample *" $where]) ? $point : [continue]}
-    }]
     set numbers [lmap point $points { lindex $point 0 }]
     lassign [worst $row $points] value where netlist
-    set typical_text [expr {[llength $at_typical] ? [number [lindex [worst $row $at_typical] 0]] : "not run"}]
     set state [expr {$pending ne "" ? "$word (pending)" : $word}]
-    return [list $label $limit [dict get $row unit] $typical_text \
+    return [list $label $limit [dict get $row unit] [typical_text $row $points] \
         [number [tcl::mathfunc::min {*}$numbers]] [number [tcl::mathfunc::max {*}$numbers]] \
         "[number $value] at $where" [view $row $netlist $core] [run_folder [dict get $row bench] $where] $state]
 }

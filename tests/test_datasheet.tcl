@@ -37,7 +37,7 @@ if {[catch {
 
 # ---- configuration ---------------------------------------------------------------
 lassign [datasheet::config_rows $cases/config.toml] rows drawn
-same config_order {lmap row $rows { dict get $row name }} {main_low drift_low drift_low_stretch model_low settle}
+same config_order {lmap row $rows { dict get $row name }} {main_low drift_low drift_low_stretch model_low match_out0 settle mismatch_mean}
 same config_drawn {set drawn} core
 same config_quoted {dict get [lindex $rows 0] about} {low-range output current, "untrimmed"}
 same config_limit {dict get [lindex $rows 0] limit} {at least 1.6, at most 2.4}
@@ -53,6 +53,10 @@ foreach values {values_ok.csv values_reversed.csv} {
     same ${tag}_stretch {lindex [cells $values {drift_low_stretch (stretch)}] 9} met
     same ${tag}_settle {lrange [cells $values settle] 3 end} \
         {6 5 8.3 {8.3 at ss_2v7_m40c range_hi=0 tramp=1u sample 4} {extracted core} startup/ss_2v7_m40c_range_hi_0_tramp_1u_sample_4 met}
+    same ${tag}_match_out0 {lrange [cells $values match_out0] 3 end} \
+        {3.35 -2.84 3.35 {3.35 at tt_3v3_27c, 3sigma of 50 samples} {extracted core} mismatch/tt_3v3_27c_sample_1..50 met}
+    same ${tag}_mismatch_mean {lrange [cells $values mismatch_mean] 3 end} \
+        {2.02 1.98 2.06 {2.06 at tt_3v3_27c sample 2} {extracted core} mismatch/tt_3v3_27c_sample_2 met}
     same ${tag}_model_low {lrange [cells $values model_low] 3 end} \
         {{} {} {} {} {} {} {not measured (pending): not built yet: the model}}
 }

@@ -757,6 +757,8 @@ write_raw twopass start_band.raw [run_raw 0.0 3.3 0.70 0.66 {2.6e-6 2.6e-6 2.6e-
 #   drift_low  tt 0.4, ss 0.5145, ff 0.45 %: worst ss; its stretch twin the same
 #   model_low  no value, pending: "not measured" with the pending reason
 #   settle     tt 5 and 6 us (two ranges), ss 7.9757 us, ss sample 4 8.3 us: typical 6, worst the sample
+#   match_out0 a 3sigma row: -2.84 and 3.35 %, typical and worst 3.35 from samples 1 to 50
+#   mismatch_mean  samples 1.98, 2.06, 2.02 uA at tt only: typical their mean 2.02, worst sample 2
 # values_reversed.csv holds the rows of values_ok.csv in reverse order, for the same answer.
 set datasheet_limits {
 [[spec]]
@@ -785,6 +787,15 @@ name = "model_low"
 figure = "model.err_low_pct"
 max = 1.0
 unit = "%"
+
+[[spec]]
+name = "match_out0"
+figure = "mismatch.dev0_pct"
+min = -6.0
+max = 6.0
+unit = "%"
+samples = 50
+statistic = "3sigma"
 }
 set datasheet_config {include = "tests/cases/datasheet/limits.toml"
 
@@ -801,6 +812,14 @@ figure = "startup.settle_us"
 max = 20
 unit = "us"
 at = {tramp = ["1u", "100u"], range_hi = [0, 1]}
+
+[[spec]]
+name = "mismatch_mean"
+figure = "mismatch.mean_ua"
+min = 1.6
+max = 2.4
+unit = "uA"
+samples = 50
 }
 write_raw datasheet limits.toml [string trimleft $datasheet_limits]
 write_raw datasheet config.toml $datasheet_config
@@ -818,7 +837,12 @@ drift_low_stretch,ff_3v6_125c,0.45,%,schematic
 settle,tt_3v3_27c range_hi=0 tramp=1u,5.0,us,schematic
 settle,tt_3v3_27c range_hi=1 tramp=1u,6.0,us,schematic
 settle,ss_2v7_m40c range_hi=0 tramp=1u,7.9757,us,schematic
-settle,ss_2v7_m40c range_hi=0 tramp=1u sample 4,8.3,us,schematic}
+settle,ss_2v7_m40c range_hi=0 tramp=1u sample 4,8.3,us,schematic
+match_out0,"tt_3v3_27c, 3sigma of 50 samples",-2.84,%,schematic
+match_out0,"tt_3v3_27c, 3sigma of 50 samples",3.35,%,schematic
+mismatch_mean,tt_3v3_27c sample 1,1.98,uA,schematic
+mismatch_mean,tt_3v3_27c sample 2,2.06,uA,schematic
+mismatch_mean,tt_3v3_27c sample 3,2.02,uA,schematic}
 set datasheet_rows [lrange [split [string trim $datasheet_values] \n] 0 end]
 set datasheet_head "row,where,value,unit,netlist\n"
 write_raw datasheet values_ok.csv "$datasheet_head[join $datasheet_rows \n]\n"
@@ -833,9 +857,11 @@ proc datasheet_report {{main_limit "at least 1.6, at most 2.4"} {with_settle 1}}
         "{\"name\": \"main_low\", \"status\": \"pass\", \"text\": \"2.2102 uA ($main_limit) at ff_3v6_125c; 3 values from 1.826 to 2.2102\"}" \
         {{"name": "drift_low", "status": "pass", "text": "0.5145 % (at most 3) at ss_2v7_m40c; 3 values from 0.4 to 0.5145"}} \
         {{"name": "model_low", "status": "fail", "text": "3 of 3 runs gave no value: no bench model; see /tmp/run/spec/model/tt_3v3_27c/run.log", "pending": "not built yet: the model"}}]
+    lappend items {{"name": "match_out0", "status": "pass", "text": "3.35 % (at least -6, at most 6) at tt_3v3_27c, 3sigma of 50 samples; 2 values from -2.84 to 3.35"}}
     if {$with_settle} {
         lappend items {{"name": "settle", "status": "pass", "text": "8.3 us (at most 20) at ss_2v7_m40c range_hi=0 tramp=1u sample 4; 4 values from 5 to 8.3"}}
     }
+    lappend items {{"name": "mismatch_mean", "status": "pass", "text": "2.06 uA (at least 1.6, at most 2.4) at tt_3v3_27c sample 2; 3 values from 1.98 to 2.06"}}
     set notes [list \
         {"mirror: simulated from the SPICE netlist, with no layout extracted"} \
         {"stretch row drift_low_stretch, met on the schematic: 0.5145 % (at most 1.5) at ss_2v7_m40c; 3 values from 0.4 to 0.5145"}]

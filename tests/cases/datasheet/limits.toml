@@ -24,3 +24,12 @@ name = "model_low"
 figure = "model.err_low_pct"
 max = 1.0
 unit = "%"
+
+[[spec]]
+name = "match_out0"
+figure = "mismatch.dev0_pct"
+min = -6.0
+max = 6.0
+unit = "%"
+samples = 50
+statistic = "3sigma"
