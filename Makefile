@@ -114,7 +114,7 @@ datasheet: netlist layout extracted $(VENV)/matplotlib.done
 	  echo "signoff sim at $$corner, log build/datasheet/$$corner.log"; rm -rf build/datasheet/$$corner.part; \
 	  signoff sim signoff/iref.toml $(DATASHEET_BENCHES) --corner $$corner --samples 0 -j 3 \
 	    --out build/datasheet/$$corner.part > build/datasheet/$$corner.log 2>&1 \
-	    || echo "signoff sim at $$corner ended with an error; its curves may be missing"; \
+	    || { echo "signoff sim at $$corner ended with an error (build/datasheet/$$corner.log)" >&2; exit 1; }; \
 	  mv build/datasheet/$$corner.part build/datasheet/$$corner; \
 	done
 	$(VENV)/bin/python meas/curves.py build/datasheet doc

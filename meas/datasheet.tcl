@@ -177,7 +177,7 @@ proc datasheet::typical_text {row points} {
 }
 
 proc datasheet::view {row netlist core} {
-    if {[dict get $row bench] eq "model"} { return model }
+    if {[dict get $row bench] eq "model"} { return "model against the extracted core" }
     switch -- $netlist {
         layout     { return extracted }
         configured { return "configured netlist" }
