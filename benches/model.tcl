@@ -13,7 +13,7 @@ set temps {-40 0 27 80 125}
 set tref 27.0
 set vref 3.3
 set iin 2e-6
-set options ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 method=gear reltol=1e-4 itl4=200 vntol=1e-5"
+set options ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 trtol=3 method=gear reltol=1e-4 itl4=200 vntol=1e-5"
 
 # ---- fits and errors ---------------------------------------------------------
 

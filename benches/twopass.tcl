@@ -61,7 +61,7 @@ proc deck_head {title range} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".param range_hi=$range" \
-        ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
+        ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 trtol=3 method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
         ".include [file join $::root $::circuit]"] \n]
 }
 

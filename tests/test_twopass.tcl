@@ -121,7 +121,7 @@ proc deck_options {deck} {
 }
 foreach {name deck} [list deck_start [deck_start 1] deck_ac [deck_ac 1 stb]] {
     set options [deck_options $deck]
-    if {[string match ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 *" $options]} { pass ${name}_solver } else { miss ${name}_solver $options }
+    if {[string match ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 trtol=3 *" $options]} { pass ${name}_solver } else { miss ${name}_solver $options }
 }
 set here [pwd]
 set scratch [file join $root build tests twopass_init]

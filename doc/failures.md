@@ -390,7 +390,14 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
     or with abstol 0.01 pA. It completes with trtol 3 or with chgtol below the default 10 fC, which
     lets the step control see the small charges of a core that stops (0.37 nA and 0.079 nA off,
     1 fC; scratch copies of the deck). Fix: chgtol = 1e-15 (1 fC) with the options above; main at
-    tt takes about 18% longer, and the two samples above still complete.
+    tt takes about 18% longer, and the two samples above still complete. The datasheet's drift run
+    at tt_3v3_27c (`make datasheet`) then stopped at -40 C at 12.0 us, EN's rising edge, once more
+    at the first Q2 unit; chgtol 0.1 fC and itl3 50 did not carry it, while trtol 3, gmin 10 pS and
+    trapezoidal integration did. gmin 10 pS alone (without abstol and chgtol) failed the sequence
+    and mismatch decks again. Fix: trtol = 3 with the options above, under which all four decks
+    that had stopped (drift at -40 C, sequence on the 100 us ramps, mismatch sample 20270197,
+    start-up sample 20270037) complete (scratch copies of each). Each of these stops came at an
+    edge that starts or stops the core, and each option only moved them, so the record is kept.
 
 ## Model bench
 
