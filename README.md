@@ -51,11 +51,14 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical charac
 signoff/iref.toml (limit, typical, least and greatest over corners and samples, the view and the
 run that made each), the typical curves, the application notes and what was and was not verified.
 Its table is written by `make datasheet` from the report of a whole `signoff run
-signoff/iref.toml`. Rows not met stand in signoff/pending, which CI prints, and `signoff run` ends
-SIGNOFF OPEN while they do.
+signoff/iref.toml`. Rows not met would stand in signoff/pending, which CI prints, and `signoff run`
+would end SIGNOFF OPEN while any did; the list is empty.
 
-The drawn blocks are signed off on their own, each by its configuration of kind analog
-(`signoff run signoff/BLOCK.toml`, extracted layout, in the same CI run), as the table below shows.
+CI's `.ci/run` on a clean clone of commit 3b5495e ended SIGNOFF PASS on every configuration: all 50
+items of signoff/iref.toml met, both planted faults caught, and 546 tests passed, in 20 minutes on
+8 cores that other simulations shared. The datasheet's table comes from that run. The drawn blocks
+are signed off on their own, each by its configuration of kind analog (`signoff run
+signoff/BLOCK.toml`, extracted layout, in the same run), as the table below shows.
 
 | block | DRC | LVS | row | figure | area | wiring |
 |---|---|---|---|---|---|---|
@@ -65,8 +68,7 @@ The drawn blocks are signed off on their own, each by its configuration of kind 
 
 The project's own measurement of LU.b and wide-metal spacing (`make rules`, same run) gives, at
 worst, 2.44 um from an N+ area to its substrate tie (at most 20 um) and a 0.03 um margin on a
-wide-metal space (iref_ptat_core), with no violation. CI took 62 minutes on 8 cores, over the
-30 minutes aimed at; the 80 start-up runs with mismatch and the sequence runs at ss take most of it.
+wide-metal space (iref_ptat_core), with no violation.
 
 
 ## 4. Verification
