@@ -13,7 +13,6 @@ set temps {-40 0 27 80 125}
 set tref 27.0
 set vref 3.3
 set iin 2e-6
-set options ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 trtol=3 method=gear reltol=1e-4 itl4=200 vntol=1e-5"
 
 # ---- fits and errors ---------------------------------------------------------
 
@@ -204,7 +203,7 @@ proc head {title} {
     return [join [list "* $title" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
-        $::options] \n]
+        $::solver_options] \n]
 }
 
 # the mirror's four outputs on the benches' loads, its controls at rail levels

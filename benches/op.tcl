@@ -75,7 +75,7 @@ proc op_main {} {
     write_text op.sp "* op
 .include $header
 .include $netlist
-.options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 trtol=3 method=gear reltol=1e-4 itl4=200 vntol=1e-5
+$::solver_options
 .control
 [join $sets \n]
 .endc

@@ -54,14 +54,17 @@ set benches {
 set tolerance 1e-3
 
 # ---- decks -------------------------------------------------------------------
-# rshunt as in signoff/iref.toml: without it ngspice 45's KLU ends the op from .nodeset with
-# 'doAnalyses: out of memory'
+# The solver options of signoff/iref.toml, for the command benches' own decks (op.tcl and
+# model.tcl too). Without rshunt ngspice 45's KLU ends the op from .nodeset with 'doAnalyses: out
+# of memory'.
+set solver_options ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 trtol=3 method=gear reltol=1e-4 itl4=200 vntol=1e-5"
+
 proc deck_head {title range} {
     return [join [list "* $title" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".param range_hi=$range" \
-        ".options klu rshunt=1e12 abstol=1e-13 chgtol=1e-15 trtol=3 method=gear reltol=1e-4 itl4=200 vntol=1e-5" \
+        $::solver_options \
         ".include [file join $::root $::circuit]"] \n]
 }
 
