@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # Makefile  build, benches and checks
 # ----------------------------------------------------------------------------
-#   make            netlists from xschem, then the whole circuit at typical (main bench), printing its figures
+#   make            netlists, layout and extraction, then the whole circuit at typical (main bench)
 #   make netlist    the leaf cells' netlists, build/netlist/CELL.spice
 #   make check      the project's own tests, then `signoff run` on every configuration in signoff/,
 #                   then the open items (signoff/pending)
@@ -18,7 +18,8 @@ NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
 .PHONY: all netlist schematics symbols test check rules pending crossings montecarlo datasheet $(BENCHES:%=bench-%) clean
-all: netlist
+# signoff/iref.toml simulates the drawn blocks from their layout and extraction, so both come first
+all: netlist layout extracted
 	signoff sim signoff/iref.toml main --corner tt_3v3_27c
 
 netlist: $(NETLISTS)
@@ -52,7 +53,7 @@ symbols:
 
 # the project's own tests; each ends in 'N passed, N failed', and the total closes the target
 TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl \
-         tests/test_model.tcl tests/test_model_tb.tcl tests/test_datasheet.tcl
+         tests/test_model.tcl tests/test_model_tb.tcl tests/test_datasheet.tcl tests/test_record.tcl
 test: netlist
 	@mkdir -p build/tests; rc=0; tp=0; tf=0; \
 	for t in $(TESTS); do \
@@ -125,7 +126,7 @@ $(VENV)/matplotlib.done:
 	$(VENV)/bin/pip install --quiet matplotlib
 	touch $@
 
-$(BENCHES:%=bench-%): bench-%: netlist
+$(BENCHES:%=bench-%): bench-%: netlist layout extracted
 	signoff sim signoff/iref.toml $* --corner $(CORNER)
 
 clean:
