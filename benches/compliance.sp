@@ -4,7 +4,7 @@
 * The whole circuit, output out0 held by the bench at 1.5 V and then stepped down to 0.6 V
 * in 0.15 V steps, in each range, at -40, 27 and 125 C (slow and hot is no corner of its own: DR3),
 * each temperature from its own power-up transient, so that no point leans on a DC solution of the
-* self-biased loop (doc/failures.md, 6 and 15); the other outputs on their loads. Each step is held
+* self-biased loop (doc/failures.md, 6 and 21); the other outputs on their loads. Each step is held
 * 4 us and its current is the mean of its last 2 us. Prints (through meas/post.tcl) comp_low_pct and
 * comp_high_pct, the worst |I(V) - I(1.5 V)| / I(1.5 V) over the three temperatures, and each run's
 * output resistance.

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The whole circuit at 13 temperatures from -40 to 125 C, each from its own power-up transient
 * (rails up, EN high, low range settled, RANGE high, high range settled), so that every point is a
-* started core and none leans on a DC solution of the self-biased loop (doc/failures.md, 6 and 15).
+* started core and none leans on a DC solution of the self-biased loop (doc/failures.md, 6 and 21).
 * Prints (through meas/post.tcl) drift_low_pct and drift_high_pct, (max - min) / I(27 C) of the
 * four-output mean; no figure where an output leaves 0.6 to 1.5 V or the core has not started at
 * either end.

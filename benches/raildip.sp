@@ -17,7 +17,7 @@ Xl3 out3 vload bench_load
 * exercises the rail monitor's path into the output mirror (doc/failures.md, 38).
 * Each edge is drawn in ten 1 ns segments, and the first microsecond after each return holds
 * corners of growing spacing: every corner is a breakpoint, which keeps the step small there.
-* A 10 ns step limit alone stops at Q1 with 'timestep too small' (doc/failures.md, 19); with the
+* A 10 ns step limit alone stops at Q1 with 'timestep too small' (doc/failures.md, 25); with the
 * corners in place the run takes the other benches' 50 ns limit.
 .param td1=70u td2=120u
 Vrail vrail_src 0 pwl(0 0 5u 0 6u {vdd} {td1} {vdd} {td1 + 1n} {vdd - 0.1 * (vdd - 1.5)}

@@ -20,7 +20,7 @@
 .csparam t_e = {te}
 .csparam t_r = {tramp}
 * largest time step: 10 ns on the 1 us ramps (ngspice stops at Q1 with 'timestep too small' as VDDIO
-* returns in 1 us with VDD absent, at ss and ff, with 100 ns: doc/failures.md, 15), 100 ns otherwise
+* returns in 1 us with VDD absent, at ss and ff, with 100 ns: doc/failures.md, 21), 100 ns otherwise
 .csparam t_max = {min(100n, tramp/100)}
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Xl0 out0 vload bench_load

@@ -20,7 +20,7 @@ set segment [unit_cell rppd w 0.5 l 33.4 bar 0 guard 0 vias 0]
 
 # VA and VB run between VSS shields, and only as far as their drops reach:
 # coupling from PG and the copies' drains onto them stopped the power-up
-# transient at ff (doc/failures.md, 28)
+# transient at ff (doc/failures.md, 34)
 array set bus_y  {PGF 6.5 PG_GATE 5.5 VDDIO -5 PG -6 OTA_TAIL -7 IREF -8 ICAS -9 VSS -10 VSS2 -12 VSS3 -14}
 array set bus_on {PGF m3  PG_GATE m3  VDDIO m4 PG m4 OTA_TAIL m4 IREF m4 ICAS m4 VSS m4 VSS2 m4 VSS3 m4}
 set bus_x1 -6.0

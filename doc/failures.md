@@ -14,7 +14,7 @@ and stay in signoff/pending; no limit of the specification is in that state now.
    specification has every npn13G2 diode-connected for this reason. Fix: a diode-referred sense
    (design review DR2): four diode-connected npn13G2 at a copy current, compared with VA by a PMOS
    pair. Line then 0.006% (low) and 0.008% (high) at tt.
-2. **Drift 2.3% at tt with R2/R1 = 32/4 (drift bench as a DC sweep, whose figures item 17 found
+2. **Drift 2.3% at tt with R2/R1 = 32/4 (drift bench as a DC sweep, whose figures item 23 found
    unsound; limit 3%, plan 1%).** Cause: the ratio came from
    a forced-current core (equal ideal currents, 0.4% bow); in the whole circuit the current still rose
    with temperature by about 0.75% per R2 unit. Fix: R2 = 29 units (R2/R1 = 7.25) and the unit length
@@ -41,7 +41,7 @@ and stay in signoff/pending; no limit of the specification is in that state now.
    with 'timestep too small' and NaN node voltages, with and without a supply ramp, a 10 or 20 ns
    step, or vntol 10 uV (scratch runs of the stb deck). Attempt 3: drift and compliance no longer
    need a DC solution: each temperature is its own power-up transient, as in the main bench
-   (items 15 and 16), and both run at every corner. Fix: stb, psr and line run twice
+   (items 21 and 22), and both run at every corner. Fix: stb, psr and line run twice
    (benches/twopass.tcl): the main bench's power-up transient, then the same circuit with .nodeset
    from the transient's last point, whose operating point agrees with the transient within 1 mV at
    VA, VB, PG and the OTA output before the AC runs or DC sweeps are judged. Phase margin at
@@ -59,7 +59,7 @@ and stay in signoff/pending; no limit of the specification is in that state now.
    units' gate line floated and junction leakage lifted it to 0.76 V. Fix: MSR4, a pull-down on that
    line when EN is low.
 
-31. **Supply rejection 9.2 dB (low) and 11.5 dB (high) at 1 MHz, tt (psr bench; stretch row 40 dB).**
+10. **Supply rejection 9.2 dB (low) and 11.5 dB (high) at 1 MHz, tt (psr bench; stretch row 40 dB).**
     Cause: PG ripples against the rail by 21 mV/V at 1 MHz (its 30 fF to ground against MP0's gm),
     so the reference copy MR modulates IREF and NG follows at 7.5 to 10.7 mV/V; every output gate sat
     on NG. Attempt 1: a PGF line filtered from PG (rppd, cmim to VDDIO) for MR and MC. The resistor's
@@ -76,18 +76,18 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     matches the transient within 0.1 mV and gives 54.34 dB at tt, as the bench does). rppd rather than
     rhigh, because rhigh's spread over the corners (about 0.6 to 1.45 of typical) would move the
     figure by about 8 dB a section.
-32. **Range change collapsed every output (scratch rangechange deck, tt).** With the range units
+11. **Range change collapsed every output (scratch rangechange deck, tt).** With the range units
     switched at their cascode gates, so that their bottom gates never take charge from the gate line,
     the sixteen cascode gates drew about 1.1 pC from NCAS at make: NCAS fell to 0.29 V, the outputs
     to 0.04 uA, and NG overshot to 0.82 V (21.5 uA at the end of the edge). At break, the fast pull-down
     turned the units off at once and their bottom channels took their charge back from NG: 24 mV down,
     1.57 uA on every output. rng_hv and rngb_hv also overlapped, which shorted NCAS to VSS through the
-    pass and pull-down switches. Fix: break-before-make range outputs (item 35), 2.7 MOhm of rhigh
+    pass and pull-down switches. Fix: break-before-make range outputs (item 19), 2.7 MOhm of rhigh
     between the switches and the cascode-gate line ncr, so that ncr ramps over several us both ways,
     and a 2.4 pF cmim on NCAS: excursion 0.58% (up) and 0.08% (down), settling 5.3 us (up) and 2.6 us
     (down) at tt
     (`signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`).
-33. **The gate-line filter set the settling (scratch rangechange deck, tt, then startup bench).**
+12. **The gate-line filter set the settling (scratch rangechange deck, tt, then startup bench).**
     Cause: the filter's time constant, about 7 us with the bottom gates, left the outputs 2.5% low
     20 us after EN and put 10 us on every start. Attempt 1: bypass switches across both sections,
     on for a fixed time after EN rises: met at the 1 us ramps, but on the 100 us ramp EN_HV rises with
@@ -99,7 +99,7 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     14.2 us (high) on the 1 us ramps at tt, against 12.9 and 13.1 us before the filter; 19.7 and
     19.6 us at ss_2v7_m40c against 18.9 and 19.0 us (startup bench, --samples 0). The extra time is
     NG's slew: in bypass the reference's 2 uA charges the filter's capacitors and the twenty gates.
-34. **Transient stopped with 'timestep too small' at Q1 as EN rose (scratch rangechange deck, ss).**
+13. **Transient stopped with 'timestep too small' at Q1 as EN rose (scratch rangechange deck, ss).**
     Cause: the first timer logic had no load on its inner nodes, so its edges took sub-ps steps while
     Q1 sat cold at zero current. Fix: the wire-load estimates of every logic node (5 fF) and a slow
     0.3u / 4u driver for the bypass line. A trial without CNG (1.8 pF on NG) stopped the same way at
@@ -111,16 +111,16 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     the sequence bench (tt_3v3_27c, 100 us ramps) the same way at EN rise; its driver is now
     0.3u / 4u and 0.5u / 4u, and both run.
 
-36. **Sequence bench stopped at Q1 at ff_3v6_125c on the 100 us ramps (`signoff sim
+14. **Sequence bench stopped at Q1 at ff_3v6_125c on the 100 us ramps (`signoff sim
     signoff/iref.toml sequence --corner ff_3v6_125c`), with the first cut's start-up.**
     ngspice stops with 'timestep too small' at Q1 at 662 us, while VDD returns with the core off and
-    Q1 at zero current (the fragility of item 15); the first cut ran there. With the first cut's
+    Q1 at zero current (the fragility of item 21); the first cut ran there. With the first cut's
     range inverters in place of the break-before-make NORs the run completes, and with weaker
     feedback devices in the NORs (2u / 2u) it completes too, but the 1 us ramp at the same corner
     then stops at 94.7 us. Both ramps run at tt_3v3_27c and ss_2v7_m40c, and the 1 us ramp at ff.
-    With the new start-up (item 18) and the core as first drawn the run completed (1.60 nA and
+    With the new start-up (item 24) and the core as first drawn the run completed (1.60 nA and
     1.47 nA off; `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=100u`, on a
-    build of the core from before its VA and VB shields, item 28). On the current core, in CI's
+    build of the core from before its VA and VB shields, item 34). On the current core, in CI's
     `signoff run`, it stopped again at 662 us at a Q2 unit. Cause, from a scratch copy that saved
     every node: at 662.45 us VDD (0.626 V) crosses the VDD-present detector's threshold, EN_HV rises
     to 3.59 V within about 50 ns before the core has started, and with 100 ns steps ngspice cannot
@@ -132,30 +132,30 @@ and stay in signoff/pending; no limit of the specification is in that state now.
 
 ## Control (iref_ctrl_ls)
 
-10. **EN_HV pulsed to 1.2 to 1.5 V on a 1 us VDDIO ramp with VDD absent (block bench, ss and ff).**
+15. **EN_HV pulsed to 1.2 to 1.5 V on a 1 us VDDIO ramp with VDD absent (block bench, ss and ff).**
     Cause: the detector's pull-up stack lagged the rail through its channel capacitance. Fix: 20 fF
     from the detector node to VDDIO and an inverter that switches low on its input.
-11. **Shifter flipped after the detector released (block bench, ss).** Cause: a weak shifter (NMOS 2u)
+16. **Shifter flipped after the detector released (block bench, ss).** Cause: a weak shifter (NMOS 2u)
     flipped at 0.86 V, after the detector's 0.81 V; EN_HV then pulsed when VDD rose with EN low from
     a wrong latch state. Fix: NMOS 8u, PMOS 0.3u / 6u: flip at 0.72 V.
-12. **Latch held mid-rail (1.2 V) when VDDIO rose with VDD absent (block bench).** Fix: 10 fF preset
+17. **Latch held mid-rail (1.2 V) when VDDIO rose with VDD absent (block bench).** Fix: 10 fF preset
     capacitors that wake both latches in the off state.
-13. **Detector pull-up 205 nA at ff, -40 C, 3.6 V (block bench; aim 0.2 uA).** Fix: seven 0.3u / 40u
+18. **Detector pull-up 205 nA at ff, -40 C, 3.6 V (block bench; aim 0.2 uA).** Fix: seven 0.3u / 40u
     devices in series instead of six: 176 nA.
-35. **rng_hv and rngb_hv high together for about 10 ns at every range edge (review finding R6).**
+19. **rng_hv and rngb_hv high together for about 10 ns at every range edge (review finding R6).**
     Cause: each range output was a plain inverter on one latch node. Fix: cross-coupled NORs,
     RNG_HV = NOR(rb, RNGB_HV) and RNGB_HV = NOR(r, RNG_HV), so each rises only after the other has
     fallen; the mirror's pass switch and pull-down never conduct together.
 
 ## Start-up and solver (whole circuit, continued)
 
-14. **Start-up slow to release at -40 C (startup bench, ss_2v7_m40c).** Cause: the weak static
+20. **Start-up slow to release at -40 C (startup bench, ss_2v7_m40c).** Cause: the weak static
     pull-down of the comparator output Y (four 0.3u / 80u in series), which sets the kick's default,
     was too strong against the comparator at -40 C. Fix: eight 0.3u / 80u in series (about 0.12 uA)
     and the inverter MI at 2u / 1u; settle then 18.9 us (low) and 19.0 us (high) at ss_2v7_m40c on
     the 1 us ramp, against 20 us (`signoff sim signoff/iref.toml startup --corner ss_2v7_m40c`,
     schematic, --samples 0).
-15. **Transient stopped with 'timestep too small' at Q1 (sequence bench, 1 us ramps).** Cause: VDDIO
+21. **Transient stopped with 'timestep too small' at Q1 (sequence bench, 1 us ramps).** Cause: VDDIO
     returning in 1 us with VDD absent and the core off, Q1 near zero bias; the kit's VBIC npn13G2
     rejects every step there. Attempt 1: gmin 10 pS (tt passed, ff did not, and it added 3 nA of
     junction current to the off-state figure). Attempt 2: more Newton iterations per step
@@ -164,19 +164,19 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     Fix: the largest time step of the sequence bench is tramp / 100 (10 ns) on the 1 us ramps and
     100 ns on the 100 us ramps; all three corners complete, both ramps. The sign-off options keep
     itl4 = 200 and vntol = 1e-5.
-16. **The compliance bench ran all three of its temperatures at the corner's (compliance bench).**
+22. **The compliance bench ran all three of its temperatures at the corner's (compliance bench).**
     Cause: the deck set `temp` as a control-language variable (`set temp = -40`), which does not
     reach the circuit; its three tables differed only through the DC sweeps' history. Fix: the bench
     sets the circuit temperature (`option temp=-40`) and runs each temperature as its own power-up
     transient, stepping out0 from 1.5 V to 0.6 V in 0.15 V steps; VA in each table (0.747 V at -40 C,
     0.659 V at 27 C, 0.524 V at 125 C, tt) shows the temperature taken.
-17. **Drift 2.18% at tt, falling with temperature (drift bench as transients; limit 3%, stretch
+23. **Drift 2.18% at tt, falling with temperature (drift bench as transients; limit 3%, stretch
     1.5%).** Cause: R2/R1 = 29/4 had been chosen on the DC drift sweep, whose points each started
     from the last and did not all hold a started core; with each temperature started afresh the
     current fell by 2.2% from -40 to 125 C. Fix: R2 = 32 units (R2/R1 = 8) and the unit length
     33.4 um to keep 2.0 uA: drift 0.40% (low) and 0.40% (high) at tt, 0.54% at ss_2v7_m40c and
     0.45% at ff_3v6_125c, the bow's two ends level (a 31-unit trial gave 0.81%).
-18. **Start-up with mismatch at ss and -40 C: 8 of 40 samples over 20 us (project row
+24. **Start-up with mismatch at ss and -40 C: 8 of 40 samples over 20 us (project row
     settle_ss_mismatch, startup bench, 20 samples at ss_2v7_m40c, both ramps; worst 32.0 us, sample 1,
     1 us ramp, low range).** Cause, read from the nominal run's waveforms: the rail's 1 us ramp
     coupled the comparator output Y up to 1.1 V through the gates of its weak pull-down stack (gates
@@ -186,7 +186,7 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     to 0.064 V/us until MD took over. The OTA was not slewing (1.35 pF x 0.8 V / 1 uA is 1.1 us): the
     kick beside MD held the core short of its operating point, and the comparator released only as
     the loop came into balance. At the crossing ss, -40 C, 3.6 V the nominal settle was 29.9 us.
-    Attempt 1: item 14 (eight pull-down devices, MI 2u / 1u): nominal 18.9 us. Attempt 2: OTA tail
+    Attempt 1: item 20 (eight pull-down devices, MI 2u / 1u): nominal 18.9 us. Attempt 2: OTA tail
     two units (2 uA) and CC 21u x 21u, taken for a slew limit: 12.4 us nominal and 18.0 us for
     sample 1, but phase margin 37 deg at tt (stb bench; limit 55), rejected. Attempt 3: OTA tail two
     units with CC 30u x 30u: 14.9 us nominal and 27.2 us for sample 1, phase margin 57.5 deg at tt;
@@ -206,7 +206,7 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     and 1.94 to 2.08 us (2.7 V) and 1.63 to 1.76 us (3.6 V) over the 20 samples at ss_2v7_m40c
     (`signoff sim signoff/iref.toml startup --corner ss_2v7_m40c`, schematic, 20 samples; the other
     corners with `--samples 0`). Phase margin 67.6 deg at tt and 69.9 deg at ff (stb bench).
-19. **Rail-dip bench stopped with 'timestep too small' at Q1 (raildip bench, 10 ns rail edges).**
+25. **Rail-dip bench stopped with 'timestep too small' at Q1 (raildip bench, 10 ns rail edges).**
     Cause: with a 10 ns step limit the return edges went through in a few large steps, and the
     kit's VBIC npn13G2 rejected every step as Q1 came back from near zero bias (tt and ff at the
     1.5 V dip's return; ss, high range, 80 ns after the 0 V dip's return). Attempt 1: the step limit
@@ -214,7 +214,7 @@ and stay in signoff/pending; no limit of the specification is in that state now.
     drawn in ten 1 ns segments and the first microsecond after each return holds corners of growing
     spacing; every corner is a breakpoint, so ngspice keeps its step small there. All six runs
     (three corners, both ranges) complete.
-20. **The settle row with mismatch was judged "not measured" (startup bench, 20 samples at
+26. **The settle row with mismatch was judged "not measured" (startup bench, 20 samples at
     ss_2v7_m40c, 100 us ramp).** Cause: with the new start-up every sample has settled before the
     rail reaches 2.7 V, so settle_us is 0 in all 20 and the sign-off command found nothing that
     shows the samples differ. Fix: the startup measurement also prints final_ua, the mean of the
@@ -222,42 +222,42 @@ and stay in signoff/pending; no limit of the specification is in that state now.
 
 ## Layout
 
-Failures met while drawing the core in Magic (layout/*.tcl) and simulating it. Items 19 to 23 were
+Failures met while drawing the core in Magic (layout/*.tcl) and simulating it. Items 27 to 31 were
 found by the drc or lvs check of `signoff run signoff/BLOCK.toml`, and their fixes are in the
-scripts; items 24 and 25 were found by whole-circuit benches on the extracted core.
+scripts; items 32 to 34 were found by whole-circuit benches on the extracted core.
 
-21. **Metal2 area (M2.d) at every rppd head (iref_ctat_pair, drc).** Cause: Magic's rppd generator
+27. **Metal2 area (M2.d) at every rppd head (iref_ctat_pair, drc).** Cause: Magic's rppd generator
     adds a Metal2 pad with a Via1 on each head by default, 0.133 um^2 against the 0.144 um^2 minimum.
     Fix: the unit segment is generated with 'vias 0'; the strings are linked on Metal1 only.
-22. **Contact enclosure in the substrate ring (Cnt.c, Cnt.g2; iref_ctat_pair, drc).** Cause: the ring
+28. **Contact enclosure in the substrate ring (Cnt.c, Cnt.g2; iref_ctat_pair, drc).** Cause: the ring
     was painted as a contact area (psc) exactly as wide as its diffusion, and Magic places the cuts
     at the edge of that area, leaving less than 0.07 um of Activ and 0.09 um of pSD around them.
     Fix: the ring is psd 1.0 um wide with a psc strip 0.4 um wide inside it.
-23. **pSD enclosure of the gate (pSD.i, pSD.j; iref_ota, drc).** Cause: with the gate contact dropped
+29. **pSD enclosure of the gate (pSD.i, pSD.j; iref_ota, drc).** Cause: with the gate contact dropped
     on one side (topc 0 or botc 0), the generator pulls the guard ring in, so the ring's implant lies
     closer than 0.4 um to the thick-oxide gate. Fix: both gate contacts kept; drains and sources
     leave each device on Metal3 through a Via2 at the middle of their strips.
-24. **Contact and Metal1 spacing between guard rings (Cnt.b, M1.b; iref_ota, drc).** Cause: units
+30. **Contact and Metal1 spacing between guard rings (Cnt.b, M1.b; iref_ota, drc).** Cause: units
     placed at 5.7 um put two rings side by side with their cuts closer than 0.18 um. Fix: a 5.4 um
     pitch, at which neighbouring rings coincide and the row shares one ring.
-25. **D1 shorted to OUT (iref_ota, lvs).** Cause: the load row sat on the pair's grid, so the Metal3
+31. **D1 shorted to OUT (iref_ota, lvs).** Cause: the load row sat on the pair's grid, so the Metal3
     drop of a pair drain (to OUT) and that of a load drain (to D1) had the same x and overlapped
     between the two buses. Fix: the load row is placed half a pitch off the pair, and the core's
     driver row likewise.
-26. **Drift stopped at 12 us with 'timestep too small' at a Q2 unit (drift bench, tt_3v3_27c,
+32. **Drift stopped at 12 us with 'timestep too small' at a Q2 unit (drift bench, tt_3v3_27c,
     extracted core).** Cause: signoff's extraction writes each npn13G2 without the schematic's
     selft=0, so the kit's self-heating network came back, and its thermal node stalls ngspice as in
     item 5. Fix: `make extracted` copies signoff's extraction with selft=0 on every npn13G2, and
     signoff/iref.toml gives that copy as the core's extracted netlist. Drift then 0.4006% (low) and
     0.3973% (high) at tt, against 0.4006% and 0.3969% on the schematic (`signoff sim
     signoff/iref.toml drift --corner tt_3v3_27c`, with and without `--schematic`).
-27. **Power-up transient stopped at 3.5 us at -40 C (drift bench, ff_3v6_125c, extracted core).**
+33. **Power-up transient stopped at 3.5 us at -40 C (drift bench, ff_3v6_125c, extracted core).**
     Cause: the sixteen dummy npn13G2, collector, base, emitter and substrate all on VSS, have inner
     nodes that no bias defines; at ff and -40 C their conductances are so small that ngspice's step
     fell to 6e-20 s. The same transient with the dummies left out of the netlist ran through.
     Fix: the extracted copy drops every npn13G2 whose four terminals are on one net, as the LVS
     check does; the dummies stay drawn.
-28. **Power-up transient stopped at 95 us when the rail came back (sequence bench, ff_3v6_125c,
+34. **Power-up transient stopped at 95 us when the rail came back (sequence bench, ff_3v6_125c,
     1 us ramps, extracted core).** Cause: the Metal4 buses of VA and VB ran the whole 77 um of the
     mirror row beside PG and OTA_TAIL, coupling 8.6 fF from PG onto VA, 7.8 fF from OTA_TAIL onto
     VB and 7.9 fF between VA and VB; the rail's 1 us return kicked both nodes and ngspice's step
@@ -268,13 +268,13 @@ scripts; items 24 and 25 were found by whole-circuit benches on the extracted co
 
 ## Benches on the extracted core
 
-29. **Line, stb and psr unmeasured on the extracted core (line, stb, psr benches, every corner).**
+35. **Line, stb and psr unmeasured on the extracted core (line, stb, psr benches, every corner).**
     Cause: ngspice's transient operating point (optran) stops with 'timestep too small' at an
     npn13G2 once the core is extracted, and on the schematic once the OTA pair is written as two
     halves. Fix: the two-pass benches of item 6. Line on the extracted core is then 0.0056% at
     tt_3v3_27c and phase margin 65.4 deg (`signoff sim signoff/iref.toml line stb --corner
     tt_3v3_27c`).
-30. **DR1 rows unmeasured on the extracted core (op bench).** Cause: the bench read VDS(sat) by the
+36. **DR1 rows unmeasured on the extracted core (op bench).** Cause: the bench read VDS(sat) by the
     schematic's device names (@n.xdut.xloop.xota.xm2...), and the extraction renumbers devices.
     Fix: benches/op.tcl reads the core's and the OTA's device names from the netlist that signoff
     hands over, every MOS whose drain and source differ, and M2 as the PMOS with its gate on INN;

@@ -69,7 +69,7 @@ self-heating on, the drift bench stopped at 12 us with 'timestep too small' at a
 sixteen dummy npn13G2, every terminal on VSS, stopped the power-up transient at ff and -40 C. The
 core's netlist is therefore signoff's extraction with selft=0 added to every npn13G2 and the
 dummy npn13G2 left out, as the LVS check leaves them out (`make extracted`), given to signoff
-through the cell's `extracted` key (doc/failures.md, 26 and 27).
+through the cell's `extracted` key (doc/failures.md, 32 and 33).
 
 The table below gives the whole-circuit rows run on the extracted core as it now stands, against
 the same benches on the schematic (`--schematic`), all on this branch.
