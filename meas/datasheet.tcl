@@ -22,7 +22,8 @@ namespace eval datasheet {
 
 # ---- configuration rows --------------------------------------------------------
 # The [[spec]] and [[cell]] tables of a signoff configuration, its included files first, as
-# signoff merges them. Only one-line `key = value` entries are read, which is all these use.
+# signoff merges them. Only one-line `key = value` entries are read, which is all these use; an
+# array or inline table is kept as its text.
 proc datasheet::config_tables {path} {
     set tables {}
     set own {}
@@ -43,6 +44,8 @@ proc datasheet::config_tables {path} {
         if {$kind eq "" || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} { continue }
         if {[regexp {^"((?:[^"\\]|\\.)*)"} $value -> text]} {
             set value [string map {\\\" \" \\\\ \\} $text]
+        } elseif {[string index $value 0] in {[ \{}} {
+            set value [string trim $value]
         } elseif {[regexp {^(\S+)} $value -> word]} {
             set value $word
         }
