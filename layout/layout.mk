@@ -8,7 +8,7 @@ RAW_DIR      := build/magic
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BUILT := $(wildcard $(LAYOUT_CELLS:%=layout/%.tcl))
 
-.PHONY: layout extracted pictures
+.PHONY: layout extracted pictures antenna
 layout: $(LAYOUT_BUILT:layout/%.tcl=$(LAYOUT_DIR)/%.gds)
 
 # Magic's GDS lacks EXTBlock over rppd; finish_gds.tcl adds it
@@ -32,10 +32,26 @@ $(EXTRACTED_DIR)/%.selft0.spice: $(LAYOUT_DIR)/%.gds build/netlist/%.spice signo
 	  -e 's/^(X[^ ]+ ([^ ]+ ){4}npn13g2( [^ ]+)*) *$$/\1 selft=0/' $(EXTRACTED_DIR)/$*.spice > $@
 	@grep -q "npn13g2.* selft=0" $@ || { echo "$@: no npn13g2 was given selft=0" >&2; rm -f $@; exit 1; }
 
+# signoff does not check antennas; the kit's own deck does, one block at a time
+ANTENNA_DIR    := build/antenna
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+ANTENNA_DECK   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+antenna: $(LAYOUT_BUILT:layout/%.tcl=$(ANTENNA_DIR)/%.log)
+
+$(ANTENNA_DIR)/%.log: $(LAYOUT_DIR)/%.gds
+	@mkdir -p $(ANTENNA_DIR); rm -rf $(ANTENNA_DIR)/$* $@
+	@$(KLAYOUT_PYTHON) -c 'import klayout.db' || { echo "$(KLAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) $(ANTENNA_DECK) --path=$< --antenna_only --mp=1 --run_dir=$(ANTENNA_DIR)/$* > $@.part 2>&1 || true
+	@if grep -q "Violations were detected" $@.part; then \
+	  grep "Violated rules" $@.part; echo "$*: antenna violations, see $(ANTENNA_DIR)/$*" >&2; exit 1; fi
+	@grep -q "No DRC violations detected" $@.part \
+	  || { tail -n 20 $@.part; echo "$*: the kit's antenna deck did not complete" >&2; exit 1; }
+	@mv $@.part $@; echo "$*: no antenna violation"
+
 pictures: $(LAYOUT_BUILT:layout/%.tcl=doc/layout_%.png)
 
 doc/layout_%.png: $(LAYOUT_DIR)/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd source=$< -rd target=$@
 
-# make check signs off the drawn core as built
-check: layout extracted
+# make check signs off the drawn blocks as built
+check: layout extracted antenna
