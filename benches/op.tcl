@@ -4,15 +4,10 @@
 #
 #   tclsh benches/op.tcl      (a signoff command bench, from the project root)
 #
-# Extraction renumbers the drawn blocks' devices, so their lists are read from the netlist that
-# signoff hands over: every MOS of the core and the OTA whose drain and source differ (dummies
-# tie them). The start-up and the output mirror stay schematic and keep their names.
+# Extraction renumbers the drawn blocks' devices, so every list is read from the netlist that
+# signoff hands over, by connectivity on the blocks' ports: dummies tie drain to source and drop out.
 
 source [file join [file dirname [file normalize [info script]]] twopass.tcl]
-
-set startup_pmos {xms3 xmst xmc1}
-set startup_nmos {xml1}
-set mirror_nmos  {xmk0 xmn0 xmbc xmk0_0 xmn0_0 xmk0_4 xmn0_4 xmk1_0 xmn1_0 xmk1_4 xmn1_4 xmk2_0 xmn2_0 xmk2_4 xmn2_4 xmk3_0 xmn3_0 xmk3_4 xmn3_4}
 
 # MOS instances of one subcircuit: list of {name drain gate source model}
 proc mos_of {netlist cell} {
@@ -49,14 +44,52 @@ proc pick {devices model {gate ""}} {
     return $names
 }
 
+# start-up: the sources on PG and the comparator's VA side, and the diode load on VSS
+proc startup_lists {devices} {
+    set pmos {}
+    set nmos {}
+    foreach d $devices {
+        lassign $d name drain gate source model
+        if {$drain eq $source} { continue }
+        if {$model eq "sg13_hv_pmos" && $gate in {pg va}} { lappend pmos $name }
+        if {$model eq "sg13_hv_nmos" && $drain eq $gate && $source eq "vss"} { lappend nmos $name }
+    }
+    return [list $pmos $nmos]
+}
+
+# output mirror: every cascode on IREF or an output (the switches' gates are control pins), every
+# bottom device under one, and the cascode bias MBC; MBT runs in triode by design
+proc mirror_list {devices} {
+    set cascodes {}
+    set bottoms {}
+    set sources {}
+    set bias {}
+    foreach d $devices {
+        lassign $d name drain gate source model
+        if {$model ne "sg13_hv_nmos" || $drain eq $source} { continue }
+        if {$drain in {iref iout0 iout1 iout2 iout3} && $gate ni {en enb rng rngb rst}} {
+            lappend cascodes $name
+            lappend sources $source
+        }
+        if {$drain eq "icas" && $gate eq "icas" && $source ne "vss"} { lappend bias $name }
+    }
+    foreach d $devices {
+        lassign $d name drain gate source model
+        if {$model eq "sg13_hv_nmos" && $source eq "vss" && $drain in $sources} { lappend bottoms $name }
+    }
+    return [concat $cascodes $bottoms $bias]
+}
+
 proc device_lists {netlist} {
     set core [mos_of $netlist iref_ptat_core]
     set ota [mos_of $netlist iref_ota]
+    lassign [startup_lists [mos_of $netlist iref_startup]] startup_pmos startup_nmos
+    set mirror_nmos [mirror_list [mos_of $netlist iref_out_mirror]]
     set lists [dict create \
         core_pmos [pick $core sg13_hv_pmos] core_nmos [pick $core sg13_hv_nmos] \
         ota_pmos [pick $ota sg13_hv_pmos] ota_nmos [pick $ota sg13_hv_nmos] \
         ota_m2 [pick $ota sg13_hv_pmos inn] \
-        startup_pmos $::startup_pmos startup_nmos $::startup_nmos mirror_nmos $::mirror_nmos]
+        startup_pmos $startup_pmos startup_nmos $startup_nmos mirror_nmos $mirror_nmos]
     dict for {name values} $lists {
         if {[llength $values] == 0} { fail "$netlist: no device for $name" }
     }
