@@ -288,47 +288,4 @@ C {lab_pin.sym} 1670 2020 0 0 {name=lt29 lab=RNGB_HV}
 C {lab_pin.sym} 1630 2050 0 0 {name=lt30 lab=RNG_HV}
 C {lab_pin.sym} 1670 2080 0 0 {name=lt31 lab=VSS}
 C {lab_pin.sym} 1670 2050 0 0 {name=lt32 lab=VSS}
-C {capa.sym} 1700 2400 0 0 {name=Cw_b1 value=5f m=1}
-C {lab_pin.sym} 1700 2370 0 0 {name=lt33 lab=b1}
-C {lab_pin.sym} 1700 2430 0 0 {name=lt34 lab=VSS}
-C {capa.sym} 1800 2400 0 0 {name=Cw_b2 value=5f m=1}
-C {lab_pin.sym} 1800 2370 0 0 {name=lt35 lab=b2}
-C {lab_pin.sym} 1800 2430 0 0 {name=lt36 lab=VSS}
 
-T {Wire-load estimates, go when the block is drawn (about 0.2 fF per um of expected wire)} 2000 -100 0 0 0.2 0.2 {}
-C {capa.sym} 2000 0 0 0 {name=Cw1 value=5f m=1}
-C {lab_pin.sym} 2000 -30 0 0 {name=l163 lab=x}
-C {lab_pin.sym} 2000 30 0 0 {name=l164 lab=VSS}
-C {capa.sym} 2200 0 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 2200 -30 0 0 {name=l165 lab=xb}
-C {lab_pin.sym} 2200 30 0 0 {name=l166 lab=VSS}
-C {capa.sym} 2400 0 0 0 {name=Cw3 value=5f m=1}
-C {lab_pin.sym} 2400 -30 0 0 {name=l167 lab=r}
-C {lab_pin.sym} 2400 30 0 0 {name=l168 lab=VSS}
-C {capa.sym} 2600 0 0 0 {name=Cw4 value=5f m=1}
-C {lab_pin.sym} 2600 -30 0 0 {name=l169 lab=rb}
-C {lab_pin.sym} 2600 30 0 0 {name=l170 lab=VSS}
-T {x, xb, r, rb: latch to gates, about 25 um each} 2000 60 0 0 0.15 0.15 {}
-C {capa.sym} 2000 200 0 0 {name=Cw5 value=5f m=1}
-C {lab_pin.sym} 2000 170 0 0 {name=l171 lab=det}
-C {lab_pin.sym} 2000 230 0 0 {name=l172 lab=VSS}
-C {capa.sym} 2200 200 0 0 {name=Cw6 value=3f m=1}
-C {lab_pin.sym} 2200 170 0 0 {name=l173 lab=vok}
-C {lab_pin.sym} 2200 230 0 0 {name=l174 lab=VSS}
-C {capa.sym} 2400 200 0 0 {name=Cw7 value=3f m=1}
-C {lab_pin.sym} 2400 170 0 0 {name=l175 lab=detb}
-C {lab_pin.sym} 2400 230 0 0 {name=l176 lab=VSS}
-T {det (stack end to MD and the inverter) 25 um; vok, detb 15 um} 2000 260 0 0 0.15 0.15 {}
-C {capa.sym} 2000 400 0 0 {name=Cw8 value=5f m=1}
-C {lab_pin.sym} 2000 370 0 0 {name=l177 lab=en_c}
-C {lab_pin.sym} 2000 430 0 0 {name=l178 lab=VSS}
-C {capa.sym} 2200 400 0 0 {name=Cw9 value=5f m=1}
-C {lab_pin.sym} 2200 370 0 0 {name=l179 lab=enb_c}
-C {lab_pin.sym} 2200 430 0 0 {name=l180 lab=VSS}
-C {capa.sym} 2400 400 0 0 {name=Cw10 value=5f m=1}
-C {lab_pin.sym} 2400 370 0 0 {name=l181 lab=rng_c}
-C {lab_pin.sym} 2400 430 0 0 {name=l182 lab=VSS}
-C {capa.sym} 2600 400 0 0 {name=Cw11 value=5f m=1}
-C {lab_pin.sym} 2600 370 0 0 {name=l183 lab=rngb_c}
-C {lab_pin.sym} 2600 430 0 0 {name=l184 lab=VSS}
-T {en_c, enb_c, rng_c, rngb_c: VDD-domain inverters across the well boundary to the shifter pull-downs, about 25 um each} 2000 460 0 0 0.15 0.15 {}
