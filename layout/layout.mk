@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 LAYOUT_CELLS := iref_ctat_pair iref_ota iref_ptat_core
+LAYOUT_CELLS += iref_ctrl_ls
 LAYOUT_DIR   := build/layout
 RAW_DIR      := build/magic
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
