@@ -13,6 +13,8 @@ new_top iref_ctrl_ls
 # Device: name model w l left-net gate-net right-net ?options?
 #   over NAME   stacked on NAME, one ring pitch up
 #   nf 2        two fingers, the middle strip on right-net, both outer ones on left-net
+#   gate_at DX  gate contact DX off the middle (stacked units, and so that
+#               each latch pair is a mirror image)
 # A number alone is a gap between rings (the 1.8 um between thin and thick
 # oxide wells on different nets, for example).
 set row_p {
@@ -21,10 +23,10 @@ set row_p {
     {MI3P sg13_lv_pmos 1 0.5 VDD RANGE rngb_c}
     {MI4P sg13_lv_pmos 1 0.5 rng_c rngb_c VDD}
     2.8
-    {MP1 sg13_hv_pmos 0.3 6 xb x VDDIO}
-    {MP2 sg13_hv_pmos 0.3 6 VDDIO xb x}
-    {MP3 sg13_hv_pmos 0.3 6 rb r VDDIO over MP1}
-    {MP4 sg13_hv_pmos 0.3 6 VDDIO rb r over MP2}
+    {MP1 sg13_hv_pmos 0.3 6 xb x VDDIO gate_at -1.5}
+    {MP2 sg13_hv_pmos 0.3 6 VDDIO xb x gate_at 1.5}
+    {MP3 sg13_hv_pmos 0.3 6 rb r VDDIO over MP1 gate_at 1.5}
+    {MP4 sg13_hv_pmos 0.3 6 VDDIO rb r over MP2 gate_at -1.5}
     {MDIP sg13_hv_pmos 0.3 1 VDDIO det vok}
     {MD2P sg13_hv_pmos 1 0.4 detb vok VDDIO}
     {MO1P sg13_hv_pmos 2 0.4 VDDIO xb o1}
@@ -42,10 +44,10 @@ set row_n {
     {MI3N sg13_lv_nmos 0.5 0.5 VSS RANGE rngb_c}
     {MI4N sg13_lv_nmos 0.5 0.5 rng_c rngb_c VSS}
     1.0
-    {MN1 sg13_hv_nmos 4 0.45 VSS en_c xb nf 2}
-    {MN2 sg13_hv_nmos 4 0.45 VSS enb_c x nf 2}
-    {MN3 sg13_hv_nmos 4 0.45 VSS rng_c rb nf 2}
-    {MN4 sg13_hv_nmos 4 0.45 VSS rngb_c r nf 2}
+    {MN1 sg13_hv_nmos 4 0.45 VSS en_c xb nf 2 gate_at -0.415}
+    {MN2 sg13_hv_nmos 4 0.45 VSS enb_c x nf 2 gate_at 0.415}
+    {MN3 sg13_hv_nmos 4 0.45 VSS rng_c rb nf 2 gate_at -0.415}
+    {MN4 sg13_hv_nmos 4 0.45 VSS rngb_c r nf 2 gate_at 0.415}
     {MDIN sg13_hv_nmos 0.6 0.45 VSS det vok}
     {MD2N sg13_hv_nmos 0.5 0.45 detb vok VSS}
     {MD sg13_hv_nmos 0.3 3.5 det VDD VSS}
@@ -66,10 +68,11 @@ set row_n {
 # the kit's units, centred: ring outer half sizes, S/D strip offset, gate
 # contact offset, finger pitch
 set finger 0.83
-proc nf_of {device} {
-    set i [lsearch [lrange $device 7 end] nf]
-    return [expr {$i < 0 ? 1 : [lindex $device [expr {8 + $i}]]}]
+proc option_of {device key default} {
+    set options [lrange $device 7 end]
+    return [expr {[dict exists $options $key] ? [dict get $options $key] : $default}]
 }
+proc nf_of {device} { return [option_of $device nf 1] }
 proc half_x {l nf} { return [expr {$nf == 1 ? $l / 2.0 + 0.85 : 1.49}] }
 proc half_y {w} { return [expr {$w / 2.0 + 0.74}] }
 proc sd_x   {l} { return [expr {$l / 2.0 + 0.19}] }
@@ -184,13 +187,8 @@ proc stacked_on {name} {
     return 0
 }
 
-# gate contact column: stacked units take theirs off the middle
 proc gate_x {name} {
-    set x [field $name x]
-    if {[field $name level] == 1} { return [expr {$x + 1.5}] }
-    if {[stacked_on $name]} { return [expr {$x - 1.5}] }
-    if {[field $name nf] == 2} { return [expr {$x - 0.415}] }
-    return $x
+    return [expr {[field $name x] + [option_of [lrange $::device($name) 3 end] gate_at 0]}]
 }
 
 foreach name [array names device] {
@@ -202,8 +200,8 @@ foreach name [array names device] {
 }
 
 # ring ties at the left end of each well or substrate ring
-set tie(p,lv) [list [expr {-0.45}] VDD top [lindex $order(p) 0]]
-set tie(n,lv) [list [expr {-0.45}] VSS bottom [lindex $order(n) 0]]
+set tie(p,lv) [list -0.45 VDD top [lindex $order(p) 0]]
+set tie(n,lv) [list -0.45 VSS bottom [lindex $order(n) 0]]
 foreach side {p n} {
     foreach name $order($side) {
         if {[string match sg13_hv* [field $name model]]} {
@@ -470,7 +468,7 @@ foreach name [array names device] {
             set y1 [expr {$yg - 0.105}]
             rect m1 [expr {$xc - 0.63}] $y1 [expr {$xc + 0.63}] [expr {$y1 + 0.21}]
             # the other stub of the channel side, for the area rule
-            set xf [expr {$xc + 0.415}]
+            set xf [expr {2 * $xc - $xg}]
             set y2 [expr {$yg + $dir * 0.5}]
             rect m2 [expr {$xf - 0.13}] [expr {min($yg, $y2) - 0.145}] [expr {$xf + 0.13}] [expr {max($yg, $y2) + 0.145}]
         }
