@@ -245,19 +245,3 @@ C {lab_pin.sym} 760 270 0 0 {name=l163 lab=U3}
 C {lab_pin.sym} 720 300 0 0 {name=l164 lab=VSS}
 C {lab_pin.sym} 760 330 0 0 {name=l165 lab=RST}
 C {lab_pin.sym} 760 300 0 0 {name=l166 lab=VDDIO}
-T {wire loads of V3, Y, KON, KOFF and RST, about 20 um each} -380 420 0 0 0.2 0.2 {}
-C {capa.sym} -360 500 0 0 {name=Cw1 value=4f m=1}
-C {lab_pin.sym} -360 470 0 0 {name=l167 lab=V3}
-C {lab_pin.sym} -360 530 0 0 {name=l168 lab=VSS}
-C {capa.sym} -260 500 0 0 {name=Cw2 value=4f m=1}
-C {lab_pin.sym} -260 470 0 0 {name=l169 lab=Y}
-C {lab_pin.sym} -260 530 0 0 {name=l170 lab=VSS}
-C {capa.sym} -160 500 0 0 {name=Cw3 value=4f m=1}
-C {lab_pin.sym} -160 470 0 0 {name=l171 lab=KON}
-C {lab_pin.sym} -160 530 0 0 {name=l172 lab=VSS}
-C {capa.sym} -60 500 0 0 {name=Cw4 value=4f m=1}
-C {lab_pin.sym} -60 470 0 0 {name=l173 lab=KOFF}
-C {lab_pin.sym} -60 530 0 0 {name=l174 lab=VSS}
-C {capa.sym} 40 500 0 0 {name=Cw5 value=4f m=1}
-C {lab_pin.sym} 40 470 0 0 {name=l175 lab=RST}
-C {lab_pin.sym} 40 530 0 0 {name=l176 lab=VSS}
