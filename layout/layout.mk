@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 LAYOUT_CELLS := iref_ctat_pair iref_ota iref_ptat_core
+LAYOUT_CELLS += iref_startup
 LAYOUT_DIR   := build/layout
 RAW_DIR      := build/magic
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -25,6 +26,7 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/common.tcl layout/finish_gds.tcl meas/g
 # because their unbiased inner nodes stop the power-up transient at ff and -40 C.
 EXTRACTED_DIR := build/extracted
 extracted: $(EXTRACTED_DIR)/iref_ptat_core.selft0.spice
+extracted: $(EXTRACTED_DIR)/iref_startup.selft0.spice
 
 $(EXTRACTED_DIR)/%.selft0.spice: $(LAYOUT_DIR)/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
