@@ -49,9 +49,11 @@ proc gate_pad {x y w l} {
 # Each channel holds the buses of the row below it (Metal3, reached by
 # Metal2 from gate pads and ring tops) under those of the row above
 # (Metal4, reached by Metal3 from drains and sources). In a channel of
-# mode m4 the lower row's Metal2 lands on Metal4 buses as well.
-set bus_pitch 0.7
-set bus_half  0.2
+# mode m4 the lower row's Metal2 lands on Metal4 buses as well. Buses
+# and trunks stay under 0.39 um wide, where the wide-metal spacing of
+# 0.24 um would apply.
+set bus_pitch 0.6
+set bus_half  0.19
 set margin    0.6
 
 proc open_channel {name y_bottom mode up down} {
@@ -87,12 +89,12 @@ proc touch {channel direction net x} {
 }
 
 # Metal2 up from (x, y) to a bus of the channel above
-proc up {x y channel net} {
-    set yb [bus_y $channel up $net]
-    rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yb
+proc up {x y channel net {direction up}} {
+    set yb [bus_y $channel $direction $net]
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $yb)}] [expr {$x + 0.1}] [expr {max($y, $yb)}]
     square via2 $x $yb 0.2
-    if {$::bus_layer($channel,up,$net) eq "m4"} { square via3 $x $yb 0.2 }
-    touch $channel up $net $x
+    if {$::bus_layer($channel,$direction,$net) eq "m4"} { square via3 $x $yb 0.2 }
+    touch $channel $direction $net $x
 }
 
 # Metal3 down from (x, y) to a bus of the channel below
@@ -203,25 +205,18 @@ proc stack_gates {y0} {
 # ------------------------------------------------------------------
 
 set y_mw [expr {0.89}]
-set y_mw_top [expr {$y_mw + 3 * $stack_pitch + [half_y 0.3] + 0.15}]
+set band1_top [expr {$y_mw + 3 * $stack_pitch + [half_y 0.3] + 0.15}]
 
-# MIM capacitors over the MW stack, bottoms level with its ring
-array set cap_size {XCP 8 XCKON 4 XCKOFF 4}
-array set cap_x    {XCP -31.0 XCKON -21.0 XCKOFF -13.0}
-array set cap_top  {XCP P XCKON VDDIO XCKOFF KOFF}
-array set cap_bot  {XCP VSS XCKON KON XCKOFF VSS}
-set band1_top [expr {8 + 1.2}]
-
-set ch12_top [open_channel ch12 $band1_top m4 {VSS KON P VDDIO KOFF} {}]
+set ch12_top [open_channel ch12 $band1_top m4 {VSS P VDDIO} {}]
 set y_mu [expr {$ch12_top + 0.77 + [half_y 0.3]}]
 set y_mu_top [expr {$y_mu + 3 * $stack_pitch + [half_y 0.3] + 0.77}]
 
-set ch23_top [open_channel ch23 $y_mu_top m3 {RST VSS VDDIO} {}]
+# the npn row's substrate ring 1 um above the MU stack's well
 set npn_x  6.7
-set npn_y0 [expr {$ch23_top + 1.0 + 3.93}]
+set npn_y0 [expr {$y_mu_top + 1.0 + 1.0 + 3.93}]
 set npn_top [expr {$npn_y0 + 4.4 + 1.0}]
 
-set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS VSS}]
+set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS VSS P VDDIO}]
 set y4 [expr {$ch34_top + [half_y 4] + 0.15}]
 set band4_top [expr {$y4 + [half_y 4] + 0.15}]
 
@@ -252,8 +247,9 @@ up 30.0 $y_bar ch12 VSS
 # MU stack: VDDIO to RST, gates on VSS
 # ------------------------------------------------------------------
 
-# MU4 at the bottom, MU1 on top; RST leaves MU4's drain on the left
-# and climbs outside the stack
+# MU4 at the bottom, MU1 on top; RST leaves MU4's drain on the left and
+# climbs outside the stack and the npn ring to its bus above them. The
+# gates join the npn ring, and the well's ring drops to VDDIO below.
 stack pmos $y_mu {XMU4 XMU3 XMU2 XMU1} {{} h {} h}
 set y_k [list $y_mu [expr {$y_mu + $stack_pitch}] [expr {$y_mu + 2 * $stack_pitch}] [expr {$y_mu + 3 * $stack_pitch}]]
 stack_link $strip [lindex $y_k 0] [lindex $y_k 1]
@@ -262,38 +258,13 @@ stack_link $strip [lindex $y_k 2] [lindex $y_k 3]
 rect m1 [expr {-$strip - 0.51}] [expr {[lindex $y_k 3] - 0.08}] -$strip [expr {[lindex $y_k 3] + 0.08}]
 set x_rst [expr {-$strip - 1.3}]
 rect m2 $x_rst [expr {[lindex $y_k 0] - 0.15}] -$strip [expr {[lindex $y_k 0] + 0.15}]
-up [expr {$x_rst + 0.1}] [lindex $y_k 0] ch23 RST
-up 0 [stack_gates $y_mu] ch23 VSS
-set y_bar [expr {[lindex $y_k 3] + [half_y 0.3]}]
-square via1 30.0 $y_bar 0.2
-up 30.0 $y_bar ch23 VDDIO
-
-# ------------------------------------------------------------------
-# MIM capacitors
-# ------------------------------------------------------------------
-
-foreach name {XCP XCKON XCKOFF} {
-    set size $cap_size($name)
-    set half [expr {$size / 2.0 + 0.6}]
-    set xc $cap_x($name)
-    set yc [expr {$y_mw - 0.89 + $half}]
-    place [unit_cell cap_cmim w $size l $size] $name $xc $yc
-
-    # top plate: TopMetal1 up to a via stack on its bus
-    set yb [bus_y ch12 up $cap_top($name)]
-    rect m6 [expr {$xc - 1.0}] [expr {$yc + $size / 2.0 - 1.0}] [expr {$xc + 1.0}] [expr {$yb + 1.0}]
-    rect via5 [expr {$xc - 0.5}] [expr {$yb - 0.5}] [expr {$xc + 0.5}] [expr {$yb + 0.5}]
-    rect m5   [expr {$xc - 0.8}] [expr {$yb - 0.8}] [expr {$xc + 0.8}] [expr {$yb + 0.8}]
-    rect via4 [expr {$xc - 0.5}] [expr {$yb - 0.25}] [expr {$xc + 0.5}] [expr {$yb + 0.25}]
-    touch ch12 up $cap_top($name) $xc
-
-    # bottom plate: Metal5 up from its left edge
-    set xm [expr {$xc - $half + 0.25}]
-    set yb [bus_y ch12 up $cap_bot($name)]
-    rect m5 [expr {$xm - 0.25}] [expr {$yc + $half - 0.1}] [expr {$xm + 0.25}] [expr {$yb + 0.3}]
-    square via4 $xm $yb 0.2
-    touch ch12 up $cap_bot($name) $xm
-}
+up [expr {$x_rst + 0.1}] [lindex $y_k 0] ch34 RST down
+set y_ring [expr {$npn_y0 - 3.93 - 0.5}]
+rect m2 -0.1 [stack_gates $y_mu] 0.1 $y_ring
+square via1 0 $y_ring 0.2
+set y_bar [expr {$y_mu - [half_y 0.3]}]
+square via1 25.0 $y_bar 0.2
+up 25.0 $y_bar ch12 VDDIO
 
 # ------------------------------------------------------------------
 # Q3A to Q3H in one row, a dummy at each end
@@ -332,6 +303,39 @@ for {set k 0} {$k < 10} {incr k} {
     }
 }
 ptap_ring [expr {$npn_left - 0.6}] $ring_bot [expr {$npn_left + 10 * $npn_x + 0.6}] $ring_top
+
+# ------------------------------------------------------------------
+# MIM capacitors over the npn row
+# ------------------------------------------------------------------
+
+# CKON's KON plate sits over the end dummy, away from V3's tracks
+array set cap_size {XCP 8 XCKON 4 XCKOFF 4}
+array set cap_x    {XCP -20.0 XCKOFF -8.0 XCKON 29.0}
+array set cap_top  {XCP P XCKON VDDIO XCKOFF KOFF}
+array set cap_bot  {XCP VSS XCKON KON XCKOFF VSS}
+
+foreach name {XCP XCKON XCKOFF} {
+    set size $cap_size($name)
+    set half [expr {$size / 2.0 + 0.6}]
+    set xc $cap_x($name)
+    set yc $npn_y0
+    place [unit_cell cap_cmim w $size l $size] $name $xc $yc
+
+    # top plate: TopMetal1 up to a via stack on its bus
+    set yb [bus_y ch34 down $cap_top($name)]
+    rect m6 [expr {$xc - 1.0}] [expr {$yc + $size / 2.0 - 1.0}] [expr {$xc + 1.0}] [expr {$yb + 1.0}]
+    rect via5 [expr {$xc - 0.5}] [expr {$yb - 0.5}] [expr {$xc + 0.5}] [expr {$yb + 0.5}]
+    rect m5   [expr {$xc - 0.8}] [expr {$yb - 0.8}] [expr {$xc + 0.8}] [expr {$yb + 0.8}]
+    rect via4 [expr {$xc - 0.5}] [expr {$yb - $::bus_half}] [expr {$xc + 0.5}] [expr {$yb + $::bus_half}]
+    touch ch34 down $cap_top($name) $xc
+
+    # bottom plate: Metal5 up from its left edge
+    set xm [expr {$xc - $half + 0.25}]
+    set yb [bus_y ch34 down $cap_bot($name)]
+    rect m5 [expr {$xm - 0.25}] [expr {$yc + $half - 0.1}] [expr {$xm + 0.25}] [expr {$yb + 0.3}]
+    rect via4 [expr {$xm - 0.2}] [expr {$yb - $::bus_half}] [expr {$xm + 0.2}] [expr {$yb + $::bus_half}]
+    touch ch34 down $cap_bot($name) $xm
+}
 
 # ------------------------------------------------------------------
 # comparator, latch and switches
@@ -461,7 +465,7 @@ foreach net [array names buses_of] {
         set xt $trunk_x($net)
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.6}]
-        rect m2 [expr {$xt - 0.2}] $y1 [expr {$xt + 0.2}] $y2
+        rect m2 [expr {$xt - $bus_half}] $y1 [expr {$xt + $bus_half}] $y2
         set trunk_span($net) [list $y1 $y2]
     }
 }
