@@ -422,31 +422,34 @@ set x [group [expr {$x + 3.6}] $y5 N1 $monitor ch45 ch5t]
 # buses and trunks
 # ------------------------------------------------------------------
 
-# ports outermost: the core's side on the left, the control's on the right
-set left_nets  {VA PG MD_G VSS V3 CT D1 Y P}
-set right_nets {EN ENB RST VDDIO KON KOFF KE RS N1}
-set x_left  -42.2
-set x_right  42.2
-set k 0
-foreach net $left_nets {
-    set trunk_x($net) [expr {$x_left - 0.55 - $bus_pitch * $k}]
-    incr k
-}
-set k 0
-foreach net $right_nets {
-    set trunk_x($net) [expr {$x_right + 0.55 + $bus_pitch * $k}]
-    incr k
-}
 set ports {VDDIO VSS VA MD_G PG EN ENB RST}
-
-# buses per net
 foreach key [array names span] {
     lassign [split $key ,] channel direction net
     lappend buses_of($net) $key
 }
 
+# A net with buses in more than one place, or a port, gets a Metal2 trunk
+# beside the rows. Ports are outermost: the core's on the left, the
+# control's and the mirror's on the right.
+set left_order  {VA PG MD_G VSS V3 CT D1 Y P}
+set right_order {EN ENB RST VDDIO KON KOFF KE RS N1}
+set x_left  -42.2
+set x_right  42.2
+foreach side {left right} {
+    set trunks {}
+    foreach net [set ${side}_order] {
+        if {[llength $buses_of($net)] > 1 || $net in $ports} { lappend trunks $net }
+    }
+    set k 0
+    foreach net [lreverse $trunks] {
+        set step [expr {0.55 + $bus_pitch * $k}]
+        set trunk_x($net) [expr {$side eq "left" ? $x_left - $step : $x_right + $step}]
+        incr k
+    }
+}
+
 foreach net [array names buses_of] {
-    set trunk [expr {[llength $buses_of($net)] > 1 || $net in $ports}]
+    set trunk [info exists trunk_x($net)]
     set ys {}
     foreach key $buses_of($net) {
         lassign $span($key) x1 x2
