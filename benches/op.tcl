@@ -44,7 +44,8 @@ proc pick {devices model {gate ""}} {
     return $names
 }
 
-# start-up: the sources on PG and the comparator's VA side, and the diode load on VSS
+# start-up: the sources on PG and the comparator's VA side, and the diode load on VSS. Extraction
+# may write a device's source first, so drain and source are taken either way round.
 proc startup_lists {devices} {
     set pmos {}
     set nmos {}
@@ -52,7 +53,9 @@ proc startup_lists {devices} {
         lassign $d name drain gate source model
         if {$drain eq $source} { continue }
         if {$model eq "sg13_hv_pmos" && $gate in {pg va}} { lappend pmos $name }
-        if {$model eq "sg13_hv_nmos" && $drain eq $gate && $source eq "vss"} { lappend nmos $name }
+        if {$model eq "sg13_hv_nmos" && $gate in [list $drain $source] && "vss" in [list $drain $source]} {
+            lappend nmos $name
+        }
     }
     return [list $pmos $nmos]
 }
@@ -60,22 +63,28 @@ proc startup_lists {devices} {
 # output mirror: every cascode on IREF or an output (the switches' gates are control pins), every
 # bottom device under one, and the cascode bias MBC; MBT runs in triode by design
 proc mirror_list {devices} {
+    set outputs {iref iout0 iout1 iout2 iout3}
     set cascodes {}
     set bottoms {}
-    set sources {}
+    set inner {}
     set bias {}
     foreach d $devices {
         lassign $d name drain gate source model
         if {$model ne "sg13_hv_nmos" || $drain eq $source} { continue }
-        if {$drain in {iref iout0 iout1 iout2 iout3} && $gate ni {en enb rng rngb rst}} {
-            lappend cascodes $name
-            lappend sources $source
+        if {$gate ni {en enb rng rngb rst}} {
+            if {$drain in $outputs} { lappend cascodes $name; lappend inner $source }
+            if {$source in $outputs} { lappend cascodes $name; lappend inner $drain }
         }
-        if {$drain eq "icas" && $gate eq "icas" && $source ne "vss"} { lappend bias $name }
+        if {$gate eq "icas" && "icas" in [list $drain $source] && "vss" ni [list $drain $source]} {
+            lappend bias $name
+        }
     }
     foreach d $devices {
         lassign $d name drain gate source model
-        if {$model eq "sg13_hv_nmos" && $source eq "vss" && $drain in $sources} { lappend bottoms $name }
+        if {$model ne "sg13_hv_nmos"} { continue }
+        if {($source eq "vss" && $drain in $inner) || ($drain eq "vss" && $source in $inner)} {
+            lappend bottoms $name
+        }
     }
     return [concat $cascodes $bottoms $bias]
 }

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 * Device lists come from benches/op.tcl: the drawn blocks' devices are renumbered by extraction.
 * Switches, the start-up's weak stacks and kick and the level shifters sit at a rail by design.
+* |VDS| and |VDS(sat)| throughout, because extraction may write a device's source first.
 .include ../top/iref_top.spice
 .include fixture.spice
 .csparam vdd_c = {vdd}
@@ -66,7 +67,7 @@ else
     echo "sat_core_{$d}_mv = $&s"
   end
   foreach d $core_nmos
-    let s = (@n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+    let s = (abs(@n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xloop.xcore.{$d}.nsg13_hv_nmos[vdss])) * 1e3
     if s < smin
       let smin = s
     end
@@ -80,7 +81,7 @@ else
     echo "sat_ota_{$d}_mv = $&s"
   end
   foreach d $ota_nmos
-    let s = (@n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+    let s = (abs(@n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xloop.xota.{$d}.nsg13_hv_nmos[vdss])) * 1e3
     if s < smin
       let smin = s
     end
@@ -94,14 +95,14 @@ else
     echo "sat_su_{$d}_mv = $&s"
   end
   foreach d $startup_nmos
-    let s = (@n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+    let s = (abs(@n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xloop.xsu.{$d}.nsg13_hv_nmos[vdss])) * 1e3
     if s < smin
       let smin = s
     end
     echo "sat_su_{$d}_mv = $&s"
   end
   foreach d $mirror_nmos
-    let s = (@n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vds] - @n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vdss]) * 1e3
+    let s = (abs(@n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xloop.xmir.{$d}.nsg13_hv_nmos[vdss])) * 1e3
     if s < smin
       let smin = s
     end

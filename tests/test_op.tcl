@@ -20,7 +20,8 @@ proc fails {name script pattern} {
 }
 
 # an extracted core (renumbered, a dummy with drain = source, a continued line), a schematic OTA and
-# start-up, and an extracted mirror with its switches, the idle sensor MRUN and the triode MBT
+# start-up, and an extracted mirror with its switches, the idle sensor MRUN and the triode MBT;
+# extraction may write a device's source first (XML1, X19, X20)
 set scratch build/tests/op
 file mkdir $scratch
 set core_ota {.subckt iref_ptat_core VDDIO VSS VA VB PG MD_G OTA_TAIL IREF ICAS PGF
@@ -43,7 +44,7 @@ XMS3 V3 PG VDDIO VDDIO sg13_hv_pmos w=4u l=4u ng=1 m=1
 XMST CT PG VDDIO VDDIO sg13_hv_pmos w=4u l=4u ng=1 m=1
 XMC1 D1 VA CT CT sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMC2 Y V3 CT CT sg13_hv_pmos w=4u l=2u ng=1 m=1
-XML1 D1 D1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
+XML1 VSS D1 D1 VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
 XML2 Y D1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
 XMRP MD_G MD_G RS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1
 XMEN3 PG EN VDDIO VDDIO sg13_hv_pmos w=1u l=0.5u ng=1 m=1
@@ -61,6 +62,8 @@ X15 ICAS ICAS a_3 VSS sg13_hv_nmos w=8u l=2u
 X16 a_3 ICAS VSS VSS sg13_hv_nmos w=1u l=7u
 X17 IOUT1 NCAS a_4 VSS sg13_hv_nmos w=16u l=2u
 X18 a_4 a_9 VSS VSS sg13_hv_nmos w=11.5u l=4.2u
+X19 a_6 NCAS IOUT3 VSS sg13_hv_nmos w=16u l=2u
+X20 VSS a_9 a_6 VSS sg13_hv_nmos w=11.5u l=4.2u
 .ends}
 proc deck {name args} {
     set f [open $::scratch/$name.spice w]
@@ -80,7 +83,7 @@ same ota_nmos  {dict get $lists ota_nmos} {xm3 xm4}
 same ota_m2    {dict get $lists ota_m2} {xm2 xm2b}
 same startup_pmos {dict get $lists startup_pmos} {xms3 xmst xmc1}
 same startup_nmos {dict get $lists startup_nmos} xml1
-same mirror    {dict get $lists mirror_nmos} {x10 x12 x17 x11 x13 x18 x15}
+same mirror    {dict get $lists mirror_nmos} {x10 x12 x17 x19 x11 x13 x18 x20 x15}
 fails no_core  {device_lists $scratch/nocore.spice} "*no subcircuit iref_ptat_core*"
 fails missing  {device_lists $scratch/nothing.spice} "*cannot read*"
 deck nomirror $core_ota $startup
