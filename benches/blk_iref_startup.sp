@@ -103,5 +103,12 @@ else
   let rst_release_v = 0
 end
 echo "rst_release_v = $&rst_release_v"
+
+* RST's highest level on the ramp, in % of the rail, once the rail is above 0.5 V
+let t_half = 10e-6 + 500e-6 * 0.5 / vdd_c
+let rst_share = v(rstm) / max(v(rail), 0.1)
+meas tran rst_peak max rst_share from=$&t_half
+let rst_peak_pct = 100 * rst_peak
+echo "rst_peak_pct = $&rst_peak_pct"
 .endc
 .end
