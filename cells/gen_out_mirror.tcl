@@ -43,8 +43,8 @@ proc mim {name x y plus minus side} {
     label $x [expr {$y + 30}] $minus
 }
 
-proc wire {name x y node value} {
-    put "C {capa.sym} $x $y 0 0 {name=$name m=1 value=$value}"
+proc antenna {name x y node} {
+    put "C {sg13g2_pr/dantenna.sym} $x $y 0 0 {name=$name model=dantenna l=0.78u w=0.78u spiceprefix=X}"
     label $x [expr {$y - 30}] $node
     label $x [expr {$y + 30}] VSS
 }
@@ -122,11 +122,6 @@ text 240 -500 0.15 "CNG 1.8 pF: NG lags NCAS at EN rise, no overshoot"
 mim CNC 450 -450 NCAS VSS 40e-6
 text 490 -500 0.15 "CNC 5.4 pF: NCAS holds while ncr charges"
 
-text 700 -600 0.2 "Wire loads, go when the block is drawn"
-wire Cw_ngf 700 -450 NGF 30f
-wire Cw_ncr 800 -450 ncr 20f
-wire Cw_ngm 900 -450 ngm 5f
-wire Cw_ncs 1000 -450 ncs 5f
 
 # ------------------------------------------------------------------
 # Filter bypass
@@ -179,11 +174,9 @@ text 2100 -620 0.15 "bp falls over about 2 us (MBPN 0.3u/40u into CBP 1 pF): a f
 mos pmos MBPP 3000 -550 VDDIO bpb bp VDDIO 0.3u 4u
 mos nmos MBPN 3000 -400 bp bpb VSS VSS 0.3u 40u
 mim CBP 3150 -400 bp VSS 26e-6
-set x 2100
-foreach node {idle iu edb rdb rdt bpb bp a1 a2 s1 s2 s3 bpeb bpe n1} {
-    wire Cw_$node $x -250 $node 5f
-    incr x 100
-}
+text 2600 -200 0.15 "Antenna diodes: rd and ed join a MIM plate and a long rhigh string to gates"
+antenna DAR 2600 -100 rd
+antenna DAE 2700 -100 ed
 
 # ------------------------------------------------------------------
 # Reference and cascode bias
@@ -193,10 +186,8 @@ text -800 -270 0.15 "Every unit: bottom 11.5u/4.2u (gm/Id 12, 48 um^2 for 3.2% m
 text -800 -250 0.15 "MBC 8u/2u diode at 1 uA tracks the cascodes' VGS; MBT 1u/7u in triode adds the bottom VDS target (0.24 to 0.38 V)."
 mos nmos MK0 -800 -150 IREF NCAS xr VSS 16u 2u
 mos nmos MN0 -800 -50 xr NG VSS VSS 11.5u 4.2u
-wire Cw_xr -700 -50 xr 2f
 mos nmos MBC -550 -150 ICAS ICAS xb VSS 8u 2u
 mos nmos MBT -550 -50 xb ICAS VSS VSS 1u 7u
-wire Cw_xb -450 -50 xb 2f
 
 # ------------------------------------------------------------------
 # Outputs
@@ -209,7 +200,6 @@ foreach k {0 1 2 3} {
         set cascode [expr {$u == 0 ? "NCAS" : "ncr"}]
         mos nmos MK${k}_$u $x -150 IOUT$k $cascode x${k}_$u VSS 16u 2u
         mos nmos MN${k}_$u $x -50 x${k}_$u NGF VSS VSS 11.5u 4.2u
-        wire Cw${k}_$u $x 50 x${k}_$u 2f
         incr x 120
     }
 }
