@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# finish_gds.tcl  EXTBlock over Magic's rppd
+# finish_gds.tcl  EXTBlock over Magic's rppd and rhigh, nSD over rhigh
 # ----------------------------------------------------------------------------
 #
 #   tclsh layout/finish_gds.tcl RAW.gds FINAL.gds
@@ -14,6 +14,7 @@ set polyres  {128 0}
 set psd      {14 0}
 set salblock {28 0}
 set extblock {111 0}
+set nsd      {7 0}
 
 proc bbox {xy} {
     set xs {}
@@ -83,6 +84,11 @@ if {[catch {
         if {[llength $groups] == 0} { error "cell $cell: a resistor body without pSD or SalBlock" }
         set bytes ""
         foreach g $groups { append bytes [gds::boundary {*}$extblock {*}$g] }
+
+        # rhigh also lacks nSD, drawn as its pSD in the kit's cell
+        if {[string match rhigh* $cell]} {
+            foreach s [shapes $elements $psd] { append bytes [gds::boundary {*}$nsd {*}$s] }
+        }
         dict set extra $cell $bytes
     }
     set data [gds::insert $source $extra]

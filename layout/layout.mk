@@ -2,7 +2,7 @@
 # layout.mk  drawn blocks: Magic scripts to GDS, and their pictures
 # ------------------------------------------------------------------
 
-LAYOUT_CELLS := iref_ctat_pair iref_ota iref_ptat_core
+LAYOUT_CELLS := iref_ctat_pair iref_ota iref_ptat_core iref_out_mirror
 LAYOUT_DIR   := build/layout
 RAW_DIR      := build/magic
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
