@@ -142,8 +142,8 @@ foreach out {0 1 2 3} {
     }
 }
 
-array set bus_y  {NGF 0.0 NG 1.0 ncr 27.0 NCAS 28.0 IREF 29.0 IOUT0 30.0 IOUT1 31.0 IOUT2 32.0 IOUT3 33.0 VSS 34.0}
-array set bus_on {NGF m3  NG m3  ncr m4   NCAS m4   IREF m4   IOUT0 m4   IOUT1 m4   IOUT2 m4   IOUT3 m4   VSS m4}
+array set bus_y  {NG 0.0 VSSB 1.0 NGF 2.0 ncr 27.0 NCAS 28.0 IREF 29.0 IOUT0 30.0 IOUT1 31.0 IOUT2 32.0 IOUT3 33.0 VSS 34.0}
+array set bus_on {NG m3  VSSB m3  NGF m3  ncr m4   NCAS m4   IREF m4   IOUT0 m4   IOUT1 m4   IOUT2 m4   IOUT3 m4   VSS m4}
 
 for {set c 0} {$c <= $last_col} {incr c} {
     set x [x_col $c]
@@ -217,26 +217,30 @@ set x_right [expr {[x_col $last_col] + 3.5}]
 foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
     hrun m4 $bus_y($net) 0.5 $x_right 0.25
 }
-# right-hand column: array nets up to their tracks
-set x_up(NG)   [expr {$x_right + 1.0}]
-set x_up(NGF)  [expr {$x_right + 1.8}]
+# right-hand column: array nets up to their tracks, NGF beside VSS
+set x_up(NGF)  [expr {$x_right + 1.0}]
+set x_up(VSS)  [expr {$x_right + 1.8}]
 set x_up(NCAS) [expr {$x_right + 2.6}]
 set x_up(ncr)  [expr {$x_right + 3.4}]
 set x_up(IREF) [expr {$x_right + 4.2}]
-set x_up(VSS)  [expr {$x_right + 5.0}]
+set x_edge     [expr {$x_right + 5.2}]
 
+# NG and NGF under the bottom gates, a VSS line between them: the filter
+# must not be bypassed by their coupling
 hrun m3 $bus_y(NGF) [expr {[x_col 0] + 3.0}] $x_up(NGF) 0.25
-hrun m3 $bus_y(NG) 4.85 $x_up(NG) 0.25
+hrun m3 $bus_y(NG) 4.85 [expr {[x_col $centre] + 0.25}] 0.25
+hrun m3 $bus_y(VSSB) 5.85 [expr {$x_up(NGF) - 0.5}]
+vrun m3 6.0 $bus_y(VSSB) $bus_y(VSS)
+square via3 6.0 $bus_y(VSS) 0.2
 hrun m4 $bus_y(ncr) [expr {[x_col 0] + 3.0}] $x_up(ncr) 0.25
 hrun m4 $bus_y(NCAS) 2.85 $x_up(NCAS) 0.25
 hrun m4 $bus_y(IREF) 1.85 $x_up(IREF) 0.25
 hrun m4 $bus_y(VSS) 0.5 $x_up(VSS) 0.25
 
-foreach net {NG NGF} {
-    vrun m3 $x_up($net) $bus_y($net) $track_y($net)
-    square via3 $x_up($net) $track_y($net) 0.2
-    reach $net $x_up($net)
-}
+vrun m3 $x_up(NGF) $bus_y(NGF) $track_y(NGF)
+square via3 $x_up(NGF) $track_y(NGF) 0.2
+reach NGF $x_up(NGF)
+vrun m3 $x_up(VSS) $bus_y(NGF) $bus_y(VSS)
 foreach net {NCAS ncr IREF VSS} {
     square via3 $x_up($net) $bus_y($net) 0.2
     vrun m3 $x_up($net) $bus_y($net) $track_y($net)
@@ -250,7 +254,8 @@ foreach {net x} {IREF 2.0 NCAS 3.0} {
     square via3 $x $bus_y($net) 0.2
     vrun m3 $x $bus_y($net) $y_pin
 }
-vrun m3 5.0 $bus_y(NG) $y_pin
+# NG also climbs here to its string and its track
+vrun m3 5.0 $track_y(NG) $y_pin
 set x_icas 4.0
 vrun m3 $x_icas $track_y(ICAS) $y_pin
 square via3 $x_icas $track_y(ICAS) 0.2
@@ -395,7 +400,8 @@ proc row_tie {x_ring y net {side 1}} {
 
 # antenna diodes on rd and ed, left of the NMOS row, their rings joined to it
 set antenna [unit_cell dantenna w 0.78 l 0.78]
-set x_diode 13.5
+set x_diode 14.5
+set x_first_diode $x_diode
 foreach {name net} {DAR rd DAE ed} {
     place $antenna X$name $x_diode $y_n
     square m1 $x_diode $y_n 0.26
@@ -403,8 +409,8 @@ foreach {name net} {DAR rd DAE ed} {
     set x_diode [expr {$x_diode + 3.0}]
 }
 set x_nmos [expr {$x_diode + 1.5}]
-rect m1 14.2 [expr {$y_n - 0.3}] 15.8 [expr {$y_n + 0.3}]
-rect m1 17.2 [expr {$y_n - 0.3}] [expr {$x_nmos - 1.0}] [expr {$y_n + 0.3}]
+rect m1 [expr {$x_first_diode + 0.7}] [expr {$y_n - 0.3}] [expr {$x_first_diode + 2.3}] [expr {$y_n + 0.3}]
+rect m1 [expr {$x_first_diode + 3.7}] [expr {$y_n - 0.3}] [expr {$x_nmos - 1.0}] [expr {$y_n + 0.3}]
 
 lassign [mos_row nmos $nmos_row $x_nmos $y_n 1 VSS hvpsubdiff] x_nmos_end ry_n
 row_tie [expr {$x_nmos + 0.0}] $y_n VSS
@@ -413,7 +419,7 @@ set y_p [expr {$y_track_top + 3.2}]
 # the PMOS row's start is chosen so that every stack finds a place
 set x_pmos 15.0
 set best 999
-for {set k 0} {$k < 40} {incr k} {
+for {set k 0} {$k < 80} {incr k} {
     set x_try [expr {15.0 + 0.1 * $k}]
     set misses [row_misses $pmos_row $x_try VDDIO]
     if {$misses < $best} { set best $misses; set x_pmos $x_try }
@@ -437,12 +443,12 @@ set seg_p   0.98
 set half_l  [expr {$seg_l / 2.0}]
 set head_lo [expr {$half_l + 0.095}]
 set head_hi [expr {$half_l + 0.385}]
-set y_r     [expr {$y_p + 36.0}]
+set y_r     [expr {$y_p + 37.5}]
 
 # bank: model, first segment x, strings {name count start end}
 set banks {
-    rhigh {RTE 32 EN ed RTR 32 RNG rd RCR 20 ncs ncr}
     rppd  {RN1 20 NG ngm RN2 20 ngm NGF}
+    rhigh {RTE 32 EN ed RTR 32 RNG rd RCR 20 ncs ncr}
 }
 
 proc seg_head {x side} {
@@ -500,10 +506,16 @@ foreach {model strings} $banks {
 set x_ngm [lindex $ends [expr {[lsearch -exact $ends ngm] + 1}]]
 set ends [lreplace $ends [lsearch -exact $ends ngm] [expr {[lsearch -exact $ends ngm] + 1}]]
 lappend ends ngm $x_ngm
-lappend ends VSS [expr {[lindex $bank_ring(rhigh) 0] - 0.5}]
+
+# VSS lines from the ring between the filter's nets and after them
+set filter {}
+foreach net {NG ngm NGF EN} { lappend filter [lindex $ends [expr {[lsearch -exact $ends $net] + 1}]] }
+foreach a [lrange $filter 0 end-1] b [lrange $filter 1 end] {
+    lappend ends VSS [expr {($a + $b) / 2.0}]
+}
 set ends [lsort -stride 2 -index 1 -real $ends]
-lassign $bank_ring(rhigh) r1 r2
-lassign $bank_ring(rppd) r3 r4
+lassign $bank_ring(rppd) r1 r2
+lassign $bank_ring(rhigh) r3 r4
 rect m1 [expr {$r2 + 0.3}] [expr {$y_r - 28.6}] [expr {$r3 - 0.3}] [expr {$y_r - 28.2}]
 
 # string ends: Metal1 stub, Via1 inside the ring, Metal2 down to a Metal3
@@ -523,7 +535,7 @@ foreach {net x} $ends {
     set y_run [expr {$y_run0 - 0.6 * $k}]
     vrun m2 $x $y_via $y_run 0.1
     square via2 $x $y_run 0.2
-    set x_col_run [expr {5.0 + 0.8 * $k}]
+    set x_col_run [expr {5.0 + 0.7 * $k}]
     hrun m3 $y_run $x_col_run $x
     vrun m3 $x_col_run $y_run $track_y($net)
     square via3 $x_col_run $track_y($net) 0.2
@@ -562,8 +574,8 @@ foreach net $track_nets {
     set xs [lsort -real $track_span($net)]
     set x1 [expr {[lindex $xs 0] - 0.5}]
     set x2 [expr {[lindex $xs end] + 0.5}]
-    if {$net in {EN ENB RNG RNGB RST}} { set x2 [expr {$x_up(VSS) + 1.0}] }
-    if {$net in {VDDIO VSS}} { set x1 0.5; set x2 [expr {$x_up(VSS) + 1.0}] }
+    if {$net in {EN ENB RNG RNGB RST}} { set x2 $x_edge }
+    if {$net in {VDDIO VSS}} { set x1 0.5; set x2 $x_edge }
     hrun m4 $track_y($net) $x1 $x2 0.25
     set track_x($net) [list $x1 $x2]
 }
@@ -599,7 +611,7 @@ foreach x {20.0 60.0 100.0 140.0} {
 rect m5 1.4 [expr {$y_high - 0.6}] [expr {$row_end(high) + 0.6}] [expr {$y_high + 53.6}]
 
 # upper sheet to the bank ring through a via stack
-set x_stack [expr {[lindex $bank_ring(rhigh) 1] + 0.5}]
+set x_stack [expr {[lindex $bank_ring(rppd) 1] + 0.5}]
 set y_stack $y_r
 square m1 $x_stack $y_stack 0.4
 square via1 $x_stack $y_stack 0.2
