@@ -17,9 +17,11 @@ proc hrun {type y x1 x2 {half 0.15}} {
 # tracks: Metal4 lines, each as long as its drops reach
 # ------------------------------------------------------------------
 
+# bp sits away from bpb and bpeb: 7 fF from bp back onto bpb stalled the
+# whole-circuit transient at the range edge
 set track_nets {
-    NGF VSS NG NCAS ncr IREF ICAS xb ncs bpe idle ed rd edb rdb rdt s1 s2 s3 n1
-    bpb bp bpeb a1 a2 iu ngm EN ENB RNG RNGB RST VDDIO
+    NGF VSS NG NCAS ncr IREF ICAS ngm xb ncs bpe idle ed rd edb rdb rdt s1 s2 s3
+    n1 bpb a1 a2 iu bpeb EN ENB RNG RNGB RST bp VDDIO
 }
 set y_n     40.4
 set y_track [expr {$y_n + 6.4}]
