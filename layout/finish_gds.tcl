@@ -4,9 +4,11 @@
 #
 #   tclsh layout/finish_gds.tcl RAW.gds FINAL.gds
 #
-# Magic writes rppd without EXTBlock (111/0). In every cell that holds a resistor body (PolyRes,
-# 128/0), each group of pSD and SalBlock shapes that touches a body, with gaps up to 0.31 um
-# closed, gets one EXTBlock rectangle over its extent, as in the kit's rppd cell.
+# Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0). In every cell
+# that holds a resistor body (PolyRes, 128/0), each group of pSD and SalBlock shapes that touches a
+# body, with gaps up to 0.31 um closed, gets one EXTBlock rectangle over its extent, as in the kit's
+# rppd cell; in a cell of Magic's rhigh generator every pSD shape is also drawn as nSD, as in the
+# kit's rhigh cell.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas/gds.tcl]
 
