@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
-# finish_gds.tcl  EXTBlock over Magic's rppd
+# finish_gds.tcl  EXTBlock over Magic's rppd and rhigh, nSD over rhigh
 # ----------------------------------------------------------------------------
 #
 #   tclsh layout/finish_gds.tcl RAW.gds FINAL.gds
 #
-# Magic writes rppd without EXTBlock (111/0). In every cell that holds a resistor body (PolyRes,
-# 128/0), each group of pSD and SalBlock shapes that touches a body, with gaps up to 0.31 um
-# closed, gets one EXTBlock rectangle over its extent, as in the kit's rppd cell.
+# Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0). In every cell
+# that holds a resistor body (PolyRes, 128/0), each group of pSD and SalBlock shapes that touches a
+# body, with gaps up to 0.31 um closed, gets one EXTBlock rectangle over its extent, as in the kit's
+# rppd cell; in a cell of Magic's rhigh generator every pSD shape is also drawn as nSD, as in the
+# kit's rhigh cell.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas/gds.tcl]
 
@@ -14,6 +16,7 @@ set polyres  {128 0}
 set psd      {14 0}
 set salblock {28 0}
 set extblock {111 0}
+set nsd      {7 0}
 
 proc bbox {xy} {
     set xs {}
@@ -83,6 +86,11 @@ if {[catch {
         if {[llength $groups] == 0} { error "cell $cell: a resistor body without pSD or SalBlock" }
         set bytes ""
         foreach g $groups { append bytes [gds::boundary {*}$extblock {*}$g] }
+
+        # rhigh also lacks nSD, drawn as its pSD in the kit's cell
+        if {[string match rhigh* $cell]} {
+            foreach s [shapes $elements $psd] { append bytes [gds::boundary {*}$nsd {*}$s] }
+        }
         dict set extra $cell $bytes
     }
     set data [gds::insert $source $extra]
