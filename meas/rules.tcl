@@ -40,6 +40,10 @@ namespace eval rules {
     }
     variable lub_max 20.0
     variable lub_step 0.1
+
+    # edges of a LU.b sample tile and of a search bucket, um
+    variable lub_tile  1.0
+    variable bucket_um 5.0
 }
 
 # ---- flattening --------------------------------------------------------------
@@ -186,6 +190,60 @@ proc rules::flatten_cell {gds name t wanted outvar depth} {
     }
 }
 
+# ---- buckets -------------------------------------------------------------------
+
+proc rules::cell {v size} { return [expr {int(floor($v / double($size)))}] }
+
+# bounding box of rects, or {} for none
+proc rules::extent {rects} {
+    if {![llength $rects]} { return {} }
+    lassign [lindex $rects 0] ex1 ey1 ex2 ey2
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set ex1 [expr {min($ex1, $x1)}]; set ey1 [expr {min($ey1, $y1)}]
+        set ex2 [expr {max($ex2, $x2)}]; set ey2 [expr {max($ey2, $y2)}]
+    }
+    return [list $ex1 $ey1 $ex2 $ey2]
+}
+
+# square cells SIZE DBU wide: dict size, extent, cells ("ix,iy" -> indices into rects), each
+# rectangle listed in every cell it touches
+proc rules::bucket {rects size} {
+    set cells {}
+    set i 0
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set ix2 [cell $x2 $size]
+        set iy2 [cell $y2 $size]
+        for {set ix [cell $x1 $size]} {$ix <= $ix2} {incr ix} {
+            for {set iy [cell $y1 $size]} {$iy <= $iy2} {incr iy} { dict lappend cells $ix,$iy $i }
+        }
+        incr i
+    }
+    return [dict create size $size extent [extent $rects] cells $cells]
+}
+
+# indices, ascending, of the rectangles in the cells that meet the box x1 y1 x2 y2; every
+# rectangle that meets the box is among them
+proc rules::near {grid x1 y1 x2 y2} {
+    if {[dict get $grid extent] eq {}} { return {} }
+    lassign [dict get $grid extent] ex1 ey1 ex2 ey2
+    set x1 [expr {max($x1, $ex1)}]; set y1 [expr {max($y1, $ey1)}]
+    set x2 [expr {min($x2, $ex2)}]; set y2 [expr {min($y2, $ey2)}]
+    if {$x1 > $x2 || $y1 > $y2} { return {} }
+    set size [dict get $grid size]
+    set cells [dict get $grid cells]
+    set found {}
+    set ix2 [cell $x2 $size]
+    set iy2 [cell $y2 $size]
+    for {set ix [cell $x1 $size]} {$ix <= $ix2} {incr ix} {
+        for {set iy [cell $y1 $size]} {$iy <= $iy2} {incr iy} {
+            if {[dict exists $cells $ix,$iy]} { lappend found {*}[dict get $cells $ix,$iy] }
+        }
+    }
+    return [lsort -integer -unique $found]
+}
+
 # ---- rectangle sets ----------------------------------------------------------
 
 proc rules::overlaps {a b} {
@@ -215,11 +273,13 @@ proc rules::subtract {a bs} {
     return $pieces
 }
 
-proc rules::intersect {as bs} {
+proc rules::intersect {as bs size} {
+    set grid [bucket $bs $size]
     set out {}
     foreach a $as {
         lassign $a ax1 ay1 ax2 ay2
-        foreach b $bs {
+        foreach i [near $grid $ax1 $ay1 $ax2 $ay2] {
+            set b [lindex $bs $i]
             if {![overlaps $a $b]} { continue }
             lassign $b bx1 by1 bx2 by2
             lappend out [list [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}] [expr {min($ax2, $bx2)}] [expr {min($ay2, $by2)}]]
@@ -228,11 +288,17 @@ proc rules::intersect {as bs} {
     return $out
 }
 
-proc rules::minus {as bs} {
+proc rules::minus {as bs size} {
+    set grid [bucket $bs $size]
     set out {}
     foreach a $as {
-        set near [lmap b $bs { if {[overlaps $a $b]} { set b } else continue }]
-        lappend out {*}[subtract $a $near]
+        lassign $a x1 y1 x2 y2
+        set overlapping {}
+        foreach i [near $grid $x1 $y1 $x2 $y2] {
+            set b [lindex $bs $i]
+            if {[overlaps $a $b]} { lappend overlapping $b }
+        }
+        lappend out {*}[subtract $a $overlapping]
     }
     return $out
 }
@@ -244,21 +310,45 @@ proc rules::join_abutting {rects} {
         set changed 0
         set rects [lsort -unique $rects]
         set n [llength $rects]
+
+        # rectangles by edge: bottom and top keyed by x span, left and right by y span
+        set edges {}
+        set i 0
+        foreach r $rects {
+            lassign $r u1 v1 u2 v2
+            dict lappend edges bottom,$u1,$u2,$v1 $i
+            dict lappend edges top,$u1,$u2,$v2 $i
+            dict lappend edges left,$v1,$v2,$u1 $i
+            dict lappend edges right,$v1,$v2,$u2 $i
+            incr i
+        }
+
+        # Each rectangle takes in later ones in list order, and its grown edges can meet
+        # rectangles it did not meet before, so the next partner is the first unused one
+        # after the last taken.
         set used [lrepeat $n 0]
         set out {}
         for {set i 0} {$i < $n} {incr i} {
             if {[lindex $used $i]} { continue }
             lassign [lindex $rects $i] x1 y1 x2 y2
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                if {[lindex $used $j]} { continue }
+            set j $i
+            while 1 {
+                set next $n
+                foreach key [list bottom,$x1,$x2,$y2 top,$x1,$x2,$y1 left,$y1,$y2,$x2 right,$y1,$y2,$x1] {
+                    if {![dict exists $edges $key]} { continue }
+                    foreach k [dict get $edges $key] {
+                        if {$k > $j && ![lindex $used $k]} { set next [expr {min($next, $k)}]; break }
+                    }
+                }
+                if {$next == $n} { break }
+                set j $next
                 lassign [lindex $rects $j] u1 v1 u2 v2
                 if {$x1 == $u1 && $x2 == $u2 && ($y2 == $v1 || $v2 == $y1)} {
                     set y1 [expr {min($y1, $v1)}]; set y2 [expr {max($y2, $v2)}]
-                    lset used $j 1; set changed 1
-                } elseif {$y1 == $v1 && $y2 == $v2 && ($x2 == $u1 || $u2 == $x1)} {
+                } else {
                     set x1 [expr {min($x1, $u1)}]; set x2 [expr {max($x2, $u2)}]
-                    lset used $j 1; set changed 1
                 }
+                lset used $j 1; set changed 1
             }
             lappend out [list $x1 $y1 $x2 $y2]
         }
@@ -274,32 +364,94 @@ proc rules::point_rect_distance {x y r} {
     return [expr {hypot($dx, $dy)}]
 }
 
+# squared distances, DBU^2, from rectangle a to rectangle b: from the nearest point of a, and
+# from the farthest
+proc rules::rect_gaps2 {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set near_x [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
+    set near_y [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+    set far_x [expr {max($bx1 - $ax1, $ax2 - $bx2, 0)}]
+    set far_y [expr {max($by1 - $ay1, $ay2 - $by2, 0)}]
+    return [list [expr {$near_x * $near_x + $near_y * $near_y}] [expr {$far_x * $far_x + $far_y * $far_y}]]
+}
+
 # ---- LU.b ----------------------------------------------------------------------
+
+# {bound kept}: no point of box lies farther than sqrt(bound) from its nearest tie among ties,
+# and that tie is always among kept
+proc rules::near_ties {box ties} {
+    set gaps [lmap t $ties { rect_gaps2 $box $t }]
+    set bound Inf
+    foreach g $gaps { set bound [expr {min($bound, [lindex $g 1])}] }
+    set kept {}
+    foreach t $ties g $gaps { if {[lindex $g 0] <= $bound} { lappend kept $t } }
+    return [list $bound $kept]
+}
 
 # Returns {worst_um {x_um y_um}}: the farthest point of any N+ area in pwell from its nearest tie,
 # sampled on a grid of lub_step um and at every corner; worst is -1 with no N+ area.
 proc rules::lub {flat dbu_um} {
     variable layer
     variable lub_step
+    variable lub_tile
+    variable bucket_um
+    set size [expr {max(1, int(round($bucket_um / $dbu_um)))}]
     set activ [dict get $flat $layer(activ)]
     set psd [dict get $flat $layer(psd)]
     set wells [concat [dict get $flat $layer(nwell)] [dict get $flat $layer(pwellblock)]]
-    set nplus [minus [minus [minus $activ $psd] [dict get $flat $layer(nsdblock)]] $wells]
-    set ties [minus [intersect $activ $psd] $wells]
+    set nplus [minus [minus [minus $activ $psd $size] [dict get $flat $layer(nsdblock)] $size] $wells $size]
+    set ties [minus [intersect $activ $psd $size] $wells $size]
+    set grid [bucket $ties $size]
     set worst -1.0
+    set worst2 -1
     set where {}
     set step [expr {max(1, int(round($lub_step / $dbu_um)))}]
+    set tile [expr {max(1, int(round($lub_tile / $dbu_um)))}]
     foreach r $nplus {
+        if {$worst == Inf} { break }
         lassign $r x1 y1 x2 y2
+
+        # widen the search until one tie lies within reach of all of r
+        set reach $size
+        while 1 {
+            set found [lmap i [near $grid [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]] {
+                lindex $ties $i
+            }]
+            lassign [near_ties $r $found] bound candidates
+            if {$bound <= $reach * $reach || [llength $found] == [llength $ties]} { break }
+            set reach [expr {$reach * 2}]
+        }
+
+        # Squared distances are whole DBU^2, so an area or tile bounded below worst2 cannot
+        # reach the worst and is passed over.
+        if {$bound < $worst2} { continue }
+
+        # sample points in their usual order, each tried against its own tile's ties
         set xs [list $x2]
         for {set x $x1} {$x < $x2} {incr x $step} { lappend xs $x }
         set ysl [list $y2]
         for {set y $y1} {$y < $y2} {incr y $step} { lappend ysl $y }
-        foreach x $xs {
-            foreach y $ysl {
+        set txs [lmap x $xs { expr {($x - $x1) / $tile} }]
+        set tys [lmap y $ysl { expr {($y - $y1) / $tile} }]
+        set tiles {}
+        foreach x $xs tx $txs {
+            foreach y $ysl ty $tys {
+                if {![dict exists $tiles $tx,$ty]} {
+                    set box [list [expr {$x1 + $tx * $tile}] [expr {$y1 + $ty * $tile}] \
+                        [expr {min($x1 + ($tx + 1) * $tile, $x2)}] [expr {min($y1 + ($ty + 1) * $tile, $y2)}]]
+                    dict set tiles $tx,$ty [near_ties $box $candidates]
+                }
+                lassign [dict get $tiles $tx,$ty] bound nearby
+                if {$bound < $worst2} { continue }
                 set d Inf
-                foreach t $ties { set d [expr {min($d, [point_rect_distance $x $y $t])}] }
-                if {$d > $worst} { set worst $d; set where [list [expr {$x * $dbu_um}] [expr {$y * $dbu_um}]] }
+                foreach t $nearby { set d [expr {min($d, [point_rect_distance $x $y $t])}] }
+                if {$d > $worst} {
+                    set worst $d
+                    set where [list [expr {$x * $dbu_um}] [expr {$y * $dbu_um}]]
+                    set worst2 Inf
+                    foreach t $nearby { set worst2 [expr {min($worst2, [lindex [rect_gaps2 [list $x $y $x $y] $t] 0])}] }
+                }
             }
         }
     }
@@ -314,6 +466,8 @@ proc rules::lub {flat dbu_um} {
 proc rules::wide_metal {flat dbu_um} {
     variable layer
     variable wide_rules
+    variable bucket_um
+    set size [expr {max(1, int(round($bucket_um / $dbu_um)))}]
     set worst Inf
     set violations {}
     set joined {}
@@ -324,33 +478,56 @@ proc rules::wide_metal {flat dbu_um} {
         set w [expr {$wmin / $dbu_um}]
         set run [expr {$runmin / $dbu_um}]
         set s [expr {$space / $dbu_um}]
-        set n [llength $rects]
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $rects $i] ax1 ay1 ax2 ay2
-            if {min($ax2 - $ax1, $ay2 - $ay1) <= $w} { continue }
-            for {set j 0} {$j < $n} {incr j} {
-                if {$i == $j} { continue }
-                lassign [lindex $rects $j] bx1 by1 bx2 by2
-                set gx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
-                set gy [expr {max($by1 - $ay2, $ay1 - $by2)}]
-                if {$gx > 0 && $gy < 0} {
-                    set gap $gx
-                    set overlap [expr {min($ay2, $by2) - max($ay1, $by1)}]
-                } elseif {$gy > 0 && $gx < 0} {
-                    set gap $gy
-                    set overlap [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-                } else {
-                    continue
-                }
-                if {$overlap <= $run} { continue }
-                set margin [expr {($gap - $s) * $dbu_um}]
-                if {$margin < $worst} { set worst $margin }
-                if {$gap < $s} {
-                    lappend violations [format "%s: space %.3f um < %.3f um beside a line %.3f um wide over %.3f um at (%.3f, %.3f)" \
-                        $name [expr {$gap * $dbu_um}] $space [expr {min($ax2 - $ax1, $ay2 - $ay1) * $dbu_um}] \
-                        [expr {$overlap * $dbu_um}] [expr {$ax1 * $dbu_um}] [expr {$ay1 * $dbu_um}]]
+        set wide {}
+        set i 0
+        foreach r $rects {
+            lassign $r x1 y1 x2 y2
+            if {min($x2 - $x1, $y2 - $y1) > $w} { lappend wide $i }
+            incr i
+        }
+        if {![llength $wide]} { continue }
+        set grid [bucket $rects $size]
+        lassign [dict get $grid extent] ex1 ey1 ex2 ey2
+        set span [expr {max($ex2 - $ex1, $ey2 - $ey1)}]
+
+        # A facing neighbour shares part of the line's x or y span, so it is looked for in those
+        # two bands alone. Start at the rule's space, which finds every violation, and widen
+        # until a facing pair turns up within reach or the whole layer is in reach. Pairs met
+        # again in a wider round change neither the worst margin nor the sorted violations.
+        set reach $s
+        while 1 {
+            set nearest Inf
+            foreach i $wide {
+                lassign [lindex $rects $i] ax1 ay1 ax2 ay2
+                set across [near $grid [expr {$ax1 - $reach}] $ay1 [expr {$ax2 + $reach}] $ay2]
+                set along [near $grid $ax1 [expr {$ay1 - $reach}] $ax2 [expr {$ay2 + $reach}]]
+                foreach j [lsort -integer -unique [concat $across $along]] {
+                    if {$i == $j} { continue }
+                    lassign [lindex $rects $j] bx1 by1 bx2 by2
+                    set gx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                    set gy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                    if {$gx > 0 && $gy < 0} {
+                        set gap $gx
+                        set overlap [expr {min($ay2, $by2) - max($ay1, $by1)}]
+                    } elseif {$gy > 0 && $gx < 0} {
+                        set gap $gy
+                        set overlap [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+                    } else {
+                        continue
+                    }
+                    if {$overlap <= $run} { continue }
+                    set nearest [expr {min($nearest, $gap)}]
+                    set margin [expr {($gap - $s) * $dbu_um}]
+                    if {$margin < $worst} { set worst $margin }
+                    if {$gap < $s} {
+                        lappend violations [format "%s: space %.3f um < %.3f um beside a line %.3f um wide over %.3f um at (%.3f, %.3f)" \
+                            $name [expr {$gap * $dbu_um}] $space [expr {min($ax2 - $ax1, $ay2 - $ay1) * $dbu_um}] \
+                            [expr {$overlap * $dbu_um}] [expr {$ax1 * $dbu_um}] [expr {$ay1 * $dbu_um}]]
+                    }
                 }
             }
+            if {$nearest <= $reach || $reach >= $span} { break }
+            set reach [expr {$reach * 4}]
         }
     }
     return [list $worst [lsort -unique $violations]]

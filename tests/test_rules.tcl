@@ -60,6 +60,12 @@ check tm2_short   tm2_short   1 "*topmetal2: space 4.900 um < 5.000 um*"
 check tm2_ok      tm2_ok      0 "tm2_ok_widemetal_worst_um = 0.100"
 check tm2_run40   tm2_run40   0 "tm2_run40: wide metal: no wide line faces another"
 
+# ---- across buckets --------------------------------------------------------------
+check lub_bucket_ab lub_bucket_ab 0 "lub_bucket_ab_lub_worst_um = 2.200"
+check lub_bucket_ba lub_bucket_ba 0 "lub_bucket_ba_lub_worst_um = 2.200"
+check m1_bucket_ab m1_bucket_ab 1 "m1_bucket_ab_widemetal_worst_um = -0.010" "*metal1: space 0.210 um < 0.220 um*"
+check m1_bucket_ba m1_bucket_ba 1 "m1_bucket_ba_widemetal_worst_um = -0.010" "*metal1: space 0.210 um < 0.220 um*"
+
 # ---- bad input -------------------------------------------------------------------
 fails missing   nothing   "*cannot read*"
 fails truncated truncated "*truncated*"

@@ -126,6 +126,22 @@ case tm2_short [list [list top [list [gdsw::rect $tm2 0 0 6 60] [gdsw::rect $tm2
 case tm2_ok    [list [list top [list [gdsw::rect $tm2 0 0 6 60] [gdsw::rect $tm2 11.1 0 16 60]]]]
 case tm2_run40 [list [list top [list [gdsw::rect $tm2 0 0 6 40] [gdsw::rect $tm2 10.9 0 16 40]]]]
 
+# ---- across buckets ------------------------------------------------------------
+# rules.tcl sorts shapes into 5 um buckets counted from the origin. N+ at 3..4.6 um has its
+# nearest tie at 5.2 um, one bucket over: 2.2 um (5.0 um, to the tie at -0.4 um, if that one
+# were missed). N+ at -3..-2 um reaches 1.6 um. Both N+ areas in both orders.
+case lub_bucket_ab [list [list top [concat [tie -1.4 0 -0.4 1] [nplus 3 0 4.6 1] [nplus -3 0 -2 1] \
+    [tie 5.2 0 6.2 1]]]]
+case lub_bucket_ba [list [list top [concat [tie 5.2 0 6.2 1] [nplus -3 0 -2 1] [nplus 3 0 4.6 1] \
+    [tie -1.4 0 -0.4 1]]]]
+
+# Metal1, a 0.4 um line at 4.5..4.9 um: 0.21 um to a neighbour in the next bucket, 0.42 um to
+# one in its own, in both orders
+case m1_bucket_ab [list [list top [list [gdsw::rect $m1 4.5 0 4.9 3] [gdsw::rect $m1 5.11 0 5.3 3] \
+    [gdsw::rect $m1 4 0 4.08 3]]]]
+case m1_bucket_ba [list [list top [list [gdsw::rect $m1 4 0 4.08 3] [gdsw::rect $m1 5.11 0 5.3 3] \
+    [gdsw::rect $m1 4.5 0 4.9 3]]]]
+
 # ---- bad input ---------------------------------------------------------------------
 set f [open [file join $dir lub_inside.gds] rb]
 set whole [read $f]
