@@ -44,9 +44,9 @@ proc mim {name x y plus minus side} {
 }
 
 proc antenna {name x y node} {
-    put "C {sg13g2_pr/dantenna.sym} $x $y 0 0 {name=$name model=dantenna l=0.78u w=0.78u spiceprefix=X}"
-    label $x [expr {$y - 30}] $node
-    label $x [expr {$y + 30}] VSS
+    put "C {sg13g2_pr/dpantenna.sym} $x $y 0 0 {name=$name model=dpantenna l=0.78u w=0.78u spiceprefix=X}"
+    label $x [expr {$y - 30}] VDDIO
+    label $x [expr {$y + 30}] $node
 }
 
 # a string of equal segments from a to b, inner nodes prefix_1 ...
@@ -175,6 +175,7 @@ mos pmos MBPP 3000 -550 VDDIO bpb bp VDDIO 0.3u 4u
 mos nmos MBPN 3000 -400 bp bpb VSS VSS 0.3u 40u
 mim CBP 3150 -400 bp VSS 26e-6
 text 2600 -200 0.15 "Antenna diodes: rd and ed join a MIM plate and a long rhigh string to gates"
+text 2600 -250 0.15 "p+ in a well on VDDIO: the kit's dantenna model stalls the whole-circuit transients at rd and ed"
 antenna DAR 2600 -100 rd
 antenna DAE 2700 -100 ed
 

@@ -400,8 +400,8 @@ proc row_tie {x_ring y net {side 1}} {
     }
 }
 
-# antenna diodes on rd and ed, left of the NMOS row, their rings joined to it
-set antenna [unit_cell dantenna w 0.78 l 0.78]
+# antenna diodes on rd and ed, left of the NMOS row: p+ in one well, its ring on VDDIO
+set antenna [unit_cell dpantenna w 0.78 l 0.78]
 set x_diode 14.5
 set x_first_diode $x_diode
 foreach {name net} {DAR rd DAE ed} {
@@ -410,9 +410,11 @@ foreach {name net} {DAR rd DAE ed} {
     to_track $net $x_diode $y_n
     set x_diode [expr {$x_diode + 3.0}]
 }
-set x_nmos [expr {$x_diode + 1.5}]
+set x_nmos [expr {$x_diode + 2.5}]
+rect nwell [expr {$x_first_diode + 1.0}] [expr {$y_n - 1.21}] [expr {$x_first_diode + 2.0}] [expr {$y_n + 1.21}]
 rect m1 [expr {$x_first_diode + 0.7}] [expr {$y_n - 0.3}] [expr {$x_first_diode + 2.3}] [expr {$y_n + 0.3}]
-rect m1 [expr {$x_first_diode + 3.7}] [expr {$y_n - 0.3}] [expr {$x_nmos - 1.0}] [expr {$y_n + 0.3}]
+square via1 [expr {$x_first_diode + 1.5}] $y_n 0.2
+to_track VDDIO [expr {$x_first_diode + 1.5}] $y_n
 
 lassign [mos_row nmos $nmos_row $x_nmos $y_n 1 VSS hvpsubdiff] x_nmos_end ry_n
 row_tie [expr {$x_nmos + 0.0}] $y_n VSS
