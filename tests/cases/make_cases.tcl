@@ -953,3 +953,45 @@ write_raw datasheet report_ok.json [datasheet_report]
 write_raw datasheet report_low_limit.json [datasheet_report "at least 1.5, at most 2.4"]
 write_raw datasheet report_noitem.json [datasheet_report "at least 1.6, at most 2.4" 0]
 write_raw datasheet report_garbled.json [string range [datasheet_report] 0 200]
+
+# record/: inputs of tests/test_record.tcl (sweeps/record.tcl), a configuration whose crossing rows
+# carry their own corners and conditions, and the rows it includes
+set record_config {# rows with and without conditions, for tests/test_record.tcl
+include = "tests/cases/record/limits.toml"
+
+[[spec]]
+name = "settle_ss_3v6"
+figure = "startup.settle_us"
+max = 20
+corners = ["ss_2v7_m40c"]
+at = {vdd = 3.6, tramp = ["1u", "100u"], range_hi = [0, 1]}
+
+[[spec]]
+name = "settle_ff_2v7"
+figure = "startup.settle_us"
+max = 20
+corners = ["ff_3v6_125c"]
+at = {vdd = 2.7, tramp = ["1u", "100u"]}
+
+[[spec]]
+name = "settle_ss_mismatch"
+figure = "startup.settle_us"
+max = 20
+corners = ["ss_2v7_m40c"]
+samples = 20
+at = {tramp = ["1u", "100u"], range_hi = [0], vdd = [2.7, 3.6]}
+}
+set record_limits {# included rows, for tests/test_record.tcl
+[[spec]]
+name = "settle"
+figure = "startup.settle_us"
+max = 20
+at = {tramp = ["1u", "100u"], range_hi = [0, 1]}
+
+[[spec]]
+name = "mismatch_mean"
+figure = "mismatch.mean_ua"
+min = 1.6
+}
+write_raw record config.toml $record_config
+write_raw record limits.toml $record_limits

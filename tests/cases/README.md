@@ -1,8 +1,7 @@
 # tests/cases
 
-Inputs of the project's tests. The tables and par files of tests/test_meas.tcl and the raw files
-of tests/test_twopass.tcl are written by `make_cases.tcl` beside this file (`tclsh
-tests/cases/make_cases.tcl`); only `datasheet/` and `record/` are written by hand.
+Inputs of the project's tests. Every file under the case folders is written by `make_cases.tcl`
+beside this file (`tclsh tests/cases/make_cases.tcl`).
 The tables carry no comment line, since ngspice's wrdata format has none; the par files say so
 in their first line. test_meas.tcl writes a fresh copy into a scratch folder and fails if it
 differs from the committed files.
@@ -13,6 +12,6 @@ checks themselves are in test_meas.tcl. `tables/` holds inputs for read_table an
 alone (a table without a header, a blank line inside, a name three times, a hexadecimal field,
 CRLF line ends, a par key given twice). `twopass/` holds the raw files and operating points of
 tests/test_twopass.tcl (benches/twopass.tcl). `datasheet/` holds a small configuration and the
-report and values of a run of it, for tests/test_datasheet.tcl (meas/datasheet.tcl). `record/` holds a configuration
-and its include, with rows that name corners and `at` values and rows that name none, for
-tests/test_record.tcl (sweeps/record.tcl).
+report and values of a run of it, for tests/test_datasheet.tcl (meas/datasheet.tcl). `record/`
+holds a configuration and its include, with rows that name corners and `at` values and rows that
+name none, for tests/test_record.tcl (sweeps/record.tcl).
