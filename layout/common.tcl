@@ -95,6 +95,24 @@ proc ring_tie {x y side net} {
     drop $x $y $net
 }
 
+# resistor segment ends: the Metal1 head of a segment at x on the row at y, above it (side 1) or
+# below it (side -1); each script sets head_lo and head_hi for its segment length
+proc res_head {y side} {
+    set y1 [expr {$y + $side * $::head_lo}]
+    set y2 [expr {$y + $side * $::head_hi}]
+    return [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
+proc res_link {y xa xb side} {
+    lassign [res_head $y $side] y1 y2
+    rect m1 [expr {$xa - 0.23}] $y1 [expr {$xb + 0.23}] $y2
+}
+
+proc res_stub {y x side yend} {
+    lassign [res_head $y $side] y1 y2
+    rect m1 [expr {$x - 0.23}] [expr {min($y1, $yend)}] [expr {$x + 0.23}] [expr {max($y2, $yend)}]
+}
+
 proc new_top {name} {
     cellname rename (UNNAMED) $name
     load $name

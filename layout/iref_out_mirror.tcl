@@ -455,19 +455,6 @@ set banks {
     rhigh {RTE 32 EN ed RTR 32 RNG rd RCR 20 ncs ncr}
 }
 
-proc seg_head {x side} {
-    set y1 [expr {$::y_r + $side * $::head_lo}]
-    set y2 [expr {$::y_r + $side * $::head_hi}]
-    return [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-}
-proc seg_link {xa xb side} {
-    lassign [seg_head $xa $side] y1 y2
-    rect m1 [expr {$xa - 0.23}] $y1 [expr {$xb + 0.23}] $y2
-}
-proc seg_stub {x side yend} {
-    lassign [seg_head $x $side] y1 y2
-    rect m1 [expr {$x - 0.23}] [expr {min($y1, $yend)}] [expr {$x + 0.23}] [expr {max($y2, $yend)}]
-}
 
 set ends {}
 set x_bank 14.0
@@ -485,10 +472,10 @@ foreach {model strings} $banks {
         set final [expr {$i + $n - 1}]
         for {set j $first} {$j < $final} {incr j} {
             set side [expr {($j - $first) % 2 == 0 ? 1 : -1}]
-            seg_link [expr {$x0 + $j * $seg_p}] [expr {$x0 + ($j + 1) * $seg_p}] $side
+            res_link $y_r [expr {$x0 + $j * $seg_p}] [expr {$x0 + ($j + 1) * $seg_p}] $side
         }
         if {$previous_end ne "" && [lindex $previous_end 1] eq $a} {
-            seg_link [lindex $previous_end 0] [expr {$x0 + $first * $seg_p}] -1
+            res_link $y_r [lindex $previous_end 0] [expr {$x0 + $first * $seg_p}] -1
         } else {
             lappend ends $a [expr {$x0 + $first * $seg_p}]
         }
@@ -500,8 +487,8 @@ foreach {model strings} $banks {
     set x2 [expr {$x0 + $width + 1.6}]
     ptap_ring $x1 [expr {$y_r - 27.9}] $x2 [expr {$y_r + 27.9}]
     foreach j [list 0 [expr {$count - 1}]] {
-        seg_stub [expr {$x0 + $j * $seg_p}] 1 [expr {$y_r + 28.4}]
-        seg_stub [expr {$x0 + $j * $seg_p}] -1 [expr {$y_r - 28.4}]
+        res_stub $y_r [expr {$x0 + $j * $seg_p}] 1 [expr {$y_r + 28.4}]
+        res_stub $y_r [expr {$x0 + $j * $seg_p}] -1 [expr {$y_r - 28.4}]
     }
     set bank_ring($model) [list $x1 $x2]
     set x_bank [expr {$x2 + 3.0}]
@@ -533,7 +520,7 @@ foreach {net x} $ends {
         square m1 $x $y_via 0.3
     } else {
         set y_via [expr {$y_r - 26.2}]
-        seg_stub $x -1 [expr {$y_via - 0.2}]
+        res_stub $y_r $x -1 [expr {$y_via - 0.2}]
     }
     square via1 $x $y_via 0.2
     set y_run [expr {$y_run0 - 0.6 * $k}]

@@ -169,24 +169,11 @@ foreach x $r1_x {
     place $segment XR1_$k $x $y_r1
     incr k
 }
-proc r1_head {x side} {
-    set y1 [expr {$::y_r1 + $side * $::head_lo}]
-    set y2 [expr {$::y_r1 + $side * $::head_hi}]
-    return [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-}
-proc r1_link {xa xb side} {
-    lassign [r1_head $xa $side] y1 y2
-    rect m1 [expr {$xa - 0.23}] $y1 [expr {$xb + 0.23}] $y2
-}
-proc r1_stub {x side yend} {
-    lassign [r1_head $x $side] y1 y2
-    rect m1 [expr {$x - 0.23}] [expr {min($y1, $yend)}] [expr {$x + 0.23}] [expr {max($y2, $yend)}]
-}
 
 # VB enters at 43.2; the string ends at 38.4 on the Q2 collectors
-r1_link 41.6 43.2 -1
-r1_link 40.0 41.6 1
-r1_link 38.4 40.0 -1
+res_link $y_r1 41.6 43.2 -1
+res_link $y_r1 40.0 41.6 1
+res_link $y_r1 38.4 40.0 -1
 
 # ------------------------------------------------------------------
 # substrate ring around the array and R1
@@ -198,8 +185,8 @@ set ring_left  -0.6
 set ring_right 46.05
 ptap_ring $ring_left $ring_bot $ring_right $ring_top
 foreach x {36.8 44.8} {
-    r1_stub $x 1 [expr {$ring_top + 0.5}]
-    r1_stub $x -1 [expr {$ring_bot - 0.5}]
+    res_stub $y_r1 $x 1 [expr {$ring_top + 0.5}]
+    res_stub $y_r1 $x -1 [expr {$ring_bot - 0.5}]
 }
 
 # ring to the VSS bus, at columns clear of the mirror's drops
@@ -228,7 +215,7 @@ for {set column 0} {$column < 5} {incr column} {
 rect m3 [expr {[npn_xc 1] + $track(Q2C) - 0.2}] [expr {$y_q2c - 0.2}] 38.6 [expr {$y_q2c + 0.2}]
 
 # R1 end on the Q2 collectors
-r1_stub 38.4 1 [expr {$y_q2c + 0.2}]
+res_stub $y_r1 38.4 1 [expr {$y_q2c + 0.2}]
 square via1 38.4 $y_q2c 0.2
 square via2 38.4 $y_q2c 0.2
 
@@ -248,7 +235,7 @@ rect m3 [expr {$x_vb - 0.15}] $y_vb [expr {$x_vb + 0.15}] $bus_y(VB)
 square via3 $x_vb $bus_y(VB) 0.2
 square via2 $x_vb $y_vb 0.2
 square via1 $x_vb $y_vb 0.2
-r1_stub $x_vb 1 [expr {$y_vb + 0.2}]
+res_stub $y_r1 $x_vb 1 [expr {$y_vb + 0.2}]
 
 # ------------------------------------------------------------------
 # ports
