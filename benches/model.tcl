@@ -332,7 +332,7 @@ wrdata startup.txt vrail icopy vrst
 proc circuit_deck {temps} {
     set control {}
     foreach t $temps {
-        lappend control "option temp=$t" "tran 20n 90u 0 50n"
+        lappend control "option temp=$t" "tran 20n 90u 0 50n uic"
         foreach k {0 1 2 3} {
             lappend control "meas tran il$k avg i(v.xl$k.vs) from=40u to=50u" "meas tran ih$k avg i(v.xl$k.vs) from=80u to=90u" \
                 "meas tran vl$k avg v(out$k) from=40u to=50u" "meas tran vh$k avg v(out$k) from=80u to=90u"

@@ -17,7 +17,7 @@ Vcore vcore_src 0 pwl(0 0 2u {vcore})
 Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore})
 Vrg range_logic 0 pwl(0 0 2u {vcore})
 .control
-tran 20n 50u 0 50n
+tran 20n 50u 0 50n uic
 let n = length(time) - 1
 * figures only about a started core in main's high band (design review R4)
 let kick = v(xdut.xloop.xsu.kon)[n] - v(xdut.xloop.xsu.koff)[n]

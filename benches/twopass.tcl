@@ -73,7 +73,7 @@ proc deck_start {range} {
     return "[deck_head {transient start} $range]
 .control
 set filetype=ascii
-tran 20n 110u 109u 50n
+tran 20n 110u 109u 50n uic
 write start.raw
 quit
 .endc
