@@ -5,9 +5,8 @@ The plan of saa_dualrange_iref and its first whole circuit were reviewed by work
 cases through them at the worst corner, with real loads and parasitics. Every fault that a
 reviewer could show is listed below with its failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. Benches named here run in CI at the three corners
-of signoff/iref.limits.toml through ``signoff run``; the core (iref_ptat_core, iref_ota,
-iref_ctat_pair) is simulated as its extracted layout, the rest as schematic. "Outside CI" means a
-make target whose result is recorded in doc/.
+of signoff/iref.limits.toml through ``signoff run``, on the extracted layouts of all six leaf
+cells. "Outside CI" means a make target whose result is recorded in doc/.
 
 1. Review of the plan
 ---------------------
@@ -227,3 +226,115 @@ faults of the fixes themselves.
      - risk for the rail-dip rows
      - The kick is clamped by a diode-connected unit of MD while it is on.
      - ``raildip`` (dip15_peak, at most twice the value before the dip).
+
+5. Review of the plan for the whole IP drawn
+--------------------------------------------
+
+The plan for drawing the output mirror, the start-up and the control, and for assembling the whole
+IP, was reviewed by reading the netlists, the drawn core's scripts and extraction, the
+configurations and the kit's rule files, with hand calculation and no simulation. Table 5 lists its
+findings. W2 on the assembly and W5 belong to the assembled IP and stand in signoff/pending until it
+is built.
+
+.. list-table:: Table 5. Findings on the plan for the whole IP drawn
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - Once the start-up is drawn, signoff's extraction keeps its all-VSS dummy npn13G2 and drops
+       selft=0, which stalls the whole-circuit transients. The assembled IP's flat netlist renames
+       xloop.xsu.kon to xloop_xsu_kon, so main and startup lose the kick probe and print no figure.
+     - blocks every row once drawn
+     - The start-up is simulated from the selft=0 copy of its extraction with the dummies dropped,
+       through its extracted key, as the core is (``make extracted``). The assembled IP's benches
+       are to take the probe prefix as a parameter (pending, iref_top_layout).
+     - Every row of signoff/iref.toml at the three corners on six extracted leaves.
+   * - W2
+     - Each fF from VDDIO into an output costs 6.3 nA/V at 1 MHz against the 6.1 nA/V that 40 dB
+       allows in the low range. A 20 um run of an output beside a VDDIO strap takes psr_low to
+       about 32 dB, and a TopMetal2 VDDIO line over CNF's plate to about 28 dB.
+     - stretch row lost
+     - In the mirror, no VDDIO metal over the filter plates, no TopMetal2, and each output's track
+       between VSS and its own units, for at most 0.2 fF from VDDIO into each output and into NGF.
+       The assembly keeps the same budget for its routes (pending, iref_top_layout).
+     - ``psr`` at every corner on six extracted leaves (psr_low, psr_high); the mirror's extraction
+       gives at most 0.0013 fF from VDDIO into an output and 0.153 fF into NGF (doc/layout.md,
+       section 3).
+   * - W3
+     - rd joins CTR's TopMetal1 plate and the rhigh string to the gates of MIRP and MIRN with no
+       diffusion, an antenna ratio near 1,160 against 200 (Ant.b). signoff does not check antennas.
+     - risk at fabrication
+     - A kit antenna diode on every net that joins a plate or a long string to a gate with no
+       drain: rd, and ed as well, in the output mirror. They are dpantenna, p+ in a well on VDDIO,
+       because the kit's dantenna model stalled the whole-circuit transients at those nodes
+       (doc/failures.md, 56). Every other plate net of the drawn blocks reaches a drain.
+     - ``make antenna`` (the kit's run_drc.py --antenna_only on each drawn block, part of ``make
+       check``): zero violations on the six leaves.
+   * - W4
+     - PG carries about 82 fF inside the drawn core before any route, and the plan's 50 fF for PG's
+       wiring and Cw_pg's 20 fF counted the core twice.
+     - budget wrong
+     - Cw_pg in top/iref_top.spice stands for PG's route to the start-up alone, at 30 fF.
+     - ``stb`` at every corner on six extracted leaves (phase_margin).
+   * - W5
+     - The model's start-up delay, taken as the start-up and mirror's settle from 2.7 V, compares a
+       number with itself on the 1 us ramp. On the 100 us ramp the transistors settle before
+       2.7 V, because the rail monitor releases near 1.7 V.
+     - model timing wrong
+     - The model's start rail from the start-up's block run (su_rst_release: 1.82 V at tt, 2.27 V
+       at ss; at ff, 125 C RST never asserts on a slow ramp, pending startup_reset_ff_hot), its
+       delay measured from that crossing with the mirror, and its VDD threshold from the control's
+       block run (ctrl_vdd_on: 0.61 to 0.79 V). The model's use of them is pending, model_timing.
+     - The start-up's and the control's block rows at the three corners; the model bench's settle
+       figures at both ramps (pending, model_timing).
+
+6. Review of main with the specification met
+--------------------------------------------
+
+A review of main, once every row was met on the extracted core, found the faults of Table 6.
+
+.. list-table:: Table 6. Findings on main
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - On a fresh clone, ``make`` stopped with no file build/extracted/iref_ptat_core.selft0.spice,
+       because the default target built the netlists only. ``make bench-NAME`` failed the same way.
+     - the first command fails
+     - ``make`` and ``make bench-NAME`` build the layout and its extraction first.
+     - .ci/run runs ``make`` on its clean clone before ``make check`` and fails when it prints no
+       main figures.
+   * - M2
+     - The long Monte Carlo record printed crossing rows under conditions that the run had
+       overridden (settle_ss_3v6 at 2.7 V, settle_ff_2v7 at ss).
+     - record wrong
+     - sweeps/record.tcl lists only the rows whose own corners and conditions the run holds, and
+       names the rest with the condition overridden.
+     - tests/test_record.tcl; the records are rerun on the assembled IP (next step).
+   * - M3
+     - The filter bypass's release puts a spike of about 0.5% and 0.3 us on every output, 33 us
+       (tt) to 44 us (ss) after power-up.
+     - inside the 1% settle band on the schematic
+     - The first drawn mirror made it worse (+0.84% and -0.61% at ss, 3.6 V, out of the band,
+       doc/failures.md, 57). The bypass logic's tracks were moved away from the filter nets, which
+       brought it to +0.70% and -0.17% there.
+     - ``startup`` at every corner (settle, on the 1% band); the datasheet is to characterise the
+       step with the assembled IP (pending, bypass_release_step).
+   * - M4
+     - Found while drawing the control: EN_HV and ENB_HV are both high for 14 to 23 ns at each EN
+       edge on the extracted control (7 to 15 ns on its schematic), because ENB_HV waits for the
+       weak 0.3u/6u pull-up to raise x. The range pair is break-before-make by 1 ns.
+     - no row lost
+     - None in this step. For those nanoseconds the mirror's input switch and its gate clamp
+       conduct together and the start-up's kick is held reset, which the enable rows see.
+     - ``sequence`` and ``enpulse`` at every corner; the overlap is printed by blk_iref_ctrl_ls.

@@ -18,10 +18,11 @@ proc hrun {type y x1 x2 {half 0.15}} {
 # ------------------------------------------------------------------
 
 # bp sits away from bpb and bpeb: 7 fF from bp back onto bpb stalled the
-# whole-circuit transient at the range edge
+# whole-circuit transient at the range edge. The bypass logic's lines run at the
+# top, away from ngm: 2 fF from bpe onto ngm put the bypass release on the outputs.
 set track_nets {
-    NGF VSS NG NCAS ncr IREF ICAS ngm xb ncs bpe idle ed rd edb rdb rdt s1 s2 s3
-    n1 bpb a1 a2 iu bpeb EN ENB RNG RNGB RST bp VDDIO
+    NGF VSS NG NCAS ncr IREF ICAS ngm xb ncs idle ed rd edb rdb rdt s1 s2 s3
+    n1 a1 a2 iu EN ENB RNG RNGB bpe bpeb bpb RST bp VDDIO
 }
 set y_n     40.4
 set y_track [expr {$y_n + 6.4}]

@@ -2,8 +2,9 @@
 
 Each failure met while designing, with its cause and its fix. Figures are from ngspice runs of the
 schematic view (the `signoff sim` bench named, at the corner named), unless a line says otherwise.
-A limit still missed after three recorded attempts would be listed here with its attempts numbered
-and stay in signoff/pending; no limit of the specification is in that state now.
+A limit still missed after three recorded attempts is listed here with its attempts numbered and
+stays in signoff/pending. No limit of the specification is in that state; one fault of the
+start-up's rail monitor is (items 63 to 65).
 
 ## Whole circuit
 
@@ -414,3 +415,128 @@ scripts; items 32 to 34 were found by whole-circuit benches on the extracted cor
     ff_3v6_125c`: 'first_rise: never rises through 0').** Cause: the start-up run let the rail fall
     only to 1.0 V, and at 125 C the core still ran at 1.2 V while RST had risen to 66 mV at 1.04 V.
     Fix: the rail falls to 0 V over 30 us; the monitor asserts at 0.88 V at ff, 1.68 V at tt.
+
+## Leaf layouts: start-up, control and output mirror
+
+Each block was judged by its own configuration (`signoff run signoff/BLOCK.toml`: DRC and LVS of
+its layout and its rows on its extraction), by the kit's antenna deck (`make antenna`) and by the
+project's rule measurement (`make rules`).
+
+45. **Contact bars on shared guard rings (iref_ctrl_ls, DRC: CntB.a1, CntB.b, CntB.b2, CntB.h1).**
+   Cause: units of unlike width were made to share a ring, and each generator cell centres its ring
+   contacts on its own height, so the shared side held two offset contact rows that merged. Fix:
+   only like units share a ring; unlike neighbours stand 0.45 um apart, where wells and thick oxide
+   still merge, with their rings joined on Metal1.
+46. **Small metal pieces (all three blocks, DRC: M1.d to M4.d, up to 81 places a rule).** Cause: a
+   0.3 um wide unit has one contact a terminal with 0.063 um^2 of Metal1, and unused gate stubs,
+   single Via2 pads and some via stacks carried less than the minimum area. Fix: terminal metal grown
+   along the channel clear of the gate, stubs and pads grown outward, a 0.5 um tab on every via
+   stack, no track shorter than 0.6 um.
+47. **Gate contact near the strips of narrow devices (iref_out_mirror, DRC: M1.b).** Cause: Magic's
+   MOS generator leaves the gate contact's Metal1 0.168 um diagonally from the source and drain
+   strips of a 0.3 um device. Fix: the generator's gate_to_polycont set to 0.28 um.
+48. **Drops from two rows in one column (iref_ctrl_ls and iref_out_mirror, DRC: M2.b, M3.b, V2.b,
+   M2.a).** Cause: a drop from the PMOS row and one from the NMOS row fell at the same x, and two gate
+   drops of a pair each had a Via2 0.35 to 0.5 um apart. Fix: the upper row comes down on Metal2 to
+   Via2 and Via3 stacks placed clear of the lower drops (the mirror's script picks the PMOS row's
+   start where every stack fits, the control's packs its tracks so that no two runs of different
+   nets come closer than the rule), and one Via2 serves a pair's two gate drops.
+49. **TopVia1 enclosure at the MIM top plates (all three blocks, DRC: TV1.d).** Cause: a 2 um
+   TopMetal1 tab enclosed its TopVia1 by 0.19 to 0.2 um (rule 0.42 um). Fix: a 2.6 um tab, or a
+   smaller via.
+50. **Well and implant spacing (DRC: NW.e1 in iref_out_mirror, pSD.b in iref_startup).** Cause: the
+   mirror's PMOS row well enclosed the thick-oxide n+ ring by 0.4 um, and the kit's npn13G2 cell
+   carries pSD 3.78 um above its centre, 0.15 um from the start-up's substrate ring. Fix: the well
+   1.0 um beyond the ring, the ring's inner edge raised to 4.4 um.
+51. **Shorts and opens at LVS (iref_startup and iref_out_mirror).** VDDIO shorted to VSS, because the
+   MW stack's ring tie landed on MW1's gate pad, which is on VDDIO; VA and EN unmatched, because
+   their labels overhung 0.4 um trunk stubs; the mirror's upper MIM sheet floating, because its via
+   stack sat outside the sheet; NG split in two after a reroute. Fix: the tie beyond the gate pads,
+   trunks at least 1.2 um long with the label inside, the stack on the rppd ring under the sheet, one
+   Metal3 column from NG's pin to its track.
+52. **rhigh read back as rppd, and a folded rhigh as one shorted device (iref_out_mirror, LVS).**
+   Cause: Magic writes rhigh without nSD, which the kit's rhigh cell carries, and it extracted the
+   generator's snake form as one device with both ends on one net. Fix: layout/finish_gds.tcl adds
+   nSD over every rhigh body, and the strings are 50 um segments linked on Metal1, which the LVS check
+   merges as series resistors.
+53. **Wide-metal spacing at a 0.62 um bus pitch (iref_startup, `make rules`).** The kit's DRC was
+   clean, but 0.4 um lines at that pitch break the wide-metal rule that the project measures. Fix:
+   buses and trunks 0.38 um wide at a 0.6 um pitch.
+54. **VDDIO and the filter lines onto NGF (iref_out_mirror, pex of signoff's extraction; W2 allows
+   0.2 fF from VDDIO).** First cut: 2.41 fF from VDDIO, 21.9 fF from NG and 17.7 fF from ngm onto
+   NGF. Cause: the NG and NGF lines ran side by side for 160 um, the two rppd strings' runs lay
+   adjacent for 125 um, and the NGF run passed over the PMOS row's rings. Fix: NG, VSS and NGF in
+   that order with VSS lines between the filter nets, the rppd strings moved to the left. Then
+   0.059 fF from VDDIO, 1.25 fF from NG and 0.34 fF from ngm, and 0 fF from VDDIO into each output.
+55. **Whole-circuit main stalled at the range edge with the drawn mirror (`signoff sim
+   signoff/iref.toml main --corner tt_3v3_27c`, killed at 30 minutes).** Cause, read from copies of
+   the deck: steps of 0.05 to 0.2 ps at bp at 50.62 us, with 7 fF from bp onto bpb, whose tracks were
+   adjacent; with those couplings tied to VSS in a copy it ran through. Fix: bp's track moved between
+   RST and VDDIO, away from bpb and bpeb.
+56. **Whole-circuit main stalled at the timer nodes (the same run, after the fix above).** It then
+   stopped at 16.5 us with ed ramping, and, with every coupling capacitor of the mirror tied to VSS in
+   a copy, with 'timestep too small' at 90.05 us at the inner node of ed's antenna diode. Cause: the
+   kit's dantenna model (0.7 us of transit time behind 0.36 MOhm); the copy without the two diodes ran
+   in 37 s, and one with ed's diode alone removed still stalled at rd's, at 50.58 us. Fix: both
+   antenna diodes are the kit's dpantenna, p+ in a well on VDDIO, reverse-biased while rd and ed lie
+   between the rails (a copy ran in 23 s). The kit's antenna deck finds no violation, and main at
+   tt_3v3_27c on six extracted leaves takes 35 s: 2.0005 uA and 10.030 uA, against 2.0057 uA and
+   10.032 uA with the schematic mirror.
+57. **settle_ss_3v6 42.6 us and settle_ss_mismatch 53.0 us (limit 20 us; CI's `signoff run` on
+   c07b0f6, six extracted leaves, ss_2v7_m40c at 3.6 V, low range, 1 us ramp).** The filter bypass's
+   release, 48 us after power-up, put a step of +0.84% and then -0.61% on every output, against
+   0.5% on the schematic, and the 1% band was left at 48.4 us; 19 of 80 mismatch samples failed.
+   Cause, found by tying groups of the mirror's coupling capacitors to VSS in copies of the deck:
+   the bypass logic's lines (bp, bpe, bpb, bpeb) alone account for it (+0.12% and -0.14% without
+   their coupling), the largest being 2.0 fF from bpe onto ngm, whose tracks ran 140 um in parallel
+   with nothing between them. Fix: the bypass logic's tracks moved to the top of the track band,
+   beside RST and VDDIO, which takes bpe onto ngm to 0 and the four lines' coupling into the filter,
+   bias and output nets from 7.6 fF to 5.6 fF. The same deck then gives +0.70% and -0.17% and a
+   settle of 7.59 us. VDDIO onto NGF rises from 0.059 fF to 0.153 fF, inside W2's 0.2 fF.
+58. **Magic's extraction ran for about 16 minutes inside signoff's lvs check (iref_out_mirror, first
+   cut with shorts).** It was stopped. After the DRC fixes it takes 2 s; the cause was not found.
+59. **'timestep too small' at vok (blk_iref_ctrl_ls at tt_3v3_27c, first cut).** Cause: VDD falling
+   through the detector's threshold under ngspice's default options. Fix: the block configuration
+   carries the whole circuit's solver options.
+60. **No release found at ss (blk_iref_startup, first cut).** Cause: the DC sweep's first operating
+   point left the kick latch off, so it never released on the sweep. Fix: a slow current ramp after
+   an ENB reset, started from all nodes at 0 V (uic), the state of a dead rail, since no operating
+   point of the monitor at a 0 V rail converges.
+61. **The rule measurement took 11.7 minutes on the six blocks (`make rules`, 678 s on
+   iref_out_mirror).** Cause: meas/rules.tcl measured every sample point of every N+ area against
+   every substrate tie (239,000 points and 1,656 ties in the mirror) and every wide line against
+   every other. Fix: rectangles sorted into 5 um buckets, each search widened only until it is
+   decided; the six blocks take 4.4 s with the same figures to the last digit, and tests cover a
+   neighbour in the next bucket.
+
+62. **line, stb, psr, op and model gave no figure at ss_2v7_m40c (CI's `signoff run` on c07b0f6, six
+    extracted leaves).** Each of their power-up decks logged 'singular matrix' at a PSP device's
+    inner node (the core's x8, then the mirror's x42) in the operating point at a 0 V rail, which
+    those benches take as an error; dynamic gmin stepping failed and true gmin stepping completed.
+    With any one of the three new blocks as schematic the warning went away. Fix: those power-up
+    transients start from all nodes at 0 V (uic), the state of a dead rail, as the model's block
+    runs already did (item 43). op, stb and model then complete at ss_2v7_m40c with every row met
+    (`signoff sim signoff/iref.toml op, stb, model --corner ss_2v7_m40c`).
+
+## Start-up's rail monitor
+
+63. **RST never asserts at ff_3v6_125c on a slow rising rail (blk_iref_startup, `signoff sim
+    signoff/iref_startup.toml blk_iref_startup --corner ff_3v6_125c`, extracted start-up).** RST's
+    highest level once the rail is above 0.5 V is 3.0% of the rail, against 96.9% at tt, so the
+    release figure there reads 0 V. The schematic does the same. Cause, read from the waveforms of
+    a scratch deck with the block alone: at 125 C and ff the diode pair MP1, MP2 conducts from a
+    0.7 V rail, P sits at 0.27 V, and MRN (1u/1u) leaks more at that gate voltage than the MU stack
+    (0.3u/320u in four units) can source. On a falling rail it still asserts, at 0.88 V (item 44).
+    Attempt 1 (as drawn, MRN 1u/1u): rail at release 1.80 V (tt), 2.27 V (ss), none at ff (schematic,
+    scratch deck on a 500 us ramp).
+64. **Attempt 2, MRN 0.3u/6u (schematic, the same scratch deck).** RST reaches 0.71 V on a 1.0 V
+    rail at ff, so it asserts, and releases between 1.01 and 1.15 V. The release moves to between
+    1.98 and 2.11 V at tt and between 2.38 and 2.48 V at ss (samples every 0.11 to 0.14 V of rail),
+    at the block row's 2.5 V and 0.2 V below the lowest rail, and RST's low level at 2.7 V and ss
+    rises to 30 mV. Not kept.
+65. **Attempt 3, MRN 0.3u/10u (schematic, the same scratch deck).** RST asserts at ff between 0.86
+    and 1.15 V; the release at ss moves to between 2.48 and 2.59 V, over the block row's 2.5 V. Not
+    kept. A longer or narrower MRN buys the assertion at ff only with the release at ss, because one
+    device sets both, so the monitor stays as drawn and the item stays open (signoff/pending,
+    startup_reset_ff_hot). The latch and the timers are reset by ENB there, and the whole
+    circuit's startup, sequence and raildip rows are met at ff.

@@ -1,12 +1,12 @@
-# saa_dualrange_iref: the drawn core
+# saa_dualrange_iref: the drawn leaves
 
 ## 1. Blocks drawn
 
-Three leaf cells of the core are drawn in Magic from short Tcl scripts in layout/, one a block,
-with the kit's devices: MOS, rppd and cap_cmim from Magic's generators for the kit, and the npn13G2
-cell of sg13g2_pr.gds, read with `gds readonly true` so that it keeps its own layers. The output
-mirror, the start-up and the control cells stay schematic. Every drawn cell has one VSS, which is
-also its substrate tie, and its ports labelled on metal in its top cell.
+All six leaf cells are drawn in Magic from Tcl scripts in layout/, one a block, with the kit's
+devices: MOS, rppd, rhigh, cap_cmim and dpantenna from Magic's generators for the kit, and the
+npn13G2 cell of sg13g2_pr.gds, read with `gds readonly true` so that it keeps its own layers. Every
+drawn cell has one VSS, which is also its substrate tie, and its ports labelled on metal at its
+edges. The pictures are doc/layout_BLOCK.png (`make pictures`).
 
 The table below gives what each block holds and how it is arranged.
 
@@ -15,10 +15,14 @@ The table below gives what each block holds and how it is arranged.
 | iref_ctat_pair | R2A, R2B: 32 rppd units each (0.5 um x 33.4 um), 2 dummies | one row, ABBA repeated, a dummy at each end, both strings linked on Metal1 and alternating top and bottom; substrate ring | 4508 |
 | iref_ota | M1, M2 (two halves of 5 um each), M3, M4, CC (cap_cmim 30 um x 30 um), 4 dummies | pair row D M1a M2a M2b M1b D in one well tied to TAIL; load row D M3 M4 D beside it; CC to the right | 2328 |
 | iref_ptat_core | Q1, Q2a to Q2h, 16 dummy npn13G2; R1 (4 rppd units), 2 dummies; 10 PMOS mirror units, 2 dummies; MD1, MD2, 2 dummies | npn 5 x 5 with Q1 at the centre and the eight Q2 around it; R1 beside the array; mirror row D MRa MP0a MAa MBa MT MC MBb MAb MP0b MRb D; driver row D MD1 MD2 D | 4685 |
+| iref_startup | Q3A to Q3H, 2 dummy npn13G2; MC1, MC2 and ML1, ML2 as halves, 4 dummies; MW1 to MW4, MU1 to MU4 (0.3 um x 80 um); 19 other MOS; CP, CKON, CKOFF | MW and MU stacks at the bottom; npn row D Q3A..Q3H D with the MIM capacitors over it; NMOS row with the comparator pair D MC1a MC2a MC2b MC1b D and its loads likewise; PMOS row on VDDIO | 6392 |
+| iref_ctrl_ls | MI1 to MI4 (thin oxide, 8 devices); MP1 to MP4, MN1 to MN4 (two 4 um fingers each); detector MD, MPU1 to MPU7 (0.3 um x 40 um), inverters; EN and RANGE gates; CP1, CP2, CD | PMOS row over a gate channel over an NMOS row; thin-oxide inverters in their own well at the VDD edge; pull-up chain folded above the VDDIO strap with the three MIM capacitors over it | 2017 |
+| iref_out_mirror | reference unit and 20 output units (11.5 um x 4.2 um under 2 x 8 um x 2 um), 2 dummy units; MBC, MBT; 28 NMOS and 17 PMOS switches and timer logic; 40 rppd and 84 rhigh segments of 50 um, 4 dummies; 7 cap_cmim; 2 dpantenna | one row of 23 columns at a 7 um pitch, the reference in the middle, each output's five units at column offsets summing to zero; two control rows around 33 Metal4 tracks; two string banks; two rows of MIM capacitors over the array and the strings | 26362 |
 
 Areas are those of the lvs check of `signoff run signoff/BLOCK.toml` (extracted layout).
 Dummy resistors and transistors have all their terminals on one net (VSS, VDDIO or TAIL), and every
-dummy npn13G2 has collector, base and emitter on VSS.
+dummy npn13G2 has collector, base and emitter on VSS. The output mirror is larger than planned
+(about 15,000 um^2), because its array is one row of 161 um and its strings fill two banks.
 
 ## 2. Construction
 
@@ -36,10 +40,54 @@ base are joined on Metal1 and led to a Metal2 track beside the cell (Q2C, or VA 
 emitter pad is joined to the column's VSS track. A ring of substrate ties surrounds the array and
 R1, and every point of the array lies within 19.4 um of it (LU.b allows 20 um).
 
-Magic writes rppd without EXTBlock (111/0). layout/finish_gds.tcl adds it over each resistor's
-implant and salicide block, as the kit's own rppd cell has it, and writes the final GDS.
+In the start-up, Q3A to Q3H sit in one row between two dummy npn13G2 inside a substrate ring, with
+CP, CKOFF and CKON over the row. Each 80 um rail-monitor stack is four abutted units with its series
+nodes joined on Metal2 and its gates on one Metal2 spine. Gates rise on Metal2 to Metal3 buses above
+their row, drains and sources drop on Metal3 to Metal4 buses below it, and Metal2 trunks at both
+sides join the buses. The core's pins (VA, PG, MD_G) are on the left, those of the control and the
+mirror (EN, ENB, RST) on the right. KON, KOFF and V3 carry labels so that the benches' probes keep
+their names in the extraction.
 
-## 3. Sign-off of each block
+The control is a strip with a PMOS row and an NMOS row facing a Metal3 gate channel. Sources and
+drains leave the PMOS row upward into a Metal4 channel under the VDDIO strap and the NMOS row
+downward into one above the VSS strap, and Metal5 columns join nets that reach both. The four
+thin-oxide inverters have their own VDD well and ring, 1.87 um of p-well from the thick-oxide well.
+Like units share guard rings, and unlike neighbours stand 0.45 um apart with their rings joined on
+Metal1. VDD, EN and RANGE are on the left edge, the four VDDIO-level outputs on the right.
+
+In the output mirror each column holds one unit, the bottom device with its cascode above it, and
+every unit's drain reaches its output's own Metal4 bus above the row. The range units' cascode gates
+(ncr) and the base units' (NCAS) run on separate lines. Beneath the bottom gates NG and NGF run on
+Metal3 with a VSS line between them. The strings are 50 um segments linked on Metal1, rppd (RN1,
+RN2) in one bank and rhigh (RTE, RTR, RCR) in another, each with an end dummy at both ends and a
+substrate ring. The seven MIM capacitors sit in two rows, each on one VSS Metal5 sheet, and each top
+plate reaches its net's track through a TopMetal1 tab. No TopMetal2 is drawn. IOUT0 to IOUT3 are on
+the left edge, the control inputs (EN, ENB, RNG, RNGB, RST) at the right ends of their tracks, and
+IREF, NCAS, ICAS and NG on the bottom edge, toward the core.
+
+Magic writes rppd without EXTBlock (111/0) and rhigh without nSD. layout/finish_gds.tcl adds EXTBlock
+over each rppd body's implant and salicide block and nSD over each rhigh body, as the kit's own cells
+have them, and writes the final GDS.
+
+## 3. Antennas and coupling
+
+The kit's antenna deck (run_drc.py --antenna_only, `make antenna`) finds no violation on any of the
+six blocks. The mirror's timer nodes rd and ed each join a MIM plate and a long rhigh string to
+gates. ed also reaches the drains of MTE1 to MTE3, while rd reaches no drain, and each carries a kit
+antenna diode. They are dpantenna, p+ in a well on VDDIO, reverse-biased while the node lies between
+the rails. The kit's dantenna was drawn first, and its model stalled the whole-circuit transients at
+those nodes (doc/failures.md, 56). Every other plate net of the three new blocks reaches a
+drain.
+
+In the mirror's extraction (signoff's, capacitance only), VDDIO couples at most 0.0013 fF into an
+output and 0.153 fF into NGF, against a budget of 0.2 fF each (design review W2). The tracks of the
+bypass logic (bp, bpe, bpb, bpeb) run at the top of the band, beside RST and VDDIO, because their
+edges at the filter bypass's release reach the outputs through any coupling into the filter and
+bias nets (doc/failures.md, 57); their coupling into those nets and the outputs totals 5.6 fF. PG gains
+16.4 fF inside the start-up, 9.1 fF of it to VDDIO, besides the 30 fF that top/iref_top.spice allows
+for its route (W4).
+
+## 4. Sign-off of each block
 
 Each drawn block has a configuration of kind analog, signoff/BLOCK.toml, at the three corners of
 signoff/iref.limits.toml, with its own bench (benches/blk_BLOCK.sp) simulated on the extracted
@@ -61,42 +109,34 @@ and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at ea
 (`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`). The pex check gives
 296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA and 206 fF in the core.
 
-## 4. The whole circuit on the extracted core
+## 5. The whole circuit on six extracted leaves
 
-signoff/iref.toml names the three layouts, so every whole-circuit bench simulates their extracted
+signoff/iref.toml names the six layouts, so every whole-circuit bench simulates their extracted
 netlists. signoff's extraction writes each npn13G2 without the schematic's selft=0, and with
 self-heating on, the drift bench stopped at 12 us with 'timestep too small' at a Q2 unit. The
-sixteen dummy npn13G2, every terminal on VSS, stopped the power-up transient at ff and -40 C. The
-core's netlist is therefore signoff's extraction with selft=0 added to every npn13G2 and the
-dummy npn13G2 left out, as the LVS check leaves them out (`make extracted`), given to signoff
-through the cell's `extracted` key (doc/failures.md, 32 and 33).
+dummy npn13G2, every terminal on VSS, stopped the power-up transient at ff and -40 C. The core's
+and the start-up's netlists are therefore signoff's extraction with selft=0 added to every npn13G2
+and the dummy npn13G2 left out, as the LVS check leaves them out (`make extracted`), given to
+signoff through each cell's `extracted` key (doc/failures.md, 32 and 33, and design review W1).
+The control and the output mirror are simulated from signoff's own extraction. The op bench picks
+the devices it checks by their connections to each block's ports (benches/op.tcl), since
+extraction renumbers them and may write a source first.
 
-The table below gives the whole-circuit rows run on the extracted core as it now stands, against
-the same benches on the schematic (`--schematic`), all on this branch.
+As each new block was drawn, one whole-circuit bench was run at tt_3v3_27c with that block
+extracted and against its schematic. The table below gives those runs. The figures of every row at
+the three corners are those of CI's `signoff run`, gathered in the README.
 
-| row | corner | limit | extracted core | schematic | bench run |
-|---|---|---|---|---|---|
-| drift_low | tt_3v3_27c | at most 3% | 0.4006% | 0.4006% | `signoff sim signoff/iref.toml drift --corner tt_3v3_27c` |
-| drift_high | tt_3v3_27c | at most 3% | 0.3973% | 0.3969% | the same run |
-| drift_low | ff_3v6_125c | at most 3% | 0.4470% | 0.4475% | `signoff sim signoff/iref.toml drift --corner ff_3v6_125c` |
-| drift_high | ff_3v6_125c | at most 3% | 0.4673% | 0.4673% | the same run |
-| drift_low | ss_2v7_m40c | at most 3% | 0.5444% | 0.5444% | `signoff sim signoff/iref.toml drift --corner ss_2v7_m40c` |
-| drift_high | ss_2v7_m40c | at most 3% | 0.5394% | 0.5393% | the same run |
-| seq_vdd_loss_off, seq_vdd_late_off | ff_3v6_125c, 1 us ramps | at most 10 nA | 4.65 nA, 0.67 nA | 4.65 nA, 0.67 nA | `signoff sim signoff/iref.toml sequence --corner ff_3v6_125c --at tramp=1u` |
-| seq_on_vdd_first, seq_on_vdd_late, seq_on_en_toggle | ff_3v6_125c, 1 us ramps | 1 | 1 | 1 | the same run |
-| line_low, line_high | tt_3v3_27c | at most 0.5% | 0.0056% | 0.0056% | `signoff sim signoff/iref.toml line --corner tt_3v3_27c` |
-| phase_margin | tt_3v3_27c | at least 55 deg | 65.4 deg | 67.9 deg | `signoff sim signoff/iref.toml stb --corner tt_3v3_27c` |
+| block drawn | run | schematic | extracted |
+|---|---|---|---|
+| iref_out_mirror | `signoff sim signoff/iref.toml main --corner tt_3v3_27c`, six leaves extracted | 2.0057 uA, 10.032 uA | 2.0005 uA, 10.030 uA |
+| iref_startup | `signoff sim signoff/iref.toml startup --corner tt_3v3_27c`, settle on the 1 us ramp at 3.3 V, low and high range | 6.273 us, 6.014 us | 6.208 us, 5.950 us |
+| iref_ctrl_ls | `signoff sim signoff/iref.toml sequence --corner tt_3v3_27c`, output with VDD lost, 1 us and 100 us ramps | 4.406 nA, 0.370 nA | 4.492 nA, 0.372 nA |
 
-The line, stb and psr benches once took their operating point from ngspice's optran, which stops
-with 'timestep too small' at an npn13G2 on the extracted core, and on the schematic too once the
-OTA's input pair is written as two halves of 5 um each. They now run twice (benches/twopass.tcl):
-a power-up transient, then the AC runs or rail steps from its end, judged only when the operating
-point agrees with the transient within 1 mV (design review R2). The op bench reads the drawn
-blocks' device names from the netlist that it is given (benches/op.tcl), since extraction
-renumbers them. The figures of every row on the extracted core at the three corners are those of
-CI's `signoff run`, gathered in the README.
+The line, stb and psr benches run twice (benches/twopass.tcl): a power-up transient, then the AC
+runs or rail steps from its end, judged only when the operating point agrees with the transient
+within 1 mV (design review R2), because ngspice's optran stops at an npn13G2 of the extracted core.
 
-## 5. Planted layout fault
+## 6. Planted layout fault
 
 tests/faults/q2_track_short.patch starts the Q2 collector tracks of the npn array one row short, so
 the three Q2 units of the bottom row of the ring float. Five of the eight units are left, the ratio
@@ -105,14 +145,15 @@ zero-slope point of the bandgap. The [[fault]] entry in signoff/iref_ptat_core.t
 layout with `make layout`, and the lvs check refuses it (5 npn13G2 groups in the layout, 2 in the
 schematic, three floating collector nets).
 
-## 6. Build
+## 7. Build
 
 The make targets of the layout are listed below.
 
 | target | what it does |
 |---|---|
 | `make layout` | runs each layout/BLOCK.tcl in Magic and writes build/layout/BLOCK.gds |
-| `make extracted` | signoff's extraction of the core with selft=0 on every npn13G2 and without the dummy npn13G2, build/extracted/iref_ptat_core.selft0.spice |
+| `make extracted` | signoff's extraction of the core and of the start-up with selft=0 on every npn13G2 and without the dummy npn13G2, build/extracted/BLOCK.selft0.spice |
+| `make antenna` | the kit's antenna deck on each GDS, build/antenna/BLOCK.log; fails on any violation; part of `make check` |
 | `make pictures` | doc/layout_BLOCK.png from each GDS (layout/picture.py, KLayout); the PNGs are generated, never edited |
 | `make rules` | LU.b and the wide-metal spacing rules measured by the project's own script (meas/rules.tcl) on each GDS; part of `make check` |
-| `make check` | builds the layout and the extracted core before `signoff run` on every configuration in signoff/ |
+| `make check` | builds the layout, the extraction copies and the antenna logs before `signoff run` on every configuration in signoff/ |
