@@ -262,9 +262,10 @@ is built.
      - In the mirror, no VDDIO metal over the filter plates, no TopMetal2, and each output's track
        between VSS and its own units, for at most 0.2 fF from VDDIO into each output and into NGF.
        The assembly keeps the same budget for its routes (pending, iref_top_layout).
-     - ``psr`` at every corner on six extracted leaves (psr_low, psr_high); the mirror's extraction
-       gives at most 0.0013 fF from VDDIO into an output and 0.153 fF into NGF (doc/layout.md,
-       section 3).
+     - ``psr`` at every corner on six extracted leaves (psr_low, psr_high): missed, 35.7 to 38.1 dB,
+       because lines at the rail when high couple into the filter nets as VDDIO does (Table 6, M5;
+       signoff/pending, psr_six_leaves). The mirror's extraction gives at most 0.0013 fF from VDDIO
+       into an output and 0.153 fF into NGF (doc/layout.md, section 3).
    * - W3
      - rd joins CTR's TopMetal1 plate and the rhigh string to the gates of MIRP and MIRN with no
        diffusion, an antenna ratio near 1,160 against 200 (Ant.b). signoff does not check antennas.
@@ -272,7 +273,8 @@ is built.
      - A kit antenna diode on every net that joins a plate or a long string to a gate with no
        drain: rd, and ed as well, in the output mirror. They are dpantenna, p+ in a well on VDDIO,
        because the kit's dantenna model stalled the whole-circuit transients at those nodes
-       (doc/failures.md, 56). Every other plate net of the drawn blocks reaches a drain.
+       (doc/failures.md, 56). Every other plate net of the drawn blocks reaches a drain or
+       no gate.
      - ``make antenna`` (the kit's run_drc.py --antenna_only on each drawn block, part of ``make
        check``): zero violations on the six leaves.
    * - W4
@@ -296,7 +298,8 @@ is built.
 6. Review of main with the specification met
 --------------------------------------------
 
-A review of main, once every row was met on the extracted core, found the faults of Table 6.
+A review of main, once every row was met on the extracted core, found the faults M1 to M3 of
+Table 6. M4 and M5 were found while the control and the output mirror were drawn.
 
 .. list-table:: Table 6. Findings on main
    :header-rows: 1
@@ -338,3 +341,11 @@ A review of main, once every row was met on the extracted core, found the faults
      - None in this step. For those nanoseconds the mirror's input switch and its gate clamp
        conduct together and the start-up's kick is held reset, which the enable rows see.
      - ``sequence`` and ``enpulse`` at every corner; the overlap is printed by blk_iref_ctrl_ls.
+   * - M5
+     - Found with the drawn mirror: psr_low falls from 47.0 dB to 35.7 dB at tt. W2's budget counts
+       VDDIO alone, but every line at the rail when high (EN, RNG, RNGB, the bypass logic) carries
+       the rail's ripple, and each couples 0.1 to 0.6 fF onto NG, NGF or ngm.
+     - stretch rows lost
+     - Open after one attempt (doc/failures.md, 63): the filter nets to cross the track band
+       shielded, and W2's 0.2 fF to count every rail-level line.
+     - ``psr`` at every corner on six extracted leaves (signoff/pending, psr_six_leaves).

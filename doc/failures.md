@@ -4,7 +4,8 @@ Each failure met while designing, with its cause and its fix. Figures are from n
 schematic view (the `signoff sim` bench named, at the corner named), unless a line says otherwise.
 A limit still missed after three recorded attempts is listed here with its attempts numbered and
 stays in signoff/pending. No limit of the specification is in that state; one fault of the
-start-up's rail monitor is (items 63 to 65).
+start-up's rail monitor is (items 64 to 66). The stretch rows psr_low and psr_high are missed on six
+extracted leaves after one attempt (item 63).
 
 ## Whole circuit
 
@@ -518,9 +519,24 @@ project's rule measurement (`make rules`).
     runs already did (item 43). op, stb and model then complete at ss_2v7_m40c with every row met
     (`signoff sim signoff/iref.toml op, stb, model --corner ss_2v7_m40c`).
 
+63. **psr_low 35.7 dB and psr_high 36.8 dB at tt_3v3_27c (stretch rows, at least 40 dB; CI's
+    `signoff run` on fab249d, six extracted leaves; 37.1/38.1 dB at ss, 35.8/37.3 dB at ff).** With
+    the output mirror schematic the same bench gives 47.0/45.4 dB, with the start-up or the control
+    schematic it stays at 36 dB. Cause, found by tying groups of the mirror's coupling capacitors to
+    VSS in copies of the psr run (benches/twopass.tcl on the run's netlist), which gives 50.3/46.7 dB
+    with all of them tied, 36.4/38.4 dB with VDDIO's own alone, and 41.7/44.2 dB with those between
+    the filter nets (NG, NGF, ngm) and
+    the lines that sit at the rail when high (EN, RNG, RNGB, bp, bpb, bpe, bpeb, rdb, rdt). Those are
+    0.1 to 0.6 fF each, from drops and string-end columns that cross the track band,
+    and a line at the rail carries the rail's ripple as VDDIO does, while W2's budget counted VDDIO
+    alone. Attempt 1: bp's track moved from beside VDDIO to between EN and ENB, taking VDDIO onto bp
+    from 13.6 fF to below 0.2 fF: 35.73/36.83 dB, no change, not kept. The rows stay open
+    (signoff/pending, psr_six_leaves); the next attempt is to cross the track band with the filter
+    nets on Metal2 under a Metal3 VSS cover, with every rail-level line counted in W2's budget.
+
 ## Start-up's rail monitor
 
-63. **RST never asserts at ff_3v6_125c on a slow rising rail (blk_iref_startup, `signoff sim
+64. **RST never asserts at ff_3v6_125c on a slow rising rail (blk_iref_startup, `signoff sim
     signoff/iref_startup.toml blk_iref_startup --corner ff_3v6_125c`, extracted start-up).** RST's
     highest level once the rail is above 0.5 V is 3.0% of the rail, against 96.9% at tt, so the
     release figure there reads 0 V. The schematic does the same. Cause, read from the waveforms of
@@ -529,12 +545,12 @@ project's rule measurement (`make rules`).
     (0.3u/320u in four units) can source. On a falling rail it still asserts, at 0.88 V (item 44).
     Attempt 1 (as drawn, MRN 1u/1u): rail at release 1.80 V (tt), 2.27 V (ss), none at ff (schematic,
     scratch deck on a 500 us ramp).
-64. **Attempt 2, MRN 0.3u/6u (schematic, the same scratch deck).** RST reaches 0.71 V on a 1.0 V
+65. **Attempt 2, MRN 0.3u/6u (schematic, the same scratch deck).** RST reaches 0.71 V on a 1.0 V
     rail at ff, so it asserts, and releases between 1.01 and 1.15 V. The release moves to between
     1.98 and 2.11 V at tt and between 2.38 and 2.48 V at ss (samples every 0.11 to 0.14 V of rail),
     at the block row's 2.5 V and 0.2 V below the lowest rail, and RST's low level at 2.7 V and ss
     rises to 30 mV. Not kept.
-65. **Attempt 3, MRN 0.3u/10u (schematic, the same scratch deck).** RST asserts at ff between 0.86
+66. **Attempt 3, MRN 0.3u/10u (schematic, the same scratch deck).** RST asserts at ff between 0.86
     and 1.15 V; the release at ss moves to between 2.48 and 2.59 V, over the block row's 2.5 V. Not
     kept. A longer or narrower MRN buys the assertion at ff only with the release at ss, because one
     device sets both, so the monitor stays as drawn and the item stays open (signoff/pending,

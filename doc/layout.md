@@ -19,7 +19,9 @@ The table below gives what each block holds and how it is arranged.
 | iref_ctrl_ls | MI1 to MI4 (thin oxide, 8 devices); MP1 to MP4, MN1 to MN4 (two 4 um fingers each); detector MD, MPU1 to MPU7 (0.3 um x 40 um), inverters; EN and RANGE gates; CP1, CP2, CD | PMOS row over a gate channel over an NMOS row; thin-oxide inverters in their own well at the VDD edge; pull-up chain folded above the VDDIO strap with the three MIM capacitors over it | 2017 |
 | iref_out_mirror | reference unit and 20 output units (11.5 um x 4.2 um under 2 x 8 um x 2 um), 2 dummy units; MBC, MBT; 28 NMOS and 17 PMOS switches and timer logic; 40 rppd and 84 rhigh segments of 50 um, 4 dummies; 7 cap_cmim; 2 dpantenna | one row of 23 columns at a 7 um pitch, the reference in the middle, each output's five units at column offsets summing to zero; two control rows around 33 Metal4 tracks; two string banks; two rows of MIM capacitors over the array and the strings | 26362 |
 
-Areas are those of the lvs check of `signoff run signoff/BLOCK.toml` (extracted layout).
+Areas are those of the lvs check of `signoff run signoff/BLOCK.toml` (extracted layout). The
+three blocks drawn last are larger than the plan's estimates, and the assembly's 0.05 mm^2 is to be
+checked when it is drawn.
 Dummy resistors and transistors have all their terminals on one net (VSS, VDDIO or TAIL), and every
 dummy npn13G2 has collector, base and emitter on VSS. The output mirror is larger than planned
 (about 15,000 um^2), because its array is one row of 161 um and its strings fill two banks.
@@ -77,7 +79,7 @@ gates. ed also reaches the drains of MTE1 to MTE3, while rd reaches no drain, an
 antenna diode. They are dpantenna, p+ in a well on VDDIO, reverse-biased while the node lies between
 the rails. The kit's dantenna was drawn first, and its model stalled the whole-circuit transients at
 those nodes (doc/failures.md, 56). Every other plate net of the three new blocks reaches a
-drain.
+drain or no gate.
 
 In the mirror's extraction (signoff's, capacitance only), VDDIO couples at most 0.0013 fF into an
 output and 0.153 fF into NGF, against a budget of 0.2 fF each (design review W2). The tracks of the
@@ -101,13 +103,31 @@ layout, and the time that each run took on this machine.
 | iref_ota | 0 errors | match | ota_gain (open loop, output at 0.8 V) | at least 40 dB | 49.60 dB | 49.83 dB | 47.52 dB | 10 s |
 | iref_ptat_core | 0 errors | match | ptat_current (VA = VB under forced equal currents) | 0.5 to 1.3 uA | 0.805 uA | 0.568 uA | 1.182 uA | 16 s, with the fault |
 | iref_ptat_core | | | ptat_current_tt | 0.765 to 0.845 uA | 0.805 uA | | | |
+| iref_startup | 0 errors | match | su_release_level (VA - V3 where the kick stops) | -18 to 14 mV | 5.00 mV | 3.52 mV | 6.69 mV | 32 s, with 20 samples |
+| iref_startup | | | su_release_room, su_release_current | at least 18 mV; at most 90% | 44.08 mV; 59.2% | 29.05 mV; 70.9% | 69.66 mV; 40.6% | |
+| iref_startup | | | su_rst_release (rail where RST releases on a slow ramp) | at most 2.5 V | 1.815 V | 2.267 V | 0 V (never asserted) | |
+| iref_startup | | | su_release_room_mismatch (20 samples) | at least 0 mV | | 18.49 mV | | |
+| iref_ctrl_ls | 0 errors | match | ctrl_levels (outputs from their rails) | at most 27 mV | 0.00001 mV | 0.00001 mV | 0.0017 mV | 25 s |
+| iref_ctrl_ls | | | ctrl_vdd_on (VDD at which EN_HV rises) | 0.5 to 0.95 V | 0.731 V | 0.791 V | 0.610 V | |
+| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00016 | 1.00022 | 0.99989 | 106 s |
+| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 5.00056 | 5.00061 | 4.99739 | |
+| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99975; 0% | 4.99950; 0% | 4.99795; 0% | |
+
+The output mirror's spread rows are zero by construction, because the extraction holds capacitance
+only and the four outputs see the same devices; they would catch a unit wired to the wrong output,
+and mismatch is judged by the whole circuit's match rows on the extracted mirror. The start-up's RST
+never rises above half the rail on the slow ramp at ff, 125 C, so its release figure there is 0 V
+and the fault stands in signoff/pending (startup_reset_ff_hot). The control's bench also prints the
+gaps between its complementary outputs: RNG_HV and RNGB_HV are break-before-make by 0.9 to 1.3 ns,
+while EN_HV and ENB_HV overlap by 14 to 23 ns at each EN edge (design review M4).
 
 The same benches print more figures that no row holds. The R2 strings measure 547.2 kOhm (tt),
 596.1 kOhm (ss) and 502.6 kOhm (ff). The OTA's systematic offset at its operating point is -0.50 mV
 (tt), -0.15 mV (ss) and -1.15 mV (ff). The core's delta-VBE at 1 uA is 55.06 mV (tt), 42.31 mV (ss)
 and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at each corner
 (`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`). The pex check gives
-296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA and 206 fF in the core.
+296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA, 206 fF in the core, 735 fF in the
+start-up, 323 fF in the control and 2446 fF in the output mirror.
 
 ## 5. The whole circuit on six extracted leaves
 
