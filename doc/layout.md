@@ -81,13 +81,13 @@ the rails. The kit's dantenna was drawn first, and its model stalled the whole-c
 those nodes (doc/failures.md, 56). Every other plate net of the three new blocks reaches a
 drain or no gate.
 
-In the mirror's extraction (signoff's, capacitance only), VDDIO couples at most 0.0013 fF into an
-output and 0.153 fF into NGF, against a budget of 0.2 fF each (design review W2). The tracks of the
-bypass logic (bp, bpe, bpb, bpeb) run at the top of the band, beside RST and VDDIO, because their
-edges at the filter bypass's release reach the outputs through any coupling into the filter and
-bias nets (doc/failures.md, 57); their coupling into those nets and the outputs totals 5.6 fF. PG gains
-16.4 fF inside the start-up, 9.1 fF of it to VDDIO, besides the 30 fF that top/iref_top.spice allows
-for its route (W4).
+In the mirror's extraction (`signoff extract signoff/iref_out_mirror.toml` on fab249d, capacitance
+only), VDDIO couples at most 0.0013 fF into an output and 0.153 fF into NGF, against a budget of 0.2
+fF each (design review W2). The tracks of the bypass logic (bp, bpe, bpb, bpeb) run at the top of
+the band, beside RST and VDDIO, because their edges at the filter bypass's release reach the outputs
+through any coupling into the filter and bias nets (doc/failures.md, 57); their coupling into those
+nets and the outputs totals 5.6 fF. PG gains 16.4 fF inside the start-up, 9.1 fF of it to VDDIO,
+besides the 30 fF that top/iref_top.spice allows for its route (W4).
 
 ## 4. Sign-off of each block
 
