@@ -1,20 +1,23 @@
 * ----------------------------------------------------------------------------
-* enpulse.sp  EN pulsed low for 1 us while running
+* enpulse.sp  EN pulsed low while running
 * ----------------------------------------------------------------------------
 .include ../top/iref_top.spice
 .include fixture.spice
-.param range_hi=0
+.param range_hi=0 tpulse=1u
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Xl0 out0 vload bench_load
 Xl1 out1 vload bench_load
 Xl2 out2 vload bench_load
 Xl3 out3 vload bench_load
 .csparam range_c = {range_hi}
+.csparam trise = {60.002u + tpulse}
 
-* rails, EN at 12 us, EN low from 60 us to 61 us
+* rails, EN at 12 us, EN low for {tpulse} from 60 us; 1 ns register edges, so a 20 ns pulse keeps
+* its width
 Vrail vrail_src 0 pwl(0 0 1u 0 11u {vdd})
 Vcore vcore_src 0 pwl(0 0 2u {vcore})
-Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore} 60u {vcore} 60.02u 0 61u 0 61.02u {vcore})
+Ven en_logic 0 pwl(0 0 12u 0 12.02u {vcore} 60u {vcore} 60.001u 0 {60.001u + tpulse} 0
++ {60.002u + tpulse} {vcore})
 Vrg range_logic 0 pwl(0 0 2u {range_hi * vcore})
 
 .control
@@ -33,7 +36,7 @@ let vout3 = v(out3)
 wrdata enpulse.txt iout0 iout1 iout2 iout3 vout0 vout1 vout2 vout3
 
 * the pulse, the window before it, main's band for this range
-echo "t_rise 61e-6" > enpulse.par
+echo "t_rise $&trise" > enpulse.par
 echo "pre_a 50e-6" >> enpulse.par
 echo "pre_b 60e-6" >> enpulse.par
 echo "t_end 101e-6" >> enpulse.par

@@ -4,13 +4,15 @@
 * VDD and EN up first, then the rail ramps from 0 to {vdd} in {tramp}, RANGE at {range_hi}.
 * Prints (through meas/post.tcl) settle_us: from t0, the time the rail reaches min(2.7 V, vdd), to the
 * last exit of any output from 1% of its final value, max(0, ...) (DR7); the final value is taken late
-* in the run, and the run fails when it lies outside main's band for this range.
+* in the run, and the run fails when it lies outside main's band for this range. late_step_pct is the
+* largest departure from the final value from 10 us after an output first enters the band to the
+* end of the run, which holds the release of the start-up's filter bypass.
 .include ../top/iref_top.spice
 .include fixture.spice
 .param tramp=1u range_hi=0
 .csparam vdd_c = {vdd}
 .csparam range_c = {range_hi}
-.csparam tend = {5u + tramp + 60u}
+.csparam tend = {5u + tramp + 80u}
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Xl0 out0 vload bench_load
 Xl1 out1 vload bench_load
@@ -37,6 +39,7 @@ echo "vdd $&vdd_c" > startup.par
 echo "band_pct 1" >> startup.par
 echo "tf_a $&tfa" >> startup.par
 echo "tf_b $&tstop" >> startup.par
+echo "step_after 10e-6" >> startup.par
 if range_c > 0.5
   echo "# main_high's band" >> startup.par
   echo "final_min 8.0e-6" >> startup.par

@@ -229,6 +229,7 @@ proc bench_mismatch {dir} {
     set tab [table_of $dir mismatch]
     set par [pars_of $dir mismatch]
     set iav [lindex [steady_state $tab $par $where [par $par t_a] [par $par t_b] sample low] 0]
+    set ihigh [lindex [steady_state $tab $par $where [par $par t_high_a] [par $par t_high_b] "high sample" high] 0]
     if {$iav eq ""} { return }
     set m [mean $iav]
     if {$m == 0} { error "the mean output current is 0" }
@@ -236,6 +237,16 @@ proc bench_mismatch {dir} {
         figure dev${k}_pct [expr {100.0 * ($i - $m) / $m}]
     }
     figure mean_ua [expr {$m * 1e6}]
+
+    # each output's own range ratio, and that of the four outputs' sums, against the unit count
+    if {$ihigh eq ""} { return }
+    foreach k {0 1 2 3} i $iav h $ihigh {
+        if {$i == 0} { error "iout$k is 0 over the low window" }
+        figure ratio${k}_dev_pct [expr {100.0 * ($h / $i / 5.0 - 1.0)}]
+    }
+    set rsum [expr {[tcl::mathop::+ {*}$ihigh] / [tcl::mathop::+ {*}$iav]}]
+    figure ratio_sum [expr {$rsum}]
+    figure ratio_sum_dev_pct [expr {100.0 * ($rsum / 5.0 - 1.0)}]
 }
 
 # A named column, or else the sweep scale that ngspice's DC analysis writes under its own name
@@ -378,6 +389,26 @@ proc bench_startup {dir} {
     }
     figure settle_us [expr {[worst $times] * 1e6}]
     figure final_ua [expr {[mean $finals] * 1e6}]
+
+    # late step: from step_after past each output's first entry into the band to the end of the
+    # run, where the filter bypass is released
+    set after [par $par step_after]
+    set steps {}
+    foreach ys [cols4 $tab iout $where] yf $finals name [names4 iout] {
+        set tin ""
+        foreach t $ts y $ys {
+            if {abs($y - $yf) <= abs($yf) * $band / 100.0} { set tin $t; break }
+        }
+        if {$tin eq ""} { error "$name never enters the band" }
+        set t1 [expr {$tin + $after}]
+        if {$t1 >= $tb} { error "$name enters the band [fmt $tin] s, too late for a step window before [fmt $tb] s" }
+        set dev 0.0
+        foreach p [window_points $ts $ys $t1 $tb] {
+            set dev [expr {max($dev, abs([lindex $p 1] - $yf) / abs($yf))}]
+        }
+        lappend steps $dev
+    }
+    figure late_step_pct [expr {100.0 * [worst $steps]}]
 }
 
 proc bench_stb {dir} {
@@ -413,9 +444,20 @@ proc bench_psr {dir} {
         set m [iref_meas::interp $lf $mag [expr {log10($fpsr)}]]
         if {$m <= 0} { error "|iout| at $fpsr Hz is 0 in $where" }
         set v($r) [expr {20.0 * log10((1.0 / $vdd) / ($m / abs($idc)))}]
+        set mmax -1.0
+        foreach x $lf y $mag {
+            if {$y > $mmax} { set mmax $y; set fw [expr {pow(10.0, $x)}] }
+        }
+        if {$mmax <= 0} { error "|iout| is 0 over the whole sweep in $where" }
+        set w($r) [expr {20.0 * log10((1.0 / $vdd) / ($mmax / abs($idc)))}]
+        set wf($r) $fw
     }
     figure psr_low_db $v(low)
     figure psr_high_db $v(high)
+    foreach r {low high} {
+        figure psr_${r}_worst_db $w($r)
+        figure psr_${r}_worst_khz [expr {$wf($r) / 1e3}]
+    }
 }
 
 proc bench_sequence {dir} {
@@ -469,10 +511,10 @@ proc bench_sequence {dir} {
     foreach p $figs { figure {*}$p }
 }
 
-proc bench_raildip {dir} {
-    set where [file join $dir raildip.txt]
-    set pwhere [file join $dir raildip.par]
-    set tab [table_of $dir raildip]
+proc bench_raildip {dir {bench raildip}} {
+    set where [file join $dir $bench.txt]
+    set pwhere [file join $dir $bench.par]
+    set tab [table_of $dir $bench]
     set pars [dict create]
     set dips {}
     foreach row [read_par_rows $pwhere] {
@@ -522,6 +564,10 @@ proc bench_raildip {dir} {
     }
     foreach {k v} $figs { figure $k $v }
 }
+
+proc bench_brownout {dir} { bench_raildip $dir brownout }
+
+proc bench_railloss {dir} { bench_raildip $dir railloss }
 
 proc bench_loopopen {dir} {
     set where [file join $dir loopopen.txt]
@@ -648,11 +694,90 @@ proc bench_enpulse {dir} {
     }
     figure en_settle_us [expr {[worst $times] * 1e6}]
     figure en_pre_ua [expr {[mean $pre] * 1e6}]
+
+    # overshoot after the return, against each output's value before the pulse
+    set over {}
+    foreach ys $iout i $pre {
+        set top [lindex [min_max [lmap p [window_points $ts $ys $t0 $tend] {lindex $p 1}]] 1]
+        lappend over [expr {max(0.0, 100.0 * ($top - $i) / $i)}]
+    }
+    figure en_over_pct [worst $over]
+}
+
+proc bench_rangepulse {dir} {
+    set where [file join $dir rangepulse.txt]
+    set pwhere [file join $dir rangepulse.par]
+    set tab [table_of $dir rangepulse]
+    set pars [dict create]
+    set pulses {}
+    foreach row [read_par_rows $pwhere] {
+        if {[lindex $row 0] eq "pulse"} {
+            if {[llength $row] != 4} { error "$pwhere: '$row' is not 'pulse LEAD TRAIL NEXT'" }
+            lassign $row -> lead trail next
+            if {![isnum $lead] || ![isnum $trail] || ![isnum $next]} {
+                error "$pwhere: '$row' holds a field that is not a number"
+            }
+            if {!($lead < $trail && $trail < $next)} { error "$pwhere: '$row' is not in time order" }
+            lappend pulses [list $lead $trail $next]
+        } elseif {[llength $row] == 2 && [isnum [lindex $row 1]]} {
+            dict set pars {*}$row
+        } else {
+            error "$pwhere: line '$row' is neither 'pulse LEAD TRAIL NEXT' nor 'key value'"
+        }
+    }
+    if {![llength $pulses]} { error "$pwhere: no pulse line" }
+    set ::parfile $pwhere
+    set ts [col $tab time $where]
+    set iout [cols4 $tab iout $where]
+    set vout [cols4 $tab vout $where]
+    set band [par $pars band_pct]
+    set lo [par $pars win_lo]
+    set hi [par $pars win_hi]
+    set tw [par $pars pre_window]
+    set base [expr {[par $pars base_high] > 0.5 ? "high" : "low"}]
+    set other [expr {$base eq "high" ? "low" : "high"}]
+
+    # the other range settled, and the base range before each pulse, each within main's band
+    set states [list $other [par $pars other_a] [par $pars other_b]]
+    foreach p $pulses {
+        set t0 [lindex $p 0]
+        lappend states $base [expr {$t0 - $tw}] $t0
+    }
+    set ok 1
+    set avs {}
+    foreach {range ta tb} $states {
+        set av [averages $ts $iout $ta $tb]
+        foreach i $av name [names4 iout] {
+            if {$i < [par $pars ${range}_min] || $i > [par $pars ${range}_max]} {
+                error "$name [fmt $i] A over [fmt $ta]..[fmt $tb] s lies outside main's $range band"
+            }
+        }
+        if {![window_ok_t $ts $vout [names4 vout] $ta $tb $lo $hi "$range window at [fmt $ta] s"]} { set ok 0 }
+        lappend avs $av
+    }
+    if {!$ok} { return }
+
+    # each pulse: excursion from its lead to the next event, settling from its trail
+    set oav [lindex $avs 0]
+    set exc {}
+    set settles {}
+    foreach p $pulses bav [lrange $avs 1 end] {
+        lassign $p lead trail next
+        foreach ys $iout a $bav b $oav name [names4 iout] {
+            lappend exc [excursion_pct $ts $ys $lead $next [expr {min($a, $b)}] [expr {max($a, $b)}]]
+            if {[catch {settle_from $ts $ys $trail $a $band $next} t]} {
+                error "$name, pulse at [fmt $lead] s: $t"
+            }
+            lappend settles $t
+        }
+    }
+    figure rp_exc_pct [worst $exc]
+    figure rp_settle_us [expr {[worst $settles] * 1e6}]
 }
 
 # ---------------------------------------------------------------------------------------
 
-set benches {main ratio quiescent mismatch drift line compliance startup stb psr sequence raildip loopopen rangechange enpulse}
+set benches {main ratio quiescent mismatch drift line compliance startup stb psr sequence raildip brownout railloss loopopen rangechange rangepulse enpulse}
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh meas/post.tcl BENCH DIR (BENCH one of: [join $benches {, }])"

@@ -521,7 +521,15 @@ post_note "ratio band line" ratio ratio_band "band: the four-output mean 2.613 u
 post_ok "quiescent" quiescent quiescent_ok {iq_ua 25 1e-6 vout_min_v 1.0 1e-9 vout_max_v 1.3 1e-9}
 post_ok "mismatch" mismatch mismatch_ok {
     dev0_pct 1 1e-6 dev1_pct -1 1e-6 dev2_pct 2.5 1e-6 dev3_pct -2.5 1e-6 mean_ua 2.0 1e-9
+    ratio0_dev_pct 1 1e-6 ratio1_dev_pct -1 1e-6 ratio2_dev_pct 4 1e-6 ratio3_dev_pct -2 1e-6
+    ratio_sum 5.027125 1e-6 ratio_sum_dev_pct 0.5425 1e-6
 }
+# the high range outside main's band: the low-range figures alone
+post_ok "mismatch high range outside the band" mismatch mismatch_highband {
+    dev0_pct 1 1e-6 dev1_pct -1 1e-6 dev2_pct 2.5 1e-6 dev3_pct -2.5 1e-6 mean_ua 2.0 1e-9
+} {} {ratio0_dev_pct ratio_sum ratio_sum_dev_pct}
+post_note "mismatch high band line" mismatch mismatch_highband "band: the four-output mean 13 uA*high sample window*: no figure"
+post_fails "mismatch without t_high_b" mismatch mismatch_nohigh "*missing par key t_high_b*"
 
 puts "--- post.tcl drift, line"
 
@@ -571,8 +579,14 @@ post_ok "compliance below the band" compliance compliance_band {
 } {} {comp_low_pct rout_low_1_mohm}
 
 set st [expr {2.0 * log(100)}]
-post_ok "startup worst in output 3" startup startup_a [list settle_us $st 0.01 final_ua 2.0 1e-6]
-post_ok "startup worst in output 0, output 1 overshooting" startup startup_b [list settle_us $st 0.01 final_ua 2.0 1e-6]
+# late step of an exponential alone: tau 2 us enters the band at the 17.4 us sample, so the step
+# window starts at 27.4 us, where exp(-(27.4 us - t0) / 2 us) is left
+set ls [expr {100.0 * exp(-(27.4e-6 - 2.699 / 3.3 * 10e-6) / 2e-6)}]
+post_ok "startup worst in output 3" startup startup_a [list settle_us $st 0.01 final_ua 2.0 1e-6 late_step_pct $ls 1e-5]
+post_ok "startup worst in output 0, output 1 overshooting" startup startup_b [list settle_us $st 0.01 final_ua 2.0 1e-6 late_step_pct $ls 1e-5]
+post_ok "startup late step 0.45 % in output 2" startup startup_step [list settle_us $st 0.01 final_ua 2.0 1e-6 late_step_pct 0.45 1e-4]
+post_ok "startup late step 0.45 % in output 1" startup startup_step_b [list settle_us $st 0.01 final_ua 2.0 1e-6 late_step_pct 0.45 1e-4]
+post_fails "startup step window past the run" startup startup_steplate "*too late for a step window*"
 post_fails "startup final outside main's band" startup startup_badfinal "*outside main's band*"
 post_fails "startup never settles" startup startup_never "*never settles*"
 post_fails "startup rail stops at 2.69 V" startup startup_rail "*rail never reaches*"
@@ -584,7 +598,14 @@ post_ok "stb three-pole" stb stb_3pole [list pm_deg $pm3 0.5 gm_db [exact_gm 100
 post_fails "stb positive feedback at DC" stb stb_posfb "*positive feedback*"
 post_fails "stb no crossing" stb stb_nocross "*never crosses 1*"
 
-post_ok "psr" psr psr_ok {psr_low_db 46 1e-6 psr_high_db 52 1e-6}
+# |iout| rises 0.2 a decade to the last point, 130 MHz: 20 log10(1 + 0.2 log10(130)) less there
+set pw [expr {20.0 * log10(1.0 + 0.2 * log10(130.0))}]
+post_ok "psr" psr psr_ok [list psr_low_db 46 1e-6 psr_high_db 52 1e-6 psr_low_worst_db [expr {46 - $pw}] 1e-4 \
+    psr_low_worst_khz 130000 0.1 psr_high_worst_db [expr {52 - $pw}] 1e-4 psr_high_worst_khz 130000 0.1]
+# the worst point late in the low sweep and early in the high one
+post_ok "psr worst inside the sweep" psr psr_peak [list psr_low_db 46 1e-6 psr_high_db 52 1e-6 \
+    psr_low_worst_db [expr {46 - 20.0 * log10(2.0)}] 1e-4 psr_low_worst_khz [expr {13.0 * pow(10.0, 10 / 7.0)}] 1e-3 \
+    psr_high_worst_db [expr {52 - 20.0 * log10(3.0)}] 1e-4 psr_high_worst_khz [expr {13.0 * pow(10.0, 3 / 7.0)}] 1e-3]
 
 post_ok "sequence" sequence sequence_ok {
     off1_na 8 1e-6 on1_ok 1 0 on1_ua 2.0 1e-9 off2_na 12 1e-6 on2_ok 0 0 on2_ua 2.125 1e-9
@@ -611,6 +632,16 @@ post_fails "raildip rail never returns" raildip raildip_stuck "*does not return*
 post_fails "raildip value before the dip outside main's band" raildip raildip_band "*outside main's band*"
 post_fails "raildip without a dip line" raildip raildip_nodip "*no dip line*"
 post_fails "raildip dip line without its end" raildip raildip_garbled "*dip dip0 90e-6*"
+# brownout and railloss: the same measurement on their own files
+foreach b {brownout railloss} {
+    post_ok "$b reads its own files" $b ${b}_ok [list dip15_back3_us [expr {4 * $l100}] 0.02 \
+        dip0_back0_us [expr {4 * $l100}] 0.02 dip15_back_us [expr {4 * $l100}] 0.02 dip0_back_us [expr {4 * $l100}] 0.02] \
+        {dip15_back0_us dip15_back1_us dip15_back2_us dip15_peak0_ua dip15_peak1_ua dip15_peak2_ua dip15_peak3_ua
+         dip15_peak_ratio dip0_back1_us dip0_back2_us dip0_back3_us dip0_peak0_ua dip0_peak1_ua dip0_peak2_ua
+         dip0_peak3_ua dip0_peak_ratio}
+}
+post_fails "railloss output never back" railloss railloss_never "*dip0 iout2*never back*"
+post_fails "brownout without its files" brownout raildip_ok "*missing file*brownout.txt*"
 same "rail_return after dip15" {format %.6e [iref_meas::rail_return {0 1 2 3 4} {3.3 3.3 1.5 1.5 3.3} 3.3 0 4]} \
     [format %.6e [expr {3 + (2.699 - 1.5) / 1.8}]]
 fails "rail_return without a dip" {iref_meas::rail_return {0 1 2} {3.3 3.3 3.3} 3.3 0 2} "*does not fall*"
@@ -632,7 +663,7 @@ post_fails "loopopen without koff" loopopen loopopen_nokoff "*missing column kof
 post_fails "loopopen sweep short of the operating point" loopopen loopopen_short "*does not reach the loop's balance*"
 same "last_fall takes the last" {iref_meas::last_fall {0 1 2 3 4} {1 -1 1 1 -1} 0} 3.5
 same "first_rise takes the first" {iref_meas::first_rise {0 1 2 3 4} {0 2 0 2 2} 1} 0.5
-puts "--- post.tcl rangechange, enpulse"
+puts "--- post.tcl rangechange, enpulse, rangepulse"
 
 # up edge: the final window [90, 100] us of tau 4 us still lies 8 e^-t/4 under 10 uA, so its
 # average (the reference) is 1.6 nA low and the band edge 8 e^-x/4 = 0.01 yf + 10u - yf
@@ -650,11 +681,29 @@ post_ok "rangechange output leaves the window, no figure" rangechange rangechang
 post_fails "rangechange without t_down" rangechange rangechange_nopar "*missing par key t_down*"
 post_fails "rangechange without its table" rangechange rangechange_nofile "*missing file*rangechange.txt*"
 
-post_ok "enpulse worst in output 2" enpulse enpulse_a [list en_settle_us [expr {5 + log(100)}] 0.005 en_pre_ua 2.0 1e-6]
-post_ok "enpulse worst in output 0, overshooting" enpulse enpulse_b [list en_settle_us [expr {4 + 2 * log(30)}] 0.005 en_pre_ua 2.0 1e-6]
+post_ok "enpulse worst in output 2" enpulse enpulse_a [list en_settle_us [expr {5 + log(100)}] 0.005 en_pre_ua 2.0 1e-6] {en_over_pct}
+post_ok "enpulse worst in output 0, overshooting" enpulse enpulse_b [list en_settle_us [expr {4 + 2 * log(30)}] 0.005 en_pre_ua 2.0 1e-6] {en_over_pct}
 post_fails "enpulse output 1 back 5 % high" enpulse enpulse_never "*iout1*never settles*"
 post_fails "enpulse before the pulse outside the band" enpulse enpulse_band "*iout0*outside main's band*"
 post_fails "enpulse without its table" enpulse enpulse_nofile "*missing file*enpulse.txt*"
+
+# overshoot: none in enpulse_a; 30 exp(-0.05) % on output 0 (b) or output 3 (c), 10 exp(-0.1) %
+# on output 0 of c
+set eo [expr {30.0 * exp(-0.05)}]
+post_ok "enpulse no overshoot" enpulse enpulse_a [list en_over_pct 0 1e-9] {en_settle_us en_pre_ua}
+post_ok "enpulse overshoot worst in output 0" enpulse enpulse_b [list en_over_pct $eo 1e-4] {en_settle_us en_pre_ua}
+post_ok "enpulse overshoot worst in output 3" enpulse enpulse_c [list en_over_pct $eo 1e-4 \
+    en_settle_us [expr {4 + 2 * log(30)}] 0.005] {en_pre_ua}
+
+# rangepulse: worst settle 2 ln 400 us after the 10 us pulse, worst excursion 25 %
+set rp_want [list rp_exc_pct 25 1e-6 rp_settle_us [expr {2.0 * log(400)}] 0.005]
+post_ok "rangepulse worst in outputs 3 and 1" rangepulse rangepulse_a $rp_want
+post_ok "rangepulse worst in outputs 0 and 2" rangepulse rangepulse_b $rp_want
+post_fails "rangepulse other range outside main's band" rangepulse rangepulse_band "*iout0*outside main's high band*"
+post_ok "rangepulse output leaves the window, no figure" rangepulse rangepulse_window {} {} {rp_exc_pct rp_settle_us}
+post_note "rangepulse window line" rangepulse rangepulse_window "window: vout2 1.6 V*: no figure"
+post_fails "rangepulse pulse line without its next event" rangepulse rangepulse_garbled "*is not 'pulse LEAD TRAIL NEXT'*"
+post_fails "rangepulse without a pulse line" rangepulse rangepulse_nopulse "*no pulse line*"
 
 puts "--- post.tcl bad input"
 

@@ -226,13 +226,27 @@ write_table quiescent_ok quiescent.txt {time irail iout0 iout1 iout2 iout3 vout0
 write_par quiescent_ok quiescent.par {"t_a 5e-6" "t_b 15e-6" "win_lo 0.6" "win_hi 1.5"}
 
 # ---------------------------------------------------------------------------------------
-# mismatch: 2.02 1.98 2.05 1.95 uA, mean 2.0 uA, deviations +1 -1 +2.5 -2.5 %
-set rows {}
-for {set k 0} {$k <= 100} {incr k} {
-    lappend rows [list [expr {$k * 0.1e-6}] 2.02e-6 1.98e-6 2.05e-6 1.95e-6 1.0 1.0 1.0 1.0 -3.3 0.04]
+# mismatch: low range to 10 us, high from 10 us (0.1 us steps to 20 us).
+#   low:  2.02 1.98 2.05 1.95 uA, mean 2.0 uA, deviations +1 -1 +2.5 -2.5 %
+#   high: ratios 5.05 4.95 5.2 4.9 (+1 -1 +4 -2 %), 10.201 9.801 10.66 9.555 uA; the sums' ratio
+#         40.217 / 8 = 5.027125 (+0.5425 %)
+#   mismatch_highband: the high range at 13 uA each, outside main's band: no ratio figures
+#   mismatch_nohigh: no t_high_b: fails
+proc mismatch_rows {high} {
+    set rows {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set i [expr {$k <= 100 ? {2.02e-6 1.98e-6 2.05e-6 1.95e-6} : $high}]
+        lappend rows [concat [list [expr {$k * 0.1e-6}]] $i {1.0 1.0 1.0 1.0 -3.3 0.04}]
+    }
+    return $rows
 }
-write_table mismatch_ok mismatch.txt $main_cols $rows
-write_par mismatch_ok mismatch.par {"t_a 2e-6" "t_b 9e-6" "win_lo 0.6" "win_hi 1.5"}
+set mm_par {"t_a 2e-6" "t_b 9e-6" "t_high_a 12e-6" "t_high_b 19e-6" "win_lo 0.6" "win_hi 1.5"}
+write_table mismatch_ok mismatch.txt $main_cols [mismatch_rows {10.201e-6 9.801e-6 10.66e-6 9.555e-6}]
+write_par mismatch_ok mismatch.par $mm_par
+write_table mismatch_highband mismatch.txt $main_cols [mismatch_rows {13e-6 13e-6 13e-6 13e-6}]
+write_par mismatch_highband mismatch.par $mm_par
+write_table mismatch_nohigh mismatch.txt $main_cols [mismatch_rows {10.201e-6 9.801e-6 10.66e-6 9.555e-6}]
+write_par mismatch_nohigh mismatch.par [lreplace $mm_par 3 3]
 
 # ---------------------------------------------------------------------------------------
 # drift: -40..125 C in 5 C steps.
@@ -369,7 +383,8 @@ proc startup_rows {taus signs {railmax 3.3} {drift 0}} {
     return $rows
 }
 set st_cols {time vrail iout0 iout1 iout2 iout3}
-set st_par {"vdd 3.3" "band_pct 1" "tf_a 50e-6" "tf_b 60e-6" "final_min 1.6e-6" "final_max 2.4e-6"}
+set st_par {"vdd 3.3" "band_pct 1" "tf_a 50e-6" "tf_b 60e-6" "final_min 1.6e-6" "final_max 2.4e-6"
+    "step_after 10e-6"}
 write_table startup_a startup.txt $st_cols [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1}]
 write_par startup_a startup.par $st_par
 write_table startup_b startup.txt $st_cols [startup_rows {2e-6 1.5e-6 1e-6 0.5e-6} {1 -1 1 1}]
@@ -380,6 +395,25 @@ write_par startup_badfinal startup.par [lreplace $st_par 4 5 "final_min 2.5e-6" 
 # all outputs creep up 1 % a us to the end: never settle
 write_table startup_never startup.txt $st_cols [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1} 3.3 0.01]
 write_par startup_never startup.par [lreplace $st_par 4 5 "final_min 1e-6" "final_max 4e-6"]
+# late steps on startup_a: output 2 -0.45 % from 40.0 to 40.4 us, output 1 +0.3 % from 44.0 to
+# 44.4 us (startup_step), and the same on outputs 1 and 2 the other way round (startup_step_b)
+proc bump {rows col from to scale} {
+    set out {}
+    foreach r $rows {
+        set t [lindex $r 0]
+        if {$t >= $from - 1e-12 && $t <= $to + 1e-12} { lset r $col [expr {[lindex $r $col] * $scale}] }
+        lappend out $r
+    }
+    return $out
+}
+set st_rows [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1}]
+write_table startup_step startup.txt $st_cols [bump [bump $st_rows 4 40e-6 40.4e-6 0.9955] 3 44e-6 44.4e-6 1.003]
+write_par startup_step startup.par $st_par
+write_table startup_step_b startup.txt $st_cols [bump [bump $st_rows 3 40e-6 40.4e-6 0.9955] 4 44e-6 44.4e-6 1.003]
+write_par startup_step_b startup.par $st_par
+# a step window that would start after the end of the run
+write_table startup_steplate startup.txt $st_cols $st_rows
+write_par startup_steplate startup.par [lreplace $st_par end end "step_after 55e-6"]
 # the rail stops at 2.69 V with vdd 2.7 V
 write_table startup_rail startup.txt $st_cols [startup_rows {0.5e-6 1e-6 1.5e-6 2e-6} {1 1 1 1} 2.69]
 write_par startup_rail startup.par [lreplace $st_par 0 0 "vdd 2.7"]
@@ -431,6 +465,25 @@ proc psr_rows {a} {
 write_table psr_ok psr_low.txt {frequency iout iout} [psr_rows [expr {(2e-6 / 3.3) / pow(10.0, 46 / 20.0)}]]
 write_table psr_ok psr_high.txt {frequency iout iout} [psr_rows [expr {(10e-6 / 3.3) / pow(10.0, 52 / 20.0)}]]
 write_par psr_ok psr.par {"vdd 3.3" "idc_low 2e-6" "idc_high 10e-6" "fpsr 1e6"}
+# psr_peak: flat at 46 dB (low) and 52 dB (high), with |iout| twice as large at point 10 of the low
+# table (40 dB less 6.0206 dB) and three times at point 3 of the high one (52 less 9.5424 dB)
+proc psr_flat {a k scale} {
+    set rows [psr_rows $a]
+    set out {}
+    foreach r $rows {
+        lassign $r f re im
+        set m [expr {hypot($re, $im)}]
+        set re [expr {$re * $a / $m}]
+        set im [expr {$im * $a / $m}]
+        lappend out [list $f $re $im]
+    }
+    lset out $k 1 [expr {[lindex $out $k 1] * $scale}]
+    lset out $k 2 [expr {[lindex $out $k 2] * $scale}]
+    return $out
+}
+write_table psr_peak psr_low.txt {frequency iout iout} [psr_flat [expr {(2e-6 / 3.3) / pow(10.0, 46 / 20.0)}] 10 2.0]
+write_table psr_peak psr_high.txt {frequency iout iout} [psr_flat [expr {(10e-6 / 3.3) / pow(10.0, 52 / 20.0)}] 3 3.0]
+write_par psr_peak psr.par {"vdd 3.3" "idc_low 2e-6" "idc_high 10e-6" "fpsr 1e6"}
 
 # ---------------------------------------------------------------------------------------
 # sequence: 0..100 us in 0.2 us steps.
@@ -538,6 +591,10 @@ write_table raildip_nodip raildip.txt $rd_cols [raildip_rows]
 write_par raildip_nodip raildip.par [lreplace $rd_par 3 4]
 write_table raildip_garbled raildip.txt $rd_cols [raildip_rows]
 write_par raildip_garbled raildip.par [lreplace $rd_par 4 4 "dip dip0 90e-6"]
+# brownout and railloss read the same table and par under their own names
+copy_case raildip_ok brownout_ok {raildip.txt brownout.txt raildip.par brownout.par}
+copy_case raildip_ok railloss_ok {raildip.txt railloss.txt raildip.par railloss.par}
+copy_case raildip_never railloss_never {raildip.txt railloss.txt raildip.par railloss.par}
 
 # ---------------------------------------------------------------------------------------
 # loopopen: 0..230 us in 0.5 us steps. The forced core current is x 2 uA, x = (t - 20 us) / 100 us
@@ -691,6 +748,70 @@ write_par enpulse_never enpulse.par $en_par
 write_table enpulse_band enpulse.txt $en_cols [enpulse_rows {2e-6 3e-6 5e-6 1e-6} {1e-6 1e-6 1e-6 1e-6} {1 1 1 1}]
 write_par enpulse_band enpulse.par [lreplace $en_par end-1 end "i_min 2.5e-6" "i_max 3e-6"]
 write_par enpulse_nofile enpulse.par $en_par
+# enpulse_c: output 0 overshoots 10 % (d 1 us, tau 1 us), output 3 30 % (d 4 us, tau 2 us); the
+# first samples past their delays, 62.1 and 65.1 us, give 10 exp(-0.1) and 30 exp(-0.05) %
+write_table enpulse_c enpulse.txt $en_cols [enpulse_rows {1e-6 1e-6 1e-6 4e-6} {1e-6 1e-6 1e-6 2e-6} {-0.1 1 1 -0.3}]
+write_par enpulse_c enpulse.par $en_par
+
+# ---------------------------------------------------------------------------------------
+# rangepulse: 0..210 us in 0.1 us steps; every vout 1.0 V. The high range (H = 10 uA) to 50 us,
+# then low (L = 2 uA), with pulses into the high range at 90..91, 130..133 and 170..180 us. In a
+# pulse y = L + (H - L)(1 - exp(-(t - lead) / 0.5 us)); after it y decays to L with tau_k, and
+# re-enters the 1 % band of L at tau_k ln((y(trail) - L) / 0.02 uA). The worst is the 10 us pulse
+# with the longest tau: 2 ln 400 = 11.983 us.
+#   rangepulse_a: tau 0.5 1 1.5 2 us; output 1 at 1.5 uA at 95 us (25 % below L), output 2 at
+#     11.5 uA at 175 us (15 % above H): excursion 25 %
+#   rangepulse_b: tau and spikes on the outputs in the other order
+#   rangepulse_band: the high window at 13 uA: fails
+#   rangepulse_window: vout2 at 1.6 V over 120..130 us: no figure
+#   rangepulse_garbled: a pulse line without its next event: fails
+#   rangepulse_nopulse: no pulse line: fails
+proc rangepulse_rows {taus spikes {high 10e-6} {vout2 1.0}} {
+    set pulses {{90e-6 91e-6} {130e-6 133e-6} {170e-6 180e-6}}
+    set rows {}
+    for {set k 0} {$k <= 2100} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        set r [list $t]
+        foreach tau $taus o {0 1 2 3} {
+            if {$t < 50e-6 - 1e-12} {
+                set y $high
+            } else {
+                set y 2e-6
+                foreach p $pulses {
+                    lassign $p lead trail
+                    if {$t > $lead + 1e-12 && $t <= $trail + 1e-12} {
+                        set y [expr {2e-6 + 8e-6 * (1 - exp(-($t - $lead) / 0.5e-6))}]
+                    } elseif {$t > $trail + 1e-12} {
+                        set ytr [expr {2e-6 + 8e-6 * (1 - exp(-($trail - $lead) / 0.5e-6))}]
+                        set y [expr {2e-6 + ($ytr - 2e-6) * exp(-($t - $trail) / $tau)}]
+                    }
+                }
+            }
+            if {[dict exists $spikes $o,$k]} { set y [dict get $spikes $o,$k] }
+            lappend r $y
+        }
+        set v2 [expr {$t >= 120e-6 && $t <= 130e-6 ? $vout2 : 1.0}]
+        lappend rows [concat $r 1.0 1.0 $v2 1.0]
+    }
+    return $rows
+}
+set rp_par {"other_a 40e-6" "other_b 50e-6" "pre_window 10e-6" "pulse 90e-6 91e-6 130e-6"
+    "pulse 130e-6 133e-6 170e-6" "pulse 170e-6 180e-6 210e-6" "band_pct 1" "win_lo 0.6" "win_hi 1.5"
+    "low_min 1.6e-6" "low_max 2.4e-6" "high_min 8e-6" "high_max 12e-6" "base_high 0"}
+set rp_taus {0.5e-6 1e-6 1.5e-6 2e-6}
+set rp_spikes [dict create 1,950 1.5e-6 2,1750 11.5e-6]
+write_table rangepulse_a rangepulse.txt $en_cols [rangepulse_rows $rp_taus $rp_spikes]
+write_par rangepulse_a rangepulse.par $rp_par
+write_table rangepulse_b rangepulse.txt $en_cols [rangepulse_rows [lreverse $rp_taus] [dict create 2,950 1.5e-6 1,1750 11.5e-6]]
+write_par rangepulse_b rangepulse.par $rp_par
+write_table rangepulse_band rangepulse.txt $en_cols [rangepulse_rows $rp_taus $rp_spikes 13e-6]
+write_par rangepulse_band rangepulse.par $rp_par
+write_table rangepulse_window rangepulse.txt $en_cols [rangepulse_rows $rp_taus $rp_spikes 10e-6 1.6]
+write_par rangepulse_window rangepulse.par $rp_par
+write_table rangepulse_garbled rangepulse.txt $en_cols [rangepulse_rows $rp_taus $rp_spikes]
+write_par rangepulse_garbled rangepulse.par [lreplace $rp_par 4 4 "pulse 130e-6 133e-6"]
+write_table rangepulse_nopulse rangepulse.txt $en_cols [rangepulse_rows $rp_taus $rp_spikes]
+write_par rangepulse_nopulse rangepulse.par [lsearch -all -inline -not $rp_par "pulse *"]
 
 # ---------------------------------------------------------------------------------------
 # tables/: inputs for read_table and read_par on their own.

@@ -35,18 +35,20 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | main | time iout0..3 vout0..3 kick sense; t_low_a t_low_b t_high_a t_high_b t_off_a t_off_b win_lo win_hi | `ilow_ua`, `ihigh_ua` (mean of the four window averages), `ioff_na` (sum of the four averages over the off window, unchecked); diagnostics `vout_low_min_v` `vout_low_max_v` `vout_high_min_v` `vout_high_max_v` (extremes of the four vout window averages) |
 | ratio | as main, without t_off_* | `ratio` = sum of the four high averages / sum of the four low averages; both windows checked |
 | quiescent | time irail iout0..3 vout0..3 kick sense; t_a t_b win_lo win_hi | `iq_ua` (average of irail, the current drawn from the rail); diagnostics `vout_min_v` `vout_max_v` |
-| mismatch | time iout0..3 vout0..3 kick sense; t_a t_b win_lo win_hi | `dev0_pct`..`dev3_pct` = 100 (I_k - m) / m, `mean_ua` = m, m the mean of the four averages |
+| mismatch | time iout0..3 vout0..3 kick sense; t_a t_b t_high_a t_high_b win_lo win_hi | `dev0_pct`..`dev3_pct` = 100 (I_k - m) / m, `mean_ua` = m, m the mean of the four low-range averages; from the high window too, `ratio0_dev_pct`..`ratio3_dev_pct` = 100 (H_k / I_k / 5 - 1), `ratio_sum` = sum H / sum I and `ratio_sum_dev_pct` = 100 (ratio_sum / 5 - 1) |
 | drift | temp (or ngspice's `temp-sweep`) il0..3 ih0..3 vl0..3 vh0..3 kick_l kick_h sense_l sense_h; tref win_lo win_hi | `drift_low_pct`, `drift_high_pct` (span of the four-output mean against tref), `ilow_ref_ua`, `ihigh_ref_ua` (at tref) |
 | line | vdd il0..3 ih0..3 vl0..3 vh0..3 kick_l kick_h sense_l sense_h dv_l dv_h; vref win_lo win_hi | `line_low_pct`, `line_high_pct` (span against vref), `dvab_low_2v7_mv` `dvab_low_3v6_mv` `dvab_high_2v7_mv` `dvab_high_3v6_mv` (dv at 2.7 and 3.6 V); a rail value that the sweep does not reach leaves its pair out with a note line |
 | compliance | `compliance_low_N.txt` and `compliance_high_N.txt`, N = 1..K without gaps, at least one of each: vout iout kick sense; vref vlo vhi | `comp_low_pct`, `comp_high_pct` (worst comp_pct over the range's tables), `rout_low_N_mohm`, `rout_high_N_mohm` = (vhi - vlo) / (i(vhi) - i(vlo)); no window check |
-| startup | time vrail iout0..3; vdd band_pct tf_a tf_b final_min final_max | `settle_us`, the worst of the four outputs' settle, and `final_ua`, the mean of their final values (an analog figure that shows mismatch acting where every sample settles before t0); exits 1 when a final value lies outside final_min..final_max (main's band), or on "never settles" or "rail never reaches" |
+| startup | time vrail iout0..3; vdd band_pct tf_a tf_b final_min final_max step_after | `settle_us`, the worst of the four outputs' settle, and `final_ua`, the mean of their final values (an analog figure that shows mismatch acting where every sample settles before t0); `late_step_pct`, the largest \|y - final\| / final of any output from step_after past its first sample inside the band to tf_b (the filter bypass's release); exits 1 when a final value lies outside final_min..final_max (main's band), on "never settles" or "rail never reaches", or when a step window would start at or after tf_b |
 | stb | frequency, T as a complex pair; no par file | `pm_deg`, `gm_db` (or the line `gain margin: phase never reaches -180 deg`), `ugf_khz` |
-| psr | `psr_low.txt`, `psr_high.txt`: frequency, iout as a complex pair; vdd idc_low idc_high fpsr | `psr_low_db`, `psr_high_db` = 20 log10((1/vdd) / (\|iout(fpsr)\| / idc)), \|iout\| interpolated in log f |
+| psr | `psr_low.txt`, `psr_high.txt`: frequency, iout as a complex pair; vdd idc_low idc_high fpsr | `psr_low_db`, `psr_high_db` = 20 log10((1/vdd) / (\|iout(fpsr)\| / idc)), \|iout\| interpolated in log f; `psr_low_worst_db`, `psr_high_worst_db` and `psr_low_worst_khz`, `psr_high_worst_khz`, the same at the sweep's point of largest \|iout\| |
 | raildip | time vrail iout0..3; vdd band_pct ref_window final_min final_max, and lines `dip NAME ta tc` | for each dip and output k: `NAME_backk_us`, from the rail passing min(2.7 V, vdd) again to the last exit from band_pct of the average over [ta - ref_window, ta], and `NAME_peakk_ua`, the largest current over [ta, tc]; `NAME_back_us` (the worst) and `NAME_peak_ratio` (the largest peak over its output's value before the dip, no unit); exits 1 when a value before the dip lies outside final_min..final_max, an output is still outside its band at tc, or the rail does not fall and return |
 | loopopen | time vrail iout0..3 va vb v3 koff; vdd offset3s_mv t_sweep | `release_pct`: the mean output current where koff first rises through vdd / 2, against its value where va - vb last falls through 0 (the loop's balance); `oplow_pct`, the same where va - vb last falls through offset3s_mv; `release_room_pct` = oplow_pct - release_pct; `dvab_release_mv` and `vav3_release_mv` (va - vb and va - v3 at release); `margin_ratio` = dvab_release_mv / offset3s_mv, signed, no unit; `offset3s_mv`; `inom_ua`; exits 1 when koff never rises or rises before t_sweep, or the sweep does not reach the balance after the offset |
 | sequence | time iout0..3; lines `off NAME ta tb` and `on NAME ta tb lo hi` (other `key value` lines ignored) | `NAME_na`: largest \|sum of the four\| over [ta, tb] (samples and both ends); `NAME_ok` 1 when each output's average lies in [lo, hi], else 0, and `NAME_ua`, the mean of the four |
 | rangechange | time iout0..3 vout0..3; t_up t_down low_a low_b high_a high_b end_a end_b low_min low_max high_min high_max band_pct win_lo win_hi | `rc_up_exc_pct`, `rc_down_exc_pct`: the worst `excursion_pct` of the four outputs from the edge to the next steady window, against each output's own averages before and after; `rc_up_settle_us`, `rc_down_settle_us`: the worst `settle_from` the edge to the end of the next window, towards that window's average; exits 1 when a window's average lies outside main's band for its range |
-| enpulse | time iout0..3 vout0..3; t_rise pre_a pre_b t_end band_pct win_lo win_hi i_min i_max | `en_settle_us`: the worst `settle_from` t_rise to t_end towards each output's average over [pre_a, pre_b]; `en_pre_ua`, the mean of those averages; exits 1 when one lies outside i_min..i_max |
+| enpulse | time iout0..3 vout0..3; t_rise pre_a pre_b t_end band_pct win_lo win_hi i_min i_max | `en_settle_us`: the worst `settle_from` t_rise to t_end towards each output's average over [pre_a, pre_b]; `en_pre_ua`, the mean of those averages; `en_over_pct`, the largest 100 (y - average) / average over [t_rise, t_end], never below 0; exits 1 when an average lies outside i_min..i_max |
+| rangepulse | time iout0..3 vout0..3; other_a other_b pre_window band_pct win_lo win_hi low_min low_max high_min high_max base_high, and lines `pulse LEAD TRAIL NEXT` | `rp_exc_pct`: the worst `excursion_pct` of any output from a pulse's lead to its next event, against the span of its average over [LEAD - pre_window, LEAD] (the base range) and over [other_a, other_b] (the other range); `rp_settle_us`: the worst `settle_from` TRAIL to NEXT towards the base average; exits 1 when an average lies outside main's band for its range, or on a pulse line out of time order or without three numbers |
+| brownout, railloss | as raildip, from BENCH.txt and BENCH.par | as raildip |
 
 ## The library's procedures
 
