@@ -349,3 +349,108 @@ Table 6. M4 and M5 were found while the control and the output mirror were drawn
      - Open after one attempt (doc/failures.md, 63): the filter nets to cross the track band
        shielded, and W2's 0.2 fF to count every rail-level line.
      - ``psr`` at every corner on six extracted leaves (signoff/pending, psr_six_leaves).
+
+7. Review of main with six leaves drawn
+---------------------------------------
+
+Main with all six leaves drawn was read as a design review and run on its extracted leaves with
+decks of real use kept apart from the project. Table 7 lists its findings. Each case was then
+built into a project bench, which reproduced it on that main before the repair (doc/failures.md,
+FAILURES_N).
+
+.. list-table:: Table 7. Findings on main with six leaves drawn
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - N1
+     - A RANGE edge while the start-up's bypass is on meets MSR4's short across RCR, so the range
+       cascode gates switch in tens of ns. RANGE 1 to 0 five us after EN rises dips every output
+       16 to 43% below its new value.
+     - glitch beyond the excursion rows' 10%
+     - FIX_N1
+     - ``rangechange`` cases 1 and 2 (a RANGE edge 8 us after EN, each direction) at every corner
+       under range_up_excursion, range_down_excursion, range_up_settle and range_down_settle.
+   * - N2
+     - A RANGE pulse shorter than the range timer gets no bypass on its second edge, and an EN low
+       pulse of 50 ns overshoots every output by 59 to 87% for 5 to 7 us.
+     - glitch, settle near its limit
+     - FIX_N2
+     - ``rangepulse`` (pulses of 1, 3 and 10 us both ways: range_pulse_excursion,
+       range_pulse_settle) and ``enpulse`` (EN low for 20 ns, 50 ns, 200 ns and 1 us in both
+       ranges: en_pulse_settle, en_pulse_overshoot) at every corner.
+   * - N3
+     - VDDIO to 0 V for 1 ms with EN high and VDD present, back in 300 ns: at tt every output stays
+       off for good, because the kick latch wakes with the kick off and only RST or ENB re-arm it.
+     - dead IP until EN toggles
+     - FIX_N3
+     - ``railloss`` (the rail falling in 10 ns and in 300 ns) at every corner, railloss_back.
+   * - N4
+     - Each output's high-to-low ratio spreads about 3.2% at 3 sigma under mismatch and the ratio of
+       the sums about 1.6%, which no row held and the datasheet did not give.
+     - datasheet silent
+     - None in the circuit: the ratio row stays nominal, as the specification words it.
+     - ``mismatch`` prints each output's ratio and that of the sums in its 50 samples at tt
+       (ratio_match_out0 to ratio_match_out3 at most 6%, ratio_match_sum at most 3%, at 3 sigma).
+   * - N5
+     - su_rst_release read 0 V at ff, 125 C, where RST never asserted, and its row passed on it.
+     - a check passed on a missing event
+     - FIX_N5
+     - The start-up's block configuration at every corner.
+   * - N6
+     - The range excursion rows rose from 0.66% to 3.47% (up) and 2.88% (down) with the drawn
+       mirror: a range step overshoots the high range by about 0.27 uA for a few us.
+     - margin lost
+     - FIX_N6
+     - ``rangechange`` at every corner; the mirror's coupling measured by ``make coupling``.
+
+8. Review of the repair plan
+----------------------------
+
+The repairs of Table 7 were reviewed by reading and hand calculation before they were built.
+Table 8 lists the findings, each fixed in the repair as built.
+
+.. list-table:: Table 8. Findings on the repair plan
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - RST from a Schmitt trigger whose pull-up is gated by P, two PMOS diode drops below the
+       rail: at ss, -40 C that pull-up fights a pull-down that is on, and at ff, 125 C it sits at
+       threshold, so RST neither asserts at ff nor stays off at ss.
+     - high
+     - FIX_F1
+     - The start-up's block rows at every corner; ``brownout`` (slow sags to 0.6, 0.8, 1.0 and
+       1.2 V: brownout_back) and ``railloss`` at every corner.
+   * - F2
+     - Dropping RCR with the timers would repeat the range collapse of failure item 11 on every
+       RANGE 0 to 1 edge.
+     - high if followed
+     - RCR stays; only the rhigh timers RTE and RTR and their plates go.
+     - ``rangechange`` at every corner.
+   * - F3
+     - A timer charged by a copy and emptied by a switch times one RANGE edge only; at RANGE 1 to 0
+       the range units' channel charge comes from NGF, outputs 7 to 17% low for 17 to 23 us.
+     - medium-high
+     - FIX_F3
+     - ``rangechange`` and ``rangepulse`` at every corner.
+   * - F4
+     - A coupling budget in plain fF per node sums in phase to 0.37 fF at NGF, psr about 42 dB.
+     - medium (stretch rows)
+     - FIX_F4
+     - ``psr`` at every corner on six extracted leaves; ``make coupling`` on the mirror's extraction.
+   * - F5
+     - The mirror's width is set by its one-row array, so the whole IP would come to about
+       0.0505 mm^2.
+     - medium (area)
+     - FIX_F5
+     - The mirror's area from its lvs check (doc/layout.md).
