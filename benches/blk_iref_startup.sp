@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* blk_iref_startup.sp  kick release and rail-monitor release, block bench
+* blk_iref_startup.sp  kick release and reset against the OTA drop-out
 * ----------------------------------------------------------------------------
 .options num_threads=1
 
@@ -52,19 +52,42 @@ XR1 vb q2c seg4
 XR2A va 0 seg32
 XR2B vb 0 seg32
 
-* ---- rail monitor: a second start-up on a slow rail ramp ----
-* PG through 1 MOhm to VSS, so the sense copies carry current as the rail comes up
-Xmon rail 0 vam 0 pgm rail 0 rstm iref_startup
-Vrail rail 0 pwl(0 0 10u 0 510u {vdd})
-Rpgm pgm 0 1meg
-Vvam vam 0 0.6
+* ---- RST on a slow rail, the core emulated ----
+* A second start-up on a rail that rises in 500 us, holds, and falls in 500 us. The emulated core
+* is the master diode pair (as MP0a, MP0b) under two driver units biased for 2 uA from a fixed
+* supply, and VA from a two-unit copy into Q1 and R2A, so its current collapses as the rail loses
+* headroom. The OTA's input stage (tail MT, pair M1, M2, loads M3, M4) sits on the same rail, and
+* the rail where its tail reaches 95% of its full-rail current is the drop-out rail.
+Vmon rail railsu 0
+Xmon railsu 0 vam 0 pgm rail 0 rstm iref_startup
+Vrail rail 0 pwl(0 0 10u 0 510u {vdd} 560u {vdd} 1060u 0)
+XMP0c pgm pgm rail rail sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMP0d pgm pgm rail rail sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMDa pgm mdb 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+XMDb pgm mdb 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+Vfix fix 0 3.3
+Ibias fix mdb 2u
+XMDc mdb mdb 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+XMDd mdb mdb 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+Vma rail rma 0
+XMAc vam pgm rma rail sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMAd vam pgm rma rail sg13_hv_pmos w=4u l=4u ng=1 m=1
+XQ1m vam vam 0 0 npn13G2 Nx=1 selft=0
+XR2m vam 0 seg32
+
+Vmt rail rmt 0
+XMTo tlo pgm rmt rail sg13_hv_pmos w=4u l=4u ng=1 m=1
+XM1o d1o vam tlo tlo sg13_hv_pmos w=10u l=4u ng=1 m=1
+XM2o d2o vam tlo tlo sg13_hv_pmos w=10u l=4u ng=1 m=1
+XM3o d1o d1o 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+XM4o d2o d2o 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 
 * Both start from all nodes at 0 V (uic), the state of a dead rail: no operating point of the
 * monitor at 0 V converges.
 .csparam vdd_c = {vdd}
 .control
-save v(va) v(vb) v(xdut.v3) v(xdut.y) v(xdut.koff) v(rail) v(rstm) i(vsense)
-tran 0.2u 540u 0 0.5u uic
+save v(va) v(vb) v(xdut.v3) v(xdut.y) v(xdut.koff) v(rail) v(rstm) i(vsense) i(vmon) i(vma) i(vmt)
+tran 0.2u 1070u 0 0.5u uic
 let half = vdd_c / 2
 let vd = v(va) - v(vb)
 let av3 = v(va) - v(xdut.v3)
@@ -92,23 +115,40 @@ echo "vav3_op_mv = $&vav3_op_mv"
 echo "release_room_mv = $&release_room_mv"
 echo "y_release_v = $&y_rel"
 
-* rail monitor: the rail where RST last falls through half the rail; a monitor that never
-* rises above half the rail on the ramp releases at 0 V
-let over = v(rstm) - 0.5 * v(rail)
-meas tran over_max max over from=20u
-if over_max > 0
-  meas tran t_rst when over=0 fall=last
-  meas tran rst_release_v find v(rail) at=t_rst
-else
-  let rst_release_v = 0
-end
-echo "rst_release_v = $&rst_release_v"
+* drop-out rail of the OTA's tail on the rising rail
+meas tran imt_full find i(vmt) at=555u
+let imt_run = 0.95 * imt_full
+meas tran t_dropout when i(vmt)=$&imt_run rise=1 from=20u to=510u
+meas tran dropout_v find v(rail) at=t_dropout
+echo "dropout_v = $&dropout_v"
 
-* RST's highest level on the ramp, in % of the rail, once the rail is above 0.5 V
-let t_half = 10e-6 + 500e-6 * 0.5 / vdd_c
-let rst_share = v(rstm) / max(v(rail), 0.1)
-meas tran rst_peak max rst_share from=$&t_half
-let rst_peak_pct = 100 * rst_peak
-echo "rst_peak_pct = $&rst_peak_pct"
+* static current once released: the start-up's supply current less its two sense copies (MS3,
+* MST), counted as one copy of the two-unit MA
+meas tran imon_a find i(vmon) at=555u
+meas tran ima_a find i(vma) at=555u
+let static_ua = (imon_a - ima_a) * 1e6
+echo "static_ua = $&static_ua"
+
+* RST on the rising rail: above half the rail where the rail passes the drop-out rail, then the
+* rail where it last falls through half the rail. Without that assertion no figure is printed.
+let over = v(rstm) - 0.5 * v(rail)
+meas tran over_dropout find over at=t_dropout
+if over_dropout > 0
+  meas tran t_rst when over=0 fall=last from=20u to=510u
+  meas tran rst_release_v find v(rail) at=t_rst
+  let rst_rise_room_mv = (rst_release_v - dropout_v) * 1e3
+  echo "rst_release_v = $&rst_release_v"
+  echo "rst_rise_room_mv = $&rst_rise_room_mv"
+end
+
+* RST on the falling rail: the rail where it first rises through half the rail
+meas tran over_fall max over from=560u
+if over_fall > 0
+  meas tran t_assert when over=0 rise=1 from=560u
+  meas tran rst_assert_v find v(rail) at=t_assert
+  let rst_fall_room_mv = (rst_assert_v - dropout_v) * 1e3
+  echo "rst_assert_v = $&rst_assert_v"
+  echo "rst_fall_room_mv = $&rst_fall_room_mv"
+end
 .endc
 .end

@@ -183,48 +183,9 @@ C {lab_pin.sym} 360 130 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 360 100 0 0 {name=l120 lab=VSS}
 T {Q3A..Q3H: eight instances, never Nx, so each draws its own area mismatch;
 selft=0, since the thermal node stalls the solver at zero current} -380 0 0 0 0.2 0.2 {}
-T {rail monitor: RST high while VDDIO is below two VSG and a VGS,
-about 2.2 V at ss and -40 C; weak stacks, about 0.1 uA each.
-RST also empties the output mirror's bypass timer} -380 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -360 300 0 0 {name=MP1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -340 270 0 0 {name=l121 lab=VDDIO}
-C {lab_pin.sym} -380 300 0 0 {name=l122 lab=N1}
-C {lab_pin.sym} -340 330 0 0 {name=l123 lab=N1}
-C {lab_pin.sym} -340 300 0 0 {name=l124 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} -260 300 0 0 {name=MP2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -240 270 0 0 {name=l125 lab=N1}
-C {lab_pin.sym} -280 300 0 0 {name=l126 lab=P}
-C {lab_pin.sym} -240 330 0 0 {name=l127 lab=P}
-C {lab_pin.sym} -240 300 0 0 {name=l128 lab=N1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -160 300 0 0 {name=MW1 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -140 270 0 0 {name=l129 lab=P}
-C {lab_pin.sym} -180 300 0 0 {name=l130 lab=VDDIO}
-C {lab_pin.sym} -140 330 0 0 {name=l131 lab=W1}
-C {lab_pin.sym} -140 300 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -60 300 0 0 {name=MW2 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 270 0 0 {name=l133 lab=W1}
-C {lab_pin.sym} -80 300 0 0 {name=l134 lab=VDDIO}
-C {lab_pin.sym} -40 330 0 0 {name=l135 lab=W2}
-C {lab_pin.sym} -40 300 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 300 0 0 {name=MW3 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 270 0 0 {name=l137 lab=W2}
-C {lab_pin.sym} 20 300 0 0 {name=l138 lab=VDDIO}
-C {lab_pin.sym} 60 330 0 0 {name=l139 lab=W3}
-C {lab_pin.sym} 60 300 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 300 0 0 {name=MW4 l=80u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 270 0 0 {name=l141 lab=W3}
-C {lab_pin.sym} 120 300 0 0 {name=l142 lab=VDDIO}
-C {lab_pin.sym} 160 330 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 160 300 0 0 {name=l144 lab=VSS}
-T {CP: holds P down on fast rail edges} 200 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 240 300 0 0 {name=CP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 240 270 0 0 {name=l145 lab=P}
-C {lab_pin.sym} 240 330 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 300 0 0 {name=MRN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 270 0 0 {name=l147 lab=RST}
-C {lab_pin.sym} 320 300 0 0 {name=l148 lab=P}
-C {lab_pin.sym} 360 330 0 0 {name=l149 lab=VSS}
-C {lab_pin.sym} 360 300 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 240 270 0 0 {name=l145 lab=VDDIO}
+C {lab_pin.sym} 240 330 0 0 {name=l146 lab=STV}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 300 0 0 {name=MU1 l=80u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 270 0 0 {name=l151 lab=VDDIO}
 C {lab_pin.sym} 420 300 0 0 {name=l152 lab=VSS}
@@ -243,5 +204,75 @@ C {lab_pin.sym} 660 300 0 0 {name=l162 lab=VDDIO}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 300 0 0 {name=MU4 l=80u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 270 0 0 {name=l163 lab=U3}
 C {lab_pin.sym} 720 300 0 0 {name=l164 lab=VSS}
-C {lab_pin.sym} 760 330 0 0 {name=l165 lab=RST}
+C {lab_pin.sym} 760 330 0 0 {name=l165 lab=STV}
 C {lab_pin.sym} 760 300 0 0 {name=l166 lab=VDDIO}
+T {re-arm and RST from the core itself: a fixed rail threshold spreads
+from about 1.0 V (ff, 125 C) to 2.3 V (ss, -40 C) at nA currents, while
+a replica of the OTA input on a core copy tracks its drop-out} -380 200 0 0 0.2 0.2 {}
+T {headroom replica: a tail copy at an eighth of MT, its input on VA at
+16 times the OTA pair's density, so that it drops out first} -380 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -360 340 0 0 {name=MT2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -340 310 0 0 {name=l167 lab=VDDIO}
+C {lab_pin.sym} -380 340 0 0 {name=l168 lab=PG}
+C {lab_pin.sym} -340 370 0 0 {name=l169 lab=T2}
+C {lab_pin.sym} -340 340 0 0 {name=l170 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 340 0 0 {name=MP3 l=13u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -240 310 0 0 {name=l171 lab=T2}
+C {lab_pin.sym} -280 340 0 0 {name=l172 lab=VA}
+C {lab_pin.sym} -240 370 0 0 {name=l173 lab=D3}
+C {lab_pin.sym} -240 340 0 0 {name=l174 lab=T2}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 340 0 0 {name=MN3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 310 0 0 {name=l175 lab=D3}
+C {lab_pin.sym} -180 340 0 0 {name=l176 lab=D3}
+C {lab_pin.sym} -140 370 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} -140 340 0 0 {name=l178 lab=VSS}
+T {HB high once the replica carries less than MT3 (0.73 of MT2)} -100 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 340 0 0 {name=MT3 l=5.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -40 310 0 0 {name=l179 lab=VDDIO}
+C {lab_pin.sym} -80 340 0 0 {name=l180 lab=PG}
+C {lab_pin.sym} -40 370 0 0 {name=l181 lab=HB}
+C {lab_pin.sym} -40 340 0 0 {name=l182 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 340 0 0 {name=MN3B l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 310 0 0 {name=l183 lab=HB}
+C {lab_pin.sym} 20 340 0 0 {name=l184 lab=D3}
+C {lab_pin.sym} 60 370 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 60 340 0 0 {name=l186 lab=VSS}
+T {STV high while the core is starved: ten replica
+copies against the always-on MU stack} 120 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 340 0 0 {name=MN3C l=1.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 310 0 0 {name=l187 lab=STV}
+C {lab_pin.sym} 120 340 0 0 {name=l188 lab=D3}
+C {lab_pin.sym} 160 370 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 160 340 0 0 {name=l190 lab=VSS}
+T {RST = HB or STV} 420 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 620 0 0 {name=MO1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 590 0 0 {name=l191 lab=VDDIO}
+C {lab_pin.sym} 420 620 0 0 {name=l192 lab=HB}
+C {lab_pin.sym} 460 650 0 0 {name=l193 lab=O1}
+C {lab_pin.sym} 460 620 0 0 {name=l194 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 620 0 0 {name=MO2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 590 0 0 {name=l195 lab=O1}
+C {lab_pin.sym} 520 620 0 0 {name=l196 lab=STV}
+C {lab_pin.sym} 560 650 0 0 {name=l197 lab=OK}
+C {lab_pin.sym} 560 620 0 0 {name=l198 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 760 0 0 {name=MO3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 730 0 0 {name=l199 lab=OK}
+C {lab_pin.sym} 420 760 0 0 {name=l200 lab=HB}
+C {lab_pin.sym} 460 790 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 460 760 0 0 {name=l202 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 760 0 0 {name=MO4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 730 0 0 {name=l203 lab=OK}
+C {lab_pin.sym} 520 760 0 0 {name=l204 lab=STV}
+C {lab_pin.sym} 560 790 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 560 760 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 620 0 0 {name=MIP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 590 0 0 {name=l207 lab=VDDIO}
+C {lab_pin.sym} 620 620 0 0 {name=l208 lab=OK}
+C {lab_pin.sym} 660 650 0 0 {name=l209 lab=RST}
+C {lab_pin.sym} 660 620 0 0 {name=l210 lab=VDDIO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 760 0 0 {name=MIN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 730 0 0 {name=l211 lab=RST}
+C {lab_pin.sym} 620 760 0 0 {name=l212 lab=OK}
+C {lab_pin.sym} 660 790 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 660 760 0 0 {name=l214 lab=VSS}
+T {CP: presets STV high on fast rail edges} 200 220 0 0 0.2 0.2 {}
