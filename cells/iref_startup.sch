@@ -211,12 +211,12 @@ from about 1.0 V (ff, 125 C) to 2.3 V (ss, -40 C) at nA currents, while
 a replica of the OTA input on a core copy tracks its drop-out} -380 200 0 0 0.2 0.2 {}
 T {headroom replica: a tail copy at an eighth of MT, its input on VA at
 16 times the OTA pair's density, so that it drops out first} -380 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -360 340 0 0 {name=MT2 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -360 340 0 0 {name=MT2 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -340 310 0 0 {name=l167 lab=VDDIO}
 C {lab_pin.sym} -380 340 0 0 {name=l168 lab=PG}
 C {lab_pin.sym} -340 370 0 0 {name=l169 lab=T2}
 C {lab_pin.sym} -340 340 0 0 {name=l170 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} -260 340 0 0 {name=MP3 l=13u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 340 0 0 {name=MP3 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 310 0 0 {name=l171 lab=T2}
 C {lab_pin.sym} -280 340 0 0 {name=l172 lab=VA}
 C {lab_pin.sym} -240 370 0 0 {name=l173 lab=D3}
@@ -227,7 +227,7 @@ C {lab_pin.sym} -180 340 0 0 {name=l176 lab=D3}
 C {lab_pin.sym} -140 370 0 0 {name=l177 lab=VSS}
 C {lab_pin.sym} -140 340 0 0 {name=l178 lab=VSS}
 T {HB high once the replica carries less than MT3 (0.73 of MT2)} -100 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -60 340 0 0 {name=MT3 l=5.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -60 340 0 0 {name=MT3 l=11u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 310 0 0 {name=l179 lab=VDDIO}
 C {lab_pin.sym} -80 340 0 0 {name=l180 lab=PG}
 C {lab_pin.sym} -40 370 0 0 {name=l181 lab=HB}

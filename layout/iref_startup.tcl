@@ -204,10 +204,7 @@ proc stack_gates {y0} {
 # floorplan, from the bottom
 # ------------------------------------------------------------------
 
-set y_mw [expr {0.89}]
-set band1_top [expr {$y_mw + 3 * $stack_pitch + [half_y 0.3] + 0.15}]
-
-set ch12_top [open_channel ch12 $band1_top m4 {VSS P VDDIO} {}]
+set ch12_top [open_channel ch12 0.0 m4 {VDDIO} {}]
 set y_mu [expr {$ch12_top + 0.77 + [half_y 0.3]}]
 set y_mu_top [expr {$y_mu + 3 * $stack_pitch + [half_y 0.3] + 0.77}]
 
@@ -216,38 +213,21 @@ set npn_x  6.7
 set npn_y0 [expr {$y_mu_top + 1.0 + 1.0 + 3.93}]
 set npn_top [expr {$npn_y0 + 4.4 + 1.0}]
 
-set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS VSS P VDDIO}]
+set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS D3 HB OK STV VSS VDDIO}]
 set y4 [expr {$ch34_top + [half_y 4] + 0.15}]
 set band4_top [expr {$y4 + [half_y 4] + 0.15}]
 
-set ch45_top [open_channel ch45 $band4_top m3 {VA V3 D1 KON KOFF ENB RST P Y MD_G} {V3 CT KE PG N1 KOFF MD_G KON P VDDIO}]
+set ch45_top [open_channel ch45 $band4_top m3 {VA V3 D1 KON KOFF ENB RST D3 HB STV OK Y MD_G} {V3 CT KE PG T2 D3 HB O1 OK RST KOFF MD_G KON VDDIO}]
 set y5 [expr {$ch45_top + [half_y 4] + 0.77}]
 set band5_top [expr {$y5 + [half_y 4] + 0.77}]
 
-set ch5t_top [open_channel ch5t $band5_top m3 {PG ENB EN N1 KON KOFF P} {}]
+set ch5t_top [open_channel ch5t $band5_top m3 {PG VA ENB EN HB STV OK KON KOFF} {}]
 
 # ------------------------------------------------------------------
-# MW stack: P to VSS, gates on VDDIO
+# MU stack: VDDIO to STV, gates on VSS
 # ------------------------------------------------------------------
 
-# MW4 at the bottom, MW1 on top; P leaves at MW1's drain
-stack nmos $y_mw {XMW4 XMW3 XMW2 XMW1} {h {} h {}}
-set y_k [list $y_mw [expr {$y_mw + $stack_pitch}] [expr {$y_mw + 2 * $stack_pitch}] [expr {$y_mw + 3 * $stack_pitch}]]
-stack_link $strip [lindex $y_k 0] [lindex $y_k 1]
-stack_link -$strip [lindex $y_k 1] [lindex $y_k 2]
-stack_link $strip [lindex $y_k 2] [lindex $y_k 3]
-rect m1 [expr {-$strip - 0.51}] [expr {[lindex $y_k 0] - 0.08}] -$strip [expr {[lindex $y_k 0] + 0.08}]
-up -$strip [lindex $y_k 3] ch12 P
-up 0 [stack_gates $y_mw] ch12 VDDIO
-set y_bar [expr {[lindex $y_k 3] + [half_y 0.3]}]
-square via1 30.0 $y_bar 0.2
-up 30.0 $y_bar ch12 VSS
-
-# ------------------------------------------------------------------
-# MU stack: VDDIO to RST, gates on VSS
-# ------------------------------------------------------------------
-
-# MU4 at the bottom, MU1 on top; RST leaves MU4's drain on the left and
+# MU4 at the bottom, MU1 on top; STV leaves MU4's drain on the left and
 # climbs outside the stack and the npn ring to its bus above them. The
 # gates join the npn ring, and the well's ring drops to VDDIO below.
 stack pmos $y_mu {XMU4 XMU3 XMU2 XMU1} {{} h {} h}
@@ -258,7 +238,7 @@ stack_link $strip [lindex $y_k 2] [lindex $y_k 3]
 rect m1 [expr {-$strip - 0.51}] [expr {[lindex $y_k 3] - 0.08}] -$strip [expr {[lindex $y_k 3] + 0.08}]
 set x_rst [expr {-$strip - 1.3}]
 rect m2 $x_rst [expr {[lindex $y_k 0] - 0.15}] -$strip [expr {[lindex $y_k 0] + 0.15}]
-up [expr {$x_rst + 0.1}] [lindex $y_k 0] ch34 RST down
+up [expr {$x_rst + 0.1}] [lindex $y_k 0] ch34 STV down
 set y_ring [expr {$npn_y0 - 3.93 - 0.5}]
 rect m2 -0.1 [stack_gates $y_mu] 0.1 $y_ring
 square via1 0 $y_ring 0.2
@@ -311,8 +291,8 @@ ptap_ring [expr {$npn_left - 0.6}] $ring_bot [expr {$npn_left + 10 * $npn_x + 0.
 # CKON's KON plate sits over the end dummy, away from V3's tracks
 array set cap_size {XCP 8 XCKON 4 XCKOFF 4}
 array set cap_x    {XCP -20.0 XCKOFF -8.0 XCKON 29.0}
-array set cap_top  {XCP P XCKON VDDIO XCKOFF KOFF}
-array set cap_bot  {XCP VSS XCKON KON XCKOFF VSS}
+array set cap_top  {XCP VDDIO XCKON VDDIO XCKOFF KOFF}
+array set cap_bot  {XCP STV XCKON KON XCKOFF VSS}
 
 foreach name {XCP XCKON XCKOFF} {
     set size $cap_size($name)
@@ -363,14 +343,19 @@ set nrow {
     {XMRE  nmos 1 0.5 KOFF ENB  VSS}
     {XMRR  nmos 1 0.5 KOFF RST  VSS}
     {XMEN1 nmos 1 0.5 MD_G ENB  VSS}
-    {XMRN  nmos 1 1   RST  P    VSS}
+    {XMN3  nmos 1 4   D3   D3   VSS}
+    {XMN3B nmos 1 4   HB   D3   VSS}
+    {XMO3  nmos 1 0.5 OK   HB   VSS}
+    {XMO4  nmos 1 0.5 OK   STV  VSS}
+    {XMIN  nmos 1 0.5 RST  OK   VSS}
 }
 set wide {
     {XMSET nmos 2 1   KON Y   VSS}
     {XMRS  nmos 2 0.5 RS  KON VSS}
 }
 set clamp {
-    {XMRP nmos 4 4 MD_G MD_G RS}
+    {XMRP  nmos 4 4   MD_G MD_G RS}
+    {XMN3C nmos 4 1.6 STV  D3   VSS}
 }
 
 set x [expr {-38.0}]
@@ -386,12 +371,13 @@ set reset {
     {XMYE nmos 0.5 0.5 - ENB VSS}
 }
 set x_end [group $x $y4 VSS $reset ch34 ch45]
+set x_nmos_end [expr {$x_end}]
 set x_mid [expr {$x + 2 * [half_x 0.5]}]
 rect m2 [expr {$x_mid - 0.61}] [expr {$y4 - 0.145}] [expr {$x_mid + 0.61}] [expr {$y4 + 0.145}]
 down $x_mid $y4 ch34 Y
 
 # ------------------------------------------------------------------
-# PMOS on VDDIO, and MP2 in its own well on N1
+# PMOS on VDDIO, and MP3 in its own well on T2
 # ------------------------------------------------------------------
 
 set mirror {
@@ -401,7 +387,13 @@ set mirror {
 set small {
     {XMKE  pmos 1 0.5 KE   ENB VDDIO}
     {XMEN3 pmos 1 0.5 PG   EN  VDDIO}
-    {XMP1  pmos 1 1   N1   N1  VDDIO}
+    {XMO1  pmos 1 0.5 O1   HB  VDDIO}
+    {XMO2  pmos 1 0.5 OK   STV O1}
+    {XMIP  pmos 1 0.5 RST  OK  VDDIO}
+}
+set replica {
+    {XMT2 pmos 1 8  T2 PG VDDIO h}
+    {XMT3 pmos 1 11 HB PG VDDIO}
 }
 set long {
     {XMLAP pmos 0.3 10 KOFF KON  VDDIO}
@@ -409,14 +401,15 @@ set long {
     {XMLBP pmos 0.3 20 KON  KOFF VDDIO}
 }
 set monitor {
-    {XMP2 pmos 1 1 P P N1}
+    {XMP3 pmos 1 26 D3 VA T2}
 }
 
 set x [expr {-37.0}]
 set x [group $x $y5 VDDIO $mirror ch45 ch5t]
 set x [group [expr {$x + 1.4}] $y5 VDDIO $small ch45 ch5t]
+set x [group [expr {$x + 1.4}] $y5 VDDIO $replica ch45 ch5t]
 set x [group [expr {$x + 1.4}] $y5 VDDIO $long ch45 ch5t]
-set x [group [expr {$x + 3.6}] $y5 N1 $monitor ch45 ch5t]
+set x_pmos_end [group [expr {$x + 3.6}] $y5 T2 $monitor ch45 ch5t]
 
 # ------------------------------------------------------------------
 # buses and trunks
@@ -431,10 +424,10 @@ foreach key [array names span] {
 # A net with buses in more than one place, or a port, gets a Metal2 trunk
 # beside the rows. Ports are outermost: the core's on the left, the
 # control's and the mirror's on the right.
-set left_order  {VA PG MD_G VSS V3 CT D1 Y P}
-set right_order {EN ENB RST VDDIO KON KOFF KE RS N1}
+set left_order  {VA PG MD_G VSS V3 CT D1 Y D3 HB}
+set right_order {EN ENB RST VDDIO KON KOFF KE RS STV OK}
 set x_left  -42.2
-set x_right  42.2
+set x_right [expr {max(42.2, max($x_nmos_end, $x_pmos_end) + 1.0)}]
 foreach side {left right} {
     set trunks {}
     foreach net [set ${side}_order] {
