@@ -556,3 +556,72 @@ project's rule measurement (`make rules`).
     device sets both, so the monitor stays as drawn and the item stays open (signoff/pending,
     startup_reset_ff_hot). The latch and the timers are reset by ENB there, and the whole
     circuit's startup, sequence and raildip rows are met at ff.
+
+## Start-up re-armed from the core
+
+67. **A headroom stack against a rail-fed reference asserted RST far below the OTA's drop-out
+    (scratch copy of blk_iref_startup with the start-up as a hand-written subcircuit, schematic,
+    ngspice on build/scratch/blk_tt.sp).** The stack was a 0.3u/80u PMOS diode over an npn13G2
+    diode, limited by NMOS sinks mirrored from the MU stack, and a copy of twice the stack's
+    current against one sink. At tt RST released at 1.83 V on the rising rail and asserted only at
+    1.09 V on the falling rail, and at ff_3v6_125c it never asserted on the falling rail. Cause: the
+    long PMOS is in strong inversion, so the stack's current and the MU stack's both grow with the
+    square of the rail, and their ratio moves by a third over 0.7 V of rail. Not kept.
+68. **Weak-inversion stacks spread too far over the corners (DC sweeps of the rail in scratch decks,
+    schematic).** A wide PMOS diode, an npn13G2 and an NMOS diode reach a quarter of the MU stack's
+    current at 1.54 V (tt) and 2.04 V (ss, -40 C), and below 0.8 V at ff, 125 C, where every junction
+    at a few nA is near 0.3 V. Two PMOS diodes and an NMOS diode do the same. The OTA's drop-out
+    rail, at microamps, spreads from 1.79 V (ss) to 1.42 V (ff). Next attempt: a replica of the OTA's
+    input stage running on a copy of the core's own current, item 69.
+69. **The replica on a core copy released below the drop-out rail at tt and ff with MP3 at
+    0.5u/4u (scratch block bench, schematic, three corners).** MT2 (an eighth of MT) feeds MP3 with
+    its gate on VA, and HB rises once the replica carries less than MT3 (0.73 of MT2). The OTA's
+    input stage, emulated on the same rail, reaches 95% of its tail current at 1.636 V (tt), 1.788 V
+    (ss) and 1.421 V (ff); RST asserted on the falling rail at 1.615 V (tt) and 1.341 V (ff), and
+    released at 1.407 V (ff). Fix: MP3 longer, so that the replica drops out first: with 0.5u/13u
+    RST releases at 1.87, 2.03 and 1.64 V and asserts 160 to 200 mV above the drop-out rail.
+70. **'timestep too small' at the emulated core's PG (scratch block bench at tt, schematic).** A
+    hysteresis branch, a 0.3u/24u copy of PG switched onto HB by the NOR's output, snapped HB as RST
+    turned, and the run stopped on the falling rail at 784 us; ngspice's default options stopped it
+    at 288 us without the branch. With the whole circuit's solver options and a 0.3u/48u branch it
+    ran, with 40 to 50 mV of hysteresis. The branch was left out, since it needs a 48 um device that
+    the PMOS row has no room for, and on the extracted layout RST still asserts 98 to 122 mV below
+    where it releases (item 72). The block configuration now carries the whole circuit's solver
+    options.
+71. **M2.b at the replica's narrow units, and HB shorted to VDDIO (`signoff run
+    signoff/iref_startup.toml --only drc,lvs`, first cut of the layout).** HB met VDDIO because
+    the Metal2 that ties MT2's source to the shared ring bar, drawn for 0.5 um units, reached MT3's
+    drain pad; MT2 was flipped. DRC then found 13 M2.b places at the 0.5 um units, and 24 when they
+    were drawn at 0.6 um. Fix: MT2, MT3 and MP3 at w = 1 um with the same W/L (1u/8u, 1u/11u and
+    1u/26u), drawn as the other 1 um units. The block grows to 9566 um^2 (from 6392 um^2).
+72. **Items 64 to 66 are mended (`signoff run signoff/iref_startup.toml`, extracted start-up, three
+    corners and 20 samples at ss_2v7_m40c).** RST now follows the core's headroom and asserts on
+    both ramps at every corner. It releases at 1.885 V (tt), 2.042 V (ss) and 1.653 V (ff), 2.089 V at
+    worst over the samples, 250, 255 and 233 mV above the emulated OTA's drop-out rail, and asserts
+    on the falling rail 135, 156 and 111 mV above it. The start-up draws 0.33 uA at most beyond its
+    two sense copies. startup_reset_ff_hot leaves signoff/pending.
+73. **su_release_room_mismatch fell from 18.49 mV to 10.13 mV (the same run, sample 4 of 20 at
+    ss_2v7_m40c, limit at least 0 mV).** The nominal rows barely moved: release level 5.65, 3.99 and
+    8.47 mV, release room 43.4, 28.6 and 67.9 mV, release current 59.2, 71.0 and 40.8% (tt, ss, ff),
+    against 5.00, 3.52, 6.69 mV, 44.1, 29.1, 69.7 mV and 59.2, 70.9, 40.6% before. The comparator,
+    its loads and the sense diodes are drawn as before. The likely cause is that the fourteen new
+    devices change the order of the mismatch draws, so the 20 samples are another draw, but this
+    was not checked. The next step is to rerun both versions with the same `--seed` and more
+    samples and compare the spread of the room, not its worst sample.
+
+Whole-circuit checks of the re-armed start-up were made in scratch decks modelled on
+benches/raildip.sp, with signoff's extracted netlists of the other five leaves and the start-up's
+schematic at its first sizing (MT2, MT3 and MP3 at w = 0.5 um, with the W/L drawn later, and a
+0.3u/48u hysteresis branch that the drawn circuit leaves out). The table below gives the mean output
+current at the end of each recovery, low range.
+
+| event | tt_3v3_27c | ss_2v7_m40c | ff_3v6_125c |
+|---|---|---|---|
+| before any event | 2.0062 uA | 1.8243 uA | 2.2096 uA |
+| VDDIO to 0 V in 10 ns, 1 ms at 0 V, back in 300 ns | 2.0058 uA | 1.8245 uA | 2.2093 uA |
+| slow dips to 0.6, 0.8, 1.0, 1.2 and 1.5 V (100 us down, 50 us held, 500 us up) | 2.0057 uA each | 1.8242 uA each | 2.2093 uA each |
+
+The same 1 ms drop with the start-up as it was left every output at 4.7e-5 uA at tt, as review item
+N3 found, while a fall of 300 ns in the same deck did not reproduce it (the difference was not
+traced). In the slow dips at ff RST stayed low while the rail was held at 0.6 to 1.2 V, which was not
+traced either; the outputs still came back.
