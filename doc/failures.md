@@ -625,3 +625,23 @@ The same 1 ms drop with the start-up as it was left every output at 4.7e-5 uA at
 N3 found, while a fall of 300 ns in the same deck did not reproduce it (the difference was not
 traced). In the slow dips at ff RST stayed low while the rail was held at 0.6 to 1.2 V, which was not
 traced either; the outputs still came back.
+
+## Benches of range, EN and rail events
+
+BENCH1. **The new benches reproduce N1, N2 and N3 on main as the six leaves were first drawn
+    (`signoff sim signoff/iref.toml rangechange rangepulse enpulse railloss brownout` at the three
+    corners, six extracted leaves, commit 0b166fe).** A RANGE edge 8 us after EN, inside the
+    start-up's filter bypass, leaves the outputs' span by 43.2%, 48.9% and 31.9% going up and by
+    16.5%, 17.9% and 15.6% going down (tt, ss, ff; range_up_excursion and range_down_excursion
+    allow 10%). RANGE pulses of 1, 3 and 10 us leave it by 12.9%, 12.5% and 14.8% and settle in
+    22.2, 27.1 and 20.1 us (range_pulse_excursion at most 10%, range_pulse_settle at most 20 us).
+    An EN low pulse of 50 ns overshoots the high range by 19.6% (tt) and 28.8% (ss), and one of
+    20 ns by 10.1% at ff (en_pulse_overshoot at most 10%). The rail lost for 1 ms after a 10 ns
+    fall leaves every output below 0.1 nA at tt (railloss_back prints no figure), while a 300 ns
+    fall recovers in 5.1 us; at ss and ff both recover in 5.9 and 4.9 us. Slow sags to 0.6 to
+    1.2 V recover before the rail passes 2.7 V again at every corner.
+BENCH2. **An EN low pulse of 20 ns left the IP off at tt and ss (the same runs, tpulse=20n).** Every
+    output stayed below 0.2 nA after EN returned, in both ranges, so en_pulse_settle had no
+    figure. Cause: the pulse is long enough for MEN1 and MEN3 to empty MD_G and lift PG, but too
+    short for ENB to reset the kick latch, so the core stops with the kick off. Mended by the
+    start-up re-armed from the core (items 67 to 73): at tt the outputs are back in 12.3 us.
