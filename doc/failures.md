@@ -642,6 +642,7 @@ BENCH1. **The new benches reproduce N1, N2 and N3 on main as the six leaves were
     1.2 V recover before the rail passes 2.7 V again at every corner.
 BENCH2. **An EN low pulse of 20 ns left the IP off at tt and ss (the same runs, tpulse=20n).** Every
     output stayed below 0.2 nA after EN returned, in both ranges, so en_pulse_settle had no
-    figure. Cause: the pulse is long enough for MEN1 and MEN3 to empty MD_G and lift PG, but too
-    short for ENB to reset the kick latch, so the core stops with the kick off. Mended by the
-    start-up re-armed from the core (items 67 to 73): at tt the outputs are back in 12.3 us.
+    figure. The cause was not traced with probes. The kick latch, which only RST or ENB re-armed,
+    is the likely one, because with the start-up re-armed from the core (items 67 to 73) the
+    outputs are back in 12.3 us at tt (`signoff sim signoff/iref.toml enpulse --corner tt_3v3_27c`
+    on 05d3e86).
