@@ -12,7 +12,7 @@
 .param tramp=1u range_hi=0
 .csparam vdd_c = {vdd}
 .csparam range_c = {range_hi}
-.csparam tend = {5u + tramp + 80u}
+.csparam tend = {5u + tramp + 60u}
 Xdut VDDIO VDD 0 EN RANGE out0 out1 out2 out3 iref_top
 Xl0 out0 vload bench_load
 Xl1 out1 vload bench_load
