@@ -209,16 +209,17 @@ C {lab_pin.sym} 760 300 0 0 {name=l166 lab=VDDIO}
 T {re-arm and RST from the core itself: a fixed rail threshold spreads
 from about 1.0 V (ff, 125 C) to 2.3 V (ss, -40 C) at nA currents, while
 a replica of the OTA input on a core copy tracks its drop-out} -380 200 0 0 0.2 0.2 {}
-T {headroom replica: a tail copy at an eighth of MT, its input on VA at
-16 times the OTA pair's density, so that it drops out first} -380 260 0 0 0.2 0.2 {}
+T {headroom replica: a tail copy at an eighth of MT, its input on V3 at
+23 times the OTA pair's density, so that it drops out first; V3 holds
+its level while a dipped rail leaves the core at reduced current} -380 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -360 340 0 0 {name=MT2 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -340 310 0 0 {name=l167 lab=VDDIO}
 C {lab_pin.sym} -380 340 0 0 {name=l168 lab=PG}
 C {lab_pin.sym} -340 370 0 0 {name=l169 lab=T2}
 C {lab_pin.sym} -340 340 0 0 {name=l170 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} -260 340 0 0 {name=MP3 l=26u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 340 0 0 {name=MP3 l=36u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 310 0 0 {name=l171 lab=T2}
-C {lab_pin.sym} -280 340 0 0 {name=l172 lab=VA}
+C {lab_pin.sym} -280 340 0 0 {name=l172 lab=V3}
 C {lab_pin.sym} -240 370 0 0 {name=l173 lab=D3}
 C {lab_pin.sym} -240 340 0 0 {name=l174 lab=T2}
 C {sg13g2_pr/sg13_hv_nmos.sym} -160 340 0 0 {name=MN3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -276,3 +277,15 @@ C {lab_pin.sym} 620 760 0 0 {name=l212 lab=OK}
 C {lab_pin.sym} 660 790 0 0 {name=l213 lab=VSS}
 C {lab_pin.sym} 660 760 0 0 {name=l214 lab=VSS}
 T {CP: presets STV high on fast rail edges} 200 220 0 0 0.2 0.2 {}
+T {hysteresis: MN3D joins MN3B while RST is low,
+so RST asserts only below about 0.87 of the release current} -100 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 500 0 0 {name=MHS l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 470 0 0 {name=l215 lab=HB}
+C {lab_pin.sym} 20 500 0 0 {name=l216 lab=OK}
+C {lab_pin.sym} 60 530 0 0 {name=l217 lab=HD}
+C {lab_pin.sym} 60 500 0 0 {name=l218 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 500 0 0 {name=MN3D l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 470 0 0 {name=l219 lab=HD}
+C {lab_pin.sym} 120 500 0 0 {name=l220 lab=D3}
+C {lab_pin.sym} 160 530 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 160 500 0 0 {name=l222 lab=VSS}
