@@ -210,14 +210,14 @@ T {re-arm and RST from the core itself: a fixed rail threshold spreads
 from about 1.0 V (ff, 125 C) to 2.3 V (ss, -40 C) at nA currents, while
 a replica of the OTA input on a core copy tracks its drop-out} -380 200 0 0 0.2 0.2 {}
 T {headroom replica: a tail copy at an eighth of MT, its input on V3 at
-23 times the OTA pair's density, so that it drops out first; V3 holds
+29 times the OTA pair's density, so that it drops out first; V3 holds
 its level while a dipped rail leaves the core at reduced current} -380 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -360 340 0 0 {name=MT2 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -340 310 0 0 {name=l167 lab=VDDIO}
 C {lab_pin.sym} -380 340 0 0 {name=l168 lab=PG}
 C {lab_pin.sym} -340 370 0 0 {name=l169 lab=T2}
 C {lab_pin.sym} -340 340 0 0 {name=l170 lab=VDDIO}
-C {sg13g2_pr/sg13_hv_pmos.sym} -260 340 0 0 {name=MP3 l=36u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 340 0 0 {name=MP3 l=14u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 310 0 0 {name=l171 lab=T2}
 C {lab_pin.sym} -280 340 0 0 {name=l172 lab=V3}
 C {lab_pin.sym} -240 370 0 0 {name=l173 lab=D3}

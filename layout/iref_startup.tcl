@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# iref_startup.tcl  sense diodes, comparator, kick latch, rail monitor
+# iref_startup.tcl  sense diodes, comparator, kick latch, headroom replica
 # ------------------------------------------------------------------
 
 source [file dirname [info script]]/common.tcl
@@ -166,7 +166,7 @@ proc group_width {units} {
 }
 
 # ------------------------------------------------------------------
-# rail-monitor stacks, four 0.3u / 80u units each
+# MU stack, four 0.3u / 80u units
 # ------------------------------------------------------------------
 
 set stack_pitch [expr {2 * [half_y 0.3]}]
@@ -213,7 +213,7 @@ set npn_x  6.7
 set npn_y0 [expr {$y_mu_top + 1.0 + 1.0 + 3.93}]
 set npn_top [expr {$npn_y0 + 4.4 + 1.0}]
 
-set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS D3 HB OK STV VSS VDDIO}]
+set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS D3 HB HD OK STV VSS VDDIO}]
 set y4 [expr {$ch34_top + [half_y 4] + 0.15}]
 set band4_top [expr {$y4 + [half_y 4] + 0.15}]
 
@@ -221,7 +221,7 @@ set ch45_top [open_channel ch45 $band4_top m3 {VA V3 D1 KON KOFF ENB RST D3 HB S
 set y5 [expr {$ch45_top + [half_y 4] + 0.77}]
 set band5_top [expr {$y5 + [half_y 4] + 0.77}]
 
-set ch5t_top [open_channel ch5t $band5_top m3 {PG VA ENB EN HB STV OK KON KOFF} {}]
+set ch5t_top [open_channel ch5t $band5_top m3 {PG V3 ENB EN HB STV OK KON KOFF} {}]
 
 # ------------------------------------------------------------------
 # MU stack: VDDIO to STV, gates on VSS
@@ -345,6 +345,7 @@ set nrow {
     {XMEN1 nmos 1 0.5 MD_G ENB  VSS}
     {XMN3  nmos 1 4   D3   D3   VSS}
     {XMN3B nmos 1 4   HB   D3   VSS}
+    {XMHS  nmos 1 0.5 HB   OK   HD}
     {XMO3  nmos 1 0.5 OK   HB   VSS}
     {XMO4  nmos 1 0.5 OK   STV  VSS}
     {XMIN  nmos 1 0.5 RST  OK   VSS}
@@ -371,10 +372,12 @@ set reset {
     {XMYE nmos 0.5 0.5 - ENB VSS}
 }
 set x_end [group $x $y4 VSS $reset ch34 ch45]
-set x_nmos_end [expr {$x_end}]
 set x_mid [expr {$x + 2 * [half_x 0.5]}]
 rect m2 [expr {$x_mid - 0.61}] [expr {$y4 - 0.145}] [expr {$x_mid + 0.61}] [expr {$y4 + 0.145}]
 down $x_mid $y4 ch34 Y
+
+# MN3D, the hysteresis leg, alone at 0.3 um
+set x_nmos_end [group [expr {$x_end + 2.0}] $y4 VSS {{XMN3D nmos 0.3 8 HD D3 VSS}} ch34 ch45]
 
 # ------------------------------------------------------------------
 # PMOS on VDDIO, and MP3 in its own well on T2
@@ -401,7 +404,7 @@ set long {
     {XMLBP pmos 0.3 20 KON  KOFF VDDIO}
 }
 set monitor {
-    {XMP3 pmos 1 26 D3 VA T2}
+    {XMP3 pmos 0.3 14 D3 V3 T2}
 }
 
 set x [expr {-37.0}]
