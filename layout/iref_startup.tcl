@@ -213,11 +213,11 @@ set npn_x  6.7
 set npn_y0 [expr {$y_mu_top + 1.0 + 1.0 + 3.93}]
 set npn_top [expr {$npn_y0 + 4.4 + 1.0}]
 
-set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS D3 HB HD OK STV VSS VDDIO}]
+set ch34_top [open_channel ch34 $npn_top m3 {V3 VSS} {CT D1 Y KOFF KON MD_G RST RS HB HD OK STV VSS D3 VDDIO}]
 set y4 [expr {$ch34_top + [half_y 4] + 0.15}]
 set band4_top [expr {$y4 + [half_y 4] + 0.15}]
 
-set ch45_top [open_channel ch45 $band4_top m3 {VA V3 D1 KON KOFF ENB RST D3 HB STV OK Y MD_G} {V3 CT KE PG T2 D3 HB O1 OK RST KOFF MD_G KON VDDIO}]
+set ch45_top [open_channel ch45 $band4_top m3 {VA V3 D3 D1 KON KOFF ENB RST HB STV OK Y MD_G} {V3 CT KE PG T2 D3 VDDIO HB O1 OK RST KOFF MD_G KON}]
 set y5 [expr {$ch45_top + [half_y 4] + 0.77}]
 set band5_top [expr {$y5 + [half_y 4] + 0.77}]
 
@@ -427,7 +427,7 @@ foreach key [array names span] {
 # A net with buses in more than one place, or a port, gets a Metal2 trunk
 # beside the rows. Ports are outermost: the core's on the left, the
 # control's and the mirror's on the right.
-set left_order  {VA PG MD_G VSS V3 CT D1 Y D3 HB}
+set left_order  {VA PG MD_G VSS D3 V3 CT D1 Y HB}
 set right_order {EN ENB RST VDDIO KON KOFF KE RS STV OK}
 set x_left  -42.2
 set x_right [expr {max(42.2, max($x_nmos_end, $x_pmos_end) + 1.0)}]
