@@ -427,7 +427,7 @@ foreach key [array names span] {
 # A net with buses in more than one place, or a port, gets a Metal2 trunk
 # beside the rows. Ports are outermost: the core's on the left, the
 # control's and the mirror's on the right.
-set left_order  {VA PG MD_G VSS D3 V3 CT D1 Y HB}
+set left_order  {VA MD_G PG HB VSS D3 V3 CT D1 Y}
 set right_order {EN ENB RST VDDIO KON KOFF KE RS STV OK}
 set x_left  -42.2
 set x_right [expr {max(42.2, max($x_nmos_end, $x_pmos_end) + 1.0)}]
