@@ -625,3 +625,49 @@ The same 1 ms drop with the start-up as it was left every output at 4.7e-5 uA at
 N3 found, while a fall of 300 ns in the same deck did not reproduce it (the difference was not
 traced). In the slow dips at ff RST stayed low while the rail was held at 0.6 to 1.2 V, which was not
 traced either; the outputs still came back.
+
+74. **dip15_back missed at tt and ss after the re-arm (`signoff sim signoff/iref.toml raildip --corner
+    C`, six extracted leaves).** Every output came back within 1% only 27.8 us (low range) and
+    25.7 us (high range) after a 5 us dip to 1.5 V at tt, and 32.8 and 30.5 us at ss, against 20 us;
+    ff met it with 1.84 us. Cause, probed in a scratch copy of the tt run: in the dip the core keeps
+    running at reduced current (VA falls from 0.66 V to 0.37 V, PG sits at 0.71 V), so the replica,
+    whose input follows VA, keeps its headroom, HB stays low, and STV stays low because the core is
+    not starved. RST never asserts, the mirror's filter bypass is not restarted, and NGF creeps back
+    through the filter after the return. The two-PMOS monitor had asserted RST in this dip.
+75. **Attempt 1, MP3's gate moved from VA to V3 (scratch copy of the same run, start-up schematic,
+    tt, low range).** V3 keeps its level while the core runs at reduced current, so RST asserted
+    0.27 us into the dip. It released again at 72.8 us with the rail still at 1.5 V, asserted once
+    more at the return and released 0.6 us later. On the block bench the release and the assertion
+    rails were 1.782 V and 1.763 V, 19 mV apart. The same change on the extracted start-up had shown
+    RST chattering for about 0.4 us after the return, and the kick pushing every output to 1.77 times
+    its value. Next attempt: hysteresis on HB.
+76. **Attempt 2, hysteresis on HB (scratch block bench, start-up schematic, three corners).** A
+    1u/48u copy of PG switched onto HB while RST is high gave 107 mV of hysteresis at tt, but it moves
+    the release to 0.89 of MT2's current, close enough to MT2 itself that the MN3, MN3B mismatch
+    could leave RST asserted at a full rail, and the PMOS row has no room for it. Hysteresis on the
+    other side, MN3D beside MN3B while RST is low, lowers the assertion instead: at 1u/4u the fall room
+    at tt was -57 mV, at 1u/12u 32 mV, and at 0.3u/8u it was 83 mV at tt but 18 mV at ff. Fix: MN3D at
+    0.3u/8u with MP3 lengthened to 1u/36u, so that the replica drops out at a higher rail. The fall
+    room at ff rose to 100 mV and the hysteresis was 53 mV (ss) to 94 mV (ff).
+77. **RST toggled in the held 1.5 V dip at ff (scratch copy of the raildip run, start-up schematic,
+    MP3 1u/36u).** It asserted and released three times, with a period of 1.75 us. Cause: there the
+    rail is just above the OTA's drop-out rail (1.42 V), and the kick's clamp lowers the core's
+    current, which gives the replica back its headroom. With MP3 at 1u/46u RST asserted once and
+    released once in the dip, but the block bench at ss stopped with 'timestep too small' at Q3A at
+    396 us, on the rising ramp at the release. The same MP3 without MN3D ran, so the likely cause is
+    the replica's snap reaching V3 through MP3's 46 um^2 gate, but this was not checked further. Fix:
+    MP3 at 0.3u/14u, about the same W/L with a fourteenth of the gate area. It ran at all three
+    corners, RST asserts once in the ff dip and the edge at the return is clean.
+78. **RST chattered after the return on the extracted start-up (`signoff sim signoff/iref.toml
+    raildip --corner tt_3v3_27c`, with probes in a scratch copy).** The rows were met (2.15 us back,
+    peak 1.71 in the high range), but RST changed state four times in 0.23 us after the return while
+    HB sat between 1.2 and 1.4 V. Cause: D3 ran beside HB in two channels and in the left trunks
+    (42 fF) and beside RST (11 fF), so each edge of RST or HB moved MN3B's gate. With those two
+    capacitors removed from the netlist RST was clean. Fix: D3 placed between quiet nets in every
+    channel (between VSS and VDDIO, beside V3, and beside T2 and VDDIO) and its trunk between VSS
+    and V3. D3 now holds 1.8 fF to HB and none to RST.
+79. **RST chattered on the falling ramp of the block bench (`signoff sim signoff/iref_startup.toml
+    blk_iref_startup --corner tt_3v3_27c`, extracted, new row su_rst_edges).** RST crossed half the
+    rail four times at 1.778 V. Cause: as RST rose it pulled Y low through MYR, and Y's trunk beside
+    HB's (6.2 fF) kicked HB back under the OR gate's threshold. Fix: HB's trunk between PG and VSS
+    (2.2 fF to Y). Two edges at every corner and in all 20 samples at ss.

@@ -15,7 +15,7 @@ The table below gives what each block holds and how it is arranged.
 | iref_ctat_pair | R2A, R2B: 32 rppd units each (0.5 um x 33.4 um), 2 dummies | one row, ABBA repeated, a dummy at each end, both strings linked on Metal1 and alternating top and bottom; substrate ring | 4508 |
 | iref_ota | M1, M2 (two halves of 5 um each), M3, M4, CC (cap_cmim 30 um x 30 um), 4 dummies | pair row D M1a M2a M2b M1b D in one well tied to TAIL; load row D M3 M4 D beside it; CC to the right | 2328 |
 | iref_ptat_core | Q1, Q2a to Q2h, 16 dummy npn13G2; R1 (4 rppd units), 2 dummies; 10 PMOS mirror units, 2 dummies; MD1, MD2, 2 dummies | npn 5 x 5 with Q1 at the centre and the eight Q2 around it; R1 beside the array; mirror row D MRa MP0a MAa MBa MT MC MBb MAb MP0b MRb D; driver row D MD1 MD2 D | 4685 |
-| iref_startup | Q3A to Q3H, 2 dummy npn13G2; MC1, MC2 and ML1, ML2 as halves, 4 dummies; MU1 to MU4 (0.3 um x 80 um); replica MT2, MP3, MN3 and its copies MN3B, MN3C, MT3; 23 other MOS; CP, CKON, CKOFF | MU stack at the bottom; npn row D Q3A..Q3H D with the MIM capacitors over it; NMOS row with the comparator pair D MC1a MC2a MC2b MC1b D and its loads likewise, then the latch, the replica's NMOS and the OR gate; PMOS row on VDDIO with MP3 in its own well on T2 | 9566 |
+| iref_startup | Q3A to Q3H, 2 dummy npn13G2; MC1, MC2 and ML1, ML2 as halves, 4 dummies; MU1 to MU4 (0.3 um x 80 um); replica MT2, MP3 (0.3 um x 14 um), MN3 and its copies MN3B, MN3C, MT3; hysteresis leg MN3D (0.3 um x 8 um) and its switch MHS; 23 other MOS; CP, CKON, CKOFF | MU stack at the bottom; npn row D Q3A..Q3H D with the MIM capacitors over it; NMOS row with the comparator pair D MC1a MC2a MC2b MC1b D and its loads likewise, then the latch, the replica's NMOS and the OR gate, with MN3D alone at its end; PMOS row on VDDIO with MP3 in its own well on T2 | 8841 |
 | iref_ctrl_ls | MI1 to MI4 (thin oxide, 8 devices); MP1 to MP4, MN1 to MN4 (two 4 um fingers each); detector MD, MPU1 to MPU7 (0.3 um x 40 um), inverters; EN and RANGE gates; CP1, CP2, CD | PMOS row over a gate channel over an NMOS row; thin-oxide inverters in their own well at the VDD edge; pull-up chain folded above the VDDIO strap with the three MIM capacitors over it | 2017 |
 | iref_out_mirror | reference unit and 20 output units (11.5 um x 4.2 um under 2 x 8 um x 2 um), 2 dummy units; MBC, MBT; 28 NMOS and 17 PMOS switches and timer logic; 40 rppd and 84 rhigh segments of 50 um, 4 dummies; 7 cap_cmim; 2 dpantenna | one row of 23 columns at a 7 um pitch, the reference in the middle, each output's five units at column offsets summing to zero; two control rows around 33 Metal4 tracks; two string banks; two rows of MIM capacitors over the array and the strings | 26362 |
 
@@ -44,12 +44,15 @@ R1, and every point of the array lies within 19.4 um of it (LU.b allows 20 um).
 
 In the start-up, Q3A to Q3H sit in one row between two dummy npn13G2 inside a substrate ring, with
 CP, CKOFF and CKON over the row. The MU stack is four abutted 80 um units with its series nodes
-joined on Metal2 and its gates on one Metal2 spine. The replica's PMOS units (MT2, MT3 and MP3) are
-drawn at w = 1 um, because units of 0.5 um and 0.6 um broke M2.b at their ring ties. Gates rise on Metal2 to Metal3 buses above
+joined on Metal2 and its gates on one Metal2 spine. The replica's MT2 and MT3 are drawn at w = 1 um,
+because units of 0.5 um and 0.6 um broke M2.b at their ring ties, while MP3 and MN3D are 0.3 um
+units like the latch's long PMOS. Gates rise on Metal2 to Metal3 buses above
 their row, drains and sources drop on Metal3 to Metal4 buses below it, and Metal2 trunks at both
 sides join the buses. The core's pins (VA, PG, MD_G) are on the left, those of the control and the
 mirror (EN, ENB, RST) on the right. KON, KOFF and V3 carry labels so that the benches' probes keep
-their names in the extraction.
+their names in the extraction. D3, the gate of the replica's copies, runs only beside quiet nets
+(VSS, VDDIO, V3 and T2), and HB's trunk lies between those of PG and VSS, because D3 beside HB and
+RST, and HB beside Y, made RST chatter (doc/failures.md, 78 and 79).
 
 The control is a strip with a PMOS row and an NMOS row facing a Metal3 gate channel. Sources and
 drains leave the PMOS row upward into a Metal4 channel under the VDDIO strap and the NMOS row
@@ -87,7 +90,7 @@ only), VDDIO couples at most 0.0013 fF into an output and 0.153 fF into NGF, aga
 fF each (design review W2). The tracks of the bypass logic (bp, bpe, bpb, bpeb) run at the top of
 the band, beside RST and VDDIO, because their edges at the filter bypass's release reach the outputs
 through any coupling into the filter and bias nets (doc/failures.md, 57); their coupling into those
-nets and the outputs totals 5.6 fF. PG gained 16.4 fF inside the start-up as first drawn (9.1 fF of it to VDDIO, not measured again since the replica was added),
+nets and the outputs totals 5.6 fF. PG carries 47.9 fF of wiring inside the start-up as now drawn (22.7 fF of it to VDDIO),
 besides the 30 fF that top/iref_top.spice allows for its route (W4).
 
 ## 4. Sign-off of each block
@@ -104,12 +107,14 @@ layout, and the time that each run took on this machine.
 | iref_ota | 0 errors | match | ota_gain (open loop, output at 0.8 V) | at least 40 dB | 49.60 dB | 49.83 dB | 47.52 dB | 10 s |
 | iref_ptat_core | 0 errors | match | ptat_current (VA = VB under forced equal currents) | 0.5 to 1.3 uA | 0.805 uA | 0.568 uA | 1.182 uA | 16 s, with the fault |
 | iref_ptat_core | | | ptat_current_tt | 0.765 to 0.845 uA | 0.805 uA | | | |
-| iref_startup | 0 errors | match | su_release_level (VA - V3 where the kick stops) | -18 to 14 mV | 5.65 mV | 3.99 mV | 8.47 mV | 6 min, with 20 samples |
-| iref_startup | | | su_release_room, su_release_current | at least 18 mV; at most 90% | 43.44 mV; 59.2% | 28.58 mV; 71.0% | 67.91 mV; 40.8% | |
-| iref_startup | | | su_rst_release (rail where RST releases on a slow ramp) | at most 2.5 V | 1.885 V | 2.042 V | 1.653 V | |
-| iref_startup | | | su_rst_rise_room, su_rst_fall_room (release and assertion above the OTA's drop-out rail) | at least 0 mV | 250 mV; 135 mV | 255 mV; 156 mV | 233 mV; 111 mV | |
+| iref_startup | 0 errors | match | su_release_level (VA - V3 where the kick stops) | -18 to 14 mV | 4.67 mV | 3.45 mV | 7.64 mV | 2.5 min on 2 cores, with 20 samples |
+| iref_startup | | | su_release_room, su_release_current | at least 18 mV; at most 90% | 44.41 mV; 59.2% | 29.12 mV; 71.0% | 68.74 mV; 40.8% | |
+| iref_startup | | | su_rst_release (rail where RST releases on a slow ramp) | at most 2.5 V | 1.903 V | 2.047 V | 1.689 V | |
+| iref_startup | | | su_rst_rise_room, su_rst_fall_room (release and assertion above the OTA's drop-out rail) | at least 0 mV | 268 mV; 141 mV | 259 mV; 159 mV | 269 mV; 114 mV | |
+| iref_startup | | | su_rst_hysteresis (release less assertion rail); su_rst_edges (RST's crossings above the drop-out rail) | at least 30 mV; at most 2 | 126.8 mV; 2 | 100.7 mV; 2 | 154.8 mV; 2 | |
 | iref_startup | | | su_static (supply current beyond MS3 and MST) | at most 0.5 uA | 0.326 uA | 0.301 uA | 0.320 uA | |
-| iref_startup | | | su_release_room_mismatch, su_rst_release_mismatch (20 samples) | at least 0 mV; at most 2.5 V | | 10.13 mV; 2.089 V | | |
+| iref_startup | | | su_release_room_mismatch, su_rst_release_mismatch (20 samples) | at least 0 mV; at most 2.5 V | | 10.76 mV; 2.082 V | | |
+| iref_startup | | | su_rst_hysteresis_mismatch, su_rst_edges_mismatch (20 samples) | at least 30 mV; at most 2 | | 91.7 mV; 2 | | |
 | iref_ctrl_ls | 0 errors | match | ctrl_levels (outputs from their rails) | at most 27 mV | 0.00001 mV | 0.00001 mV | 0.0017 mV | 25 s |
 | iref_ctrl_ls | | | ctrl_vdd_on (VDD at which EN_HV rises) | 0.5 to 0.95 V | 0.731 V | 0.791 V | 0.610 V | |
 | iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00016 | 1.00022 | 0.99989 | 106 s |
@@ -120,7 +125,9 @@ The output mirror's spread rows are zero by construction, because the extraction
 only and the four outputs see the same devices; they would catch a unit wired to the wrong output,
 and mismatch is judged by the whole circuit's match rows on the extracted mirror. The start-up's bench
 emulates the core and the OTA's input stage on the slow ramps, and prints RST's release only where
-RST was asserted as the rail passed the OTA's drop-out rail. The control's bench also prints the
+RST was asserted as the rail passed the OTA's drop-out rail. It also counts RST's crossings of half the rail
+while the rail is above the drop-out rail, which is two (one release, one assertion) where RST is
+clean. The control's bench also prints the
 gaps between its complementary outputs: RNG_HV and RNGB_HV are break-before-make by 0.9 to 1.3 ns,
 while EN_HV and ENB_HV overlap by 14 to 23 ns at each EN edge (design review M4).
 
@@ -129,7 +136,7 @@ The same benches print more figures that no row holds. The R2 strings measure 54
 (tt), -0.15 mV (ss) and -1.15 mV (ff). The core's delta-VBE at 1 uA is 55.06 mV (tt), 42.31 mV (ss)
 and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at each corner
 (`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`). The pex check gives
-296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA, 206 fF in the core, 972 fF in the
+296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA, 206 fF in the core, 927 fF in the
 start-up, 323 fF in the control and 2446 fF in the output mirror.
 
 ## 5. The whole circuit on six extracted leaves
