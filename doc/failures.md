@@ -671,3 +671,23 @@ traced either; the outputs still came back.
     rail four times at 1.778 V. Cause: as RST rose it pulled Y low through MYR, and Y's trunk beside
     HB's (6.2 fF) kicked HB back under the OR gate's threshold. Fix: HB's trunk between PG and VSS
     (2.2 fF to Y). Two edges at every corner and in all 20 samples at ss.
+80. **Whole-circuit figures with the mended start-up (`signoff sim signoff/iref.toml BENCH --corner
+    C`, six extracted leaves, nominal runs).** The table below gives the rail-dip rows, worst of the
+    two ranges.
+
+    | row | limit | tt_3v3_27c | ss_2v7_m40c | ff_3v6_125c |
+    |---|---|---|---|---|
+    | dip15_back | at most 20 us | 2.157 us | 2.974 us | 2.301 us |
+    | dip0_back | at most 20 us | 5.811 us | 7.306 us | 4.758 us |
+    | dip15_peak | at most 2 | 1.294 | 1.491 | 1.166 |
+
+    In the low range, probed in scratch copies of those runs, RST asserts 0.89 us (tt), 1.03 us (ss)
+    and 0.84 us (ff) into the 1.5 V dip, and at the return from 0 V, and falls once each time. At
+    ff it falls while the rail is still held at 1.5 V, above the OTA's drop-out rail there. startup
+    (settle 6.30, 8.00 and 5.39 us at worst), railloss (5.05, 5.70 and 4.82 us), and at tt brownout,
+    sequence, loopopen and main meet their rows. bypass_release_step is missed at every corner (0.64%
+    at tt, 0.66% at ss, 0.60% at ff, limit 0.5%), but the start-up as it was gives the same 0.642% in
+    a scratch copy of the tt run (low range, 1 us ramp), so the step is the mirror's release and not
+    this change. The enpulse bench with a 20 ns EN pulse now comes back, within 10.9 us (tt) and
+    13.4 us (ss), but overshoots by 20.7% and 30.2% in the high range, against en_pulse_overshoot's
+    10%, and that overshoot belongs to the output mirror.
