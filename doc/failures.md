@@ -682,13 +682,14 @@ traced either; the outputs still came back.
     | dip15_peak | at most 2 | 1.294 | 1.491 | 1.166 |
 
     In the low range, probed in scratch copies of those runs, RST asserts 0.89 us (tt), 1.03 us (ss)
-    and 0.84 us (ff) into the 1.5 V dip, and at the return from 0 V, and falls once each time. At
-    ff it falls while the rail is still held at 1.5 V, above the OTA's drop-out rail there. startup
+    and 0.84 us (ff) into the 1.5 V dip, and at the return from 0 V, and falls once each time. At ff
+    it falls while the rail is still held at 1.5 V, above the OTA's drop-out rail there. startup
     (settle 6.30, 8.00 and 5.39 us at worst), railloss (5.05, 5.70 and 4.82 us), and at tt brownout,
     sequence, loopopen and main meet their rows. At ss, settle_ss_mismatch is met over its 80 runs
-    (8.28 us at worst) and dr2_release_margin_mismatch over its 10 samples (2.61 at worst). bypass_release_step is missed at every corner (0.64%
-    at tt, 0.66% at ss, 0.60% at ff, limit 0.5%), but the start-up as it was gives the same 0.642% in
-    a scratch copy of the tt run (low range, 1 us ramp), so the step is the mirror's release and not
-    this change. The enpulse bench with a 20 ns EN pulse now comes back, within 10.9 us (tt) and
-    13.4 us (ss), but overshoots by 20.7% and 30.2% in the high range, against en_pulse_overshoot's
-    10%, and that overshoot belongs to the output mirror.
+    (8.28 us at worst) and dr2_release_margin_mismatch over its 10 samples (2.61 at worst).
+    bypass_release_step is missed at every corner (0.64% at tt, 0.66% at ss, 0.60% at ff, limit
+    0.5%), but the start-up as it was gives the same 0.642% in a scratch copy of the tt run (low
+    range, 1 us ramp), so the step is the mirror's release and not this change. The enpulse bench
+    with a 20 ns EN pulse now comes back, within 10.9 us (tt) and 13.4 us (ss), but overshoots by
+    20.7% and 30.2% in the high range, against en_pulse_overshoot's 10%, and that overshoot belongs
+    to the output mirror.
