@@ -356,7 +356,7 @@ Table 6. M4 and M5 were found while the control and the output mirror were drawn
 Main with all six leaves drawn was read as a design review and run on its extracted leaves with
 decks of real use kept apart from the project. Table 7 lists its findings. Each case was then
 built into a project bench, which reproduced it on that main before the repair (doc/failures.md,
-FAILURES_N).
+81 and 82).
 
 .. list-table:: Table 7. Findings on main with six leaves drawn
    :header-rows: 1
