@@ -17,7 +17,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETDIR   := build/netlist
 NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
-.PHONY: all netlist schematics symbols test check rules pending crossings montecarlo datasheet $(BENCHES:%=bench-%) clean
+.PHONY: all netlist schematics symbols test check rules coupling pending crossings montecarlo datasheet $(BENCHES:%=bench-%) clean
 # signoff/iref.toml simulates the drawn blocks from their layout and extraction, so both come first
 all: netlist layout extracted
 	signoff sim signoff/iref.toml main --corner tt_3v3_27c
@@ -53,7 +53,8 @@ symbols:
 
 # the project's own tests; each ends in 'N passed, N failed', and the total closes the target
 TESTS := tests/test_meas.tcl tests/test_generated.tcl tests/test_twopass.tcl tests/test_op.tcl tests/test_rules.tcl \
-         tests/test_model.tcl tests/test_model_tb.tcl tests/test_datasheet.tcl tests/test_record.tcl
+         tests/test_model.tcl tests/test_model_tb.tcl tests/test_datasheet.tcl tests/test_record.tcl \
+         tests/test_coupling.tcl
 test: netlist
 	@mkdir -p build/tests; rc=0; tp=0; tf=0; \
 	for t in $(TESTS); do \
@@ -84,6 +85,14 @@ pending:
 # LU.b and wide-metal spacing, measured by the project on each drawn block's GDS
 rules: layout
 	tclsh meas/rules.tcl $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+
+# the output mirror's rail-level nets (every net that sits at a rail while high), as its extraction
+# names them, against its coupling budget
+COUPLING_NETS := VDDIO EN ENB RNG RNGB RST bp bpb bpe bpeb edb rdb rdt a1 a2 idle iu ed rd
+
+coupling: netlist layout
+	signoff extract signoff/iref_out_mirror.toml iref_out_mirror
+	tclsh meas/coupling.tcl build/extracted/iref_out_mirror.spice $(COUPLING_NETS)
 
 # outside CI: the crossings and the long Monte Carlo, each written to its record in doc/
 CORES ?= 4

@@ -15,3 +15,5 @@ tests/test_twopass.tcl (benches/twopass.tcl). `datasheet/` holds a small configu
 report and values of a run of it, for tests/test_datasheet.tcl (meas/datasheet.tcl). `record/`
 holds a configuration and its include, with rows that name corners and `at` values and rows that
 name none, for tests/test_record.tcl (sweeps/record.tcl).
+The netlists `coupling_*.spice` beside this file are written by hand for tests/test_coupling.tcl
+(meas/coupling.tcl). Each one's first line gives its known answer.
