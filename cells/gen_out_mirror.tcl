@@ -101,21 +101,26 @@ mos nmos MSR1 300 -750 NCAS RNG ncs VSS 0.6u 0.45u
 mos nmos MSR2 450 -750 ncs RNGB VSS VSS 0.6u 0.45u
 string_of rhigh CR 600 -750 ncs ncr 4 250e-6
 mos nmos MSR3 900 -750 ncr ENB VSS VSS 2u 0.5u
-mos nmos MSR4 1050 -750 ncs bpe ncr VSS 0.6u 0.45u
-text 940 -680 0.15 "MSR4 shorts RCR during the start-up bypass, so ncr follows NCAS at power-up"
+mos nmos MSR4 1050 -750 ncs start_open nsh VSS 0.6u 0.45u
+mos nmos MSR5 1050 -600 nsh range_idle ncr VSS 0.6u 0.45u
+text 940 -680 0.15 "MSR4 and MSR5 short RCR during the start window, so ncr follows NCAS at power-up. MSR5 opens within ns of any range edge, while MSR4 releases slowly at the window's end."
 text 940 -700 0.15 "holds ncr low with EN low, whatever RNG"
 
 # ------------------------------------------------------------------
 # Gate-line filter NG to NGF and its bypass
 
 text -800 -600 0.25 "Gate-line filter"
-text -800 -570 0.15 "Two rppd sections (about 520 kOhm each) with 2.4 pF each, plus the twenty bottom gates on NGF: 45 to 52 dB of supply rejection at 1 MHz."
+text -800 -570 0.15 "Two rppd sections (about 520 kOhm each) with 2.4 pF each; NGF also holds the twenty bottom gates and the gate capacitors MCF1 to MCF4."
 text -800 -550 0.15 "rppd keeps the corner spread near 1 dB; rhigh would move it by 8 dB. The filter carries no MOS whose gate sees the rail while it filters."
-text -800 -530 0.15 "MBP shorts it while bp is high (until NG has run for a while, and after every range edge), because its 7 us time constant would otherwise set the settling; ngm follows through both halves."
+text -800 -530 0.15 "MBP shorts it while bp is high (a window after the reference starts and after every range edge), because its time constant would otherwise set the settling; ngm follows through both halves."
 string_of rppd N1 -800 -450 NG ngm 4 250e-6
 mim CNM -550 -450 ngm VSS 40e-6
 string_of rppd N2 -450 -450 ngm NGF 4 250e-6
 mim CNF -200 -450 NGF VSS 40e-6
+text -400 -380 0.15 "hv NMOS gate capacitors, drawn under the MIM plates; near threshold at NGF"
+foreach i {1 2 3 4} {
+    mos nmos MCF$i [expr {-400 + 100 * $i}] -350 VSS NGF VSS VSS 20u 20u
+}
 mos nmos MBP -100 -450 NG bp NGF VSS 0.3u 0.45u
 mim CNG 200 -450 NG VSS 35e-6
 text 240 -500 0.15 "CNG 1.8 pF: NG lags NCAS at EN rise, no overshoot"
@@ -124,60 +129,77 @@ text 490 -500 0.15 "CNC 5.4 pF: NCAS holds while ncr charges"
 
 
 # ------------------------------------------------------------------
-# Filter bypass
+# Filter bypass windows
 
-text 1200 -900 0.25 "Filter bypass"
-text 1200 -870 0.15 "bp = EN.edb + RNG.rdb + RNGB.rdt. ed lags EN through 5.4 MOhm of rhigh into 4.2 pF and is held empty while EN is low, while NG is"
-text 1200 -850 0.15 "below its run level (MRUN off, idle high) or while the start-up's rail monitor is asserted (RST high), so the bypass lasts from power-up until about 20 us after the reference runs (14 us ff 125 C, 33 us ss -40 C)."
-text 1200 -830 0.15 "rd lags RNG the same way, so every range edge opens a 6 to 19 us bypass. rhigh's negative TC stretches both where the start-up is slowest."
+text 1200 -900 0.25 "Filter bypass windows"
+text 1200 -870 0.15 "Three level-held timers need no edge detector: each plate is held at VDDIO while its trigger level holds and is emptied by a copy of MN0 once released,"
+text 1200 -850 0.15 "so every edge, a second one inside a window included, restarts a full window. The start plate is held while EN is low, RST is high or NG is below its run level;"
+text 1200 -830 0.15 "the rise plate while RNG is low, the fall plate while RNG is high. bp = start + RNG.rise + RNGB.fall, and RCR is shorted only in the start window with no range window open."
+text 1200 -810 0.15 "While the start plate is held, both range plates are emptied, so a range level that arrives with the rail opens no range window and RCR stays shorted."
 mos nmos MRUN 1200 -750 idle NG VSS VSS 2u 2u
 text 1240 -700 0.15 "copy of MN0 at a 0.36 ratio, about 0.7 uA"
 mos pmos MIU1 1350 -750 VDDIO VSS iu VDDIO 0.3u 40u
 mos pmos MIU2 1500 -750 iu VSS idle VDDIO 0.3u 40u
 text 1390 -700 0.15 "pull-up about 0.05 uA"
-string_of rhigh TE 1650 -750 EN ed 4 400e-6
-mim CTE 1900 -750 ed VSS 53e-6
-mos nmos MTE1 2000 -750 ed ENB VSS VSS 1u 0.45u
-mos nmos MTE2 2150 -750 ed idle VSS VSS 1u 0.45u
-string_of rhigh TR 2300 -750 RNG rd 4 400e-6
-mim CTR 2550 -750 rd VSS 53e-6
-mos nmos MTE3 2700 -750 ed RST VSS VSS 1u 0.45u
-text 2660 -690 0.15 "In a dip to 1.5 V the reference keeps NG above its run level, so idle stays low. RST empties ed instead, and NGF follows NG through the bypass as the rail returns."
-text 1200 -620 0.15 "Slow-input inverters: long channels bound the crossing current while ed and rd ramp; MIEP/MIEN trip near 0.6 VDDIO."
-mos pmos MIEP 1200 -550 VDDIO ed edb VDDIO 1u 1u
-mos nmos MIEN 1200 -400 edb ed VSS VSS 0.3u 8u
-mos pmos MIRP 1350 -550 VDDIO rd rdb VDDIO 0.3u 4u
-mos nmos MIRN 1350 -400 rdb rd VSS VSS 0.3u 4u
-mos pmos MITP 1500 -550 VDDIO rdb rdt VDDIO 0.6u 0.4u
-mos nmos MITN 1500 -400 rdt rdb VSS VSS 0.3u 0.45u
-text 1650 -620 0.15 "AOI222 to bpb"
-mos nmos MA1 1650 -400 bpb EN s1 VSS 0.5u 0.45u
-mos nmos MA2 1650 -250 s1 edb VSS VSS 0.5u 0.45u
-mos nmos MA3 1800 -400 bpb RNG s2 VSS 0.5u 0.45u
-mos nmos MA4 1800 -250 s2 rdb VSS VSS 0.5u 0.45u
-mos nmos MA5 1950 -400 bpb RNGB s3 VSS 0.5u 0.45u
-mos nmos MA6 1950 -250 s3 rdt VSS VSS 0.5u 0.45u
-mos pmos MA7 2100 -550 VDDIO EN a1 VDDIO 1u 0.4u
-mos pmos MA8 2250 -550 VDDIO edb a1 VDDIO 1u 0.4u
-mos pmos MA9 2400 -550 a1 RNG a2 VDDIO 1u 0.4u
-mos pmos MA10 2550 -550 a1 rdb a2 VDDIO 1u 0.4u
-mos pmos MA11 2700 -550 a2 RNGB bpb VDDIO 1u 0.4u
-mos pmos MA12 2850 -550 a2 rdt bpb VDDIO 1u 0.4u
-mos pmos MNEP1 2100 -150 VDDIO EN bpeb VDDIO 0.5u 0.4u
-mos pmos MNEP2 2250 -150 VDDIO edb bpeb VDDIO 0.5u 0.4u
-mos nmos MNEN1 2100 0 bpeb EN n1 VSS 0.5u 0.45u
-mos nmos MNEN2 2250 0 n1 edb VSS VSS 0.5u 0.45u
-mos pmos MBEP 2400 -150 VDDIO bpeb bpe VDDIO 0.5u 4u
-mos nmos MBEN 2400 0 bpe bpeb VSS VSS 0.3u 4u
-text 2100 -200 0.15 "bpe = EN.edb, the start-up part of bp alone"
-text 2100 -620 0.15 "bp falls over about 2 us (MBPN 0.3u/40u into CBP 1 pF): a fast release stops ngspice at Q1 at ss, -40 C"
-mos pmos MBPP 3000 -550 VDDIO bpb bp VDDIO 0.3u 4u
-mos nmos MBPN 3000 -400 bp bpb VSS VSS 0.3u 40u
-mim CBP 3150 -400 bp VSS 26e-6
-text 2600 -200 0.15 "Antenna diodes: rd and ed join a MIM plate and a long rhigh string to gates"
-text 2600 -250 0.15 "p+ in a well on VDDIO: the kit's dantenna model stalls the whole-circuit transients at rd and ed"
-antenna DAR 2600 -100 rd
-antenna DAE 2700 -100 ed
+
+text 1650 -800 0.15 "hold = ENB + RST + idle"
+mos pmos MHP1 1650 -750 VDDIO ENB h1 VDDIO 1u 0.4u
+mos pmos MHP2 1650 -600 h1 RST h2 VDDIO 1u 0.4u
+mos pmos MHP3 1650 -450 h2 idle holdb VDDIO 1u 0.4u
+mos nmos MHN1 1800 -750 holdb ENB VSS VSS 0.5u 0.45u
+mos nmos MHN2 1800 -600 holdb RST VSS VSS 0.5u 0.45u
+mos nmos MHN3 1800 -450 holdb idle VSS VSS 0.5u 0.45u
+mos pmos MHIP 1950 -750 VDDIO holdb hold VDDIO 1u 0.4u
+mos nmos MHIN 1950 -600 hold holdb VSS VSS 0.5u 0.45u
+
+text 2100 -800 0.15 "Timer plates, about 0.25 pF each; the copies sink 14 to 30 nA"
+mim CWS 2100 -750 tstart VSS 13e-6
+mos pmos MWS 2250 -750 VDDIO holdb tstart VDDIO 2u 0.4u
+mos nmos MDS 2400 -750 tstart NG VSS VSS 0.3u 9u
+mim CWR 2550 -750 trise VSS 13e-6
+mos pmos MWR1 2700 -750 VDDIO RNG wr VDDIO 2u 0.4u
+mos pmos MWR2 2700 -600 wr hold trise VDDIO 2u 0.4u
+mos nmos MXR 2850 -600 trise hold VSS VSS 1u 0.45u
+mos nmos MDR 2850 -750 trise NG VSS VSS 0.3u 9u
+mim CWF 3000 -750 tfall VSS 13e-6
+mos pmos MWF1 3150 -750 VDDIO RNGB wf VDDIO 2u 0.4u
+mos pmos MWF2 3150 -600 wf hold tfall VDDIO 2u 0.4u
+mos nmos MXF 3300 -600 tfall hold VSS VSS 1u 0.45u
+mos nmos MDF 3300 -750 tfall NG VSS VSS 0.3u 9u
+
+text 1200 -320 0.15 "Slow-input inverters: long channels bound the crossing current while a plate ramps down; they trip near 0.6 VDDIO."
+foreach {p x l} {start 1200 40u rise 1400 0.45u fall 1600 0.45u} {
+    set name [string toupper [string index $p 0]][string range $p 1 end]
+    mos pmos MT${name}P $x -250 VDDIO t$p ${p}_done VDDIO 1u 1u
+    mos nmos MT${name}N $x -100 ${p}_done t$p VSS VSS 0.3u 8u
+    mos pmos MO${name}P [expr {$x + 100}] -250 VDDIO ${p}_done ${p}_open VDDIO 1u 0.4u
+    mos nmos MO${name}N [expr {$x + 100}] -100 ${p}_open ${p}_done VSS VSS [expr {$p eq "start" ? "0.3u" : "0.5u"}] $l
+}
+mim CSO 1300 50 start_open VSS 10e-6
+text 1250 120 0.15 "start_open falls over about 0.5 us: a 1 ns edge on MSR4 puts a 2.7% spike on every output"
+
+text 1900 -320 0.15 "AOI22 to range_idle"
+mos nmos MA1 1900 -100 range_idle RNG s1 VSS 0.5u 0.45u
+mos nmos MA2 1900 50 s1 rise_open VSS VSS 0.5u 0.45u
+mos nmos MA3 2050 -100 range_idle RNGB s2 VSS 0.5u 0.45u
+mos nmos MA4 2050 50 s2 fall_open VSS VSS 0.5u 0.45u
+mos pmos MA5 2200 -250 VDDIO RNG a1 VDDIO 1u 0.4u
+mos pmos MA6 2350 -250 VDDIO rise_open a1 VDDIO 1u 0.4u
+mos pmos MA7 2200 -100 a1 RNGB range_idle VDDIO 1u 0.4u
+mos pmos MA8 2350 -100 a1 fall_open range_idle VDDIO 1u 0.4u
+
+text 2500 -320 0.15 "bp = NAND(start_done, range_idle); it falls over about 2 us: a fast release stops ngspice at Q1 at ss, -40 C"
+mos pmos MGP1 2500 -250 VDDIO start_done bp VDDIO 0.3u 4u
+mos pmos MGP2 2650 -250 VDDIO range_idle bp VDDIO 0.3u 4u
+mos nmos MGN1 2500 -100 bp start_done b1 VSS 0.3u 20u
+mos nmos MGN2 2500 50 b1 range_idle VSS VSS 0.3u 20u
+mim CBP 2650 -50 bp VSS 26e-6
+
+text 3250 -320 0.15 "Antenna diodes on the timer plates, p+ in a well on VDDIO: the kit's dantenna model stalls the whole-circuit transients"
+antenna DAS 3250 -200 tstart
+antenna DAR 3350 -200 trise
+antenna DAF 3450 -200 tfall
+
 
 # ------------------------------------------------------------------
 # Reference and cascode bias
