@@ -88,7 +88,8 @@ rules: layout
 
 # the output mirror's rail-level nets (every net that sits at a rail while high), as its extraction
 # names them, against its coupling budget
-COUPLING_NETS := VDDIO EN ENB RNG RNGB RST bp bpb bpe bpeb edb rdb rdt a1 a2 idle iu ed rd
+COUPLING_NETS := VDDIO EN ENB RNG RNGB RST bp hold holdb h1 h2 idle iu wr wf a1 range_idle \
+                 start_done start_open rise_done rise_open fall_done fall_open tstart trise tfall
 
 coupling: netlist layout
 	signoff extract signoff/iref_out_mirror.toml iref_out_mirror

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# iref_out_mirror.tcl  output mirror array, filter, timers and caps
+# iref_out_mirror.tcl  output mirror array, filter, bypass logic and caps
 # ------------------------------------------------------------------
 
 source [file dirname [info script]]/common.tcl
@@ -13,81 +13,375 @@ proc hrun {type y x1 x2 {half 0.15}} {
     rect $type [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
+# Via2 and Via3 stacked, with their Metal3
+proc stack23 {x y} {
+    square via2 $x $y 0.2
+    square via3 $x $y 0.2
+}
+
 # ------------------------------------------------------------------
-# tracks: Metal4 lines, each as long as its drops reach
+# mirror array: two rows, cascodes facing a shared bus band
 # ------------------------------------------------------------------
 
-# bp sits away from bpb and bpeb: 7 fF from bp back onto bpb stalled the
-# whole-circuit transient at the range edge. The bypass logic's lines run at the
-# top, away from ngm: 2 fF from bpe onto ngm put the bypass release on the outputs.
-set track_nets {
-    NGF VSS NG NCAS ncr IREF ICAS ngm xb ncs idle ed rd edb rdb rdt s1 s2 s3
-    n1 a1 a2 iu EN ENB RNG RNGB bpe bpeb bpb RST bp VDDIO
+# Row A lies above the band (side 1), row B below it (side -1). Row B holds
+# row A turned through the centre, so that every unit of A at offset o has a
+# partner of its own output at -o in B. The reference and the four base units
+# are drawn as two halves, one in each row, with their sources joined, so the
+# centroid of every output in either range is the array's centre.
+set pitch 7.0
+set y_casc 10.2
+set y_bot  [expr {$y_casc + 12.2}]
+set last 7
+proc x_col {offset} { return [expr {$offset * $::pitch}] }
+
+# row A: offset -> D (dummy), R (reference half), {out b} (base half), {out r} (range unit)
+array set row_a {
+    -7 D  -6 {1 r} -5 {3 r} -4 {2 r} -3 {0 r} -2 {2 b} -1 {0 b}
+     0 R
+     1 {1 b} 2 {3 b} 3 {1 r} 4 {3 r} 5 {2 r} 6 {0 r}  7 D
 }
-set y_n     40.4
-set y_track [expr {$y_n + 6.4}]
+proc unit_role {side offset} {
+    if {$side > 0} { return $::row_a($offset) }
+    return $::row_a([expr {-$offset}])
+}
+
+set bottom       [unit_cell sg13_hv_nmos w 11.5 l 4.2 nf 1 guard 1]
+set bottom_half  [unit_cell sg13_hv_nmos w 5.75 l 4.2 nf 1 guard 1]
+set cascode      [unit_cell sg13_hv_nmos w 8 l 2 nf 2 guard 1]
+set cascode_half [unit_cell sg13_hv_nmos w 4 l 2 nf 2 guard 1]
+
+# band buses on Metal4, top to bottom
 set k 0
-foreach net $track_nets {
-    set track_y($net) [expr {$y_track + $k}]
-    set track_span($net) {}
+foreach net {ncr NCAS IOUT0 IOUT1 IOUT2 IOUT3 IREF VSS} {
+    set band_y($net) [expr {3.5 - $k}]
     incr k
 }
-set y_track_top [expr {$y_track + $k - 1}]
+set y_jog -4.2
 
-proc reach {net x} { lappend ::track_span($net) $x }
+# outer lines on Metal3, outwards from each row's bottom gates
+array set outer {NGF 29.9 VSSO 30.9 NG 31.9}
 
-# a Metal3 drop from a Via2 at (x, y) to the net's track
-set m3_drops {}
-proc to_track {net x y} {
-    set yt $::track_y($net)
-    square via2 $x $y 0.2
-    vrun m3 $x $y $yt
-    square via3 $x $yt 0.2
-    reach $net $x
-    lappend ::m3_drops [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
-}
-
-# from above the tracks: Metal2 down to the track, then a Via2 and Via3
-# stack, moved sideways where a Metal3 drop from below passes
-proc clear_of_drops {x yt} {
-    foreach d $::m3_drops {
-        lassign $d xd y1 y2
-        if {abs($xd - $x) < 0.65 && $yt > $y1 - 0.5 && $yt < $y2 + 0.5} { return 0 }
-    }
-    return 1
-}
-proc stack_place {net x others} {
-    set yt $::track_y($net)
-    foreach shift {0 0.2 -0.2 0.4 -0.4 0.6 -0.6 0.8 -0.8 1.0 -1.0 1.2 -1.2 1.6 -1.6 2.0 -2.0} {
-        set xs [expr {$x + $shift}]
-        if {![clear_of_drops $xs $yt]} { continue }
-        set free 1
-        foreach xo $others {
-            if {abs($xo - $x) < 0.01} { continue }
-            if {abs($xo - $xs) < 0.6 || ($xo - $x) * ($xo - $xs) < 0} { set free 0; break }
+for {set offset -$last} {$offset <= $last} {incr offset} {
+    foreach side {1 -1} {
+        set x [x_col $offset]
+        set role [unit_role $side $offset]
+        set row [expr {$side > 0 ? "A" : "B"}]
+        if {$role eq "R" || [lindex $role 1] eq "b"} {
+            set w_c 4.0
+            set w_b 5.75
+            set y_c [expr {$side * ($y_casc - 2.0)}]
+            set y_b [expr {$side * ($y_bot + 2.875)}]
+            set cell_c $cascode_half
+            set cell_b $bottom_half
+        } else {
+            set w_c 8.0
+            set w_b 11.5
+            set y_c [expr {$side * $y_casc}]
+            set y_b [expr {$side * $y_bot}]
+            set cell_c $cascode
+            set cell_b $bottom
         }
-        if {$free} { return $xs }
+        switch -glob -- $role {
+            D       { set tag D$row$offset }
+            R       { set tag R$row }
+            default { set tag [join $role ""]$row$offset }
+        }
+        place $cell_b XMN$tag $x $y_b
+        place $cell_c XMK$tag $x $y_c
+
+        # dummies: every terminal on the ring, tied to the band's VSS and the outer VSS line
+        if {$role eq "D"} {
+            rect m1 [expr {$x - 2.8}] [expr {$y_b - 6.3}] [expr {$x + 2.8}] [expr {$y_b + 6.3}]
+            rect m1 [expr {$x - 2.85}] [expr {$y_c - 4.55}] [expr {$x + 2.85}] [expr {$y_c + 4.55}]
+            set y_v [expr {$y_c + $side * 1.5}]
+            square via1 [expr {$x + 1.19}] $y_v 0.2
+            square via2 [expr {$x + 1.19}] $y_v 0.2
+            vrun m3 [expr {$x + 1.19}] $y_v $band_y(VSS)
+            square via3 [expr {$x + 1.19}] $band_y(VSS) 0.2
+            set y_o [expr {$side * ($y_bot + 5.0)}]
+            square via1 $x $y_o 0.2
+            vrun m2 $x $y_o [expr {$side * $outer(VSSO)}] 0.2
+            square via2 $x [expr {$side * $outer(VSSO)}] 0.2
+            continue
+        }
+        if {$role eq "R"} {
+            set gate_b NG
+            set gate_c NCAS
+            set drain IREF
+        } else {
+            lassign $role out kind
+            set gate_b NGF
+            set gate_c [expr {$kind eq "b" ? "NCAS" : "ncr"}]
+            set drain IOUT$out
+        }
+
+        # bottom: source to the ring, gate out to its line
+        rect m1 [expr {$x + 2.2}] [expr {$y_b - $w_b / 2.0 + 0.1}] [expr {$x + 2.85}] [expr {$y_b + $w_b / 2.0 - 0.1}]
+        set y_gate [expr {$y_b + $side * ($w_b / 2.0 + 0.22)}]
+        set y_line [expr {$side * $outer($gate_b)}]
+        vrun m2 $x $y_gate $y_line 0.1
+        square via2 $x $y_line 0.2
+
+        # bottom drain to the cascode's source
+        set y_s [expr {$y_c + $side * ($w_c / 2.0 - 1.0)}]
+        set x_d [expr {$x - 2.29}]
+        square via2 $x_d $y_b 0.2
+        vrun m3 $x_d $y_b $y_s
+        hrun m3 $y_s $x_d $x
+        square via2 $x $y_s 0.2
+
+        # cascode drains joined on Metal4, one drop to the output bus; the
+        # two rows drop on opposite strips, so their drops never meet
+        set y_dj [expr {$y_c - $side * ($w_c / 2.0 - 1.6)}]
+        foreach dx {-2.38 2.38} { stack23 [expr {$x + $dx}] $y_dj }
+        hrun m4 $y_dj [expr {$x - 2.38}] [expr {$x + 2.38}] 0.2
+        set x_dd [expr {$x - $side * 2.38}]
+        vrun m3 $x_dd $y_dj $band_y($drain)
+        square via3 $x_dd $band_y($drain) 0.2
+
+        # cascode gates joined beyond the band-side bars
+        set y_bar [expr {$y_c - $side * ($w_c / 2.0 + 0.12)}]
+        set y_j [expr {$y_c - $side * ($w_c / 2.0 + 1.7)}]
+        foreach dx {-1.19 1.19} {
+            vrun m2 [expr {$x + $dx}] $y_bar [expr {$y_j - $side * 0.1}] 0.1
+        }
+        hrun m2 $y_j [expr {$x - 1.29}] [expr {$x + 1.29}] 0.2
+        set x_g [expr {$x + $side * 0.7}]
+        square via2 $x_g $y_j 0.2
+        vrun m3 $x_g $y_j $band_y($gate_c)
+        square via3 $x_g $band_y($gate_c) 0.2
     }
-    return ""
-}
-proc from_above {net x y others} {
-    set yt $::track_y($net)
-    vrun m2 $x $y $yt 0.1
-    set xs [stack_place $net $x $others]
-    if {$xs eq ""} {
-        puts "STACK no place for $net at $x"
-        return
-    }
-    hrun m2 $yt $x $xs 0.2
-    square via2 $xs $yt 0.2
-    square via3 $xs $yt 0.2
-    reach $net $xs
 }
 
-# where a row's drops would land, without drawing it
+# tie diffusion between columns, and inside each column between its devices
+set y_row_in  [expr {$y_casc - 4.74}]
+set y_row_out [expr {$y_bot + 6.49}]
+for {set offset -$last} {$offset <= $last} {incr offset} {
+    set x [x_col $offset]
+    foreach side {1 -1} {
+        set role [unit_role $side $offset]
+        if {$role eq "R" || [lindex $role 1] eq "b"} {
+            set y1 [expr {$y_casc - 2.0 + 2.74}]
+            set y2 [expr {$y_bot + 2.875 - 3.615}]
+        } else {
+            set y1 [expr {$y_casc + 4.74}]
+            set y2 [expr {$y_bot - 6.49}]
+        }
+        rect hvpsubdiff [expr {$x - 2.8}] [expr {$side * $y1}] [expr {$x + 2.8}] [expr {$side * $y2}]
+        if {$offset < $last} {
+            rect hvpsubdiff [expr {$x + 2.8}] [expr {$side * $y_row_in}] [expr {$x + $pitch - 2.8}] [expr {$side * $y_row_out}]
+        }
+    }
+}
+
+# Halves' sources joined across the band. The reference's halves share a
+# column. Elsewhere A's source runs down its own column to below the band,
+# jogs on Metal4 to the column boundary and falls on Metal3 to a Metal4 run
+# over row B that meets B's link.
+set level 0
+foreach offset {0 -1 1 -2 2} {
+    set x_a [x_col $offset]
+    set x_b [x_col [expr {-$offset}]]
+    set y_sa [expr {$y_casc - 1.0}]
+    if {$offset == 0} {
+        vrun m3 $x_a $y_sa [expr {-$y_sa}]
+        continue
+    }
+    set x_fall [expr {$x_a + ($offset < 0 ? 1 : -1) * $pitch / 2.0}]
+    set y_run [expr {-($y_casc + 6.5 + 1.5 * $level)}]
+    incr level
+    vrun m3 $x_a $y_sa $y_jog
+    square via3 $x_a $y_jog 0.2
+    hrun m4 $y_jog $x_a $x_fall 0.2
+    square via3 $x_fall $y_jog 0.2
+    vrun m3 $x_fall $y_jog $y_run
+    square via3 $x_fall $y_run 0.2
+    hrun m4 $y_run $x_fall [expr {$x_b - 2.29}] 0.2
+    square via3 [expr {$x_b - 2.29}] $y_run 0.2
+}
+
+# ------------------------------------------------------------------
+# array edges
+# ------------------------------------------------------------------
+
+# Left: NGF, VSS and NG join the two rows' outer lines, VSS between the
+# filter nets. Right: the band's bias lines leave on Metal3 columns.
+set x_array [expr {[x_col $last] + 3.5}]
+array set x_left {NGF -54.8 VSSO -55.8 NG -56.8}
+set x_edge_left -58.5
+set x_first_gate [expr {[x_col [expr {1 - $last}]] - 0.5}]
+set x_last_gate  [expr {[x_col [expr {$last - 1}]] + 0.5}]
+
+foreach side {1 -1} {
+    foreach net {NGF VSSO NG} {
+        set y [expr {$side * $outer($net)}]
+        set x2 [expr {$net eq "NGF" ? $x_last_gate : $x_array}]
+        hrun m3 $y $x_left($net) $x2 0.25
+    }
+}
+foreach net {NGF VSSO NG} {
+    vrun m3 $x_left($net) [expr {-$outer($net)}] $outer($net) 0.25
+}
+
+foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
+    hrun m4 $band_y($net) $x_edge_left [expr {$x_last_gate + 2.5}] 0.25
+}
+hrun m4 $band_y(VSS) $x_edge_left $x_array 0.25
+
+# right-hand columns, from the array band or the tiers above and below
+array set x_right {ncr 54.0 NCAS 55.0 IREF 56.0 ncs 58.0 VSSR 59.0 bp 60.0 VSSE 61.0 ENB 62.0}
+set x_edge_right 63.0
+foreach net {ncr NCAS IREF} {
+    hrun m4 $band_y($net) [expr {$x_first_gate - 1.0}] $x_right($net) 0.25
+    square via3 $x_right($net) $band_y($net) 0.2
+}
+hrun m4 $band_y(VSS) $x_array $x_right(VSSR) 0.25
+square via3 $x_right(VSSR) $band_y(VSS) 0.2
+
+# ------------------------------------------------------------------
+# filter tier: rppd strings, RCR, the NGF gate capacitors
+# ------------------------------------------------------------------
+
+set seg_l   50.0
+set seg_p   0.98
+set half_l  [expr {$seg_l / 2.0}]
+set head_lo [expr {$half_l + 0.095}]
+set head_hi [expr {$half_l + 0.385}]
+set y_tier  34.0
+set y_r     [expr {$y_tier + 29.4}]
+
+# bank: model, ring's inner left edge, strings {name count start end}; every
+# string's ends face the array
+proc bank {model x1 strings} {
+    set count 2
+    foreach {name n a b} $strings { incr count $n }
+    set width [expr {($count - 1) * $::seg_p}]
+    set x0 [expr {$x1 + 1.6}]
+    set cell [unit_cell $model w 0.5 l $::seg_l nx $count bar 0 guard 0 vias 0]
+    place $cell X$model [expr {$x0 + $width / 2.0}] $::y_r
+    set ends {}
+    set i 1
+    set previous {}
+    foreach {name n a b} $strings {
+        set first $i
+        set final [expr {$i + $n - 1}]
+        for {set j $first} {$j < $final} {incr j} {
+            set side [expr {($j - $first) % 2 == 0 ? 1 : -1}]
+            res_link $::y_r [expr {$x0 + $j * $::seg_p}] [expr {$x0 + ($j + 1) * $::seg_p}] $side
+        }
+        if {$previous ne "" && [lindex $previous 1] eq $a} {
+            res_link $::y_r [lindex $previous 0] [expr {$x0 + $first * $::seg_p}] -1
+        } else {
+            lappend ends $a [expr {$x0 + $first * $::seg_p}]
+        }
+        lappend ends $b [expr {$x0 + $final * $::seg_p}]
+        set previous [list [expr {$x0 + $final * $::seg_p}] $b]
+        set i [expr {$final + 1}]
+    }
+    set x2 [expr {$x0 + $width + 1.6}]
+    ptap_ring $x1 [expr {$::y_r - 27.9}] $x2 [expr {$::y_r + 27.9}]
+    foreach j [list 0 [expr {$count - 1}]] {
+        res_stub $::y_r [expr {$x0 + $j * $::seg_p}] 1 [expr {$::y_r + 28.4}]
+        res_stub $::y_r [expr {$x0 + $j * $::seg_p}] -1 [expr {$::y_r - 28.4}]
+    }
+    return [list $ends $x2]
+}
+
+# string end: Metal1 stub, Via1 inside the ring, Metal2 down to y_to
+proc string_end {x y_to} {
+    set y_via [expr {$::y_r - 26.2}]
+    res_stub $::y_r $x -1 [expr {$y_via - 0.2}]
+    square via1 $x $y_via 0.2
+    vrun m2 $x $y_via $y_to 0.1
+}
+
+# RN2 from NGF at the left, RN1 to NG at the right, so that NGF leaves on
+# the far side from the bypass logic
+lassign [bank rppd -57.5 {RN2 20 NGF ngm RN1 20 ngm NG}] ends_rppd x_rppd_end
+lassign [bank rhigh [expr {$x_rppd_end + 3.0}] {RCR 20 ncs ncr}] ends_rhigh x_rhigh_end
+set x_ngm [lindex $ends_rppd [expr {[lsearch -exact $ends_rppd ngm] + 1}]]
+
+foreach {net x} $ends_rppd {
+    if {$net eq "ngm"} { continue }
+    string_end $x $outer($net)
+    square via2 $x $outer($net) 0.2
+}
+
+# ngm lands on a Metal4 pad under the plate's tab
+set y_ngm 33.0
+string_end $x_ngm $y_ngm
+stack23 $x_ngm $y_ngm
+rect m4 [expr {$x_ngm - 0.6}] [expr {$y_ngm - 0.3}] [expr {$x_ngm + 0.6}] [expr {$y_ngm + 0.3}]
+
+# RCR's ends run on Metal3 above the array to their columns
+array set y_rcr {ncr 32.85 ncs 33.55}
+foreach {net x} $ends_rhigh {
+    string_end $x $y_rcr($net)
+    square via2 $x $y_rcr($net) 0.2
+    hrun m3 $y_rcr($net) $x $x_right($net)
+}
+vrun m3 $x_right(ncr) $band_y(ncr) $y_rcr(ncr)
+
+# VSS of both rings, up from the outer VSS line between the banks
+set x_ring_tie [expr {$x_rppd_end + 1.5}]
+rect m1 [expr {$x_rppd_end - 0.6}] [expr {$y_r - 28.3}] [expr {$x_rppd_end + 3.6}] [expr {$y_r - 27.7}]
+square via1 $x_ring_tie [expr {$y_r - 28.0}] 0.2
+vrun m2 $x_ring_tie [expr {$y_r - 28.0}] $outer(VSSO) 0.1
+square via2 $x_ring_tie $outer(VSSO) 0.2
+
+# NGF gate capacitors, 2 x 2 beside RCR, rings shared through tie diffusion;
+# their gates on a Metal3 frame fed from the array's NGF line
+set gate_cap [unit_cell sg13_hv_nmos w 20 l 20 nf 1 guard 1]
+set cap_pitch 22.4
+set x_mcf0 [expr {$x_rhigh_end + 3.0 + 11.1}]
+set y_mcf0 [expr {$y_r + 27.9 + 1.0 - 11.1 - $cap_pitch}]
+set k 1
+foreach j {0 1} {
+    foreach i {0 1} {
+        set x [expr {$x_mcf0 + $i * $cap_pitch}]
+        set y [expr {$y_mcf0 + $j * $cap_pitch}]
+        place $gate_cap XMCF$k $x $y
+        incr k
+        foreach side {-1 1} {
+            rect m1 [expr {$x + $side * 10.04}] [expr {$y - 9.9}] [expr {$x + $side * 10.75}] [expr {$y + 9.9}]
+        }
+        foreach side {-1 1} {
+            set y_g [expr {$y + $side * 10.22}]
+            foreach dx {-6 0 6} { square via2 [expr {$x + $dx}] $y_g 0.2 }
+            hrun m3 $y_g [expr {$x - 6.2}] [expr {$x + 6.2}] 0.2
+        }
+        vrun m3 [expr {$x - 6}] [expr {$y - 10.22}] [expr {$y + 10.22}] 0.2
+        if {$i == 0} {
+            rect hvpsubdiff [expr {$x + 10.7}] [expr {$y - 10.74}] [expr {$x + $cap_pitch - 10.7}] [expr {$y + 10.74}]
+        }
+        if {$j == 0} {
+            rect hvpsubdiff [expr {$x - 10.74}] [expr {$y + 10.6}] [expr {$x + 10.74}] [expr {$y + $cap_pitch - 10.6}]
+        }
+    }
+}
+rect hvpsubdiff [expr {$x_mcf0 + 10.7}] [expr {$y_mcf0 + 10.6}] [expr {$x_mcf0 + $cap_pitch - 10.7}] [expr {$y_mcf0 + $cap_pitch - 10.6}]
+foreach i {0 1} {
+    set x [expr {$x_mcf0 + $i * $cap_pitch - 6}]
+    vrun m3 $x [expr {$y_mcf0 - 10.22}] [expr {$y_mcf0 + $cap_pitch + 10.22}] 0.2
+}
+set x_mcf_right [expr {$x_mcf0 + $cap_pitch + 11.12}]
+set y_mcf_bottom [expr {$y_mcf0 - 11.1}]
+
+# ------------------------------------------------------------------
+# device rows around Metal4 track bands
+# ------------------------------------------------------------------
+
+# A band has a lower row, whose S/D and gates rise on Metal3 to their tracks,
+# and an upper row, which comes down on Metal2 to a Via2 and Via3 stack.
+# Tracks are packed from the left: nets whose spans do not meet share one.
+# A device: name w l gate left right; a S/D on the row's rail joins the ring.
+set gate_offset 0.28
+set track_pitch 0.8
+
+# where a row's S/D jogs, gates and ring tie meet the band, without drawing
 proc row_points {rows x0 rail} {
     set x $x0
-    set points {}
+    set points [list $rail [expr {$x0 - 1.4}]]
     foreach {name w l gate left right} $rows {
         set rx [expr {$l / 2.0 + 0.7}]
         set x [expr {$x + $rx}]
@@ -98,236 +392,152 @@ proc row_points {rows x0 rail} {
         lappend points $gate $x
         set x [expr {$x + $rx + 1.4}]
     }
-    return $points
+    return [list $points [expr {$x - 1.4}]]
 }
-proc row_misses {rows x0 rail} {
-    set points [row_points $rows $x0 $rail]
-    set xs {}
-    foreach {net xp} $points { lappend xs $xp }
-    set misses 0
-    foreach {net xp} $points {
-        if {[stack_place $net $xp $xs] eq ""} { incr misses }
+
+proc row_height {rows} {
+    set ry 0
+    foreach {name w l gate left right} $rows {
+        set ry [expr {max($ry, $w / 2.0 + $::gate_offset + 0.37)}]
     }
-    return $misses
+    return $ry
 }
 
-# ------------------------------------------------------------------
-# mirror array: one row of units, reference in the middle
-# ------------------------------------------------------------------
-
-# Units at a 7 um pitch with their own rings; the gaps between rings are
-# filled with tie diffusion, so the array is one substrate tie.
-set bottom  [unit_cell sg13_hv_nmos w 11.5 l 4.2 nf 1 guard 1]
-set cascode [unit_cell sg13_hv_nmos w 8 l 2 nf 2 guard 1]
-set pitch 7.0
-set x_a   10.0
-set y_b   8.0
-set y_c   [expr {$y_b + 12.2}]
-proc x_col {c} { return [expr {$::x_a + $c * $::pitch}] }
-
-# column offsets from the reference; each output's five sum to zero,
-# its base unit (cascode on NCAS) first
-array set units {
-    0 {1 -10 -3 3 9}
-    1 {-1 -9 -4 4 10}
-    2 {2 -8 -5 5 6}
-    3 {-2 -7 -6 7 8}
-}
-set centre 11
-set last_col 22
-for {set c 0} {$c <= $last_col} {incr c} { set role($c) D }
-set role($centre) R
-foreach out {0 1 2 3} {
-    set u 0
-    foreach offset $units($out) {
-        set role([expr {$centre + $offset}]) [list $out $u]
-        incr u
+# A band's segments: {role type rail x0 rows}; role lower or upper. Tracks
+# are packed from the top down, left edge first, and a net that comes from
+# above goes on a track above any net that rises from below at its column.
+proc plan_band {band segments extra} {
+    set above {}
+    set uppers {}
+    set lowers {}
+    foreach segment $segments {
+        lassign $segment role type rail x0 rows
+        lassign [row_points $rows $x0 $rail] points
+        # an upper row's stacks may move up to 2.8 um aside
+        set margin [expr {$role eq "upper" ? 3.0 : 0.6}]
+        foreach {net x} $points {
+            lappend ::band_nets($band) $net
+            lappend ::band_xs($band,$net) [expr {$x - $margin}] [expr {$x + $margin}]
+            if {$role eq "upper"} { lappend uppers $net $x } else { lappend lowers $net $x }
+        }
     }
-}
-
-array set bus_y  {NG 0.0 VSSB 1.0 NGF 2.0 ncr 27.0 NCAS 28.0 IREF 29.0 IOUT0 30.0 IOUT1 31.0 IOUT2 32.0 IOUT3 33.0 VSS 34.0}
-array set bus_on {NG m3  VSSB m3  NGF m3  ncr m4   NCAS m4   IREF m4   IOUT0 m4   IOUT1 m4   IOUT2 m4   IOUT3 m4   VSS m4}
-
-for {set c 0} {$c <= $last_col} {incr c} {
-    set x [x_col $c]
-    if {$role($c) eq "D"} {
-        set tag D$c
-    } elseif {$role($c) eq "R"} {
-        set tag 0
-    } else {
-        set tag [join $role($c) _]
+    foreach {net x} $extra {
+        lappend ::band_nets($band) $net
+        lappend ::band_xs($band,$net) [expr {$x - 0.6}] [expr {$x + 0.6}]
     }
-    place $bottom  XMN$tag $x $y_b
-    place $cascode XMK$tag $x $y_c
-
-    # dummies: every terminal on the ring
-    if {$role($c) eq "D"} {
-        rect m1 [expr {$x - 2.8}] [expr {$y_b - 6.3}] [expr {$x + 2.8}] [expr {$y_b + 6.3}]
-        rect m1 [expr {$x - 2.85}] [expr {$y_c - 4.55}] [expr {$x + 2.85}] [expr {$y_c + 4.55}]
-        square via1 [expr {$x + 1.19}] $y_c 0.2
-        drop [expr {$x + 1.19}] $y_c VSS
-        continue
+    set ::band_nets($band) [lsort -unique $::band_nets($band)]
+    foreach {na xa} $uppers {
+        foreach {nb xb} $lowers {
+            if {$na ne $nb && abs($xa - $xb) < 0.75} { dict lappend above $nb $na }
+        }
     }
-    if {$role($c) eq "R"} {
-        set gate_b NG
-        set gate_c NCAS
-        set drain IREF
-    } else {
-        lassign $role($c) out u
-        set gate_b NGF
-        set gate_c [expr {$u == 0 ? "NCAS" : "ncr"}]
-        set drain IOUT$out
+    set spans {}
+    foreach net $::band_nets($band) {
+        set xs $::band_xs($band,$net)
+        dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-
-    # bottom: source to the ring, gate down to its bus
-    rect m1 [expr {$x + 2.2}] [expr {$y_b - 5.65}] [expr {$x + 2.85}] [expr {$y_b + 5.65}]
-    drop $x [expr {$y_b - 5.97}] $gate_b
-
-    # bottom drain to the cascode's source
-    set x_d [expr {$x - 2.29}]
-    set y_s [expr {$y_c - 2.5}]
-    square via2 $x_d $y_b 0.2
-    vrun m3 $x_d $y_b $y_s
-    hrun m3 $y_s $x_d $x
-    square via2 $x $y_s 0.2
-
-    # cascode drains up to the output, both gates joined above the ring
-    foreach side {-1 1} {
-        set xs [expr {$x + $side * 2.38}]
-        square via2 $xs [expr {$y_c + 1.0}] 0.2
-        vrun m3 $xs [expr {$y_c + 1.0}] $bus_y($drain)
-        square via3 $xs $bus_y($drain) 0.2
-        vrun m2 [expr {$x + $side * 1.19}] [expr {$y_c + 4.1}] [expr {$y_c + 5.8}] 0.1
+    set left $::band_nets($band)
+    set t 0
+    while {[llength $left]} {
+        set ready {}
+        foreach net $left {
+            set blocked 0
+            if {[dict exists $above $net]} {
+                foreach upper [dict get $above $net] { if {$upper in $left} { set blocked 1; break } }
+            }
+            if {!$blocked} { lappend ready [list $net {*}[dict get $spans $net]] }
+        }
+        # a cycle of constraints: the stacks will step aside
+        if {![llength $ready]} {
+            foreach net $left { lappend ready [list $net {*}[dict get $spans $net]] }
+        }
+        set end -1e9
+        foreach item [lsort -real -index 1 $ready] {
+            lassign $item net x1 x2
+            if {$x1 < $end + 0.8} { continue }
+            set from_top($net) $t
+            set ::track_span($band,$net) [list $x1 $x2]
+            set end $x2
+            set left [lsearch -all -inline -not -exact $left $net]
+        }
+        incr t
     }
-    hrun m2 [expr {$y_c + 5.7}] [expr {$x - 1.29}] [expr {$x + 1.29}]
-    square via2 $x [expr {$y_c + 5.7}] 0.2
-    vrun m3 $x [expr {$y_c + 5.7}] $bus_y($gate_c)
-    square via3 $x $bus_y($gate_c) 0.2
+    foreach net $::band_nets($band) { set ::track_index($band,$net) [expr {$t - 1 - $from_top($net)}] }
+    return $t
 }
 
-# tie diffusion between rings, across and between the two rows
-for {set c 0} {$c <= $last_col} {incr c} {
-    set x [x_col $c]
-    rect hvpsubdiff [expr {$x - 2.8}] [expr {$y_b + 6.34}] [expr {$x + 2.8}] [expr {$y_c - 4.59}]
-    if {$c < $last_col} {
-        rect hvpsubdiff [expr {$x + 2.8}] [expr {$y_b - 6.64}] [expr {$x + $pitch - 2.8}] [expr {$y_c + 4.89}]
+proc set_band_y {band y0} {
+    foreach net $::band_nets($band) {
+        set ::track_y($band,$net) [expr {$y0 + $::track_index($band,$net) * $::track_pitch}]
     }
+    set ::m3_drops($band) {}
 }
 
-# array buses
-set x_left  [expr {[x_col 0] - 3.5}]
-set x_right [expr {[x_col $last_col] + 3.5}]
-foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
-    hrun m4 $bus_y($net) 0.5 $x_right 0.25
-}
-# right-hand column: array nets up to their tracks, NGF beside VSS
-set x_up(NGF)  [expr {$x_right + 1.0}]
-set x_up(VSS)  [expr {$x_right + 1.8}]
-set x_up(NCAS) [expr {$x_right + 2.6}]
-set x_up(ncr)  [expr {$x_right + 3.4}]
-set x_up(IREF) [expr {$x_right + 4.2}]
-set x_edge     [expr {$x_right + 5.2}]
-
-# NG and NGF under the bottom gates, a VSS line between them: the filter
-# must not be bypassed by their coupling
-hrun m3 $bus_y(NGF) [expr {[x_col 0] + 3.0}] $x_up(NGF) 0.25
-hrun m3 $bus_y(NG) 4.85 [expr {[x_col $centre] + 0.25}] 0.25
-hrun m3 $bus_y(VSSB) 5.85 [expr {$x_up(NGF) - 0.5}]
-vrun m3 6.0 $bus_y(VSSB) $bus_y(VSS)
-square via3 6.0 $bus_y(VSS) 0.2
-hrun m4 $bus_y(ncr) [expr {[x_col 0] + 3.0}] $x_up(ncr) 0.25
-hrun m4 $bus_y(NCAS) 2.85 $x_up(NCAS) 0.25
-hrun m4 $bus_y(IREF) 1.85 $x_up(IREF) 0.25
-hrun m4 $bus_y(VSS) 0.5 $x_up(VSS) 0.25
-
-vrun m3 $x_up(NGF) $bus_y(NGF) $track_y(NGF)
-square via3 $x_up(NGF) $track_y(NGF) 0.2
-reach NGF $x_up(NGF)
-vrun m3 $x_up(VSS) $bus_y(NGF) $bus_y(VSS)
-foreach net {NCAS ncr IREF VSS} {
-    square via3 $x_up($net) $bus_y($net) 0.2
-    vrun m3 $x_up($net) $bus_y($net) $track_y($net)
-    square via3 $x_up($net) $track_y($net) 0.2
-    reach $net $x_up($net)
+proc reach {band net x} {
+    lassign $::track_span($band,$net) x1 x2
+    set ::track_span($band,$net) [list [expr {min($x1, $x - 0.6)}] [expr {max($x2, $x + 0.6)}]]
 }
 
-# left-hand column: the core's nets down to the bottom edge
-set y_pin -1.0
-foreach {net x} {IREF 2.0 NCAS 3.0} {
-    square via3 $x $bus_y($net) 0.2
-    vrun m3 $x $bus_y($net) $y_pin
-}
-# NG also climbs here to its string and its track
-vrun m3 5.0 $track_y(NG) $y_pin
-set x_icas 4.0
-vrun m3 $x_icas $track_y(ICAS) $y_pin
-square via3 $x_icas $track_y(ICAS) 0.2
-reach ICAS $x_icas
-
-# ------------------------------------------------------------------
-# control row: NMOS, then the tracks, then PMOS
-# ------------------------------------------------------------------
-
-# name  w  l  gate  left  right; a rail on the right joins the ring
-set nmos_row {
-    MSE1  0.3 0.45 EN    IREF  NG
-    MSE3  2   0.5  ENB   NG    VSS
-    MSE4  2   0.5  ENB   NGF   VSS
-    MBP   0.3 0.45 bp    NG    NGF
-    MSC1  0.3 0.45 EN    ICAS  NCAS
-    MSC3  2   0.5  ENB   NCAS  VSS
-    MSR1  0.6 0.45 RNG   NCAS  ncs
-    MSR2  0.6 0.45 RNGB  ncs   VSS
-    MSR4  0.6 0.45 bpe   ncs   ncr
-    MSR3  2   0.5  ENB   ncr   VSS
-    MBC   8   2    ICAS  ICAS  xb
-    MBT   1   7    ICAS  xb    VSS
-    MRUN  2   2    NG    idle  VSS
-    MTE1  1   0.45 ENB   ed    VSS
-    MTE2  1   0.45 idle  ed    VSS
-    MTE3  1   0.45 RST   ed    VSS
-    MIRN  0.3 4    rd    rdb   VSS
-    MITN  0.3 0.45 rdb   rdt   VSS
-    MA1   0.5 0.45 EN    bpb   s1
-    MA2   0.5 0.45 edb   s1    VSS
-    MA3   0.5 0.45 RNG   bpb   s2
-    MA4   0.5 0.45 rdb   s2    VSS
-    MA5   0.5 0.45 RNGB  bpb   s3
-    MA6   0.5 0.45 rdt   s3    VSS
-    MNEN1 0.5 0.45 EN    bpeb  n1
-    MNEN2 0.5 0.45 edb   n1    VSS
-    MBEN  0.3 4    bpeb  bpe   VSS
-    MBPN  0.3 40   bpb   bp    VSS
-}
-set upper_nmos {
-    MIEN  0.3 8    ed    edb   VSS
-}
-set pmos_row {
-    MSE2  0.3 0.45 ENB   IREF  NG
-    MSC2  0.3 0.45 ENB   ICAS  NCAS
-    MIU1  0.3 40   VSS   iu    VDDIO
-    MIU2  0.3 40   VSS   idle  iu
-    MIEP  1   1    ed    edb   VDDIO
-    MIRP  0.3 4    rd    rdb   VDDIO
-    MITP  0.6 0.4  rdb   rdt   VDDIO
-    MA7   1   0.4  EN    a1    VDDIO
-    MA8   1   0.4  edb   a1    VDDIO
-    MA9   1   0.4  RNG   a2    a1
-    MA10  1   0.4  rdb   a2    a1
-    MA11  1   0.4  RNGB  bpb   a2
-    MA12  1   0.4  rdt   bpb   a2
-    MNEP1 0.5 0.4  EN    bpeb  VDDIO
-    MNEP2 0.5 0.4  edb   bpeb  VDDIO
-    MBEP  0.5 4    bpeb  bpe   VDDIO
-    MBPP  0.3 4    bpb   bp    VDDIO
+# a Metal3 drop from a Via2 at (x, y) up to the net's track
+proc to_track {band net x y} {
+    set yt $::track_y($band,$net)
+    square via2 $x $y 0.2
+    vrun m3 $x $y $yt
+    square via3 $x $yt 0.2
+    reach $band $net $x
+    lappend ::m3_drops($band) [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
 }
 
-# One row of single-finger devices, rings 0.8 um apart with tie diffusion
-# between them; side +1 drops up (NMOS below the tracks), -1 comes down from
-# above. The gate contacts sit 0.06 um further out than the kit's default, so
-# that a narrow device's strips keep 0.18 um of Metal1 from them.
-set gate_offset 0.28
-proc mos_row {type rows x0 y side rail tie} {
+proc clear_of_drops {band x yt} {
+    foreach d $::m3_drops($band) {
+        lassign $d xd y1 y2
+        if {abs($xd - $x) < 0.65 && $yt > $y1 - 0.5 && $yt < $y2 + 0.5} { return 0 }
+    }
+    return 1
+}
+
+set stack_shifts {0 0.2 -0.2 0.4 -0.4 0.6 -0.6 0.8 -0.8 1.0 -1.0 1.2 -1.2 1.6 -1.6 2.0 -2.0 2.4 -2.4 2.8 -2.8}
+
+# A stack moved from x to xc on track t meets another point's Metal2 where
+# that point's track lies below t (its Metal2 passes t) and it stands
+# between x and xc or within 0.6 um of xc. others: x and track index pairs.
+proc crosses {others x xc t} {
+    foreach {xo to} $others {
+        if {abs($xo - $x) < 0.01 || $to >= $t} { continue }
+        if {abs($xo - $xc) < 0.6 || ($xo - $x) * ($xo - $xc) < 0} { return 1 }
+    }
+    return 0
+}
+
+proc stack_place {band net x others} {
+    set yt $::track_y($band,$net)
+    set t $::track_index($band,$net)
+    foreach shift $::stack_shifts {
+        set xs [expr {$x + $shift}]
+        if {![clear_of_drops $band $xs $yt]} { continue }
+        if {![crosses $others $x $xs $t]} { return $xs }
+    }
+    return ""
+}
+
+# from above the tracks: Metal2 down to the track, then a Via2 and Via3
+# stack, moved aside where a Metal3 drop from below passes
+proc from_above {band net x y others} {
+    set yt $::track_y($band,$net)
+    vrun m2 $x $y $yt 0.1
+    set xs [stack_place $band $net $x $others]
+    if {$xs eq ""} { error "no place for the stack of $net at $x in band $band" }
+    hrun m2 $yt $x $xs 0.2
+    stack23 $xs $yt
+    reach $band $net $xs
+}
+
+# One row of single-finger devices with their own rings, 1.4 um apart and
+# joined by tie diffusion. The gate contacts sit 0.06 um further out than the
+# kit's default, so that a narrow device's strips keep 0.18 um of Metal1 from them.
+proc mos_row {band role type rows x0 y rail} {
+    set side [expr {$role eq "lower" ? 1 : -1}]
+    set tie [expr {$type eq "pmos" ? "hvnsubdiff" : "hvpsubdiff"}]
     set x $x0
     set previous {}
     set ry_max 0
@@ -376,260 +586,474 @@ proc mos_row {type rows x0 y side rail tie} {
         set previous [list $x $rx $ry]
         set x [expr {$x + $rx + 1.4}]
     }
+    set x_end [expr {$x - 1.4}]
 
-    set xs {}
-    foreach {net xp yp} $points { lappend xs $xp }
+    # the ring to its rail, from a Metal1 tab left of the first device
+    set x_tab [expr {$x0 - 1.4}]
+    rect m1 [expr {$x0 - 1.8}] [expr {$y - 0.3}] [expr {$x0 + 0.08}] [expr {$y + 0.3}]
+    square via1 $x_tab $y 0.2
+    lappend points $rail $x_tab $y
+    if {$type eq "pmos"} {
+        rect nwell [expr {$x0 - 2.2}] [expr {$y - $ry_max - 1.0}] [expr {$x_end + 1.3}] [expr {$y + $ry_max + 1.0}]
+    }
+
+    set others {}
+    foreach {net xp yp} $points { lappend others $xp $::track_index($band,$net) }
     foreach {net xp yp} $points {
         if {$side > 0} {
-            to_track $net $xp $yp
+            to_track $band $net $xp $yp
         } else {
-            from_above $net $xp $yp $xs
+            from_above $band $net $xp $yp $others
         }
     }
-    return [list [expr {$x - 1.4}] $ry_max]
+    return [list $x_end $ry_max]
 }
 
-# the row's ring to its rail, from a Metal1 tab left of the first device
-proc row_tie {x_ring y net {side 1}} {
-    set x [expr {$x_ring - 1.4}]
-    rect m1 [expr {$x_ring - 1.8}] [expr {$y - 0.3}] [expr {$x_ring + 0.08}] [expr {$y + 0.3}]
-    square via1 $x $y 0.2
-    if {$side > 0} {
-        to_track $net $x $y
-    } else {
-        from_above $net $x $y {}
+# antenna diodes: p+ in one well on VDDIO, in a lower row
+proc antenna_row {band names x0 y} {
+    set antenna [unit_cell dpantenna w 0.78 l 0.78]
+    set x $x0
+    foreach {name net} $names {
+        place $antenna X$name $x $y
+        square m1 $x $y 0.26
+        to_track $band $net $x $y
+        set x [expr {$x + 3.0}]
+    }
+    for {set xw $x0} {$xw < $x - 3.0} {set xw [expr {$xw + 3.0}]} {
+        rect nwell [expr {$xw + 1.0}] [expr {$y - 1.21}] [expr {$xw + 2.0}] [expr {$y + 1.21}]
+    }
+    rect m1 [expr {$x0 + 0.7}] [expr {$y - 0.3}] [expr {$x0 + 2.3}] [expr {$y + 0.3}]
+    square via1 [expr {$x0 + 1.5}] $y 0.2
+    to_track $band VDDIO [expr {$x0 + 1.5}] $y
+    return [expr {$x - 3.0 + 1.2}]
+}
+
+proc antenna_points {names x0} {
+    set points {}
+    set x $x0
+    foreach {name net} $names {
+        lappend points $net $x
+        set x [expr {$x + 3.0}]
+    }
+    lappend points VDDIO [expr {$x0 + 1.5}]
+    return $points
+}
+
+proc draw_tracks {band} {
+    foreach net $::band_nets($band) {
+        lassign $::track_span($band,$net) x1 x2
+        hrun m4 $::track_y($band,$net) $x1 $x2 0.2
     }
 }
 
-# antenna diodes on rd and ed, left of the NMOS row: p+ in one well, its ring on VDDIO
-set antenna [unit_cell dpantenna w 0.78 l 0.78]
-set x_diode 14.5
-set x_first_diode $x_diode
-foreach {name net} {DAR rd DAE ed} {
-    place $antenna X$name $x_diode $y_n
-    square m1 $x_diode $y_n 0.26
-    to_track $net $x_diode $y_n
-    set x_diode [expr {$x_diode + 3.0}]
-}
-set x_nmos [expr {$x_diode + 2.5}]
-rect nwell [expr {$x_first_diode + 1.0}] [expr {$y_n - 1.21}] [expr {$x_first_diode + 2.0}] [expr {$y_n + 1.21}]
-rect m1 [expr {$x_first_diode + 0.7}] [expr {$y_n - 0.3}] [expr {$x_first_diode + 2.3}] [expr {$y_n + 0.3}]
-square via1 [expr {$x_first_diode + 1.5}] $y_n 0.2
-to_track VDDIO [expr {$x_first_diode + 1.5}] $y_n
-
-lassign [mos_row nmos $nmos_row $x_nmos $y_n 1 VSS hvpsubdiff] x_nmos_end ry_n
-row_tie [expr {$x_nmos + 0.0}] $y_n VSS
-
-set y_p [expr {$y_track_top + 3.2}]
-# the PMOS row's start is chosen so that every stack finds a place
-set x_pmos 15.0
-set best 999
-for {set k 0} {$k < 80} {incr k} {
-    set x_try [expr {15.0 + 0.1 * $k}]
-    set misses [row_misses $pmos_row $x_try VDDIO]
-    if {$misses < $best} { set best $misses; set x_pmos $x_try }
-    if {$misses == 0} { break }
-}
-puts "PMOS start $x_pmos misses $best"
-lassign [mos_row pmos $pmos_row $x_pmos $y_p -1 VDDIO hvnsubdiff] x_pmos_end ry_p
-row_tie $x_pmos $y_p VDDIO -1
-rect nwell [expr {$x_pmos - 1.6}] [expr {$y_p - $ry_p - 1.0}] [expr {$x_pmos_end + 1.3}] [expr {$y_p + $ry_p + 1.0}]
-set x_upper [expr {$x_pmos_end + 3.0}]
-lassign [mos_row nmos $upper_nmos $x_upper $y_p -1 VSS hvpsubdiff] x_upper_end ry_u
-row_tie $x_upper $y_p VSS -1
-puts "ROWS nmos $x_nmos..$x_nmos_end pmos $x_pmos..$x_pmos_end upper $x_upper_end right [expr {$x_right + 1.0}]"
-
 # ------------------------------------------------------------------
-# resistor strings: segments of 50 um in two banks, end dummies
+# NGF's switches under the gate capacitors
 # ------------------------------------------------------------------
 
-set seg_l   50.0
-set seg_p   0.98
-set half_l  [expr {$seg_l / 2.0}]
-set head_lo [expr {$half_l + 0.095}]
-set head_hi [expr {$half_l + 0.385}]
-set y_r     [expr {$y_p + 37.5}]
+# MSE4 and MBP share a ring. Their NGF and NG terminals fall on Metal2 to the
+# array's outer lines; their gates leave to the right on Metal3, bp and ENB
+# beside each other, with a VSS line between them and the capacitors' gates.
+set y_sw 37.6
+set x_mse4 36.0
+set x_mbp [expr {$x_mse4 + 0.95 + 1.4 + 0.925}]
+set mse4 [unit_cell sg13_hv_nmos w 2 l 0.5 nf 1 guard 1 gate_to_polycont $gate_offset]
+set mbp  [unit_cell sg13_hv_nmos w 0.3 l 0.45 nf 1 guard 1 gate_to_polycont $gate_offset]
+place $mse4 XMSE4 $x_mse4 $y_sw
+place $mbp XMBP $x_mbp $y_sw
+rect hvpsubdiff [expr {$x_mse4 + 0.95}] [expr {$y_sw - 1.1}] [expr {$x_mbp - 0.925}] [expr {$y_sw + 1.1}]
+array set y_gate_run {bp 41.0 ENB 42.0}
+set y_shield 44.5
 
-# bank: model, first segment x, strings {name count start end}
-set banks {
-    rppd  {RN1 20 NG ngm RN2 20 ngm NGF}
-    rhigh {RTE 32 EN ed RTR 32 RNG rd RCR 20 ncs ncr}
+# MSE4: NGF on the left, VSS on the right joined to the ring
+hrun m2 $y_sw [expr {$x_mse4 - 0.44}] [expr {$x_mse4 - 1.24}] 0.15
+vrun m2 [expr {$x_mse4 - 1.14}] $y_sw $outer(NGF) 0.1
+square via2 [expr {$x_mse4 - 1.14}] $outer(NGF) 0.2
+rect m1 [expr {$x_mse4 + 0.44}] [expr {$y_sw - 0.9}] [expr {$x_mse4 + 1.25}] [expr {$y_sw + 0.9}]
+hrun m2 $y_sw [expr {$x_mse4 + 0.34}] [expr {$x_mse4 + 1.2}] 0.2
+square via1 [expr {$x_mse4 + 1.0}] $y_sw 0.2
+vrun m2 [expr {$x_mse4 + 1.0}] $y_sw $outer(VSSO) 0.1
+square via2 [expr {$x_mse4 + 1.0}] $outer(VSSO) 0.2
+vrun m2 $x_mse4 [expr {$y_sw + 1.28}] $y_gate_run(ENB) 0.1
+vrun m2 $x_mse4 [expr {$y_sw - 1.28}] [expr {$y_sw - 1.85}] 0.1
+
+# MBP: NG on the left, NGF on the right
+foreach {net sign} {NG -1 NGF 1} {
+    set xs [expr {$x_mbp + $sign * 0.415}]
+    set xv [expr {$xs + $sign * 0.7}]
+    hrun m2 $y_sw $xs [expr {$xv + $sign * 0.1}] 0.15
+    rect m1 [expr {min($xs, $xs + $sign * 0.17)}] [expr {$y_sw - 0.3}] [expr {max($xs, $xs + $sign * 0.17)}] [expr {$y_sw + 0.3}]
+    vrun m2 $xv $y_sw $outer($net) 0.1
+    square via2 $xv $outer($net) 0.2
+}
+vrun m2 $x_mbp [expr {$y_sw + 0.43}] $y_gate_run(bp) 0.1
+vrun m2 $x_mbp [expr {$y_sw - 0.43}] [expr {$y_sw - 1.0}] 0.1
+
+foreach {net x1} [list bp $x_mbp ENB $x_mse4] {
+    square via2 $x1 $y_gate_run($net) 0.2
+    hrun m3 $y_gate_run($net) $x1 $x_right($net)
+}
+hrun m3 $y_shield [expr {$x_mse4 - 3.0}] $x_right(ENB) 0.2
+square via2 [expr {$x_mse4 - 3.0}] $y_shield 0.2
+vrun m2 [expr {$x_mse4 - 3.0}] $y_shield $outer(VSSO) 0.1
+square via2 [expr {$x_mse4 - 3.0}] $outer(VSSO) 0.2
+
+# gate capacitors: NGF up from the outer line, VSS down to it
+set x_feed [expr {$x_mcf0 - 6}]
+set y_frame [expr {$y_mcf0 - 10.22}]
+vrun m2 $x_feed $outer(NGF) 35.0 0.1
+square via2 $x_feed $outer(NGF) 0.2
+square via2 $x_feed 35.0 0.2
+vrun m3 $x_feed 35.0 $y_frame
+hrun m3 $y_frame $x_feed [expr {$x_feed + $cap_pitch}] 0.2
+set x_cap_tie [expr {$x_mcf0 - 10.55}]
+square via1 $x_cap_tie [expr {$y_mcf0 - 10.55}] 0.2
+vrun m2 $x_cap_tie [expr {$y_mcf0 - 10.55}] $outer(VSSO) 0.1
+square via2 $x_cap_tie $outer(VSSO) 0.2
+
+# ------------------------------------------------------------------
+# bypass logic below the array: two bands of tracks, four rows
+# ------------------------------------------------------------------
+
+# row X: switches and NG's copies, facing the array with its VSS rings
+set row_x {
+    MSE3     2   0.5  ENB         NG        VSS
+    MSE1     0.3 0.45 EN          IREF      NG
+    MRUN     2   2    NG          idle      VSS
+    MDS      0.3 9    NG          tstart    VSS
+    MDR      0.3 9    NG          trise     VSS
+    MDF      0.3 9    NG          tfall     VSS
+    MSC1     0.3 0.45 EN          ICAS      NCAS
+    MSC3     2   0.5  ENB         NCAS      VSS
+    MBC      8   2    ICAS        ICAS      xb
+    MBT      1   7    ICAS        xb        VSS
+    MSR1     0.6 0.45 RNG         NCAS      ncs
+    MSR2     0.6 0.45 RNGB        ncs       VSS
+    MSR4     0.6 0.45 start_open  ncs       nsh
+    MSR5     0.6 0.45 range_idle  nsh       ncr
+    MSR3     2   0.5  ENB         ncr       VSS
+    MXR      1   0.45 hold        trise     VSS
+    MXF      1   0.45 hold        tfall     VSS
+    MHIN     0.5 0.45 holdb       hold      VSS
+    MHN1     0.5 0.45 ENB         holdb     VSS
+    MHN2     0.5 0.45 RST         holdb     VSS
+    MHN3     0.5 0.45 idle        holdb     VSS
+}
+# row Y: the windows' and gates' PMOS, then the hold and range NMOS
+set row_y_p {
+    MSE2     0.3 0.45 ENB         IREF      NG
+    MSC2     0.3 0.45 ENB         ICAS      NCAS
+    MHP1     1   0.4  ENB         VDDIO     h1
+    MHP2     1   0.4  RST         h1        h2
+    MHP3     1   0.4  idle        h2        holdb
+    MHIP     1   0.4  holdb       VDDIO     hold
+    MWS      2   0.4  holdb       VDDIO     tstart
+    MWR1     2   0.4  RNG         VDDIO     wr
+    MWR2     2   0.4  hold        wr        trise
+    MWF1     2   0.4  RNGB        VDDIO     wf
+    MWF2     2   0.4  hold        wf        tfall
+    MTStartP 1   1    tstart      VDDIO     start_done
+    MOStartP 1   0.4  start_done  VDDIO     start_open
+    MTRiseP  1   1    trise       VDDIO     rise_done
+    MORiseP  1   0.4  rise_done   VDDIO     rise_open
+    MTFallP  1   1    tfall       VDDIO     fall_done
+    MOFallP  1   0.4  fall_done   VDDIO     fall_open
+    MA5      1   0.4  RNG         VDDIO     a1
+    MA6      1   0.4  rise_open   VDDIO     a1
+    MA7      1   0.4  RNGB        a1        range_idle
+    MA8      1   0.4  fall_open   a1        range_idle
+    MGP1     0.3 4    start_done  VDDIO     bp
+    MGP2     0.3 4    range_idle  VDDIO     bp
+}
+set row_y_n {
+    MA1      0.5 0.45 RNG         range_idle s1
+    MA2      0.5 0.45 rise_open   s1        VSS
+    MA3      0.5 0.45 RNGB        range_idle s2
+    MA4      0.5 0.45 fall_open   s2        VSS
+}
+# row Y2: the idle pull-up and two timer inverters
+set row_y2_p {
+    MIU1     0.3 40   VSS         VDDIO     iu
+    MIU2     0.3 40   VSS         iu        idle
+}
+set row_y2_n {
+    MTRiseN  0.3 8    trise       rise_done VSS
+    MTFallN  0.3 8    tfall       fall_done VSS
+}
+# row Z: slow pull-downs, the start inverter and the plates' antenna diodes
+set row_z {
+    MOStartN 0.3 40   start_done  start_open VSS
+    MGN1     0.3 20   start_done  bp        b1
+    MGN2     0.3 20   range_idle  b1        VSS
+    MTStartN 0.3 8    tstart      start_done VSS
+    MORiseN  0.5 0.45 rise_done   rise_open VSS
+    MOFallN  0.5 0.45 fall_done   fall_open VSS
+}
+set antennas {DAS tstart DAR trise DAF tfall}
+
+set x_rows -52.5
+set gap_wells 4.6
+lassign [row_points $row_y_p $x_rows VDDIO] points x_end
+set x_y_n [expr {$x_end + $gap_wells}]
+lassign [row_points $row_y2_p $x_rows VDDIO] points x_end
+set x_y2_n [expr {$x_end + $gap_wells}]
+lassign [row_points $row_z $x_rows VSS] points x_end
+set x_antenna [expr {$x_end + 2.5}]
+
+# MIM capacitors over the array: big plates above, the timers' below, each
+# tab falling between the lower plates to its track in band 1
+set caps {
+    CNG 35 NG         -55.0  -5.0 -37.5
+    CNC 40 NCAS       -16.0 -10.0   4.0
+    CBP 26 bp          28.0   4.0  41.0
+    CWS 13 tstart     -55.0 -31.0 -48.5
+    CWR 13 trise      -33.0 -31.0 -26.5
+    CWF 13 tfall      -16.5 -31.0 -10.0
+    CSO 10 start_open   9.0 -31.0  14.0
 }
 
+set extra1 {}
+foreach {net x} [array get x_right] {
+    if {$net in {VSSR VSSE}} { set net VSS }
+    lappend extra1 $net $x
+}
+foreach net {EN ENB RNG RNGB RST VDDIO IREF NCAS ICAS} { lappend extra1 $net $x_edge_right }
+lappend extra1 NG $x_left(NG)
+foreach {name size net x y x_tab} $caps { lappend extra1 $net $x_tab }
 
-set ends {}
-set x_bank 14.0
-foreach {model strings} $banks {
-    set count 2
-    foreach {name n a b} $strings { incr count $n }
-    set width [expr {($count - 1) * $seg_p}]
-    set x0 [expr {$x_bank + 1.6}]
-    set cell [unit_cell $model w 0.5 l $seg_l nx $count bar 0 guard 0 vias 0]
-    place $cell X$model [expr {$x0 + $width / 2.0}] $y_r
-    set i 1
-    set previous_end {}
-    foreach {name n a b} $strings {
-        set first $i
-        set final [expr {$i + $n - 1}]
-        for {set j $first} {$j < $final} {incr j} {
-            set side [expr {($j - $first) % 2 == 0 ? 1 : -1}]
-            res_link $y_r [expr {$x0 + $j * $seg_p}] [expr {$x0 + ($j + 1) * $seg_p}] $side
+set segments1 [list [list upper nmos VSS $x_rows $row_x] \
+                    [list lower pmos VDDIO $x_rows $row_y_p] [list lower nmos VSS $x_y_n $row_y_n]]
+set segments2 [list [list upper pmos VDDIO $x_rows $row_y2_p] [list upper nmos VSS $x_y2_n $row_y2_n] \
+                    [list lower nmos VSS $x_rows $row_z]]
+set extra2 [antenna_points $antennas $x_antenna]
+
+# how many of an upper row's stacks find no place, in track indices: a drop
+# from below blocks its own track and every track under it
+proc stack_misses {band segments} {
+    set drops {}
+    foreach segment $segments {
+        lassign $segment role type rail x0 rows
+        if {$role ne "lower"} { continue }
+        lassign [row_points $rows $x0 $rail] points
+        foreach {net x} $points { lappend drops [list $x $::track_index($band,$net)] }
+    }
+    set misses 0
+    foreach segment $segments {
+        lassign $segment role type rail x0 rows
+        if {$role ne "upper"} { continue }
+        lassign [row_points $rows $x0 $rail] points
+        set others {}
+        foreach {net x} $points { lappend others $x $::track_index($band,$net) }
+        foreach {net x} $points {
+            set t $::track_index($band,$net)
+            set found 0
+            foreach shift $::stack_shifts {
+                set xc [expr {$x + $shift}]
+                set free 1
+                foreach d $drops {
+                    lassign $d xd td
+                    if {abs($xd - $xc) < 0.65 && $td >= $t} { set free 0; break }
+                }
+                if {!$free} { continue }
+                if {[crosses $others $x $xc $t]} { continue }
+                set found 1
+                break
+            }
+            if {!$found} { incr misses; lappend ::missed "$net@$x" }
         }
-        if {$previous_end ne "" && [lindex $previous_end 1] eq $a} {
-            res_link $y_r [lindex $previous_end 0] [expr {$x0 + $first * $seg_p}] -1
-        } else {
-            lappend ends $a [expr {$x0 + $first * $seg_p}]
+    }
+    return $misses
+}
+
+proc clear_band {band} {
+    foreach name {band_nets band_xs track_index track_span} {
+        array unset ::$name $band
+        array unset ::$name $band,*
+    }
+}
+
+# the upper rows are moved right, and if need be the lower ones a little,
+# until every stack finds a place
+proc fit_band {band segments extra x_limit} {
+    set best ""
+    foreach lower_shift {0 0.35 0.7 1.05} {
+        for {set k 0} {$k < 60} {incr k} {
+            set shifted {}
+            set fits 1
+            foreach segment $segments {
+                lassign $segment role type rail x0 rows
+                set dx [expr {$role eq "upper" ? 0.1 * $k : $lower_shift}]
+                lappend shifted [list $role $type $rail [expr {$x0 + $dx}] $rows]
+                if {[lindex [row_points $rows [expr {$x0 + $dx}] $rail] 1] > $x_limit} { set fits 0 }
+            }
+            if {!$fits} { continue }
+            clear_band $band
+            set ::missed {}
+            set tracks [plan_band $band $shifted $extra]
+            set misses [stack_misses $band $shifted]
+            if {$best eq "" || $misses < [lindex $best 0]} { set best [list $misses $k $::missed] }
+            if {$misses == 0} { return [list $tracks $shifted] }
         }
-        lappend ends $b [expr {$x0 + $final * $seg_p}]
-        set previous_end [list [expr {$x0 + $final * $seg_p}] $b]
-        set i [expr {$final + 1}]
     }
-    set x1 [expr {$x0 - 1.6}]
-    set x2 [expr {$x0 + $width + 1.6}]
-    ptap_ring $x1 [expr {$y_r - 27.9}] $x2 [expr {$y_r + 27.9}]
-    foreach j [list 0 [expr {$count - 1}]] {
-        res_stub $y_r [expr {$x0 + $j * $seg_p}] 1 [expr {$y_r + 28.4}]
-        res_stub $y_r [expr {$x0 + $j * $seg_p}] -1 [expr {$y_r - 28.4}]
+    error "band $band: [lindex $best 0] stacks find no place at best ([lindex $best 2] at shift [lindex $best 1])"
+}
+
+# Metal5 links join the nets of both bands, each near the middle of the
+# span the two bands share, 1 um from any other link and 2 um from a tab
+plan_band 1 $segments1 $extra1
+plan_band 2 $segments2 $extra2
+set taken {}
+foreach {name size net x y x_tab} $caps { lappend taken [list $x_tab 2.0] }
+set links {}
+foreach net $band_nets(1) {
+    if {$net ni $band_nets(2)} { continue }
+    lassign $track_span(1,$net) a1 a2
+    lassign $track_span(2,$net) b1 b2
+    set lo [expr {max($a1, $b1) + 0.6}]
+    set hi [expr {min($a2, $b2) - 0.6}]
+    if {$hi < $lo} { set lo [expr {($lo + $hi) / 2.0}]; set hi $lo }
+    set middle [expr {($lo + $hi) / 2.0}]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.2}]
+        set clear 1
+        foreach item $taken {
+            lassign $item xt gap
+            if {abs($xt - $x) < $gap} { set clear 0; break }
+        }
+        if {$clear} { break }
     }
-    set bank_ring($model) [list $x1 $x2]
-    set x_bank [expr {$x2 + 3.0}]
+    lappend taken [list $x 1.0]
+    lappend links $net $x
 }
-# ngm is also the link between RN1 and RN2; it leaves like a string end
-set x_ngm [lindex $ends [expr {[lsearch -exact $ends ngm] + 1}]]
-set ends [lreplace $ends [lsearch -exact $ends ngm] [expr {[lsearch -exact $ends ngm] + 1}]]
-lappend ends ngm $x_ngm
-
-# VSS lines from the ring between the filter's nets and after them
-set filter {}
-foreach net {NG ngm NGF EN} { lappend filter [lindex $ends [expr {[lsearch -exact $ends $net] + 1}]] }
-foreach a [lrange $filter 0 end-1] b [lrange $filter 1 end] {
-    lappend ends VSS [expr {($a + $b) / 2.0}]
+# band 1's rows end short of the right-hand columns, which fall through it
+lassign [fit_band 1 $segments1 [concat $extra1 $links] [expr {$x_right(ncr) - 0.8}]] tracks1 segments1
+lassign [fit_band 2 $segments2 [concat $extra2 $links] [expr {$x_edge_right - 1.0}]] tracks2 segments2
+puts "TRACKS band 1 $tracks1 band 2 $tracks2 links [expr {[llength $links] / 2}]"
+puts "ROWX [lindex $segments1 0 3] LINKS $links"
+foreach segment [concat $segments1 $segments2] {
+    lassign $segment role type rail x0 rows
+    set row_x0([lindex $rows 0]) $x0
 }
-set ends [lsort -stride 2 -index 1 -real $ends]
-lassign $bank_ring(rppd) r1 r2
-lassign $bank_ring(rhigh) r3 r4
-rect m1 [expr {$r2 + 0.3}] [expr {$y_r - 28.6}] [expr {$r3 - 0.3}] [expr {$y_r - 28.2}]
 
-# string ends: Metal1 stub, Via1 inside the ring, Metal2 down to a Metal3
-# run that leads to the left-hand column; higher runs turn further left
-set y_run0 [expr {$y_r - 28.6}]
-set k 0
-set runs [expr {[llength $ends] / 2}]
-foreach {net x} $ends {
-    if {$net eq "VSS"} {
-        set y_via [expr {$y_r - 28.4}]
-        square m1 $x $y_via 0.3
-    } else {
-        set y_via [expr {$y_r - 26.2}]
-        res_stub $y_r $x -1 [expr {$y_via - 0.2}]
-    }
-    square via1 $x $y_via 0.2
-    set y_run [expr {$y_run0 - 0.6 * $k}]
-    vrun m2 $x $y_via $y_run 0.1
-    square via2 $x $y_run 0.2
-    set x_col_run [expr {5.0 + 0.7 * $k}]
-    hrun m3 $y_run $x_col_run $x
-    vrun m3 $x_col_run $y_run $track_y($net)
-    square via3 $x_col_run $track_y($net) 0.2
-    reach $net $x_col_run
-    incr k
+# heights, from the array down
+set ry_x  [row_height $row_x]
+set ry_y  [expr {max([row_height $row_y_p], [row_height $row_y_n])}]
+set ry_y2 [expr {max([row_height $row_y2_p], [row_height $row_y2_n])}]
+set ry_z  [row_height $row_z]
+set y_x   [expr {-38.0 - $ry_x}]
+set y_top1 [expr {$y_x - $ry_x - 1.3}]
+set_band_y 1 [expr {$y_top1 - ($tracks1 - 1) * $track_pitch}]
+set y_y   [expr {$y_top1 - ($tracks1 - 1) * $track_pitch - 1.3 - $ry_y}]
+set y_y2  [expr {$y_y - $ry_y - 3.0 - $ry_y2}]
+set y_top2 [expr {$y_y2 - $ry_y2 - 1.3}]
+set_band_y 2 [expr {$y_top2 - ($tracks2 - 1) * $track_pitch}]
+set y_z   [expr {$y_top2 - ($tracks2 - 1) * $track_pitch - 1.3 - $ry_z}]
+set y_floor [expr {$y_z - max($ry_z, 1.21) - 0.6}]
+
+# lower rows first, so that the upper rows' stacks can step around their drops
+mos_row 1 lower pmos $row_y_p $row_x0(MSE2) $y_y VDDIO
+mos_row 1 lower nmos $row_y_n $row_x0(MA1) $y_y VSS
+mos_row 1 upper nmos $row_x $row_x0(MSE3) $y_x VSS
+mos_row 2 lower nmos $row_z $row_x0(MOStartN) $y_z VSS
+antenna_row 2 $antennas $x_antenna $y_z
+mos_row 2 upper pmos $row_y2_p $row_x0(MIU1) $y_y2 VDDIO
+mos_row 2 upper nmos $row_y2_n $row_x0(MTRiseN) $y_y2 VSS
+
+foreach {net x} $links {
+    square via4 $x $track_y(1,$net) 0.2
+    square via4 $x $track_y(2,$net) 0.2
+    vrun m5 $x $track_y(1,$net) $track_y(2,$net) 0.2
 }
-puts "RUNS bottom [expr {$y_run0 - 0.6 * ($runs - 1)}] pmos top [expr {$y_p + $ry_p + 0.3}]"
+foreach {net x} $extra1 { reach 1 $net $x }
 
+# right-hand columns down to band 1
+foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) IREF $band_y(IREF) VSSR $band_y(VSS) \
+                          ncs $y_rcr(ncs) bp $y_gate_run(bp) VSSE 40.0 ENB $y_gate_run(ENB)] {
+    set track [expr {$net in {VSSR VSSE} ? "VSS" : $net}]
+    set y_to $track_y(1,$track)
+    vrun m3 $x_right($net) $y_from $y_to
+    square via3 $x_right($net) $y_to 0.2
+}
+
+# NG from the array's left-hand column
+vrun m3 $x_left(NG) [expr {-$outer(NG)}] $track_y(1,NG) 0.25
+square via3 $x_left(NG) $track_y(1,NG) 0.2
+
+draw_tracks 1
+draw_tracks 2
 
 # ------------------------------------------------------------------
-# MIM capacitors: two rows over the block, each top plate led by a
-# TopMetal1 tab to an island on its net's track
+# MIM capacitors
 # ------------------------------------------------------------------
-
-set y_low  2.6
-set y_high [expr {$y_p + 4.0}]
-set caps {}
-foreach {row y0 list} [list low $y_low {CNF 40 NGF CNC 40 NCAS CNG 35 NG CNM 40 ngm} \
-                            high $y_high {CTE 53 ed CTR 53 rd CBP 26 bp}] {
-    set x 2.0
-    foreach {name side net} $list {
-        set xt [expr {$x + $side / 2.0}]
-        reach $net $xt
-        lappend caps [list $row $x $y0 $side $net $xt]
-        set x [expr {$x + $side + 2.5}]
-    }
-    set row_end($row) [expr {$x - 2.5}]
-}
-
-# ------------------------------------------------------------------
-# track lines
-# ------------------------------------------------------------------
-
-foreach net $track_nets {
-    if {[llength $track_span($net)] == 0} { continue }
-    set xs [lsort -real $track_span($net)]
-    set x1 [expr {[lindex $xs 0] - 0.5}]
-    set x2 [expr {[lindex $xs end] + 0.5}]
-    if {$net in {EN ENB RNG RNGB RST}} { set x2 $x_edge }
-    if {$net in {VDDIO VSS}} { set x1 0.5; set x2 $x_edge }
-    hrun m4 $track_y($net) $x1 $x2 0.25
-    set track_x($net) [list $x1 $x2]
-}
 
 proc mim {x1 y1 side} {
     rect mimcap $x1 $y1 [expr {$x1 + $side}] [expr {$y1 + $side}]
     rect mimcapcontact [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x1 + $side - 0.1}] [expr {$y1 + $side - 0.1}]
 }
 
-proc plate_tab {x y_plate net} {
-    set yt $::track_y($net)
-    rect m6 [expr {$x - 1.3}] [expr {min($y_plate, $yt - 1.1)}] [expr {$x + 1.3}] [expr {max($y_plate, $yt + 1.1)}]
-    rect m5 [expr {$x - 1.2}] [expr {$yt - 1.0}] [expr {$x + 1.2}] [expr {$yt + 1.0}]
-    rect via5 [expr {$x - 0.8}] [expr {$yt - 0.6}] [expr {$x + 0.8}] [expr {$yt + 0.6}]
-    rect via4 [expr {$x - 0.5}] [expr {$yt - 0.25}] [expr {$x + 0.5}] [expr {$yt + 0.25}]
+# a TopMetal1 tab from a plate to an island of Metal5 over its net's Metal4
+proc plate_tab {x y_plate y_land} {
+    rect m6 [expr {$x - 1.3}] [expr {min($y_plate, $y_land - 1.1)}] [expr {$x + 1.3}] [expr {max($y_plate, $y_land + 1.1)}]
+    rect m5 [expr {$x - 1.2}] [expr {$y_land - 1.0}] [expr {$x + 1.2}] [expr {$y_land + 1.0}]
+    rect via5 [expr {$x - 0.8}] [expr {$y_land - 0.6}] [expr {$x + 0.8}] [expr {$y_land + 0.6}]
+    square via4 $x $y_land 0.2
 }
 
-foreach cap $caps {
-    lassign $cap row x y0 side net xt
-    mim $x $y0 $side
-    if {$row eq "low"} {
-        plate_tab $xt [expr {$y0 + $side - 1.0}] $net
+# Each plate's bottom is a Metal5 sheet on VSS. Over the array the sheets run
+# on under every tab to the array's edge, so no tab faces the array's lines,
+# and they reach the band's VSS bus. Metal5 outside a plate stays narrower
+# than 30 um, the kit's limit without slits.
+proc sheet {x1 y1 x2 y2} { rect m5 $x1 $y1 $x2 $y2 }
+set y_sheet_low [expr {-$outer(NG) - 0.7}]
+foreach {name size net x y x_tab} $caps {
+    mim $x $y $size
+    plate_tab $x_tab [expr {$y + 1.0}] $track_y(1,$net)
+    if {$size < 20} {
+        # a timer's plate: down to the array's edge and up to the band's VSS bus
+        sheet [expr {$x - 0.6}] $y_sheet_low [expr {$x + $size + 0.6}] [expr {$band_y(VSS) + 0.6}]
     } else {
-        plate_tab $xt [expr {$y0 + 1.0}] $net
+        sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y + $size + 0.6}]
+        sheet [expr {$x_tab - 1.9}] $y_sheet_low [expr {$x_tab + 1.9}] $y
     }
 }
+foreach x {-45.0 -10.0 15.0 41.0} { square via4 $x $band_y(VSS) 0.2 }
 
-# bottom plates: one Metal5 sheet a row, on VSS
-rect m5 1.4 [expr {$y_low - 0.6}] [expr {$row_end(low) + 0.6}] [expr {$y_low + 40.6}]
-foreach x {20.0 60.0 100.0 140.0} {
-    rect via4 [expr {$x - 0.5}] [expr {$bus_y(VSS) - 0.25}] [expr {$x + 0.5}] [expr {$bus_y(VSS) + 0.25}]
-}
-rect m5 1.4 [expr {$y_high - 0.6}] [expr {$row_end(high) + 0.6}] [expr {$y_high + 53.6}]
+# over the banks and the gate capacitors
+mim -56.3 46.0 40
+plate_tab $x_ngm 47.0 $y_ngm
+sheet -56.9 45.4 -15.7 86.6
+sheet -16.3 34.4 [expr {$x_ring_tie + 0.8}] 46.0
+stack23 $x_ring_tie 35.0
+square via4 $x_ring_tie 35.0 0.2
 
-# upper sheet to the bank ring through a via stack
-set x_stack [expr {[lindex $bank_ring(rppd) 1] + 0.5}]
-set y_stack $y_r
-square m1 $x_stack $y_stack 0.4
-square via1 $x_stack $y_stack 0.2
-square via2 $x_stack $y_stack 0.2
-square via3 $x_stack $y_stack 0.2
-rect via4 [expr {$x_stack - 0.5}] [expr {$y_stack - 0.25}] [expr {$x_stack + 0.5}] [expr {$y_stack + 0.25}]
+set x_cnf [expr {$x_mcf0 - 9.5}]
+mim $x_cnf 51.0 40
+set x_land [expr {$x_mcf0 + 5.0}]
+square via3 $x_land $y_frame 0.2
+plate_tab $x_land 52.0 $y_frame
+sheet [expr {$x_cnf - 0.6}] 50.4 [expr {$x_cnf + 40.6}] 91.6
+set x_cnf_tie [expr {$x_cnf + 33.0}]
+sheet [expr {$x_cnf_tie - 1.0}] [expr {$y_shield - 0.5}] [expr {$x_cnf_tie + 1.0}] 51.0
+square via3 $x_cnf_tie $y_shield 0.2
+square via4 $x_cnf_tie $y_shield 0.2
 
 # ------------------------------------------------------------------
 # ports
 # ------------------------------------------------------------------
 
-foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
-    set y $bus_y($net)
-    port_label $net m4 0.5 [expr {$y - 0.25}] 1.5 [expr {$y + 0.25}]
+foreach net {IOUT0 IOUT1 IOUT2 IOUT3 VSS} {
+    set y $band_y($net)
+    port_label $net m4 $x_edge_left [expr {$y - 0.25}] [expr {$x_edge_left + 1.0}] [expr {$y + 0.25}]
 }
-foreach net {EN ENB RNG RNGB RST} {
-    set y $track_y($net)
-    set x2 [lindex $track_x($net) 1]
-    port_label $net m4 [expr {$x2 - 1.0}] [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+foreach net {EN ENB RNG RNGB RST VDDIO IREF NCAS ICAS} {
+    set y $track_y(1,$net)
+    lassign $track_span(1,$net) x1 x2
+    hrun m4 $y $x1 $x_edge_right 0.2
+    port_label $net m4 [expr {$x_edge_right - 1.0}] [expr {$y - 0.2}] $x_edge_right [expr {$y + 0.2}]
 }
-foreach {net x} [list IREF 2.0 NCAS 3.0 ICAS $x_icas NG 5.0] {
-    port_label $net m3 [expr {$x - 0.15}] $y_pin [expr {$x + 0.15}] [expr {$y_pin + 0.5}]
-}
-port_label VSS m4 0.5 [expr {$bus_y(VSS) - 0.25}] 1.5 [expr {$bus_y(VSS) + 0.25}]
-set y $track_y(VDDIO)
-port_label VDDIO m4 0.5 [expr {$y - 0.25}] 1.5 [expr {$y + 0.25}]
+set y_ng_pin [expr {-$outer(NG) - 1.5}]
+hrun m3 $y_ng_pin $x_edge_left $x_left(NG)
+port_label NG m3 $x_edge_left [expr {$y_ng_pin - 0.15}] [expr {$x_edge_left + 1.0}] [expr {$y_ng_pin + 0.15}]
 
+puts "SIZE x $x_edge_left $x_edge_right y $y_floor [expr {$y_r + 28.9}]"
 write_top iref_out_mirror
 quit -noprompt
