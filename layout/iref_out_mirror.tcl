@@ -215,8 +215,7 @@ set x_last_gate  [expr {[x_col [expr {$last - 1}]] + 0.5}]
 foreach side {1 -1} {
     foreach net {NGF VSSO NG} {
         set y [expr {$side * $outer($net)}]
-        set x2 [expr {$net eq "NGF" ? $x_last_gate : $x_array}]
-        hrun m3 $y $x_left($net) $x2 0.25
+        hrun m3 $y $x_left($net) [expr {$x_array - 0.5}] 0.25
     }
 }
 foreach net {NGF VSSO NG} {
@@ -654,10 +653,11 @@ proc draw_tracks {band} {
 # array's outer lines; their gates leave to the right on Metal3, bp and ENB
 # beside each other, with a VSS line between them and the capacitors' gates.
 set y_sw 37.6
-set x_mse4 36.0
+set x_mse4 47.0
 set x_mbp [expr {$x_mse4 + 0.95 + 1.4 + 0.925}]
-set mse4 [unit_cell sg13_hv_nmos w 2 l 0.5 nf 1 guard 1 gate_to_polycont $gate_offset]
-set mbp  [unit_cell sg13_hv_nmos w 0.3 l 0.45 nf 1 guard 1 gate_to_polycont $gate_offset]
+set sw_gate $gate_offset
+set mse4 [unit_cell sg13_hv_nmos w 2 l 0.5 nf 1 guard 1 gate_to_polycont $sw_gate]
+set mbp  [unit_cell sg13_hv_nmos w 0.3 l 0.45 nf 1 guard 1 gate_to_polycont $sw_gate]
 place $mse4 XMSE4 $x_mse4 $y_sw
 place $mbp XMBP $x_mbp $y_sw
 rect hvpsubdiff [expr {$x_mse4 + 0.95}] [expr {$y_sw - 1.1}] [expr {$x_mbp - 0.925}] [expr {$y_sw + 1.1}]
@@ -673,8 +673,8 @@ hrun m2 $y_sw [expr {$x_mse4 + 0.34}] [expr {$x_mse4 + 1.2}] 0.2
 square via1 [expr {$x_mse4 + 1.0}] $y_sw 0.2
 vrun m2 [expr {$x_mse4 + 1.0}] $y_sw $outer(VSSO) 0.1
 square via2 [expr {$x_mse4 + 1.0}] $outer(VSSO) 0.2
-vrun m2 $x_mse4 [expr {$y_sw + 1.28}] $y_gate_run(ENB) 0.1
-vrun m2 $x_mse4 [expr {$y_sw - 1.28}] [expr {$y_sw - 1.85}] 0.1
+vrun m2 $x_mse4 [expr {$y_sw + 1.0 + $sw_gate}] $y_gate_run(ENB) 0.1
+vrun m2 $x_mse4 [expr {$y_sw - 1.0 - $sw_gate}] [expr {$y_sw - 1.57 - $sw_gate}] 0.1
 
 # MBP: NG on the left, NGF on the right
 foreach {net sign} {NG -1 NGF 1} {
@@ -685,8 +685,8 @@ foreach {net sign} {NG -1 NGF 1} {
     vrun m2 $xv $y_sw $outer($net) 0.1
     square via2 $xv $outer($net) 0.2
 }
-vrun m2 $x_mbp [expr {$y_sw + 0.43}] $y_gate_run(bp) 0.1
-vrun m2 $x_mbp [expr {$y_sw - 0.43}] [expr {$y_sw - 1.0}] 0.1
+vrun m2 $x_mbp [expr {$y_sw + 0.15 + $sw_gate}] $y_gate_run(bp) 0.1
+vrun m2 $x_mbp [expr {$y_sw - 0.15 - $sw_gate}] [expr {$y_sw - 0.72 - $sw_gate}] 0.1
 
 foreach {net x1} [list bp $x_mbp ENB $x_mse4] {
     square via2 $x1 $y_gate_run($net) 0.2
@@ -714,7 +714,8 @@ square via2 $x_cap_tie $outer(VSSO) 0.2
 # bypass logic below the array: two bands of tracks, four rows
 # ------------------------------------------------------------------
 
-# row X: switches and NG's copies, facing the array with its VSS rings
+# row X: NG's copies and the hold logic under the plates, then the bias and
+# range switches, facing the array with their VSS rings
 set row_x {
     MSE3     2   0.5  ENB         NG        VSS
     MSE1     0.3 0.45 EN          IREF      NG
@@ -722,6 +723,12 @@ set row_x {
     MDS      0.3 9    NG          tstart    VSS
     MDR      0.3 9    NG          trise     VSS
     MDF      0.3 9    NG          tfall     VSS
+    MXR      1   0.45 hold        trise     VSS
+    MXF      1   0.45 hold        tfall     VSS
+    MHIN     0.5 0.45 holdb       hold      VSS
+    MHN1     0.5 0.45 ENB         holdb     VSS
+    MHN2     0.5 0.45 RST         holdb     VSS
+    MHN3     0.5 0.45 idle        holdb     VSS
     MSC1     0.3 0.45 EN          ICAS      NCAS
     MSC3     2   0.5  ENB         NCAS      VSS
     MBC      8   2    ICAS        ICAS      xb
@@ -731,12 +738,6 @@ set row_x {
     MSR4     0.6 0.45 start_open  ncs       nsh
     MSR5     0.6 0.45 range_idle  nsh       ncr
     MSR3     2   0.5  ENB         ncr       VSS
-    MXR      1   0.45 hold        trise     VSS
-    MXF      1   0.45 hold        tfall     VSS
-    MHIN     0.5 0.45 holdb       hold      VSS
-    MHN1     0.5 0.45 ENB         holdb     VSS
-    MHN2     0.5 0.45 RST         holdb     VSS
-    MHN3     0.5 0.45 idle        holdb     VSS
 }
 # row Y: the windows' and gates' PMOS, then the hold and range NMOS
 set row_y_p {
@@ -799,16 +800,22 @@ set x_y2_n [expr {$x_end + $gap_wells}]
 lassign [row_points $row_z $x_rows VSS] points x_end
 set x_antenna [expr {$x_end + 2.5}]
 
-# MIM capacitors over the array: big plates above, the timers' below, each
-# tab falling between the lower plates to its track in band 1
+# MIM capacitors. Magic couples a plate to every wire under it, its Metal5
+# sheet notwithstanding, so the bias plates (CNG, CNC) lie over the array and
+# the logic's plates over row X, whose devices carry logic nets and NG's
+# copies; the range and cascode switches at row X's right end stay uncovered.
+# name size net x y, and where its tab lands: x, y (a band 1 track if "")
+set y_logic_top -43.0
 set caps {
-    CNG 35 NG         -55.0  -5.0 -37.5
-    CNC 40 NCAS       -16.0 -10.0   4.0
-    CBP 26 bp          28.0   4.0  41.0
-    CWS 13 tstart     -55.0 -31.0 -48.5
-    CWR 13 trise      -33.0 -31.0 -26.5
-    CWF 13 tfall      -16.5 -31.0 -10.0
-    CSO 10 start_open   9.0 -31.0  14.0
+    CBP 26 bp         -51.0 -64.4 -55.4 ""
+    CWS 13 tstart     -22.5 -51.4 -16.0 ""
+    CWR 13 trise       -7.0 -51.4  -0.5 ""
+    CWF 13 tfall        8.5 -51.4  15.0 ""
+    CSO 10 start_open  24.0 -48.4  29.0 ""
+}
+set caps_array {
+    CNG 35 NG         -55.0  -5.0 -25.0 33.0
+    CNC 40 NCAS       -16.0 -10.0  55.0 20.0
 }
 
 set extra1 {}
@@ -818,7 +825,7 @@ foreach {net x} [array get x_right] {
 }
 foreach net {EN ENB RNG RNGB RST VDDIO IREF NCAS ICAS} { lappend extra1 $net $x_edge_right }
 lappend extra1 NG $x_left(NG)
-foreach {name size net x y x_tab} $caps { lappend extra1 $net $x_tab }
+foreach {name size net x y x_land y_land} $caps { lappend extra1 $net $x_land }
 
 set segments1 [list [list upper nmos VSS $x_rows $row_x] \
                     [list lower pmos VDDIO $x_rows $row_y_p] [list lower nmos VSS $x_y_n $row_y_n]]
@@ -902,7 +909,10 @@ proc fit_band {band segments extra x_limit} {
 plan_band 1 $segments1 $extra1
 plan_band 2 $segments2 $extra2
 set taken {}
-foreach {name size net x y x_tab} $caps { lappend taken [list $x_tab 2.0] }
+foreach {name size net x y x_land y_land} $caps {
+    lappend taken [list $x_land 2.0]
+    if {$size > 20} { lappend taken [list [expr {$x + $size / 2.0}] [expr {$size / 2.0 + 1.5}]] }
+}
 set links {}
 foreach net $band_nets(1) {
     if {$net ni $band_nets(2)} { continue }
@@ -939,7 +949,7 @@ set ry_x  [row_height $row_x]
 set ry_y  [expr {max([row_height $row_y_p], [row_height $row_y_n])}]
 set ry_y2 [expr {max([row_height $row_y2_p], [row_height $row_y2_n])}]
 set ry_z  [row_height $row_z]
-set y_x   [expr {-38.0 - $ry_x}]
+set y_x   [expr {$y_logic_top - $ry_x}]
 set y_top1 [expr {$y_x - $ry_x - 1.3}]
 set_band_y 1 [expr {$y_top1 - ($tracks1 - 1) * $track_pitch}]
 set y_y   [expr {$y_top1 - ($tracks1 - 1) * $track_pitch - 1.3 - $ry_y}]
@@ -998,24 +1008,40 @@ proc plate_tab {x y_plate y_land} {
     square via4 $x $y_land 0.2
 }
 
-# Each plate's bottom is a Metal5 sheet on VSS. Over the array the sheets run
-# on under every tab to the array's edge, so no tab faces the array's lines,
-# and they reach the band's VSS bus. Metal5 outside a plate stays narrower
-# than 30 um, the kit's limit without slits.
+# Each plate's bottom is a Metal5 sheet on VSS. Metal5 outside a plate stays
+# narrower than 30 um, the kit's limit without slits.
 proc sheet {x1 y1 x2 y2} { rect m5 $x1 $y1 $x2 $y2 }
-set y_sheet_low [expr {-$outer(NG) - 0.7}]
-foreach {name size net x y x_tab} $caps {
-    mim $x $y $size
-    plate_tab $x_tab [expr {$y + 1.0}] $track_y(1,$net)
-    if {$size < 20} {
-        # a timer's plate: down to the array's edge and up to the band's VSS bus
-        sheet [expr {$x - 0.6}] $y_sheet_low [expr {$x + $size + 0.6}] [expr {$band_y(VSS) + 0.6}]
-    } else {
-        sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y + $size + 0.6}]
-        sheet [expr {$x_tab - 1.9}] $y_sheet_low [expr {$x_tab + 1.9}] $y
-    }
+
+# a tab from the plate's edge nearest the landing, straight or with one bend
+proc tab_to {x y size x_land y_land} {
+    set xc [expr {min(max($x_land, $x + 1.3), $x + $size - 1.3)}]
+    set yc [expr {min(max($y_land, $y + 1.1), $y + $size - 1.1)}]
+    rect m6 [expr {min($xc, $x_land) - 1.3}] [expr {$yc - 1.1}] [expr {max($xc, $x_land) + 1.3}] [expr {$yc + 1.1}]
+    rect m6 [expr {$x_land - 1.3}] [expr {min($yc, $y_land) - 1.1}] [expr {$x_land + 1.3}] [expr {max($yc, $y_land) + 1.1}]
+    rect m5 [expr {$x_land - 1.2}] [expr {$y_land - 1.0}] [expr {$x_land + 1.2}] [expr {$y_land + 1.0}]
+    rect via5 [expr {$x_land - 0.8}] [expr {$y_land - 0.6}] [expr {$x_land + 0.8}] [expr {$y_land + 0.6}]
+    square via4 $x_land $y_land 0.2
 }
-foreach x {-45.0 -10.0 15.0 41.0} { square via4 $x $band_y(VSS) 0.2 }
+
+# the logic's sheets reach up to the array's lower VSS line
+foreach {name size net x y x_land y_land} $caps {
+    mim $x $y $size
+    set y_tie [expr {-$outer(VSSO)}]
+    sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y_tie + 0.6}]
+    tab_to $x $y $size $x_land $track_y(1,$net)
+    set x_tie [expr {$x + $size / 2.0}]
+    square via3 $x_tie $y_tie 0.2
+    square via4 $x_tie $y_tie 0.2
+}
+foreach {name size net x y x_land y_land} $caps_array {
+    mim $x $y $size
+    sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y + $size + 0.6}]
+    tab_to $x $y $size $x_land $y_land
+    square via3 $x_land $y_land 0.2
+}
+foreach x {-45.0 -10.0 15.0} { square via4 $x $band_y(VSS) 0.2 }
+vrun m3 -25.0 $outer(NG) 33.0
+vrun m3 $x_right(NCAS) $band_y(NCAS) 20.0
 
 # over the banks and the gate capacitors
 mim -56.3 46.0 40
