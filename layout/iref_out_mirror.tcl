@@ -27,10 +27,14 @@ proc stack23 {x y} {
 # row A turned through the centre, so that every unit of A at offset o has a
 # partner of its own output at -o in B. The reference and the four base units
 # are drawn as two halves, one in each row, with their sources joined, so the
-# centroid of every output in either range is the array's centre.
+# centroid of every output in either range is the array's centre. Every
+# bottom device is drawn as 5.75 um halves, a whole unit's two stacked in
+# its column, because the model's narrow-width effect sets a half apart from
+# a whole device by about 1.6%.
 set pitch 7.0
 set y_casc 10.2
-set y_bot  [expr {$y_casc + 12.2}]
+set y_out  [expr {$y_casc + 16.075}]
+set y_in   [expr {$y_out - 7.4}]
 set last 7
 proc x_col {offset} { return [expr {$offset * $::pitch}] }
 
@@ -45,7 +49,6 @@ proc unit_role {side offset} {
     return $::row_a([expr {-$offset}])
 }
 
-set bottom       [unit_cell sg13_hv_nmos w 11.5 l 4.2 nf 1 guard 1]
 set bottom_half  [unit_cell sg13_hv_nmos w 5.75 l 4.2 nf 1 guard 1]
 set cascode      [unit_cell sg13_hv_nmos w 8 l 2 nf 2 guard 1]
 set cascode_half [unit_cell sg13_hv_nmos w 4 l 2 nf 2 guard 1]
@@ -59,46 +62,50 @@ foreach net {ncr NCAS IOUT0 IOUT1 IOUT2 IOUT3 IREF VSS} {
 set y_jog -4.2
 
 # outer lines on Metal3, outwards from each row's bottom gates
-array set outer {NGF 29.9 VSSO 30.9 NG 31.9}
+array set outer {NGF 30.9 VSSO 31.9 NG 32.9}
 
 for {set offset -$last} {$offset <= $last} {incr offset} {
     foreach side {1 -1} {
         set x [x_col $offset]
         set role [unit_role $side $offset]
         set row [expr {$side > 0 ? "A" : "B"}]
+        set w_b 5.75
+        set y_b [expr {$side * $y_out}]
         if {$role eq "R" || [lindex $role 1] eq "b"} {
             set w_c 4.0
-            set w_b 5.75
             set y_c [expr {$side * ($y_casc - 2.0)}]
-            set y_b [expr {$side * ($y_bot + 2.875)}]
             set cell_c $cascode_half
-            set cell_b $bottom_half
+            set halves [list $y_b]
         } else {
             set w_c 8.0
-            set w_b 11.5
             set y_c [expr {$side * $y_casc}]
-            set y_b [expr {$side * $y_bot}]
             set cell_c $cascode
-            set cell_b $bottom
+            set halves [list $y_b [expr {$side * $y_in}]]
         }
         switch -glob -- $role {
             D       { set tag D$row$offset }
             R       { set tag R$row }
             default { set tag [join $role ""]$row$offset }
         }
-        place $cell_b XMN$tag $x $y_b
+        set h 0
+        foreach y_h $halves {
+            place $bottom_half XMN$tag$h $x $y_h
+            incr h
+        }
         place $cell_c XMK$tag $x $y_c
 
         # dummies: every terminal on the ring, tied to the band's VSS and the outer VSS line
         if {$role eq "D"} {
-            rect m1 [expr {$x - 2.8}] [expr {$y_b - 6.3}] [expr {$x + 2.8}] [expr {$y_b + 6.3}]
+            foreach y_h $halves {
+                rect m1 [expr {$x - 2.8}] [expr {$y_h - 3.4}] [expr {$x + 2.8}] [expr {$y_h + 3.4}]
+            }
             rect m1 [expr {$x - 2.85}] [expr {$y_c - 4.55}] [expr {$x + 2.85}] [expr {$y_c + 4.55}]
             set y_v [expr {$y_c + $side * 1.5}]
             square via1 [expr {$x + 1.19}] $y_v 0.2
             square via2 [expr {$x + 1.19}] $y_v 0.2
             vrun m3 [expr {$x + 1.19}] $y_v $band_y(VSS)
             square via3 [expr {$x + 1.19}] $band_y(VSS) 0.2
-            set y_o [expr {$side * ($y_bot + 5.0)}]
+            set y_o [expr {$side * ($y_out + 1.5)}]
             square via1 $x $y_o 0.2
             vrun m2 $x $y_o [expr {$side * $outer(VSSO)}] 0.2
             square via2 $x [expr {$side * $outer(VSSO)}] 0.2
@@ -115,17 +122,22 @@ for {set offset -$last} {$offset <= $last} {incr offset} {
             set drain IOUT$out
         }
 
-        # bottom: source to the ring, gate out to its line
-        rect m1 [expr {$x + 2.2}] [expr {$y_b - $w_b / 2.0 + 0.1}] [expr {$x + 2.85}] [expr {$y_b + $w_b / 2.0 - 0.1}]
+        # bottom halves: sources to the ring, gates joined and out to their line
+        foreach y_h $halves {
+            rect m1 [expr {$x + 2.2}] [expr {$y_h - $w_b / 2.0 + 0.1}] [expr {$x + 2.85}] [expr {$y_h + $w_b / 2.0 - 0.1}]
+        }
         set y_gate [expr {$y_b + $side * ($w_b / 2.0 + 0.22)}]
         set y_line [expr {$side * $outer($gate_b)}]
         vrun m2 $x $y_gate $y_line 0.1
         square via2 $x $y_line 0.2
+        if {[llength $halves] == 2} {
+            vrun m2 $x [expr {$y_b - $side * ($w_b / 2.0 + 0.22)}] [expr {$side * ($y_in + $w_b / 2.0 + 0.22)}] 0.1
+        }
 
-        # bottom drain to the cascode's source
+        # bottom drains to the cascode's source
         set y_s [expr {$y_c + $side * ($w_c / 2.0 - 1.0)}]
         set x_d [expr {$x - 2.29}]
-        square via2 $x_d $y_b 0.2
+        foreach y_h $halves { square via2 $x_d $y_h 0.2 }
         vrun m3 $x_d $y_b $y_s
         hrun m3 $y_s $x_d $x
         square via2 $x $y_s 0.2
@@ -155,17 +167,18 @@ for {set offset -$last} {$offset <= $last} {incr offset} {
 
 # tie diffusion between columns, and inside each column between its devices
 set y_row_in  [expr {$y_casc - 4.74}]
-set y_row_out [expr {$y_bot + 6.49}]
+set y_row_out [expr {$y_out + 3.615}]
 for {set offset -$last} {$offset <= $last} {incr offset} {
     set x [x_col $offset]
     foreach side {1 -1} {
         set role [unit_role $side $offset]
         if {$role eq "R" || [lindex $role 1] eq "b"} {
             set y1 [expr {$y_casc - 2.0 + 2.74}]
-            set y2 [expr {$y_bot + 2.875 - 3.615}]
+            set y2 [expr {$y_out - 3.615}]
         } else {
             set y1 [expr {$y_casc + 4.74}]
-            set y2 [expr {$y_bot - 6.49}]
+            set y2 [expr {$y_in - 3.615}]
+            rect hvpsubdiff [expr {$x - 2.95}] [expr {$side * ($y_in + 3.615)}] [expr {$x + 2.95}] [expr {$side * ($y_out - 3.615)}]
         }
         rect hvpsubdiff [expr {$x - 2.8}] [expr {$side * $y1}] [expr {$x + 2.8}] [expr {$side * $y2}]
         if {$offset < $last} {
@@ -246,7 +259,7 @@ set seg_p   0.98
 set half_l  [expr {$seg_l / 2.0}]
 set head_lo [expr {$half_l + 0.095}]
 set head_hi [expr {$half_l + 0.385}]
-set y_tier  34.0
+set y_tier  35.0
 set y_r     [expr {$y_tier + 29.4}]
 
 # bank: model, ring's inner left edge, strings {name count start end}; every
@@ -307,13 +320,13 @@ foreach {net x} $ends_rppd {
 }
 
 # ngm lands on a Metal4 pad under the plate's tab
-set y_ngm 33.0
+set y_ngm 34.0
 string_end $x_ngm $y_ngm
 stack23 $x_ngm $y_ngm
 rect m4 [expr {$x_ngm - 0.6}] [expr {$y_ngm - 0.3}] [expr {$x_ngm + 0.6}] [expr {$y_ngm + 0.3}]
 
 # RCR's ends run on Metal3 above the array to their columns
-array set y_rcr {ncr 32.85 ncs 33.55}
+array set y_rcr {ncr 33.85 ncs 34.55}
 foreach {net x} $ends_rhigh {
     string_end $x $y_rcr($net)
     square via2 $x $y_rcr($net) 0.2
@@ -323,9 +336,9 @@ vrun m3 $x_right(ncr) $band_y(ncr) $y_rcr(ncr)
 
 # VSS of both rings, up from the outer VSS line between the banks
 set x_ring_tie [expr {$x_rppd_end + 1.5}]
-rect m1 [expr {$x_rppd_end - 0.6}] [expr {$y_r - 28.3}] [expr {$x_rppd_end + 3.6}] [expr {$y_r - 27.7}]
-square via1 $x_ring_tie [expr {$y_r - 28.0}] 0.2
-vrun m2 $x_ring_tie [expr {$y_r - 28.0}] $outer(VSSO) 0.1
+rect m1 [expr {$x_rppd_end + 0.3}] [expr {$y_r - 28.6}] [expr {$x_rppd_end + 2.7}] [expr {$y_r - 28.2}]
+square via1 $x_ring_tie [expr {$y_r - 28.4}] 0.2
+vrun m2 $x_ring_tie [expr {$y_r - 28.4}] $outer(VSSO) 0.1
 square via2 $x_ring_tie $outer(VSSO) 0.2
 
 # NGF gate capacitors, 2 x 2 beside RCR, rings shared through tie diffusion;
@@ -652,7 +665,7 @@ proc draw_tracks {band} {
 # MSE4 and MBP share a ring. Their NGF and NG terminals fall on Metal2 to the
 # array's outer lines; their gates leave to the right on Metal3, bp and ENB
 # beside each other, with a VSS line between them and the capacitors' gates.
-set y_sw 37.6
+set y_sw 38.6
 set x_mse4 47.0
 set x_mbp [expr {$x_mse4 + 0.95 + 1.4 + 0.925}]
 set sw_gate $gate_offset
@@ -661,8 +674,8 @@ set mbp  [unit_cell sg13_hv_nmos w 0.3 l 0.45 nf 1 guard 1 gate_to_polycont $sw_
 place $mse4 XMSE4 $x_mse4 $y_sw
 place $mbp XMBP $x_mbp $y_sw
 rect hvpsubdiff [expr {$x_mse4 + 0.95}] [expr {$y_sw - 1.1}] [expr {$x_mbp - 0.925}] [expr {$y_sw + 1.1}]
-array set y_gate_run {bp 41.0 ENB 42.0}
-set y_shield 44.5
+array set y_gate_run {bp 42.0 ENB 43.0}
+set y_shield 45.5
 
 # MSE4: NGF on the left, VSS on the right joined to the ring
 hrun m2 $y_sw [expr {$x_mse4 - 0.44}] [expr {$x_mse4 - 1.24}] 0.15
@@ -700,10 +713,10 @@ square via2 [expr {$x_mse4 - 3.0}] $outer(VSSO) 0.2
 # gate capacitors: NGF up from the outer line, VSS down to it
 set x_feed [expr {$x_mcf0 - 6}]
 set y_frame [expr {$y_mcf0 - 10.22}]
-vrun m2 $x_feed $outer(NGF) 35.0 0.1
+vrun m2 $x_feed $outer(NGF) 36.0 0.1
 square via2 $x_feed $outer(NGF) 0.2
-square via2 $x_feed 35.0 0.2
-vrun m3 $x_feed 35.0 $y_frame
+square via2 $x_feed 36.0 0.2
+vrun m3 $x_feed 36.0 $y_frame
 hrun m3 $y_frame $x_feed [expr {$x_feed + $cap_pitch}] 0.2
 set x_cap_tie [expr {$x_mcf0 - 10.55}]
 square via1 $x_cap_tie [expr {$y_mcf0 - 10.55}] 0.2
@@ -805,16 +818,16 @@ set x_antenna [expr {$x_end + 2.5}]
 # the logic's plates over row X, whose devices carry logic nets and NG's
 # copies; the range and cascode switches at row X's right end stay uncovered.
 # name size net x y, and where its tab lands: x, y (a band 1 track if "")
-set y_logic_top -43.0
+set y_logic_top -44.0
 set caps {
-    CBP 26 bp         -51.0 -64.4 -55.4 ""
-    CWS 13 tstart     -22.5 -51.4 -16.0 ""
-    CWR 13 trise       -7.0 -51.4  -0.5 ""
-    CWF 13 tfall        8.5 -51.4  15.0 ""
-    CSO 10 start_open  24.0 -48.4  29.0 ""
+    CBP 26 bp         -51.0 -65.4 -55.4 ""
+    CWS 13 tstart     -22.5 -52.4 -16.0 ""
+    CWR 13 trise       -7.0 -52.4  -0.5 ""
+    CWF 13 tfall        8.5 -52.4  15.0 ""
+    CSO 10 start_open  24.0 -49.4  29.0 ""
 }
 set caps_array {
-    CNG 35 NG         -55.0  -5.0 -25.0 33.0
+    CNG 35 NG         -55.0  -5.0 -25.0 34.0
     CNC 40 NCAS       -16.0 -10.0  55.0 20.0
 }
 
@@ -977,7 +990,7 @@ foreach {net x} $extra1 { reach 1 $net $x }
 
 # right-hand columns down to band 1
 foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) IREF $band_y(IREF) VSSR $band_y(VSS) \
-                          ncs $y_rcr(ncs) bp $y_gate_run(bp) VSSE 40.0 ENB $y_gate_run(ENB)] {
+                          ncs $y_rcr(ncs) bp $y_gate_run(bp) VSSE 41.0 ENB $y_gate_run(ENB)] {
     set track [expr {$net in {VSSR VSSE} ? "VSS" : $net}]
     set y_to $track_y(1,$track)
     vrun m3 $x_right($net) $y_from $y_to
@@ -1040,25 +1053,25 @@ foreach {name size net x y x_land y_land} $caps_array {
     square via3 $x_land $y_land 0.2
 }
 foreach x {-45.0 -10.0 15.0} { square via4 $x $band_y(VSS) 0.2 }
-vrun m3 -25.0 $outer(NG) 33.0
+vrun m3 -25.0 $outer(NG) 34.0
 vrun m3 $x_right(NCAS) $band_y(NCAS) 20.0
 
 # over the banks and the gate capacitors
-mim -56.3 46.0 40
-plate_tab $x_ngm 47.0 $y_ngm
-sheet -56.9 45.4 -15.7 86.6
-sheet -16.3 34.4 [expr {$x_ring_tie + 0.8}] 46.0
-stack23 $x_ring_tie 35.0
-square via4 $x_ring_tie 35.0 0.2
+mim -56.3 47.0 40
+plate_tab $x_ngm 48.0 $y_ngm
+sheet -56.9 46.4 -15.7 87.6
+sheet -16.3 35.4 [expr {$x_ring_tie + 0.8}] 47.0
+stack23 $x_ring_tie 36.0
+square via4 $x_ring_tie 36.0 0.2
 
 set x_cnf [expr {$x_mcf0 - 9.5}]
-mim $x_cnf 51.0 40
+mim $x_cnf 52.0 40
 set x_land [expr {$x_mcf0 + 5.0}]
 square via3 $x_land $y_frame 0.2
-plate_tab $x_land 52.0 $y_frame
-sheet [expr {$x_cnf - 0.6}] 50.4 [expr {$x_cnf + 40.6}] 91.6
+plate_tab $x_land 53.0 $y_frame
+sheet [expr {$x_cnf - 0.6}] 51.4 [expr {$x_cnf + 40.6}] 92.6
 set x_cnf_tie [expr {$x_cnf + 33.0}]
-sheet [expr {$x_cnf_tie - 1.0}] [expr {$y_shield - 0.5}] [expr {$x_cnf_tie + 1.0}] 51.0
+sheet [expr {$x_cnf_tie - 1.0}] [expr {$y_shield - 0.5}] [expr {$x_cnf_tie + 1.0}] 52.0
 square via3 $x_cnf_tie $y_shield 0.2
 square via4 $x_cnf_tie $y_shield 0.2
 
