@@ -220,7 +220,7 @@ foreach offset {0 -1 1 -2 2} {
 # Left: NGF, VSS and NG join the two rows' outer lines, VSS between the
 # filter nets. Right: the band's bias lines leave on Metal3 columns.
 set x_array [expr {[x_col $last] + 3.5}]
-array set x_left {NGF -54.8 VSSO -55.8 NG -56.8}
+array set x_left {NGF -54.8 VSSO -55.8 NG -56.8 IREF -57.8}
 set x_edge_left -58.5
 set x_first_gate [expr {[x_col [expr {1 - $last}]] - 0.5}]
 set x_last_gate  [expr {[x_col [expr {$last - 1}]] + 0.5}]
@@ -241,12 +241,15 @@ foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
 hrun m4 $band_y(VSS) $x_edge_left $x_array 0.25
 
 # right-hand columns, from the array band or the tiers above and below
-array set x_right {ncr 54.0 NCAS 55.0 IREF 56.0 ncs 58.0 VSSR 59.0 bp 60.0 VSSE 61.0 ENB 62.0}
+array set x_right {ncr 54.0 NCAS 55.0 ICAS 57.0 ncs 58.0 VSSR 59.0 bp 60.0 VSSE 61.0 ENB 62.0}
 set x_edge_right 63.0
-foreach net {ncr NCAS IREF} {
+foreach net {ncr NCAS} {
     hrun m4 $band_y($net) [expr {$x_first_gate - 1.0}] $x_right($net) 0.25
     square via3 $x_right($net) $band_y($net) 0.2
 }
+# IREF leaves on the left, where its switches are
+hrun m4 $band_y(IREF) $x_left(IREF) 3.0 0.25
+square via3 $x_left(IREF) $band_y(IREF) 0.2
 hrun m4 $band_y(VSS) $x_array $x_right(VSSR) 0.25
 square via3 $x_right(VSSR) $band_y(VSS) 0.2
 
@@ -448,8 +451,14 @@ proc plan_band {band segments extra} {
         set xs $::band_xs($band,$net)
         dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set left $::band_nets($band)
+    # the quiet nets go first, on the top tracks, then VSS on a track of its
+    # own, which shields them from the logic's nets below
+    set quiet [expr {[info exists ::quiet($band)] ? $::quiet($band) : {}}]
+    set groups [list [lmap net $::band_nets($band) {expr {$net in $quiet ? $net : [continue]}}] \
+                    [expr {"VSS" in $::band_nets($band) && [llength $quiet] ? {VSS} : {}}]]
+    lappend groups [lmap net $::band_nets($band) {expr {$net in [concat {*}$groups] ? [continue] : $net}}]
     set t 0
+    foreach left $groups {
     while {[llength $left]} {
         set ready {}
         foreach net $left {
@@ -473,6 +482,7 @@ proc plan_band {band segments extra} {
             set left [lsearch -all -inline -not -exact $left $net]
         }
         incr t
+    }
     }
     foreach net $::band_nets($band) { set ::track_index($band,$net) [expr {$t - 1 - $from_top($net)}] }
     return $t
@@ -805,6 +815,7 @@ set row_z {
 set antennas {DAS tstart DAR trise DAF tfall}
 
 set x_rows -52.5
+set quiet(1) {NG IREF ICAS NCAS ncr ncs nsh xb}
 set gap_wells 4.6
 lassign [row_points $row_y_p $x_rows VDDIO] points x_end
 set x_y_n [expr {$x_end + $gap_wells}]
@@ -836,8 +847,8 @@ foreach {net x} [array get x_right] {
     if {$net in {VSSR VSSE}} { set net VSS }
     lappend extra1 $net $x
 }
-foreach net {EN ENB RNG RNGB RST VDDIO IREF NCAS ICAS} { lappend extra1 $net $x_edge_right }
-lappend extra1 NG $x_left(NG)
+foreach net {EN ENB RNG RNGB RST VDDIO} { lappend extra1 $net $x_edge_right }
+lappend extra1 NG $x_left(NG) IREF $x_left(IREF)
 foreach {name size net x y x_land y_land} $caps { lappend extra1 $net $x_land }
 
 set segments1 [list [list upper nmos VSS $x_rows $row_x] \
@@ -989,7 +1000,9 @@ foreach {net x} $links {
 foreach {net x} $extra1 { reach 1 $net $x }
 
 # right-hand columns down to band 1
-foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) IREF $band_y(IREF) VSSR $band_y(VSS) \
+set y_pin_ncas -22.0
+set y_pin_icas -20.0
+foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) ICAS $y_pin_icas VSSR 41.0 \
                           ncs $y_rcr(ncs) bp $y_gate_run(bp) VSSE 41.0 ENB $y_gate_run(ENB)] {
     set track [expr {$net in {VSSR VSSE} ? "VSS" : $net}]
     set y_to $track_y(1,$track)
@@ -997,9 +1010,11 @@ foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) IREF $band_y(IREF
     square via3 $x_right($net) $y_to 0.2
 }
 
-# NG from the array's left-hand column
+# NG and IREF from the array's left-hand columns
 vrun m3 $x_left(NG) [expr {-$outer(NG)}] $track_y(1,NG) 0.25
 square via3 $x_left(NG) $track_y(1,NG) 0.2
+vrun m3 $x_left(IREF) $band_y(IREF) $track_y(1,IREF)
+square via3 $x_left(IREF) $track_y(1,IREF) 0.2
 
 draw_tracks 1
 draw_tracks 2
@@ -1083,15 +1098,21 @@ foreach net {IOUT0 IOUT1 IOUT2 IOUT3 VSS} {
     set y $band_y($net)
     port_label $net m4 $x_edge_left [expr {$y - 0.25}] [expr {$x_edge_left + 1.0}] [expr {$y + 0.25}]
 }
-foreach net {EN ENB RNG RNGB RST VDDIO IREF NCAS ICAS} {
+foreach net {EN ENB RNG RNGB RST VDDIO} {
     set y $track_y(1,$net)
     lassign $track_span(1,$net) x1 x2
     hrun m4 $y $x1 $x_edge_right 0.2
     port_label $net m4 [expr {$x_edge_right - 1.0}] [expr {$y - 0.2}] $x_edge_right [expr {$y + 0.2}]
 }
-set y_ng_pin [expr {-$outer(NG) - 1.5}]
-hrun m3 $y_ng_pin $x_edge_left $x_left(NG)
-port_label NG m3 $x_edge_left [expr {$y_ng_pin - 0.15}] [expr {$x_edge_left + 1.0}] [expr {$y_ng_pin + 0.15}]
+
+# the bias pins on Metal4 stubs from their columns
+foreach {net x y edge} [list NCAS $x_right(NCAS) $y_pin_ncas $x_edge_right ICAS $x_right(ICAS) $y_pin_icas $x_edge_right \
+                            NG $x_left(NG) [expr {-$outer(NG) - 1.5}] $x_edge_left IREF $x_left(IREF) -36.0 $x_edge_left] {
+    square via3 $x $y 0.2
+    hrun m4 $y $x $edge 0.2
+    set x_label [expr {$edge > 0 ? $edge - 1.0 : $edge}]
+    port_label $net m4 $x_label [expr {$y - 0.2}] [expr {$x_label + 1.0}] [expr {$y + 0.2}]
+}
 
 puts "SIZE x $x_edge_left $x_edge_right y $y_floor [expr {$y_r + 28.9}]"
 write_top iref_out_mirror
