@@ -391,7 +391,7 @@ set y_mcf_bottom [expr {$y_mcf0 - 11.1}]
 # Tracks are packed from the left: nets whose spans do not meet share one.
 # A device: name w l gate left right; a S/D on the row's rail joins the ring.
 set gate_offset 0.28
-set track_pitch 0.8
+set track_pitch 0.7
 
 # where a row's S/D jogs, gates and ring tie meet the band, without drawing
 proc row_points {rows x0 rail} {
@@ -720,6 +720,30 @@ square via2 [expr {$x_mse4 - 3.0}] $y_shield 0.2
 vrun m2 [expr {$x_mse4 - 3.0}] $y_shield $outer(VSSO) 0.1
 square via2 [expr {$x_mse4 - 3.0}] $outer(VSSO) 0.2
 
+# cascode bias: MBC and MBT beside the gate capacitors, fed with ICAS on
+# Metal4 from the right-hand column
+set y_bias 40.5
+set x_mbc 26.0
+set x_mbt [expr {$x_mbc + 1.7 + 1.4 + 4.2}]
+set y_icas_top 33.0
+set y_icas_run 46.5
+place [unit_cell sg13_hv_nmos w 8 l 2 nf 1 guard 1 gate_to_polycont $gate_offset] XMBC $x_mbc $y_bias
+place [unit_cell sg13_hv_nmos w 1 l 7 nf 1 guard 1 gate_to_polycont $gate_offset] XMBT $x_mbt $y_bias
+rect hvpsubdiff [expr {$x_mbc + 1.7}] [expr {$y_bias - 1.45}] [expr {$x_mbt - 4.2}] [expr {$y_bias + 1.45}]
+rect m2 [expr {$x_mbc - 1.29}] [expr {$y_bias + 3.8}] [expr {$x_mbc - 0.4}] [expr {$y_bias + 4.43}]
+hrun m2 $y_bias [expr {$x_mbc + 1.19}] [expr {$x_mbt - 3.69}] 0.15
+rect m1 [expr {$x_mbt + 3.69}] [expr {$y_bias - 0.4}] [expr {$x_mbt + 4.9}] [expr {$y_bias + 0.4}]
+square via1 [expr {$x_mbt + 4.6}] $y_bias 0.2
+vrun m2 [expr {$x_mbt + 4.6}] $y_bias $outer(VSSO) 0.1
+square via2 [expr {$x_mbt + 4.6}] $outer(VSSO) 0.2
+foreach {x y_bar} [list $x_mbc [expr {$y_bias + 4.28}] $x_mbt [expr {$y_bias + 0.78}]] {
+    vrun m2 $x $y_bar $y_icas_run 0.1
+    stack23 $x $y_icas_run
+}
+hrun m4 $y_icas_run $x_mbc $x_right(ICAS) 0.2
+vrun m4 $x_right(ICAS) $y_icas_top $y_icas_run 0.2
+square via3 $x_right(ICAS) $y_icas_top 0.2
+
 # gate capacitors: NGF up from the outer line, VSS down to it
 set x_feed [expr {$x_mcf0 - 6}]
 set y_frame [expr {$y_mcf0 - 10.22}]
@@ -754,8 +778,6 @@ set row_x {
     MHN3     0.5 0.45 idle        holdb     VSS
     MSC1     0.3 0.45 EN          ICAS      NCAS
     MSC3     2   0.5  ENB         NCAS      VSS
-    MBC      8   2    ICAS        ICAS      xb
-    MBT      1   7    ICAS        xb        VSS
     MSR1     0.6 0.45 RNG         NCAS      ncs
     MSR2     0.6 0.45 RNGB        ncs       VSS
     MSR4     0.6 0.45 start_open  ncs       nsh
@@ -815,7 +837,7 @@ set row_z {
 set antennas {DAS tstart DAR trise DAF tfall}
 
 set x_rows -52.5
-set quiet(1) {NG IREF ICAS NCAS ncr ncs nsh xb}
+set quiet(1) {NG IREF ICAS NCAS ncr ncs nsh}
 set gap_wells 4.6
 lassign [row_points $row_y_p $x_rows VDDIO] points x_end
 set x_y_n [expr {$x_end + $gap_wells}]
@@ -829,14 +851,16 @@ set x_antenna [expr {$x_end + 2.5}]
 # the logic's plates over row X, whose devices carry logic nets and NG's
 # copies; the range and cascode switches at row X's right end stay uncovered.
 # name size net x y, and where its tab lands: x, y (a band 1 track if "")
-set y_logic_top -44.0
-set caps {
-    CBP 26 bp         -51.0 -65.4 -55.4 ""
-    CWS 13 tstart     -22.5 -52.4 -16.0 ""
-    CWR 13 trise       -7.0 -52.4  -0.5 ""
-    CWF 13 tfall        8.5 -52.4  15.0 ""
-    CSO 10 start_open  24.0 -49.4  29.0 ""
-}
+# The plates' tops keep 8.5 um from the array's lower NGF line, beyond
+# Magic's coupling halo, and the timers' plates end 1 um above band 1.
+set y_plate_top [expr {-$outer(NGF) - 8.5}]
+set caps [subst {
+    CBP 26 bp         -51.0 [expr {$y_plate_top - 26}] -55.4 ""
+    CWS 13 tstart     -22.5 [expr {$y_plate_top - 13}] -16.0 ""
+    CWR 13 trise       -7.0 [expr {$y_plate_top - 13}]  -0.5 ""
+    CWF 13 tfall        8.5 [expr {$y_plate_top - 13}]  15.0 ""
+    CSO 10 start_open  24.0 [expr {$y_plate_top - 10}]  29.0 ""
+}]
 set caps_array {
     CNG 35 NG         -55.0  -5.0 -25.0 34.0
     CNC 40 NCAS       -16.0 -10.0  55.0 20.0
@@ -973,8 +997,8 @@ set ry_x  [row_height $row_x]
 set ry_y  [expr {max([row_height $row_y_p], [row_height $row_y_n])}]
 set ry_y2 [expr {max([row_height $row_y2_p], [row_height $row_y2_n])}]
 set ry_z  [row_height $row_z]
-set y_x   [expr {$y_logic_top - $ry_x}]
-set y_top1 [expr {$y_x - $ry_x - 1.3}]
+set y_top1 [expr {$y_plate_top - 13 - 0.6 - 1.0}]
+set y_x   [expr {$y_top1 + $ry_x + 1.3}]
 set_band_y 1 [expr {$y_top1 - ($tracks1 - 1) * $track_pitch}]
 set y_y   [expr {$y_top1 - ($tracks1 - 1) * $track_pitch - 1.3 - $ry_y}]
 set y_y2  [expr {$y_y - $ry_y - 3.0 - $ry_y2}]
@@ -1002,7 +1026,7 @@ foreach {net x} $extra1 { reach 1 $net $x }
 # right-hand columns down to band 1
 set y_pin_ncas -22.0
 set y_pin_icas -20.0
-foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) ICAS $y_pin_icas VSSR 41.0 \
+foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) ICAS $y_icas_top VSSR 41.0 \
                           ncs $y_rcr(ncs) bp $y_gate_run(bp) VSSE 41.0 ENB $y_gate_run(ENB)] {
     set track [expr {$net in {VSSR VSSE} ? "VSS" : $net}]
     set y_to $track_y(1,$track)
