@@ -556,3 +556,53 @@ project's rule measurement (`make rules`).
     device sets both, so the monitor stays as drawn and the item stays open (signoff/pending,
     startup_reset_ff_hot). The latch and the timers are reset by ENB there, and the whole
     circuit's startup, sequence and raildip rows are met at ff.
+
+## Compact output mirror
+
+67. **mirror_high_max 5.0776 at ss_2v7_m40c and mirror_ratio 5.061 to 5.077 (at most 5.075; 4.99
+    to 5.01; `signoff run signoff/iref_out_mirror.toml`, extracted, first two-row layout).** The
+    reference and base units were drawn as two 5.75 um halves, one in each row, and the range units
+    as whole 11.5 um devices. The low range gave 1.0000, the high range 5.06 to 5.08. Cause: the
+    model's narrow-width effect sets a 5.75 um half about 1.6% apart from one 11.5 um device of the
+    same total width. Fix: every bottom device drawn as 5.75 um halves, two stacked in a range
+    unit's column. The same run then gives ratios of 4.998 to 5.000 at the three corners and passes,
+    and the array grows by 2 um.
+68. **Rail-level coupling of 0.80 NGF-equivalent fF against 0.2 fF, and bp into the outputs 0.11 to
+    0.15 fF (`make coupling`, extracted, first layout that passed LVS).** The logic's MIM plates
+    (CBP, CWS, CWR, CWF, CSO) lay over the array's lower half. A copy of the layout with each plate
+    cut from its net and labelled, extracted by Magic, showed each plate coupling 0.03 to 0.16 fF
+    into NGF and up to 0.2 fF into an output, because Magic couples a MIM plate to the wires under
+    it although its own Metal5 sheet lies between. Attempt 1: the plates over row X of the logic,
+    5 um below the array, 0.54 fF. Attempt 2: the plates' tops 8.5 um from NGF's lower line, beyond
+    Magic's 8 um halo, 0.18 fF, and 0.17 fF with NGF's switches beside the right-hand columns. The
+    remaining 0.14 fF is ENB and bp at MSE4's and MBP's own gates. A gate contact 0.6 um from the
+    channel on both did not lower it (0.137 and 0.078 fF with the longer gate stubs), not kept.
+69. **range_down_settle 17.3 us and range_down_excursion 2.62% (`signoff sim signoff/iref.toml
+    rangechange --corner tt_3v3_27c`, six leaves extracted; 2.44 us and 0.96% with every block
+    schematic).** The mirror's extraction put 31 fF onto ICAS (ENB 15.3 fF, bp 13.9 fF), 32 fF onto
+    IREF (VDDIO 15.8 fF, EN 14.7 fF) and 22 fF onto NCAS, from their pin tracks running beside the
+    logic's tracks to the right edge. Fix: the bias nets on band 1's top tracks behind a VSS track,
+    IREF down the left edge, the NCAS and ICAS pins on stubs from their columns, a VSS column beside
+    ncs. ICAS, IREF and NCAS then take 2.5, 2.1 and 3.2 fF, and the same run on d073659 gives
+    0.60% and 1.62% of excursion and 5.79 us and 18.77 us of settling. The settle figure comes from a
+    glitch of -1.35% lasting about 10 ns 18 us after the edge, where range_idle closes MSR5 at the
+    window's end and nsh's charge meets ncr; the schematic shows the same glitch at -0.84%. Not
+    mended. Next attempt: nsh joined between MSR4 and MSR5 on Metal2 inside row X, without a track,
+    and the window's end checked at ss and ff.
+70. **Slt.c.M5, Metal5 wider than 30 um without slits (the drc check of `signoff run
+    signoff/iref_out_mirror.toml`).** One VSS sheet under all plates left bare stretches 33 um to
+    37 um wide between them. Fix: a sheet for each plate, bare Metal5 kept narrower than 30 um.
+71. **Shorts found by the lvs check while drawing, each mended before any simulation.** Row B's
+    drain drop of the last range unit landed beyond the end of IOUT1's line. The right-hand columns
+    that fall through band 1 met drops of the row below (s2 onto ncr), so band 1's rows now end
+    short of the columns. After MBC left row X, the timers' plate sheets overlapped band 1's Metal5
+    links (bp onto VSS), so the plates are now placed from the NGF keep-out. The ICAS column crossed
+    ncs's run above the array and now turns to Metal4 below it.
+72. **Area 22,545 um^2 against the aim of 15,000 um^2 (lvs check of `signoff run
+    signoff/iref_out_mirror.toml`, d073659).** The first two-row layout gave 22,236 um^2. Cause: the
+    four NGF gate capacitors (about 2,000 um^2 with rings), the window logic's 220 um of long
+    channels in four rows around two track bands, and the 8.5 um keep-out of the logic's plates
+    (doc/layout.md, 1). MBC and MBT beside the gate capacitors and 0.7 um track pitch saved 480 um^2.
+    Next attempt: the long devices stacked as the control's pull-up chain is, and the links of the
+    two bands moved to Metal3 risers so that the logic's plates can lie over band 2, about
+    1,700 um^2.

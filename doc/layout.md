@@ -17,14 +17,21 @@ The table below gives what each block holds and how it is arranged.
 | iref_ptat_core | Q1, Q2a to Q2h, 16 dummy npn13G2; R1 (4 rppd units), 2 dummies; 10 PMOS mirror units, 2 dummies; MD1, MD2, 2 dummies | npn 5 x 5 with Q1 at the centre and the eight Q2 around it; R1 beside the array; mirror row D MRa MP0a MAa MBa MT MC MBb MAb MP0b MRb D; driver row D MD1 MD2 D | 4685 |
 | iref_startup | Q3A to Q3H, 2 dummy npn13G2; MC1, MC2 and ML1, ML2 as halves, 4 dummies; MW1 to MW4, MU1 to MU4 (0.3 um x 80 um); 19 other MOS; CP, CKON, CKOFF | MW and MU stacks at the bottom; npn row D Q3A..Q3H D with the MIM capacitors over it; NMOS row with the comparator pair D MC1a MC2a MC2b MC1b D and its loads likewise; PMOS row on VDDIO | 6392 |
 | iref_ctrl_ls | MI1 to MI4 (thin oxide, 8 devices); MP1 to MP4, MN1 to MN4 (two 4 um fingers each); detector MD, MPU1 to MPU7 (0.3 um x 40 um), inverters; EN and RANGE gates; CP1, CP2, CD | PMOS row over a gate channel over an NMOS row; thin-oxide inverters in their own well at the VDD edge; pull-up chain folded above the VDDIO strap with the three MIM capacitors over it | 2017 |
-| iref_out_mirror | reference unit and 20 output units (11.5 um x 4.2 um under 2 x 8 um x 2 um), 2 dummy units; MBC, MBT; 28 NMOS and 17 PMOS switches and timer logic; 40 rppd and 84 rhigh segments of 50 um, 4 dummies; 7 cap_cmim; 2 dpantenna | one row of 23 columns at a 7 um pitch, the reference in the middle, each output's five units at column offsets summing to zero; two control rows around 33 Metal4 tracks; two string banks; two rows of MIM capacitors over the array and the strings | 26362 |
+| iref_out_mirror | reference unit and 20 output units, every bottom device (11.5 um x 4.2 um) as two 5.75 um halves, each cascode 2 x 8 um x 2 um (2 x 4 um x 2 um on a half unit), 4 dummy units; MCF1 to MCF4 (20 um x 20 um); MBC, MBT; 33 NMOS and 25 PMOS switches and window logic; 40 rppd and 20 rhigh segments of 50 um, 4 dummies; 9 cap_cmim; 3 dpantenna | two mirrored rows of 15 columns at a 7 um pitch around one Metal4 bus band, the reference and base units split between the rows; the filter tier above (string banks, gate capacitors); the window logic below in four rows around two track bands; MIM capacitors over the array, the filter tier and the logic | 22545 |
 
 Areas are those of the lvs check of `signoff run signoff/BLOCK.toml` (extracted layout). The
 three blocks drawn last are larger than the plan's estimates, and the assembly's 0.05 mm^2 is to be
 checked when it is drawn.
 Dummy resistors and transistors have all their terminals on one net (VSS, VDDIO or TAIL), and every
-dummy npn13G2 has collector, base and emitter on VSS. The output mirror is larger than planned
-(about 15,000 um^2), because its array is one row of 161 um and its strings fill two banks.
+dummy npn13G2 has collector, base and emitter on VSS.
+
+The output mirror is 22,545 um^2 against the plan's 15,000 um^2 (121.5 um x 185.6 um). Its array
+takes 121.5 um x 66 um. The filter tier takes 58 um over the full width, because the four NGF gate
+capacitors that came with the window timers add about 2,000 um^2 with their rings beside the two
+string banks. The window logic carries 220 um of long channels (MIU1, MIU2 and MOStartN of 40 um,
+MGN1 and MGN2 of 20 um, six devices of 8 um to 9 um), so it needs four rows and two track bands.
+Its MIM capacitors must also keep 8.5 um from NGF's lower line (section 3), which leaves about
+15 um between the array and the logic.
 
 ## 2. Construction
 
@@ -57,15 +64,36 @@ thin-oxide inverters have their own VDD well and ring, 1.87 um of p-well from th
 Like units share guard rings, and unlike neighbours stand 0.45 um apart with their rings joined on
 Metal1. VDD, EN and RANGE are on the left edge, the four VDDIO-level outputs on the right.
 
-In the output mirror each column holds one unit, the bottom device with its cascode above it, and
-every unit's drain reaches its output's own Metal4 bus above the row. The range units' cascode gates
-(ncr) and the base units' (NCAS) run on separate lines. Beneath the bottom gates NG and NGF run on
-Metal3 with a VSS line between them. The strings are 50 um segments linked on Metal1, rppd (RN1,
-RN2) in one bank and rhigh (RTE, RTR, RCR) in another, each with an end dummy at both ends and a
-substrate ring. The seven MIM capacitors sit in two rows, each on one VSS Metal5 sheet, and each top
-plate reaches its net's track through a TopMetal1 tab. No TopMetal2 is drawn. IOUT0 to IOUT3 are on
-the left edge, the control inputs (EN, ENB, RNG, RNGB, RST) at the right ends of their tracks, and
-IREF, NCAS, ICAS and NG on the bottom edge, toward the core.
+The output mirror's array has two rows of fifteen columns at a 7 um pitch, mirrored about one
+Metal4 band that carries IOUT0 to IOUT3, IREF, NCAS, ncr and VSS. The cascodes face the band and the
+bottom devices lie outside them. Row B holds row A turned through the array's centre, so a unit of
+an output at column offset o in one row has a unit of the same output at -o in the other, and a
+dummy unit ends every row. The reference and the four base units are drawn as two halves, one in
+each row, whose sources are joined across the band. Every output's centroid therefore lies at the
+array's centre in both directions, in the low range (base unit alone) as in the high range. Every
+bottom device is built from 5.75 um halves, two stacked in a whole unit's column, because the
+model's narrow-width effect sets a lone half 1.6% apart from one 11.5 um device (doc/failures.md,
+67). Each row drops its drains from a different strip of its cascodes, so the two rows' drops never
+meet in the band. NGF runs on Metal3 along both rows' outer edges, with VSS and NG outside it, and
+the two rows' lines join at the left edge.
+
+The filter tier above the array holds the rppd bank (RN2 from NGF at the left, RN1 to NG at the
+right), the rhigh bank (RCR), the gate capacitors MCF1 to MCF4 in a 2 x 2 block with MBP, MSE4, MBC
+and MBT below it. The window logic lies below the array. Row X (NG's copies, the hold logic, the
+bias and range switches) stands over band 1 and the windows' and gates' PMOS with the AOI's NMOS
+under it. Row Y2 (MIU1, MIU2 and two timer inverters) stands over band 2 and row Z (the slow
+pull-downs, the start inverter and the plates' antenna diodes) under it. Tracks are packed from the
+left, two nets sharing a track where their spans do not meet, and Metal5 links join the nets of both
+bands. The bias nets (NG, IREF, ICAS, NCAS, ncr, ncs, nsh) take band 1's top tracks, with a VSS track
+between them and the logic's nets. ncr, NCAS, ICAS and ncs reach band 1 through Metal3 columns at the
+right edge and IREF and NG at the left edge. bp and ENB rise through columns between VSS columns to
+the gates of MBP and MSE4, whose NG and NGF terminals fall straight to the array's outer lines.
+
+CNG and CNC lie over the array, CNM over the rppd bank, CNF over the gate capacitors and the logic's
+plates (CBP, CWS, CWR, CWF, CSO) over row X. Each plate has its own Metal5 sheet on VSS, narrower
+than 30 um wherever no plate covers it, and each top plate reaches its net through a TopMetal1 tab.
+No TopMetal2 is drawn. IOUT0 to IOUT3, VSS, IREF and NG are on the left edge, and EN, ENB, RNG, RNGB,
+RST, VDDIO, NCAS and ICAS on the right edge.
 
 Magic writes rppd without EXTBlock (111/0) and rhigh without nSD. layout/finish_gds.tcl adds EXTBlock
 over each rppd body's implant and salicide block and nSD over each rhigh body, as the kit's own cells
@@ -74,20 +102,43 @@ have them, and writes the final GDS.
 ## 3. Antennas and coupling
 
 The kit's antenna deck (run_drc.py --antenna_only, `make antenna`) finds no violation on any of the
-six blocks. The mirror's timer nodes rd and ed each join a MIM plate and a long rhigh string to
-gates. ed also reaches the drains of MTE1 to MTE3, while rd reaches no drain, and each carries a kit
-antenna diode. They are dpantenna, p+ in a well on VDDIO, reverse-biased while the node lies between
-the rails. The kit's dantenna was drawn first, and its model stalled the whole-circuit transients at
-those nodes (doc/failures.md, 56). Every other plate net of the three new blocks reaches a
-drain or no gate.
+six blocks. The mirror's timer plates tstart, trise and tfall each join a MIM plate to the gates of
+an inverter and of a copy of NG and reach no drain while their window runs, so each carries a kit
+antenna diode. They are dpantenna, p+ in a well on VDDIO, reverse-biased while the plate lies
+between the rails, because the kit's dantenna model stalled the whole-circuit transients
+(doc/failures.md, 56). Every other plate net of the three new blocks reaches a drain or no gate.
 
-In the mirror's extraction (`signoff extract signoff/iref_out_mirror.toml` on fab249d, capacitance
-only), VDDIO couples at most 0.0013 fF into an output and 0.153 fF into NGF, against a budget of 0.2
-fF each (design review W2). The tracks of the bypass logic (bp, bpe, bpb, bpeb) run at the top of
-the band, beside RST and VDDIO, because their edges at the filter bypass's release reach the outputs
-through any coupling into the filter and bias nets (doc/failures.md, 57); their coupling into those
-nets and the outputs totals 5.6 fF. PG gains 16.4 fF inside the start-up, 9.1 fF of it to VDDIO,
-besides the 30 fF that top/iref_top.spice allows for its route (W4).
+A net that sits at a rail while high carries the rail's ripple as VDDIO does. The mirror's budget
+for such nets (design review F4 and W2) is measured by meas/coupling.tcl, `make coupling`, on
+signoff's extraction of the mirror. The couplings of the 26 nets listed in COUPLING_NETS of the
+Makefile into NGF, ngm and NG, weighted 1, 0.12 and 0.009, must sum to at most 0.2 fF, and each
+output may take at most 0.2 fF from them. The table below gives every coupling that enters the sum,
+from `make coupling` on the layout of d073659.
+
+| net | into | coupling (fF) | weight | NGF-equivalent (fF) |
+|---|---|---|---|---|
+| ENB | NGF | 0.0890 | 1 | 0.0890 |
+| bp | NGF | 0.0534 | 1 | 0.0534 |
+| ENB | NG | 0.9499 | 0.009 | 0.0085 |
+| idle | NG | 0.4131 | 0.009 | 0.0037 |
+| VDDIO | NG | 0.3028 | 0.009 | 0.0027 |
+| tstart | NG | 0.2728 | 0.009 | 0.0025 |
+| bp | NG | 0.2189 | 0.009 | 0.0020 |
+| EN | NG | 0.2014 | 0.009 | 0.0018 |
+| trise | NG | 0.1773 | 0.009 | 0.0016 |
+| tfall | NG | 0.1317 | 0.009 | 0.0012 |
+| hold, RST | NG | 0.0057 | 0.009 | 0.0001 |
+| sum | | | | 0.1665 |
+
+No rail-level net couples into ngm, and none comes within Magic's 8 um coupling halo of an output
+line, so each output takes 0 fF. ENB's and bp's share comes from MSE4's and MBP's own gates beside
+their NGF terminals. Magic couples a MIM plate to every wire under it, its own Metal5 sheet
+notwithstanding, so only the bias plates (CNG, CNC) lie over the array, and the logic's plates keep
+8.5 um from NGF's lower line (doc/failures.md, 68). The range lines couple little into the bias nets
+(design review N6). RNG and RNGB put 0.25 fF on NCAS, 0.38 fF on ncs and nothing on ncr, and
+range_idle, whose edge shorts RCR at a range window's end, puts 0.29 fF on ncr through MSR5. The
+largest coupling into a bias net is ENB's, 1.5 fF onto NCAS and 1.0 fF onto ICAS and onto NG, and
+ENB lies at VSS while the IP runs.
 
 ## 4. Sign-off of each block
 
@@ -109,9 +160,9 @@ layout, and the time that each run took on this machine.
 | iref_startup | | | su_release_room_mismatch (20 samples) | at least 0 mV | | 18.49 mV | | |
 | iref_ctrl_ls | 0 errors | match | ctrl_levels (outputs from their rails) | at most 27 mV | 0.00001 mV | 0.00001 mV | 0.0017 mV | 25 s |
 | iref_ctrl_ls | | | ctrl_vdd_on (VDD at which EN_HV rises) | 0.5 to 0.95 V | 0.731 V | 0.791 V | 0.610 V | |
-| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00016 | 1.00022 | 0.99989 | 106 s |
-| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 5.00056 | 5.00061 | 4.99739 | |
-| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99975; 0% | 4.99950; 0% | 4.99795; 0% | |
+| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00011 | 1.00009 | 0.99990 | 34 s |
+| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 5.00051 | 5.00040 | 4.99743 | |
+| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99998; 0% | 4.99996; 0% | 4.99796; 0% | |
 
 The output mirror's spread rows are zero by construction, because the extraction holds capacitance
 only and the four outputs see the same devices; they would catch a unit wired to the wrong output,
@@ -127,7 +178,7 @@ The same benches print more figures that no row holds. The R2 strings measure 54
 and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at each corner
 (`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`). The pex check gives
 296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA, 206 fF in the core, 735 fF in the
-start-up, 323 fF in the control and 2446 fF in the output mirror.
+start-up, 323 fF in the control and 2282 fF in the output mirror.
 
 ## 5. The whole circuit on six extracted leaves
 
