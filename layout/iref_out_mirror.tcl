@@ -393,6 +393,10 @@ set y_mcf_bottom [expr {$y_mcf0 - 11.1}]
 set gate_offset 0.28
 set track_pitch 0.7
 
+# nets that join two neighbouring devices and nothing else, kept off the
+# tracks: nsh, between MSR4 and MSR5, charges ncr when MSR5 closes
+set joined {nsh}
+
 # where a row's S/D jogs, gates and ring tie meet the band, without drawing
 proc row_points {rows x0 rail} {
     set x $x0
@@ -402,7 +406,8 @@ proc row_points {rows x0 rail} {
         set x [expr {$x + $rx}]
         set dx [expr {$l / 2.0 + 0.19}]
         foreach net [list $left $right] sign {-1 1} {
-            if {$net ne $rail} { lappend points $net [expr {$x + $sign * ($dx + 0.7)}] }
+            if {$net eq $rail || $net in $::joined} { continue }
+            lappend points $net [expr {$x + $sign * ($dx + 0.7)}]
         }
         lappend points $gate $x
         set x [expr {$x + $rx + 1.4}]
@@ -580,6 +585,11 @@ proc mos_row {band role type rows x0 y rail} {
             hrun m2 $y $xs [expr {$xv + $sign * 0.1}] 0.15
             if {$w < 0.45} {
                 rect m1 [expr {min($xs, $xs + $sign * 0.17)}] [expr {$y - 0.3}] [expr {max($xs, $xs + $sign * 0.17)}] [expr {$y + 0.3}]
+            }
+            # a net between two neighbours only: joined on Metal2 beside the row
+            if {$net in $::joined} {
+                if {$sign > 0} { set ::joined_at($net) $xv } else { hrun m2 $y $::joined_at($net) $xv 0.15 }
+                continue
             }
             if {$net eq $rail} {
                 set yh [expr {max(0.1, $w / 2.0 - 0.1)}]
@@ -837,7 +847,7 @@ set row_z {
 set antennas {DAS tstart DAR trise DAF tfall}
 
 set x_rows -52.5
-set quiet(1) {NG IREF ICAS NCAS ncr ncs nsh}
+set quiet(1) {NG IREF ICAS NCAS ncr ncs}
 set gap_wells 4.6
 lassign [row_points $row_y_p $x_rows VDDIO] points x_end
 set x_y_n [expr {$x_end + $gap_wells}]
