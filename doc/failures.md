@@ -586,9 +586,11 @@ project's rule measurement (`make rules`).
     ncs. ICAS, IREF and NCAS then take 2.5, 2.1 and 3.2 fF, and the same run on d073659 gives
     0.60% and 1.62% of excursion and 5.79 us and 18.77 us of settling. The settle figure comes from a
     glitch of -1.35% lasting about 10 ns 18 us after the edge, where range_idle closes MSR5 at the
-    window's end and nsh's charge meets ncr; the schematic shows the same glitch at -0.84%. Not
-    mended. Next attempt: nsh joined between MSR4 and MSR5 on Metal2 inside row X, without a track,
-    and the window's end checked at ss and ff.
+    window's end and nsh's charge meets ncr; the schematic shows the same glitch at -0.84%.
+    Attempt 2: nsh joined between MSR4 and MSR5 on Metal2 inside row X, off the tracks, its
+    coupling from 0.43 fF to 0.03 fF. The same run on 317de54 gives a glitch of -0.40% and a settle
+    of 2.80 us, while the edges' excursions rise to 1.60% (up) and 2.15% (down), inside the rows'
+    10%; kept. At ss the glitch reaches the 1% band again (item 73).
 70. **Slt.c.M5, Metal5 wider than 30 um without slits (the drc check of `signoff run
     signoff/iref_out_mirror.toml`).** One VSS sheet under all plates left bare stretches 33 um to
     37 um wide between them. Fix: a sheet for each plate, bare Metal5 kept narrower than 30 um.
@@ -602,7 +604,17 @@ project's rule measurement (`make rules`).
     signoff/iref_out_mirror.toml`, d073659).** The first two-row layout gave 22,236 um^2. Cause: the
     four NGF gate capacitors (about 2,000 um^2 with rings), the window logic's 220 um of long
     channels in four rows around two track bands, and the 8.5 um keep-out of the logic's plates
-    (doc/layout.md, 1). MBC and MBT beside the gate capacitors and 0.7 um track pitch saved 480 um^2.
+    (doc/layout.md, 1). MBC and MBT beside the gate capacitors, a track pitch of 0.7 um and nsh off
+    the tracks brought it to 22,460 um^2 (317de54).
     Next attempt: the long devices stacked as the control's pull-up chain is, and the links of the
     two bands moved to Metal3 risers so that the logic's plates can lie over band 2, about
     1,700 um^2.
+73. **range_down_settle 24.36 us at ss_2v7_m40c (at most 20 us; `signoff sim signoff/iref.toml
+    rangechange --corner ss_2v7_m40c`, six leaves extracted, 317de54), and 20.42 us with every block
+    schematic.** The output leaves the 1% band last at the glitch of item 69, -0.94% to -1.0% on
+    the four outputs 24.4 us after the down edge. The extracted plates carry more capacitance than
+    the schematic's, which lengthens the window, and the schematic's glitch crosses the band as
+    well, so the miss is the circuit's: closing MSR5 at the window's end puts nsh's charge on ncr.
+    At ff_3v6_125c the same bench gives 3.09 us (down) and 3.08 us (up), at ss 9.11 us (up). Not
+    mended in the layout; the next attempt is in the circuit, nsh held at ncr's level while the
+    window is open.
