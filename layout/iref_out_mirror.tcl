@@ -265,8 +265,8 @@ set head_hi [expr {$half_l + 0.385}]
 set y_tier  35.0
 set y_r     [expr {$y_tier + 29.4}]
 
-# bank: model, ring's inner left edge, strings {name count start end}; every
-# string's ends face the array
+# bank: model, ring's inner left edge, strings {name count start end}. Every
+# string's ends face the array.
 proc bank {model x1 strings} {
     set count 2
     foreach {name n a b} $strings { incr count $n }
@@ -344,7 +344,7 @@ square via1 $x_ring_tie [expr {$y_r - 28.4}] 0.2
 vrun m2 $x_ring_tie [expr {$y_r - 28.4}] $outer(VSSO) 0.1
 square via2 $x_ring_tie $outer(VSSO) 0.2
 
-# NGF gate capacitors, 2 x 2 beside RCR, rings shared through tie diffusion;
+# NGF gate capacitors, 2 x 2 beside RCR, rings shared through tie diffusion,
 # their gates on a Metal3 frame fed from the array's NGF line
 set gate_cap [unit_cell sg13_hv_nmos w 20 l 20 nf 1 guard 1]
 set cap_pitch 22.4
@@ -683,8 +683,8 @@ proc draw_tracks {band} {
 # ------------------------------------------------------------------
 
 # MSE4 and MBP share a ring. Their NGF and NG terminals fall on Metal2 to the
-# array's outer lines; their gates leave to the right on Metal3, bp and ENB
-# beside each other, with a VSS line between them and the capacitors' gates.
+# array's outer lines, and their gates leave to the right on Metal3, bp and
+# ENB beside each other, with a VSS line between them and the capacitors' gates.
 set y_sw 38.6
 set x_mse4 47.0
 set x_mbp [expr {$x_mse4 + 0.95 + 1.4 + 0.925}]
@@ -996,7 +996,6 @@ foreach net $band_nets(1) {
 lassign [fit_band 1 $segments1 [concat $extra1 $links] [expr {$x_right(ncr) - 0.8}]] tracks1 segments1
 lassign [fit_band 2 $segments2 [concat $extra2 $links] [expr {$x_edge_right - 1.0}]] tracks2 segments2
 puts "TRACKS band 1 $tracks1 band 2 $tracks2 links [expr {[llength $links] / 2}]"
-puts "ROWX [lindex $segments1 0 3] LINKS $links"
 foreach segment [concat $segments1 $segments2] {
     lassign $segment role type rail x0 rows
     set row_x0([lindex $rows 0]) $x0
