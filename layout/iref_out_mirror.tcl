@@ -858,19 +858,17 @@ set x_antenna [expr {$x_end + 2.5}]
 
 # MIM capacitors. Magic couples a plate to every wire under it, its Metal5
 # sheet notwithstanding, so the bias plates (CNG, CNC) lie over the array and
-# the logic's plates over row X, whose devices carry logic nets and NG's
-# copies; the range and cascode switches at row X's right end stay uncovered.
-# name size net x y, and where its tab lands: x, y (a band 1 track if "")
-# The plates' tops keep 8.5 um from the array's lower NGF line, beyond
-# Magic's coupling halo, and the timers' plates end 1 um above band 1.
-set y_plate_top [expr {-$outer(NGF) - 8.5}]
-set caps [subst {
-    CBP 26 bp         -51.0 [expr {$y_plate_top - 26}] -55.4 ""
-    CWS 13 tstart     -22.5 [expr {$y_plate_top - 13}] -16.0 ""
-    CWR 13 trise       -7.0 [expr {$y_plate_top - 13}]  -0.5 ""
-    CWF 13 tfall        8.5 [expr {$y_plate_top - 13}]  15.0 ""
-    CSO 10 start_open  24.0 [expr {$y_plate_top - 10}]  29.0 ""
-}]
+# the logic's plates at the logic's foot, over band 2 and the rows beside it,
+# clear of the bias switches at row Y's left end. The Metal5 links keep out
+# of their columns. name size net x, and where the tab lands on the net's
+# band 1 track: x
+set caps {
+    CBP 26 bp          28.0 57.0
+    CWS 13 tstart     -44.0 -37.5
+    CWR 13 trise      -28.0 -21.5
+    CWF 13 tfall      -12.0  -5.5
+    CSO 10 start_open   4.0   9.0
+}
 set caps_array {
     CNG 35 NG         -55.0  -5.0 -25.0 34.0
     CNC 40 NCAS       -16.0 -10.0  55.0 20.0
@@ -883,13 +881,14 @@ foreach {net x} [array get x_right] {
 }
 foreach net {EN ENB RNG RNGB RST VDDIO} { lappend extra1 $net $x_edge_right }
 lappend extra1 NG $x_left(NG) IREF $x_left(IREF)
-foreach {name size net x y x_land y_land} $caps { lappend extra1 $net $x_land }
+foreach {name size net x x_land} $caps { lappend extra1 $net $x_land }
 
 set segments1 [list [list upper nmos VSS $x_rows $row_x] \
                     [list lower pmos VDDIO $x_rows $row_y_p] [list lower nmos VSS $x_y_n $row_y_n]]
 set segments2 [list [list upper pmos VDDIO $x_rows $row_y2_p] [list upper nmos VSS $x_y2_n $row_y2_n] \
                     [list lower nmos VSS $x_rows $row_z]]
 set extra2 [antenna_points $antennas $x_antenna]
+foreach {name size net x x_land} $caps { lappend extra2 VSS [expr {$x + $size / 2.0}] }
 
 # how many of an upper row's stacks find no place, in track indices: a drop
 # from below blocks its own track and every track under it
@@ -967,9 +966,9 @@ proc fit_band {band segments extra x_limit} {
 plan_band 1 $segments1 $extra1
 plan_band 2 $segments2 $extra2
 set taken {}
-foreach {name size net x y x_land y_land} $caps {
+foreach {name size net x x_land} $caps {
     lappend taken [list $x_land 2.0]
-    if {$size > 20} { lappend taken [list [expr {$x + $size / 2.0}] [expr {$size / 2.0 + 1.5}]] }
+    lappend taken [list [expr {$x + $size / 2.0}] [expr {$size / 2.0 + 1.6}]]
 }
 set links {}
 foreach net $band_nets(1) {
@@ -980,15 +979,17 @@ foreach net $band_nets(1) {
     set hi [expr {min($a2, $b2) - 0.6}]
     if {$hi < $lo} { set lo [expr {($lo + $hi) / 2.0}]; set hi $lo }
     set middle [expr {($lo + $hi) / 2.0}]
-    for {set step 0} {$step < 400} {incr step} {
+    set clear 0
+    for {set step 0} {$step < 1200 && !$clear} {incr step} {
         set x [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.2}]
+        if {$x < $x_edge_left + 0.5 || $x > $x_edge_right - 0.5} { continue }
         set clear 1
         foreach item $taken {
             lassign $item xt gap
             if {abs($xt - $x) < $gap} { set clear 0; break }
         }
-        if {$clear} { break }
     }
+    if {!$clear} { error "no place for the link of $net" }
     lappend taken [list $x 1.0]
     lappend links $net $x
 }
@@ -1006,8 +1007,8 @@ set ry_x  [row_height $row_x]
 set ry_y  [expr {max([row_height $row_y_p], [row_height $row_y_n])}]
 set ry_y2 [expr {max([row_height $row_y2_p], [row_height $row_y2_n])}]
 set ry_z  [row_height $row_z]
-set y_top1 [expr {$y_plate_top - 13 - 0.6 - 1.0}]
-set y_x   [expr {$y_top1 + $ry_x + 1.3}]
+set y_x   [expr {-$outer(NG) - 5.1 - $ry_x}]
+set y_top1 [expr {$y_x - $ry_x - 1.3}]
 set_band_y 1 [expr {$y_top1 - ($tracks1 - 1) * $track_pitch}]
 set y_y   [expr {$y_top1 - ($tracks1 - 1) * $track_pitch - 1.3 - $ry_y}]
 set y_y2  [expr {$y_y - $ry_y - 3.0 - $ry_y2}]
@@ -1084,15 +1085,13 @@ proc tab_to {x y size x_land y_land} {
     square via4 $x_land $y_land 0.2
 }
 
-# the logic's sheets reach up to the array's lower VSS line
-foreach {name size net x y x_land y_land} $caps {
+# the logic's plates stand on the block's floor, their sheets tied to band 2's VSS
+foreach {name size net x x_land} $caps {
+    set y [expr {$y_floor + 1.2}]
     mim $x $y $size
-    set y_tie [expr {-$outer(VSSO)}]
-    sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y_tie + 0.6}]
+    sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y + $size + 0.6}]
     tab_to $x $y $size $x_land $track_y(1,$net)
-    set x_tie [expr {$x + $size / 2.0}]
-    square via3 $x_tie $y_tie 0.2
-    square via4 $x_tie $y_tie 0.2
+    square via4 [expr {$x + $size / 2.0}] $track_y(2,VSS) 0.2
 }
 foreach {name size net x y x_land y_land} $caps_array {
     mim $x $y $size
