@@ -605,16 +605,19 @@ project's rule measurement (`make rules`).
     four NGF gate capacitors (about 2,000 um^2 with rings), the window logic's 220 um of long
     channels in four rows around two track bands, and the 8.5 um keep-out of the logic's plates
     (doc/layout.md, 1). MBC and MBT beside the gate capacitors, a track pitch of 0.7 um and nsh off
-    the tracks brought it to 22,460 um^2 (317de54).
-    Next attempt: the long devices stacked as the control's pull-up chain is, and the links of the
-    two bands moved to Metal3 risers so that the logic's plates can lie over band 2, about
-    1,700 um^2.
+    the tracks brought it to 22,460 um^2 (317de54). Attempt 2: the logic's plates at the block's
+    foot over band 2, the Metal5 links kept out of their columns, and row X 5 um under the array:
+    20,811 um^2 (da5cee3), with the rail-level coupling at 0.166 fF (row X 3 um under the array gave
+    20,567 um^2 and 0.206 fF, not kept). Next attempt: the long devices stacked as the control's
+    pull-up chain is.
 73. **range_down_settle 24.36 us at ss_2v7_m40c (at most 20 us; `signoff sim signoff/iref.toml
     rangechange --corner ss_2v7_m40c`, six leaves extracted, 317de54), and 20.42 us with every block
     schematic.** The output leaves the 1% band last at the glitch of item 69, -0.94% to -1.0% on
     the four outputs 24.4 us after the down edge. The extracted plates carry more capacitance than
     the schematic's, which lengthens the window, and the schematic's glitch crosses the band as
     well, so the miss is the circuit's: closing MSR5 at the window's end puts nsh's charge on ncr.
-    At ff_3v6_125c the same bench gives 3.09 us (down) and 3.08 us (up), at ss 9.11 us (up). Not
-    mended in the layout; the next attempt is in the circuit, nsh held at ncr's level while the
-    window is open.
+    At ff_3v6_125c the same bench gives 3.09 us (down) and 3.08 us (up), at ss 9.11 us (up). With
+    the logic's plates moved to the block's foot (da5cee3, item 72) the glitch stays inside the band:
+    2.92 us at ss, 2.79 us at tt and 3.09 us at ff, the schematic's 20.42 us at ss
+    notwithstanding. The margin is the layout's, so the circuit's glitch stays open: nsh could be
+    held at ncr's level while the window is open.

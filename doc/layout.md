@@ -17,7 +17,7 @@ The table below gives what each block holds and how it is arranged.
 | iref_ptat_core | Q1, Q2a to Q2h, 16 dummy npn13G2; R1 (4 rppd units), 2 dummies; 10 PMOS mirror units, 2 dummies; MD1, MD2, 2 dummies | npn 5 x 5 with Q1 at the centre and the eight Q2 around it; R1 beside the array; mirror row D MRa MP0a MAa MBa MT MC MBb MAb MP0b MRb D; driver row D MD1 MD2 D | 4685 |
 | iref_startup | Q3A to Q3H, 2 dummy npn13G2; MC1, MC2 and ML1, ML2 as halves, 4 dummies; MW1 to MW4, MU1 to MU4 (0.3 um x 80 um); 19 other MOS; CP, CKON, CKOFF | MW and MU stacks at the bottom; npn row D Q3A..Q3H D with the MIM capacitors over it; NMOS row with the comparator pair D MC1a MC2a MC2b MC1b D and its loads likewise; PMOS row on VDDIO | 6392 |
 | iref_ctrl_ls | MI1 to MI4 (thin oxide, 8 devices); MP1 to MP4, MN1 to MN4 (two 4 um fingers each); detector MD, MPU1 to MPU7 (0.3 um x 40 um), inverters; EN and RANGE gates; CP1, CP2, CD | PMOS row over a gate channel over an NMOS row; thin-oxide inverters in their own well at the VDD edge; pull-up chain folded above the VDDIO strap with the three MIM capacitors over it | 2017 |
-| iref_out_mirror | reference unit and 20 output units, every bottom device (11.5 um x 4.2 um) as two 5.75 um halves, each cascode 2 x 8 um x 2 um (2 x 4 um x 2 um on a half unit), 4 dummy units; MCF1 to MCF4 (20 um x 20 um); MBC, MBT; 33 NMOS and 25 PMOS switches and window logic; 40 rppd and 20 rhigh segments of 50 um, 4 dummies; 9 cap_cmim; 3 dpantenna | two mirrored rows of 15 columns at a 7 um pitch around one Metal4 bus band, the reference and base units split between the rows; the filter tier above (string banks, gate capacitors); the window logic below in four rows around two track bands; MIM capacitors over the array, the filter tier and the logic | 22460 |
+| iref_out_mirror | reference unit and 20 output units, every bottom device (11.5 um x 4.2 um) as two 5.75 um halves, each cascode 2 x 8 um x 2 um (2 x 4 um x 2 um on a half unit), 4 dummy units; MCF1 to MCF4 (20 um x 20 um); MBC, MBT; 33 NMOS and 25 PMOS switches and window logic; 40 rppd and 20 rhigh segments of 50 um, 4 dummies; 9 cap_cmim; 3 dpantenna | two mirrored rows of 15 columns at a 7 um pitch around one Metal4 bus band, the reference and base units split between the rows; the filter tier above (string banks, gate capacitors); the window logic below in four rows around two track bands; MIM capacitors over the array, the filter tier and the logic's foot | 20811 |
 
 Areas are those of the lvs check of `signoff run signoff/BLOCK.toml` (extracted layout). The
 three blocks drawn last are larger than the plan's estimates, and the assembly's 0.05 mm^2 is to be
@@ -25,13 +25,12 @@ checked when it is drawn.
 Dummy resistors and transistors have all their terminals on one net (VSS, VDDIO or TAIL), and every
 dummy npn13G2 has collector, base and emitter on VSS.
 
-The output mirror is 22,460 um^2 against the plan's 15,000 um^2 (121.5 um x 184.9 um). Its array
+The output mirror is 20,811 um^2 against the plan's 15,000 um^2 (121.5 um x 170.7 um). Its array
 takes 121.5 um x 66 um. The filter tier takes 58 um over the full width, because the four NGF gate
 capacitors that came with the window timers add about 2,000 um^2 with their rings beside the two
 string banks. The window logic carries 220 um of long channels (MIU1, MIU2 and MOStartN of 40 um,
-MGN1 and MGN2 of 20 um, six devices of 8 um to 9 um), so it needs four rows and two track bands.
-Its MIM capacitors must also keep 8.5 um from NGF's lower line (section 3), which leaves about
-15 um between the array and the logic.
+MGN1 and MGN2 of 20 um, six devices of 8 um to 9 um), so it needs four rows and two track bands,
+44 um in all below the array.
 
 ## 2. Construction
 
@@ -90,7 +89,8 @@ right edge and IREF and NG at the left edge. bp and ENB rise through columns bet
 the gates of MBP and MSE4, whose NG and NGF terminals fall straight to the array's outer lines.
 
 CNG and CNC lie over the array, CNM over the rppd bank, CNF over the gate capacitors and the logic's
-plates (CBP, CWS, CWR, CWF, CSO) over row X. Each plate has its own Metal5 sheet on VSS, narrower
+plates (CBP, CWS, CWR, CWF, CSO) at the block's foot, over band 2 and the rows beside it, clear of
+the bias switches at row Y's left end. The Metal5 links between the bands keep out of their columns. Each plate has its own Metal5 sheet on VSS, narrower
 than 30 um wherever no plate covers it, and each top plate reaches its net through a TopMetal1 tab.
 No TopMetal2 is drawn. IOUT0 to IOUT3, VSS, IREF and NG are on the left edge, and EN, ENB, RNG, RNGB,
 RST, VDDIO, NCAS and ICAS on the right edge.
@@ -113,31 +113,32 @@ for such nets (design review F4 and W2) is measured by meas/coupling.tcl, `make 
 signoff's extraction of the mirror. The couplings of the 26 nets listed in COUPLING_NETS of the
 Makefile into NGF, ngm and NG, weighted 1, 0.12 and 0.009, must sum to at most 0.2 fF, and each
 output may take at most 0.2 fF from them. The table below gives every coupling that enters the sum,
-from `make coupling` on the layout of 317de54.
+from `make coupling` on the layout of da5cee3.
 
 | net | into | coupling (fF) | weight | NGF-equivalent (fF) |
 |---|---|---|---|---|
-| ENB | NGF | 0.0890 | 1 | 0.0890 |
+| ENB | NGF | 0.0893 | 1 | 0.0893 |
 | bp | NGF | 0.0534 | 1 | 0.0534 |
-| ENB | NG | 0.9529 | 0.009 | 0.0086 |
-| idle | NG | 0.4132 | 0.009 | 0.0037 |
-| VDDIO | NG | 0.3054 | 0.009 | 0.0027 |
-| tstart | NG | 0.2731 | 0.009 | 0.0025 |
-| bp | NG | 0.2435 | 0.009 | 0.0022 |
-| EN | NG | 0.2060 | 0.009 | 0.0019 |
-| trise | NG | 0.1773 | 0.009 | 0.0016 |
-| tfall | NG | 0.1317 | 0.009 | 0.0012 |
-| hold, RST | NG | 0.0065 | 0.009 | 0.0001 |
-| sum | | | | 0.1668 |
+| idle | NGF | 0.0013 | 1 | 0.0013 |
+| ENB | NG | 0.9638 | 0.009 | 0.0087 |
+| idle | NG | 0.4152 | 0.009 | 0.0037 |
+| VDDIO | NG | 0.3114 | 0.009 | 0.0028 |
+| EN | NG | 0.2102 | 0.009 | 0.0019 |
+| trise | NG | 0.1703 | 0.009 | 0.0015 |
+| tstart | NG | 0.1497 | 0.009 | 0.0013 |
+| tfall | NG | 0.1354 | 0.009 | 0.0012 |
+| bp | NG | 0.0478 | 0.009 | 0.0004 |
+| seven more nets | NG | 0.0328 | 0.009 | 0.0003 |
+| sum | | | | 0.1660 |
 
 No rail-level net couples into ngm, and none comes within Magic's 8 um coupling halo of an output
 line, so each output takes 0 fF. ENB's and bp's share comes from MSE4's and MBP's own gates beside
 their NGF terminals. Magic couples a MIM plate to every wire under it, its own Metal5 sheet
-notwithstanding, so only the bias plates (CNG, CNC) lie over the array, and the logic's plates keep
-8.5 um from NGF's lower line (doc/failures.md, 68). The range lines couple little into the bias nets
+notwithstanding, so only the bias plates (CNG, CNC) lie over the array, and the logic's plates lie
+at the block's foot, 19 um from NGF's lower line (doc/failures.md, 68). The range lines couple little into the bias nets
 (design review N6). RNG and RNGB put 0.25 fF on NCAS, 0.38 fF on ncs and nothing on ncr, and
 range_idle, whose edge shorts RCR at a range window's end, puts 0.19 fF on ncr through MSR5. nsh,
-between MSR4 and MSR5, is joined on Metal2 inside row X and takes 0.03 fF (doc/failures.md, 69). The
+between MSR4 and MSR5, is joined on Metal2 inside row X and takes 0.02 fF (doc/failures.md, 69). The
 largest coupling into a bias net is ENB's, 1.5 fF onto NCAS and 1.0 fF onto ICAS and onto NG, and
 ENB lies at VSS while the IP runs.
 
@@ -147,7 +148,7 @@ Each drawn block has a configuration of kind analog, signoff/BLOCK.toml, at the 
 signoff/iref.limits.toml, with its own bench (benches/blk_BLOCK.sp) simulated on the extracted
 netlist. The table below gives the results of `signoff run signoff/BLOCK.toml` on the extracted
 layout, and the time that each run took on this machine. The output mirror's rows are from its run
-on 317de54.
+on da5cee3.
 
 | block | DRC | LVS | row | limit | tt_3v3_27c | ss_2v7_m40c | ff_3v6_125c | run time |
 |---|---|---|---|---|---|---|---|---|
@@ -162,9 +163,9 @@ on 317de54.
 | iref_startup | | | su_release_room_mismatch (20 samples) | at least 0 mV | | 18.49 mV | | |
 | iref_ctrl_ls | 0 errors | match | ctrl_levels (outputs from their rails) | at most 27 mV | 0.00001 mV | 0.00001 mV | 0.0017 mV | 25 s |
 | iref_ctrl_ls | | | ctrl_vdd_on (VDD at which EN_HV rises) | 0.5 to 0.95 V | 0.731 V | 0.791 V | 0.610 V | |
-| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00011 | 1.00009 | 0.99990 | 74 s on 2 cores |
-| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 5.00050 | 5.00040 | 4.99743 | |
-| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99997; 0% | 4.99996; 0% | 4.99796; 0% | |
+| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00011 | 1.00009 | 0.99990 | 57 s on 2 cores |
+| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 5.00051 | 5.00040 | 4.99744 | |
+| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99997; 0% | 4.99995; 0% | 4.99795; 0% | |
 
 The output mirror's spread rows are zero by construction, because the extraction holds capacitance
 only and the four outputs see the same devices; they would catch a unit wired to the wrong output,
@@ -180,7 +181,7 @@ The same benches print more figures that no row holds. The R2 strings measure 54
 and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at each corner
 (`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`). The pex check gives
 296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA, 206 fF in the core, 735 fF in the
-start-up, 323 fF in the control and 2289 fF in the output mirror.
+start-up, 323 fF in the control and 2309 fF in the output mirror.
 
 ## 5. The whole circuit on six extracted leaves
 
