@@ -197,12 +197,20 @@ the devices it checks by their connections to each block's ports (benches/op.tcl
 extraction renumbers them and may write a source first.
 
 As each new block was drawn, one whole-circuit bench was run at tt_3v3_27c with that block
-extracted and against its schematic. The table below gives those runs. The figures of every row at
-the three corners are those of CI's `signoff run`, gathered in the README.
+extracted and against its schematic. The compact output mirror (da5cee3) was run on more benches,
+and on rangechange at the three corners, because the end of its range window crossed the settle
+band at ss with the schematic (doc/failures.md, 73). The schematic column has every leaf
+schematic. The table below gives those runs. The figures of every row at the three corners are
+those of CI's `signoff run`, gathered in the README.
 
 | block drawn | run | schematic | extracted |
 |---|---|---|---|
-| iref_out_mirror | `signoff sim signoff/iref.toml main --corner tt_3v3_27c`, six leaves extracted | 2.0057 uA, 10.032 uA | 2.0005 uA, 10.030 uA |
+| iref_out_mirror | `signoff sim signoff/iref.toml main --corner tt_3v3_27c`, main_low_tt and main_high_tt | 2.0061 uA, 10.030 uA | 2.0054 uA, 10.026 uA |
+| iref_out_mirror | `signoff sim signoff/iref.toml psr --corner tt_3v3_27c`, psr_low and psr_high | 54.77 dB, 54.34 dB | 48.55 dB, 51.53 dB |
+| iref_out_mirror | `signoff sim signoff/iref.toml startup --corner tt_3v3_27c`, settle on the 1 us ramp at 3.3 V, low and high range; worst of 80 mismatch samples at 2.7 V | not run | 8.08 us, 7.88 us; 8.78 us |
+| iref_out_mirror | `signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`, excursion up and down; settle up and down | 0.58%, 0.96%; 5.00 us, 2.44 us | 1.63%, 1.93%; 5.77 us, 2.79 us |
+| iref_out_mirror | the same at ss_2v7_m40c | 0.54%, 1.65%; 7.81 us, 20.42 us | 1.63%, 2.12%; 9.11 us, 2.92 us |
+| iref_out_mirror | the same at ff_3v6_125c | not run | 1.29%, 1.23%; 3.08 us, 3.09 us |
 | iref_startup | `signoff sim signoff/iref.toml startup --corner tt_3v3_27c`, settle on the 1 us ramp at 3.3 V, low and high range | 6.273 us, 6.014 us | 6.208 us, 5.950 us |
 | iref_ctrl_ls | `signoff sim signoff/iref.toml sequence --corner tt_3v3_27c`, output with VDD lost, 1 us and 100 us ramps | 4.406 nA, 0.370 nA | 4.492 nA, 0.372 nA |
 
