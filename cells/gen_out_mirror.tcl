@@ -101,9 +101,10 @@ mos nmos MSR1 300 -750 NCAS RNG ncs VSS 0.6u 0.45u
 mos nmos MSR2 450 -750 ncs RNGB VSS VSS 0.6u 0.45u
 string_of rhigh CR 600 -750 ncs ncr 4 250e-6
 mos nmos MSR3 900 -750 ncr ENB VSS VSS 2u 0.5u
-mos nmos MSR4 1050 -750 ncs start_open nsh VSS 0.6u 0.45u
-mos nmos MSR5 1050 -600 nsh range_idle ncr VSS 0.6u 0.45u
-text 940 -680 0.15 "MSR4 and MSR5 short RCR during the start window, so ncr follows NCAS at power-up. MSR5 opens within ns of any range edge, while MSR4 releases slowly at the window's end."
+mos nmos MSR5 1050 -750 ncs range_idle nsh VSS 0.6u 0.45u
+mos nmos MSR4 1050 -600 nsh start_open ncr VSS 0.6u 0.45u
+text 940 -680 0.15 "MSR4 and MSR5 short RCR during the start window, so ncr follows NCAS at power-up. MSR5 opens within ns of any range edge, and MSR4 releases slowly at the window's end."
+text 940 -660 0.15 "MSR5 sits on the ncs side: its fast edge at the end of a range window would put a 1.6% dip on every output through ncr."
 text 940 -700 0.15 "holds ncr low with EN low, whatever RNG"
 
 # ------------------------------------------------------------------
