@@ -142,6 +142,8 @@ text 1240 -700 0.15 "copy of MN0 at a 0.36 ratio, about 0.7 uA"
 mos pmos MIU1 1350 -750 VDDIO VSS iu VDDIO 0.3u 40u
 mos pmos MIU2 1500 -750 iu VSS idle VDDIO 0.3u 40u
 text 1390 -700 0.15 "pull-up about 0.05 uA"
+mim CID 1500 -600 idle VSS 8e-6
+text 1450 -540 0.15 "CID: a fast rail drop dumps the pull-up's channel charge onto idle (0.85 V for 30 ns at ff), which restarted the start window inside a dip"
 
 text 1650 -800 0.15 "hold = ENB + RST + idle"
 mos pmos MHP1 1650 -750 VDDIO ENB h1 VDDIO 1u 0.4u
