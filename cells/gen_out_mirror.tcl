@@ -136,7 +136,7 @@ text 1200 -900 0.25 "Filter bypass windows"
 text 1200 -870 0.15 "Three level-held timers need no edge detector: each plate is held at VDDIO while its trigger level holds and is emptied by a copy of MN0 once released,"
 text 1200 -850 0.15 "so every edge, a second one inside a window included, restarts a full window. The start plate is held while EN is low, RST is high or NG is below its run level;"
 text 1200 -830 0.15 "the rise plate while RNG is low, the fall plate while RNG is high. bp = start + RNG.rise + RNGB.fall, and RCR is shorted only in the start window with no range window open."
-text 1200 -810 0.15 "While the start plate is held, both range plates are emptied, so a range level that arrives with the rail opens no range window and RCR stays shorted."
+text 1200 -810 0.15 "The range plates start empty with a dead rail, so a range level that rises with the rail opens no range window and RCR stays shorted for the start window."
 mos nmos MRUN 1200 -750 idle NG VSS VSS 2u 2u
 text 1240 -700 0.15 "copy of MN0 at a 0.36 ratio, about 0.7 uA"
 mos pmos MIU1 1350 -750 VDDIO VSS iu VDDIO 0.3u 40u
@@ -145,29 +145,23 @@ text 1390 -700 0.15 "pull-up about 0.05 uA"
 mim CID 1500 -600 idle VSS 8e-6
 text 1450 -540 0.15 "CID: a fast rail drop dumps the pull-up's channel charge onto idle (0.85 V for 30 ns at ff), which restarted the start window inside a dip"
 
-text 1650 -800 0.15 "hold = ENB + RST + idle"
+text 1650 -800 0.15 "holdb = NOR(ENB, RST, idle)"
 mos pmos MHP1 1650 -750 VDDIO ENB h1 VDDIO 1u 0.4u
 mos pmos MHP2 1650 -600 h1 RST h2 VDDIO 1u 0.4u
 mos pmos MHP3 1650 -450 h2 idle holdb VDDIO 1u 0.4u
 mos nmos MHN1 1800 -750 holdb ENB VSS VSS 0.5u 0.45u
 mos nmos MHN2 1800 -600 holdb RST VSS VSS 0.5u 0.45u
 mos nmos MHN3 1800 -450 holdb idle VSS VSS 0.5u 0.45u
-mos pmos MHIP 1950 -750 VDDIO holdb hold VDDIO 1u 0.4u
-mos nmos MHIN 1950 -600 hold holdb VSS VSS 0.5u 0.45u
 
 text 2100 -800 0.15 "Timer plates, about 0.25 pF each; the copies sink 14 to 30 nA"
 mim CWS 2100 -750 tstart VSS 13e-6
 mos pmos MWS 2250 -750 VDDIO holdb tstart VDDIO 2u 0.4u
 mos nmos MDS 2400 -750 tstart NG VSS VSS 0.3u 9u
 mim CWR 2550 -750 trise VSS 13e-6
-mos pmos MWR1 2700 -750 VDDIO RNG wr VDDIO 2u 0.4u
-mos pmos MWR2 2700 -600 wr hold trise VDDIO 2u 0.4u
-mos nmos MXR 2850 -600 trise hold VSS VSS 1u 0.45u
+mos pmos MWR 2700 -750 VDDIO RNG trise VDDIO 2u 0.4u
 mos nmos MDR 2850 -750 trise NG VSS VSS 0.3u 9u
 mim CWF 3000 -750 tfall VSS 13e-6
-mos pmos MWF1 3150 -750 VDDIO RNGB wf VDDIO 2u 0.4u
-mos pmos MWF2 3150 -600 wf hold tfall VDDIO 2u 0.4u
-mos nmos MXF 3300 -600 tfall hold VSS VSS 1u 0.45u
+mos pmos MWF 3150 -750 VDDIO RNGB tfall VDDIO 2u 0.4u
 mos nmos MDF 3300 -750 tfall NG VSS VSS 0.3u 9u
 
 text 1200 -320 0.15 "Slow-input inverters: long channels bound the crossing current while a plate ramps down; they trip near 0.6 VDDIO."

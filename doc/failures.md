@@ -556,3 +556,45 @@ project's rule measurement (`make rules`).
     device sets both, so the monitor stays as drawn and the item stays open (signoff/pending,
     startup_reset_ff_hot). The latch and the timers are reset by ENB there, and the whole
     circuit's startup, sequence and raildip rows are met at ff.
+
+## Output mirror bypass windows
+
+67. **Settle 19.8 us at tt_3v3_27c (startup bench, low range, 1 us ramp; 20.8 us at 3.6 V), first
+    cut of the level-held timers (`signoff sim signoff/iref.toml main startup --corner tt_3v3_27c
+    --schematic --samples 0`, every block schematic).** Every output jumped 2.7% above its value for
+    about 0.5 ns as the start window closed, 20 us after the reference started. Cause: the gate of
+    MSR4 was driven by a 0.3u/4u NMOS into nothing but that gate, so it fell in about 1 ns, and the
+    edge reached the outputs through ncr and the range cascodes' overlap capacitance. Fix: that gate
+    falls over about 0.5 us (0.3u/40u into CSO, 10 x 10 um): settle 7.89 us, release step 0.045%.
+68. **A RANGE 1 to 0 edge 5 us after EN dipped every output 29% below its new value (scratch deck
+    modelled on benches/rangechange.sp, tt_3v3_27c, every block schematic).** ncr fell in under
+    0.5 us rather than along RCR. Cause: with the slow release of item 67, MSR4 stayed on for about
+    0.3 us after MSR2 had pulled ncs to VSS, and ncr emptied through it. Fix: RCR's short is two
+    switches in series, MSR5 on range_idle, which opens within a few ns of any range edge, and MSR4
+    on start_open, which releases slowly at the end of the start window: dip 1.95%, back within 1%
+    3.19 us after the edge.
+69. **range_down_settle 20.42 us at ss_2v7_m40c (limit 20; `signoff sim signoff/iref.toml main startup
+    rangechange enpulse raildip psr ratio quiescent --corner ss_2v7_m40c --schematic --samples 0`).**
+    Every output dipped 1.6% for about 50 ns, 20.4 us after the edge, as the range window closed.
+    Cause: MSR5 sat next to ncr, and its fast turn-on put charge on the range cascode gates, although
+    MSR4 was off. Fix: MSR5 on the ncs side of the pair, where MSR1 or MSR2 holds the node, and MSR4
+    on the ncr side: 2.57 us, and the down excursion from 1.65% to 0.53%.
+70. **dip15_back 10.9 us at ff_3v6_125c (raildip, low range, same command at that corner), where the
+    drawn design gave 0 us.** The start window opened inside the dip to 1.5 V, with RST low. Cause:
+    the 10 ns fall of the rail dumped the channel charge of the idle pull-up (MIU1, MIU2, 0.3u/40u)
+    onto idle, 0.85 V for about 30 ns, which the hold logic took for a stopped reference. The start
+    plate was recharged to the dipped rail only, so the window closed again as the rail returned,
+    and NGF kept the level that NG had at the return: 2.4% high, then back at the filter's pace.
+    Fix: CID, 8 x 8 um of MIM from idle to VSS: the bypass stays off in that dip, dip15_back 0 us at
+    ff and 2.93 us at ss, and the 100 us ramps still settle at once (startup and raildip at both
+    corners, same command).
+71. **A RANGE 1 to 0 edge 5 us after EN dipped every output 28.9% below its new value again (the
+    scratch deck of item 68, tt_3v3_27c, every block schematic), after item 70.** No range window
+    opened. Cause: the range plates were emptied while the start plate was held, to keep a range
+    level that rises with the rail from opening a range window. With CID, idle falls about 2 us
+    later as the reference starts, so the hold still held 5 us after EN, the edge opened no window,
+    and MSR4 and MSR5 switched ncr with ncs in tens of ns. Fix: the range plates are held by their
+    range level alone (MXR, MXF, MWR2, MWF2 and the hold inverter removed). Both plates start empty
+    with a dead rail, so a range level that rises with the rail still opens no window, and an edge
+    at any time opens a full one: dip 1.97%, back within 1% 3.22 us after the edge, and every bench
+    of item 69 at tt_3v3_27c within 0.002 us, 0.001% and 0.001 dB of the figures before.
