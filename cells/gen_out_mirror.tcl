@@ -104,7 +104,7 @@ mos nmos MSR3 900 -750 ncr ENB VSS VSS 2u 0.5u
 mos nmos MSR5 1050 -750 ncs range_idle nsh VSS 0.6u 0.45u
 mos nmos MSR4 1050 -600 nsh start_open ncr VSS 0.6u 0.45u
 text 940 -680 0.15 "MSR4 and MSR5 short RCR during the start window, so ncr follows NCAS at power-up. MSR5 opens within ns of any range edge, and MSR4 releases slowly at the window's end."
-text 940 -660 0.15 "MSR5 sits on the ncs side: its fast edge at the end of a range window would put a 1.6% dip on every output through ncr."
+text 940 -660 0.15 "MSR5 sits on the ncs side, because its fast edge at the end of a range window would put a 1.6% dip on every output through ncr."
 text 940 -700 0.15 "holds ncr low with EN low, whatever RNG"
 
 # ------------------------------------------------------------------
@@ -133,17 +133,17 @@ text 490 -500 0.15 "CNC 5.4 pF: NCAS holds while ncr charges"
 # Filter bypass windows
 
 text 1200 -900 0.25 "Filter bypass windows"
-text 1200 -870 0.15 "Three level-held timers need no edge detector: each plate is held at VDDIO while its trigger level holds and is emptied by a copy of MN0 once released,"
-text 1200 -850 0.15 "so every edge, a second one inside a window included, restarts a full window. The start plate is held while EN is low, RST is high or NG is below its run level;"
-text 1200 -830 0.15 "the rise plate while RNG is low, the fall plate while RNG is high. bp = start + RNG.rise + RNGB.fall, and RCR is shorted only in the start window with no range window open."
-text 1200 -810 0.15 "The range plates start empty with a dead rail, so a range level that rises with the rail opens no range window and RCR stays shorted for the start window."
+text 1200 -870 0.15 "Three level-held timers replace an edge detector. Each plate is held at VDDIO while its trigger level holds and is emptied by a copy of MN0 once released,"
+text 1200 -850 0.15 "so every edge, a second one inside a window included, restarts a full window. The start plate is held while EN is low, RST is high or NG is below its run level,"
+text 1200 -830 0.15 "the rise plate while RNG is low and the fall plate while RNG is high. bp = start + RNG.rise + RNGB.fall, and RCR is shorted only in the start window with no range window open."
+text 1200 -810 0.15 "The range plates start empty with a dead rail, so a range level that rises with the rail opens no range window."
 mos nmos MRUN 1200 -750 idle NG VSS VSS 2u 2u
 text 1240 -700 0.15 "copy of MN0 at a 0.36 ratio, about 0.7 uA"
 mos pmos MIU1 1350 -750 VDDIO VSS iu VDDIO 0.3u 40u
 mos pmos MIU2 1500 -750 iu VSS idle VDDIO 0.3u 40u
 text 1390 -700 0.15 "pull-up about 0.05 uA"
 mim CID 1500 -600 idle VSS 8e-6
-text 1450 -540 0.15 "CID: a fast rail drop dumps the pull-up's channel charge onto idle (0.85 V for 30 ns at ff), which restarted the start window inside a dip"
+text 1450 -540 0.15 "CID holds idle when a fast rail drop dumps the pull-up's channel charge onto it (0.85 V for 30 ns at ff without CID), which would restart the start window inside a dip."
 
 text 1650 -800 0.15 "holdb = NOR(ENB, RST, idle)"
 mos pmos MHP1 1650 -750 VDDIO ENB h1 VDDIO 1u 0.4u
@@ -153,7 +153,7 @@ mos nmos MHN1 1800 -750 holdb ENB VSS VSS 0.5u 0.45u
 mos nmos MHN2 1800 -600 holdb RST VSS VSS 0.5u 0.45u
 mos nmos MHN3 1800 -450 holdb idle VSS VSS 0.5u 0.45u
 
-text 2100 -800 0.15 "Timer plates, about 0.25 pF each; the copies sink 14 to 30 nA"
+text 2100 -800 0.15 "Timer plates of about 0.25 pF, emptied by 14 to 30 nA"
 mim CWS 2100 -750 tstart VSS 13e-6
 mos pmos MWS 2250 -750 VDDIO holdb tstart VDDIO 2u 0.4u
 mos nmos MDS 2400 -750 tstart NG VSS VSS 0.3u 9u
@@ -164,7 +164,7 @@ mim CWF 3000 -750 tfall VSS 13e-6
 mos pmos MWF 3150 -750 VDDIO RNGB tfall VDDIO 2u 0.4u
 mos nmos MDF 3300 -750 tfall NG VSS VSS 0.3u 9u
 
-text 1200 -320 0.15 "Slow-input inverters: long channels bound the crossing current while a plate ramps down; they trip near 0.6 VDDIO."
+text 1200 -320 0.15 "Slow-input inverters. Long channels bound the crossing current while a plate ramps down, and they trip near 0.6 VDDIO."
 foreach {p x l} {start 1200 40u rise 1400 0.45u fall 1600 0.45u} {
     set name [string toupper [string index $p 0]][string range $p 1 end]
     mos pmos MT${name}P $x -250 VDDIO t$p ${p}_done VDDIO 1u 1u
@@ -173,7 +173,7 @@ foreach {p x l} {start 1200 40u rise 1400 0.45u fall 1600 0.45u} {
     mos nmos MO${name}N [expr {$x + 100}] -100 ${p}_open ${p}_done VSS VSS [expr {$p eq "start" ? "0.3u" : "0.5u"}] $l
 }
 mim CSO 1300 50 start_open VSS 10e-6
-text 1250 120 0.15 "start_open falls over about 0.5 us: a 1 ns edge on MSR4 puts a 2.7% spike on every output"
+text 1250 120 0.15 "start_open falls over about 0.3 us, because a 1 ns edge on MSR4 puts a 2.7% spike on every output."
 
 text 1900 -320 0.15 "AOI22 to range_idle"
 mos nmos MA1 1900 -100 range_idle RNG s1 VSS 0.5u 0.45u
@@ -185,14 +185,14 @@ mos pmos MA6 2350 -250 VDDIO rise_open a1 VDDIO 1u 0.4u
 mos pmos MA7 2200 -100 a1 RNGB range_idle VDDIO 1u 0.4u
 mos pmos MA8 2350 -100 a1 fall_open range_idle VDDIO 1u 0.4u
 
-text 2500 -320 0.15 "bp = NAND(start_done, range_idle); it falls over about 2 us: a fast release stops ngspice at Q1 at ss, -40 C"
+text 2500 -320 0.15 "bp = NAND(start_done, range_idle). It falls over about 2 us, because a fast release stops ngspice at Q1 at ss, -40 C."
 mos pmos MGP1 2500 -250 VDDIO start_done bp VDDIO 0.3u 4u
 mos pmos MGP2 2650 -250 VDDIO range_idle bp VDDIO 0.3u 4u
 mos nmos MGN1 2500 -100 bp start_done b1 VSS 0.3u 20u
 mos nmos MGN2 2500 50 b1 range_idle VSS VSS 0.3u 20u
 mim CBP 2650 -50 bp VSS 26e-6
 
-text 3250 -320 0.15 "Antenna diodes on the timer plates, p+ in a well on VDDIO: the kit's dantenna model stalls the whole-circuit transients"
+text 3250 -320 0.15 "Antenna diodes on the timer plates are p+ in a well on VDDIO, because the kit's dantenna model stalls the whole-circuit transients."
 antenna DAS 3250 -200 tstart
 antenna DAR 3350 -200 trise
 antenna DAF 3450 -200 tfall
