@@ -394,7 +394,7 @@ set gate_offset 0.28
 set track_pitch 0.7
 
 # nets that join two neighbouring devices and nothing else, kept off the
-# tracks: nsh, between MSR4 and MSR5, charges ncr when MSR5 closes
+# tracks: nsh, between MSR5 and MSR4, which joins ncs to ncr
 set joined {nsh}
 
 # where a row's S/D jogs, gates and ring tie meet the band, without drawing
@@ -780,9 +780,6 @@ set row_x {
     MDS      0.3 9    NG          tstart    VSS
     MDR      0.3 9    NG          trise     VSS
     MDF      0.3 9    NG          tfall     VSS
-    MXR      1   0.45 hold        trise     VSS
-    MXF      1   0.45 hold        tfall     VSS
-    MHIN     0.5 0.45 holdb       hold      VSS
     MHN1     0.5 0.45 ENB         holdb     VSS
     MHN2     0.5 0.45 RST         holdb     VSS
     MHN3     0.5 0.45 idle        holdb     VSS
@@ -790,8 +787,8 @@ set row_x {
     MSC3     2   0.5  ENB         NCAS      VSS
     MSR1     0.6 0.45 RNG         NCAS      ncs
     MSR2     0.6 0.45 RNGB        ncs       VSS
-    MSR4     0.6 0.45 start_open  ncs       nsh
-    MSR5     0.6 0.45 range_idle  nsh       ncr
+    MSR5     0.6 0.45 range_idle  ncs       nsh
+    MSR4     0.6 0.45 start_open  nsh       ncr
     MSR3     2   0.5  ENB         ncr       VSS
 }
 # row Y: the windows' and gates' PMOS, then the hold and range NMOS
@@ -801,12 +798,9 @@ set row_y_p {
     MHP1     1   0.4  ENB         VDDIO     h1
     MHP2     1   0.4  RST         h1        h2
     MHP3     1   0.4  idle        h2        holdb
-    MHIP     1   0.4  holdb       VDDIO     hold
     MWS      2   0.4  holdb       VDDIO     tstart
-    MWR1     2   0.4  RNG         VDDIO     wr
-    MWR2     2   0.4  hold        wr        trise
-    MWF1     2   0.4  RNGB        VDDIO     wf
-    MWF2     2   0.4  hold        wf        tfall
+    MWR      2   0.4  RNG         VDDIO     trise
+    MWF      2   0.4  RNGB        VDDIO     tfall
     MTStartP 1   1    tstart      VDDIO     start_done
     MOStartP 1   0.4  start_done  VDDIO     start_open
     MTRiseP  1   1    trise       VDDIO     rise_done
@@ -868,6 +862,7 @@ set caps {
     CWR 13 trise      -28.0 -21.5
     CWF 13 tfall      -12.0  -5.5
     CSO 10 start_open   4.0   9.0
+    CID  8 idle        17.0  21.0
 }
 set caps_array {
     CNG 35 NG         -55.0  -5.0 -25.0 34.0

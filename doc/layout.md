@@ -72,7 +72,7 @@ each row, whose sources are joined across the band. Every output's centroid ther
 array's centre in both directions, in the low range (base unit alone) as in the high range. Every
 bottom device is built from 5.75 um halves, two stacked in a whole unit's column, because the
 model's narrow-width effect sets a lone half 1.6% apart from one 11.5 um device (doc/failures.md,
-67). Each row drops its drains from a different strip of its cascodes, so the two rows' drops never
+72). Each row drops its drains from a different strip of its cascodes, so the two rows' drops never
 meet in the band. NGF runs on Metal3 along both rows' outer edges, with VSS and NG outside it, and
 the two rows' lines join at the left edge.
 
@@ -135,10 +135,10 @@ No rail-level net couples into ngm, and none comes within Magic's 8 um coupling 
 line, so each output takes 0 fF. ENB's and bp's share comes from MSE4's and MBP's own gates beside
 their NGF terminals. Magic couples a MIM plate to every wire under it, its own Metal5 sheet
 notwithstanding, so only the bias plates (CNG, CNC) lie over the array, and the logic's plates lie
-at the block's foot, 19 um from NGF's lower line (doc/failures.md, 68). The range lines couple little into the bias nets
+at the block's foot, 19 um from NGF's lower line (doc/failures.md, 78). The range lines couple little into the bias nets
 (design review N6). RNG and RNGB put 0.25 fF on NCAS, 0.38 fF on ncs and nothing on ncr, and
 range_idle, whose edge shorts RCR at a range window's end, puts 0.19 fF on ncr through MSR5. nsh,
-between MSR4 and MSR5, is joined on Metal2 inside row X and takes 0.02 fF (doc/failures.md, 69). The
+between MSR4 and MSR5, is joined on Metal2 inside row X and takes 0.02 fF (doc/failures.md, 74). The
 largest coupling into a bias net is ENB's, 1.5 fF onto NCAS and 1.0 fF onto ICAS and onto NG, and
 ENB lies at VSS while the IP runs.
 
@@ -199,7 +199,7 @@ extraction renumbers them and may write a source first.
 As each new block was drawn, one whole-circuit bench was run at tt_3v3_27c with that block
 extracted and against its schematic. The compact output mirror (da5cee3) was run on more benches,
 and on rangechange at the three corners, because the end of its range window crossed the settle
-band at ss with the schematic (doc/failures.md, 73). The schematic column has every leaf
+band at ss with the schematic (doc/failures.md, 78). The schematic column has every leaf
 schematic. The table below gives those runs. The figures of every row at the three corners are
 those of CI's `signoff run`, gathered in the README.
 
