@@ -241,7 +241,7 @@ foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
 hrun m4 $band_y(VSS) $x_edge_left $x_array 0.25
 
 # right-hand columns, from the array band or the tiers above and below
-array set x_right {ncr 54.0 NCAS 55.0 ICAS 57.0 ncs 58.0 VSSR 59.0 bp 60.0 VSSE 61.0 ENB 62.0}
+array set x_right {ncr 54.0 NCAS 55.0 ICAS 56.0 VSSI 57.0 ncs 58.0 VSSR 59.0 bp 60.0 VSSE 61.0 ENB 62.0}
 set x_edge_right 63.0
 foreach net {ncr NCAS} {
     hrun m4 $band_y($net) [expr {$x_first_gate - 1.0}] $x_right($net) 0.25
@@ -329,13 +329,20 @@ stack23 $x_ngm $y_ngm
 rect m4 [expr {$x_ngm - 0.6}] [expr {$y_ngm - 0.3}] [expr {$x_ngm + 0.6}] [expr {$y_ngm + 0.3}]
 
 # RCR's ends run on Metal3 above the array to their columns
-array set y_rcr {ncr 33.85 ncs 34.55}
+# RCR's two ends run side by side, with a VSS line between them
+array set y_rcr {ncr 33.6 ncs 35.0}
+set y_rcr_shield 34.3
 foreach {net x} $ends_rhigh {
     string_end $x $y_rcr($net)
     square via2 $x $y_rcr($net) 0.2
     hrun m3 $y_rcr($net) $x $x_right($net)
 }
 vrun m3 $x_right(ncr) $band_y(ncr) $y_rcr(ncr)
+set x_shield [lindex $ends_rhigh 3]
+hrun m3 $y_rcr_shield [expr {$x_shield - 0.6}] [expr {$x_right(ncr) - 0.5}]
+square via2 [expr {$x_shield - 0.6}] $y_rcr_shield 0.2
+vrun m2 [expr {$x_shield - 0.6}] $y_rcr_shield $outer(VSSO) 0.1
+square via2 [expr {$x_shield - 0.6}] $outer(VSSO) 0.2
 
 # VSS of both rings, up from the outer VSS line between the banks
 set x_ring_tie [expr {$x_rppd_end + 1.5}]
@@ -841,7 +848,7 @@ set row_z {
 set antennas {DAS tstart DAR trise DAF tfall}
 
 set x_rows -52.5
-set quiet(1) {NG IREF ICAS NCAS ncr ncs}
+set quiet(1) {NG IREF ICAS NCAS ncr}
 set gap_wells 4.6
 lassign [row_points $row_y_p $x_rows VDDIO] points x_end
 set x_y_n [expr {$x_end + $gap_wells}]
@@ -871,7 +878,7 @@ set caps_array {
 
 set extra1 {}
 foreach {net x} [array get x_right] {
-    if {$net in {VSSR VSSE}} { set net VSS }
+    if {$net in {VSSR VSSE VSSI}} { set net VSS }
     lappend extra1 $net $x
 }
 foreach net {EN ENB RNG RNGB RST VDDIO} { lappend extra1 $net $x_edge_right }
@@ -1031,9 +1038,9 @@ foreach {net x} $extra1 { reach 1 $net $x }
 # right-hand columns down to band 1
 set y_pin_ncas -22.0
 set y_pin_icas -20.0
-foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) ICAS $y_icas_top VSSR 41.0 \
+foreach {net y_from} [list ncr $band_y(ncr) NCAS $band_y(NCAS) ICAS $y_icas_top VSSI 34.0 VSSR 41.0 \
                           ncs $y_rcr(ncs) bp $y_gate_run(bp) VSSE 41.0 ENB $y_gate_run(ENB)] {
-    set track [expr {$net in {VSSR VSSE} ? "VSS" : $net}]
+    set track [expr {$net in {VSSR VSSE VSSI} ? "VSS" : $net}]
     set y_to $track_y(1,$track)
     vrun m3 $x_right($net) $y_from $y_to
     square via3 $x_right($net) $y_to 0.2
