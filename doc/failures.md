@@ -650,8 +650,9 @@ project's rule measurement (`make rules`).
     the tracks brought it to 22,460 um^2 (317de54). Attempt 2: the logic's plates at the block's
     foot over band 2, the Metal5 links kept out of their columns, and row X 5 um under the array:
     20,811 um^2 (da5cee3), with the rail-level coupling at 0.166 fF (row X 3 um under the array gave
-    20,567 um^2 and 0.206 fF, not kept). Next attempt: the long devices stacked as the control's
-    pull-up chain is.
+    20,567 um^2 and 0.206 fF, not kept). The circuit's change of items 70 and 71 (CID added, four
+    window devices removed) gives 21,067 um^2 on b73291f, band 2 taking three more tracks. Next
+    attempt: the long devices stacked as the control's pull-up chain is.
 78. **range_down_settle 24.36 us at ss_2v7_m40c (at most 20 us; `signoff sim signoff/iref.toml
     rangechange --corner ss_2v7_m40c`, six leaves extracted, 317de54), and 20.42 us with every block
     schematic.** The output leaves the 1% band last at the glitch of item 74, -0.94% to -1.0% on
@@ -663,3 +664,14 @@ project's rule measurement (`make rules`).
     2.92 us at ss, 2.79 us at tt and 3.09 us at ff, the schematic's 20.42 us at ss
     notwithstanding. The circuit's own change of item 69 (MSR4 and MSR5 swapped) mends the glitch
     at its source.
+79. **range_up_excursion 2.40% and range_down_excursion 2.11% (`signoff sim signoff/iref.toml
+    rangechange --corner tt_3v3_27c`, six leaves extracted, e259861, after merging the circuit of
+    items 70 and 71), against 0.58% and 0.33% with every leaf schematic.** A copy of
+    signoff/iref.toml with the mirror alone schematic gave 0.58% and 0.33%, so the mirror's
+    extraction made the difference, a spike about 30 ns after each range edge. Cause: ncs, which MSR1
+    and MSR2 switch within nanoseconds, ran beside ncr for 45 um between RCR and the right-hand
+    columns (10.2 fF), beside ICAS down those columns (5.2 fF), and among the bias tracks of band 1.
+    Attempt 1: a VSS line between RCR's two ends and a VSS column between ICAS and ncs, 1.39% and
+    1.12%. Attempt 2: ncs moved from the bias tracks to the logic's, 1.13% and 0.25% (b73291f), ncs
+    now coupling 0.06 fF into ncr and 0.24 fF into ICAS. The rows allow 10%; the up edge stays above
+    the 1% aim of design review N6.

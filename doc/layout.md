@@ -17,7 +17,7 @@ The table below gives what each block holds and how it is arranged.
 | iref_ptat_core | Q1, Q2a to Q2h, 16 dummy npn13G2; R1 (4 rppd units), 2 dummies; 10 PMOS mirror units, 2 dummies; MD1, MD2, 2 dummies | npn 5 x 5 with Q1 at the centre and the eight Q2 around it; R1 beside the array; mirror row D MRa MP0a MAa MBa MT MC MBb MAb MP0b MRb D; driver row D MD1 MD2 D | 4685 |
 | iref_startup | Q3A to Q3H, 2 dummy npn13G2; MC1, MC2 and ML1, ML2 as halves, 4 dummies; MW1 to MW4, MU1 to MU4 (0.3 um x 80 um); 19 other MOS; CP, CKON, CKOFF | MW and MU stacks at the bottom; npn row D Q3A..Q3H D with the MIM capacitors over it; NMOS row with the comparator pair D MC1a MC2a MC2b MC1b D and its loads likewise; PMOS row on VDDIO | 6392 |
 | iref_ctrl_ls | MI1 to MI4 (thin oxide, 8 devices); MP1 to MP4, MN1 to MN4 (two 4 um fingers each); detector MD, MPU1 to MPU7 (0.3 um x 40 um), inverters; EN and RANGE gates; CP1, CP2, CD | PMOS row over a gate channel over an NMOS row; thin-oxide inverters in their own well at the VDD edge; pull-up chain folded above the VDDIO strap with the three MIM capacitors over it | 2017 |
-| iref_out_mirror | reference unit and 20 output units, every bottom device (11.5 um x 4.2 um) as two 5.75 um halves, each cascode 2 x 8 um x 2 um (2 x 4 um x 2 um on a half unit), 4 dummy units; MCF1 to MCF4 (20 um x 20 um); MBC, MBT; 33 NMOS and 25 PMOS switches and window logic; 40 rppd and 20 rhigh segments of 50 um, 4 dummies; 9 cap_cmim; 3 dpantenna | two mirrored rows of 15 columns at a 7 um pitch around one Metal4 bus band, the reference and base units split between the rows; the filter tier above (string banks, gate capacitors); the window logic below in four rows around two track bands; MIM capacitors over the array, the filter tier and the logic's foot | 20811 |
+| iref_out_mirror | reference unit and 20 output units, every bottom device (11.5 um x 4.2 um) as two 5.75 um halves, each cascode 2 x 8 um x 2 um (2 x 4 um x 2 um on a half unit), 4 dummy units; MCF1 to MCF4 (20 um x 20 um); MBC, MBT; 30 NMOS and 22 PMOS switches and window logic; 40 rppd and 20 rhigh segments of 50 um, 4 dummies; 10 cap_cmim; 3 dpantenna | two mirrored rows of 15 columns at a 7 um pitch around one Metal4 bus band, the reference and base units split between the rows; the filter tier above (string banks, gate capacitors); the window logic below in four rows around two track bands; MIM capacitors over the array, the filter tier and the logic's foot | 21067 |
 
 Areas are those of the lvs check of `signoff run signoff/BLOCK.toml` (extracted layout). The
 three blocks drawn last are larger than the plan's estimates, and the assembly's 0.05 mm^2 is to be
@@ -25,12 +25,12 @@ checked when it is drawn.
 Dummy resistors and transistors have all their terminals on one net (VSS, VDDIO or TAIL), and every
 dummy npn13G2 has collector, base and emitter on VSS.
 
-The output mirror is 20,811 um^2 against the plan's 15,000 um^2 (121.5 um x 170.7 um). Its array
+The output mirror is 21,067 um^2 against the plan's 15,000 um^2 (121.5 um x 172.8 um). Its array
 takes 121.5 um x 66 um. The filter tier takes 58 um over the full width, because the four NGF gate
 capacitors that came with the window timers add about 2,000 um^2 with their rings beside the two
 string banks. The window logic carries 220 um of long channels (MIU1, MIU2 and MOStartN of 40 um,
 MGN1 and MGN2 of 20 um, six devices of 8 um to 9 um), so it needs four rows and two track bands,
-44 um in all below the array.
+46 um in all below the array.
 
 ## 2. Construction
 
@@ -83,14 +83,18 @@ bias and range switches) stands over band 1 and the windows' and gates' PMOS wit
 under it. Row Y2 (MIU1, MIU2 and two timer inverters) stands over band 2 and row Z (the slow
 pull-downs, the start inverter and the plates' antenna diodes) under it. Tracks are packed from the
 left, two nets sharing a track where their spans do not meet, and Metal5 links join the nets of both
-bands. The bias nets (NG, IREF, ICAS, NCAS, ncr, ncs, nsh) take band 1's top tracks, with a VSS track
-between them and the logic's nets. ncr, NCAS, ICAS and ncs reach band 1 through Metal3 columns at the
-right edge and IREF and NG at the left edge. bp and ENB rise through columns between VSS columns to
-the gates of MBP and MSE4, whose NG and NGF terminals fall straight to the array's outer lines.
+bands. The bias nets (NG, IREF, ICAS, NCAS, ncr) take band 1's top tracks, with a VSS track between
+them and the logic's nets. ncs, which switches within nanoseconds at every range edge, runs with the
+logic's nets. ncr, NCAS, ICAS and ncs reach band 1 through Metal3 columns at the right edge, ICAS and
+ncs with a VSS column between them, and IREF and NG at the left edge. RCR's two ends run above the
+array to their columns with a VSS line between them. bp and ENB rise through columns between VSS
+columns to the gates of MBP and MSE4, whose NG and NGF terminals fall straight to the array's outer
+lines.
 
 CNG and CNC lie over the array, CNM over the rppd bank, CNF over the gate capacitors and the logic's
-plates (CBP, CWS, CWR, CWF, CSO) at the block's foot, over band 2 and the rows beside it, clear of
-the bias switches at row Y's left end. The Metal5 links between the bands keep out of their columns. Each plate has its own Metal5 sheet on VSS, narrower
+plates (CBP, CWS, CWR, CWF, CSO, CID) at the block's foot, over band 2 and the rows beside it,
+clear of the bias switches at row Y's left end. The Metal5 links between the bands keep out of
+their columns. Each plate has its own Metal5 sheet on VSS, narrower
 than 30 um wherever no plate covers it, and each top plate reaches its net through a TopMetal1 tab.
 No TopMetal2 is drawn. IOUT0 to IOUT3, VSS, IREF and NG are on the left edge, and EN, ENB, RNG, RNGB,
 RST, VDDIO, NCAS and ICAS on the right edge.
@@ -110,37 +114,37 @@ between the rails, because the kit's dantenna model stalled the whole-circuit tr
 
 A net that sits at a rail while high carries the rail's ripple as VDDIO does. The mirror's budget
 for such nets (design review F4 and W2) is measured by meas/coupling.tcl, `make coupling`, on
-signoff's extraction of the mirror. The couplings of the 26 nets listed in COUPLING_NETS of the
+signoff's extraction of the mirror. The couplings of the 23 nets listed in COUPLING_NETS of the
 Makefile into NGF, ngm and NG, weighted 1, 0.12 and 0.009, must sum to at most 0.2 fF, and each
 output may take at most 0.2 fF from them. The table below gives every coupling that enters the sum,
-from `make coupling` on the layout of da5cee3.
+from `make coupling` on the layout of b73291f.
 
 | net | into | coupling (fF) | weight | NGF-equivalent (fF) |
 |---|---|---|---|---|
 | ENB | NGF | 0.0893 | 1 | 0.0893 |
 | bp | NGF | 0.0534 | 1 | 0.0534 |
-| idle | NGF | 0.0013 | 1 | 0.0013 |
-| ENB | NG | 0.9638 | 0.009 | 0.0087 |
-| idle | NG | 0.4152 | 0.009 | 0.0037 |
-| VDDIO | NG | 0.3114 | 0.009 | 0.0028 |
-| EN | NG | 0.2102 | 0.009 | 0.0019 |
-| trise | NG | 0.1703 | 0.009 | 0.0015 |
-| tstart | NG | 0.1497 | 0.009 | 0.0013 |
-| tfall | NG | 0.1354 | 0.009 | 0.0012 |
-| bp | NG | 0.0478 | 0.009 | 0.0004 |
-| seven more nets | NG | 0.0328 | 0.009 | 0.0003 |
-| sum | | | | 0.1660 |
+| RNG | NGF | 0.0013 | 1 | 0.0013 |
+| ENB | NG | 0.7646 | 0.009 | 0.0069 |
+| idle | NG | 0.4143 | 0.009 | 0.0037 |
+| VDDIO | NG | 0.2973 | 0.009 | 0.0027 |
+| tstart | NG | 0.2536 | 0.009 | 0.0023 |
+| trise | NG | 0.2107 | 0.009 | 0.0019 |
+| EN | NG | 0.1977 | 0.009 | 0.0018 |
+| tfall | NG | 0.1794 | 0.009 | 0.0016 |
+| start_done | NG | 0.1237 | 0.009 | 0.0011 |
+| ten more nets | NG | 0.2189 | 0.009 | 0.0020 |
+| sum | | | | 0.1679 |
 
 No rail-level net couples into ngm, and none comes within Magic's 8 um coupling halo of an output
 line, so each output takes 0 fF. ENB's and bp's share comes from MSE4's and MBP's own gates beside
 their NGF terminals. Magic couples a MIM plate to every wire under it, its own Metal5 sheet
 notwithstanding, so only the bias plates (CNG, CNC) lie over the array, and the logic's plates lie
 at the block's foot, 19 um from NGF's lower line (doc/failures.md, 78). The range lines couple little into the bias nets
-(design review N6). RNG and RNGB put 0.25 fF on NCAS, 0.38 fF on ncs and nothing on ncr, and
-range_idle, whose edge shorts RCR at a range window's end, puts 0.19 fF on ncr through MSR5. nsh,
-between MSR4 and MSR5, is joined on Metal2 inside row X and takes 0.02 fF (doc/failures.md, 74). The
-largest coupling into a bias net is ENB's, 1.5 fF onto NCAS and 1.0 fF onto ICAS and onto NG, and
-ENB lies at VSS while the IP runs.
+(design review N6). RNG and RNGB put 0.26 fF on NCAS and nothing on ncr or NG, and range_idle puts
+0.35 fF on ncs through MSR5. nsh, between MSR5 and MSR4, is joined on Metal2 inside row X and takes
+0.02 fF (doc/failures.md, 74). ncs itself, switched at every range edge, puts 0.06 fF on ncr, 0.24 fF
+on ICAS and 0.46 fF on NG (doc/failures.md, 79). The largest coupling of a rail-level net into a bias net is
+ENB's, 1.2 fF onto NCAS and 0.8 fF onto ICAS and onto NG, and ENB lies at VSS while the IP runs.
 
 ## 4. Sign-off of each block
 
