@@ -713,3 +713,122 @@ traced either; the outputs still came back.
     is the likely one, because with the start-up re-armed from the core (items 67 to 73) the
     outputs are back in 12.3 us at tt (`signoff sim signoff/iref.toml enpulse --corner tt_3v3_27c`
     on 05d3e86).
+
+## Output mirror bypass windows
+
+83. **Settle 19.8 us at tt_3v3_27c (startup bench, low range, 1 us ramp; 20.8 us at 3.6 V), first
+    cut of the level-held timers (`signoff sim signoff/iref.toml main startup --corner tt_3v3_27c
+    --schematic --samples 0`, every block schematic).** Every output jumped 2.7% above its value for
+    about 0.5 ns as the start window closed, 20 us after the reference started. Cause: the gate of
+    MSR4 was driven by a 0.3u/4u NMOS into nothing but that gate, so it fell in about 1 ns, and the
+    edge reached the outputs through ncr and the range cascodes' overlap capacitance. Fix: that gate
+    falls over about 0.5 us (0.3u/40u into CSO, 10 x 10 um): settle 7.89 us, release step 0.045%.
+84. **A RANGE 1 to 0 edge 5 us after EN dipped every output 29% below its new value (scratch deck
+    modelled on benches/rangechange.sp, tt_3v3_27c, every block schematic).** ncr fell in under
+    0.5 us rather than along RCR. Cause: with the slow release of item 83, MSR4 stayed on for about
+    0.3 us after MSR2 had pulled ncs to VSS, and ncr emptied through it. Fix: RCR's short is two
+    switches in series, MSR5 on range_idle, which opens within a few ns of any range edge, and MSR4
+    on start_open, which releases slowly at the end of the start window: dip 1.95%, back within 1%
+    3.19 us after the edge.
+85. **range_down_settle 20.42 us at ss_2v7_m40c (limit 20; `signoff sim signoff/iref.toml main startup
+    rangechange enpulse raildip psr ratio quiescent --corner ss_2v7_m40c --schematic --samples 0`).**
+    Every output dipped 1.6% for about 50 ns, 20.4 us after the edge, as the range window closed.
+    Cause: MSR5 sat next to ncr, and its fast turn-on put charge on the range cascode gates, although
+    MSR4 was off. Fix: MSR5 on the ncs side of the pair, where MSR1 or MSR2 holds the node, and MSR4
+    on the ncr side: 2.57 us, and the down excursion from 1.65% to 0.53%.
+86. **dip15_back 10.9 us at ff_3v6_125c (raildip, low range, same command at that corner), where the
+    drawn design gave 0 us.** The start window opened inside the dip to 1.5 V, with RST low. Cause:
+    the 10 ns fall of the rail dumped the channel charge of the idle pull-up (MIU1, MIU2, 0.3u/40u)
+    onto idle, 0.85 V for about 30 ns, which the hold logic took for a stopped reference. The start
+    plate was recharged to the dipped rail only, so the window closed again as the rail returned,
+    and NGF kept the level that NG had at the return: 2.4% high, then back at the filter's pace.
+    Fix: CID, 8 x 8 um of MIM from idle to VSS: the bypass stays off in that dip, dip15_back 0 us at
+    ff and 2.93 us at ss, and the 100 us ramps still settle at once (startup and raildip at both
+    corners, same command).
+87. **A RANGE 1 to 0 edge 5 us after EN dipped every output 28.9% below its new value again (the
+    scratch deck of item 84, tt_3v3_27c, every block schematic), after item 86.** No range window
+    opened. Cause: the range plates were emptied while the start plate was held, to keep a range
+    level that rises with the rail from opening a range window. With CID, idle falls about 2 us
+    later as the reference starts, so the hold still held 5 us after EN, the edge opened no window,
+    and MSR4 and MSR5 switched ncr with ncs in tens of ns. Fix: the range plates are held by their
+    range level alone (MXR, MXF, MWR2, MWF2 and the hold inverter removed). Both plates start empty
+    with a dead rail, so a range level that rises with the rail still opens no window, and an edge
+    at any time opens a full one: dip 1.97%, back within 1% 3.22 us after the edge, and every bench
+    of item 85 at tt_3v3_27c within 0.002 us, 0.001% and 0.001 dB of the figures before.
+
+## Compact output mirror
+
+88. **mirror_high_max 5.0776 at ss_2v7_m40c and mirror_ratio 5.061 to 5.077 (at most 5.075; 4.99
+    to 5.01; `signoff run signoff/iref_out_mirror.toml`, extracted, first two-row layout).** The
+    reference and base units were drawn as two 5.75 um halves, one in each row, and the range units
+    as whole 11.5 um devices. The low range gave 1.0000, the high range 5.06 to 5.08. Cause: the
+    model's narrow-width effect sets a 5.75 um half about 1.6% apart from one 11.5 um device of the
+    same total width. Fix: every bottom device drawn as 5.75 um halves, two stacked in a range
+    unit's column. The same run then gives ratios of 4.998 to 5.000 at the three corners and passes,
+    and the array grows by 2 um.
+89. **Rail-level coupling of 0.80 NGF-equivalent fF against 0.2 fF, and bp into the outputs 0.11 to
+    0.15 fF (`make coupling`, extracted, first layout that passed LVS).** The logic's MIM plates
+    (CBP, CWS, CWR, CWF, CSO) lay over the array's lower half. A copy of the layout with each plate
+    cut from its net and labelled, extracted by Magic, showed each plate coupling 0.03 to 0.16 fF
+    into NGF and up to 0.2 fF into an output, because Magic couples a MIM plate to the wires under
+    it although its own Metal5 sheet lies between. Attempt 1: the plates over row X of the logic,
+    5 um below the array, 0.54 fF. Attempt 2: the plates' tops 8.5 um from NGF's lower line, beyond
+    Magic's 8 um halo, 0.18 fF, and 0.17 fF with NGF's switches beside the right-hand columns. The
+    remaining 0.14 fF is ENB and bp at MSE4's and MBP's own gates. A gate contact 0.6 um from the
+    channel on both did not lower it (0.137 and 0.078 fF with the longer gate stubs), not kept.
+90. **range_down_settle 17.3 us and range_down_excursion 2.62% (`signoff sim signoff/iref.toml
+    rangechange --corner tt_3v3_27c`, six leaves extracted; 2.44 us and 0.96% with every block
+    schematic).** The mirror's extraction put 31 fF onto ICAS (ENB 15.3 fF, bp 13.9 fF), 32 fF onto
+    IREF (VDDIO 15.8 fF, EN 14.7 fF) and 22 fF onto NCAS, from their pin tracks running beside the
+    logic's tracks to the right edge. Fix: the bias nets on band 1's top tracks behind a VSS track,
+    IREF down the left edge, the NCAS and ICAS pins on stubs from their columns, a VSS column beside
+    ncs. ICAS, IREF and NCAS then take 2.5, 2.1 and 3.2 fF, and the same run on d073659 gives
+    0.60% and 1.62% of excursion and 5.79 us and 18.77 us of settling. The settle figure comes from a
+    glitch of -1.35% lasting about 10 ns 18 us after the edge, where range_idle closes MSR5 at the
+    window's end and nsh's charge meets ncr; the schematic shows the same glitch at -0.84%.
+    Attempt 2: nsh joined between MSR4 and MSR5 on Metal2 inside row X, off the tracks, its
+    coupling from 0.43 fF to 0.03 fF. The same run on 317de54 gives a glitch of -0.40% and a settle
+    of 2.80 us, while the edges' excursions rise to 1.60% (up) and 2.15% (down), inside the rows'
+    10%; kept. At ss the glitch reaches the 1% band again (item 94).
+91. **Slt.c.M5, Metal5 wider than 30 um without slits (the drc check of `signoff run
+    signoff/iref_out_mirror.toml`).** One VSS sheet under all plates left bare stretches 33 um to
+    37 um wide between them. Fix: a sheet for each plate, bare Metal5 kept narrower than 30 um.
+92. **Shorts found by the lvs check while drawing, each mended before any simulation.** Row B's
+    drain drop of the last range unit landed beyond the end of IOUT1's line. The right-hand columns
+    that fall through band 1 met drops of the row below (s2 onto ncr), so band 1's rows now end
+    short of the columns. After MBC left row X, the timers' plate sheets overlapped band 1's Metal5
+    links (bp onto VSS), so the plates are now placed from the NGF keep-out. The ICAS column crossed
+    ncs's run above the array and now turns to Metal4 below it.
+93. **Area 22,545 um^2 against the aim of 15,000 um^2 (lvs check of `signoff run
+    signoff/iref_out_mirror.toml`, d073659).** The first two-row layout gave 22,236 um^2. Cause: the
+    four NGF gate capacitors (about 2,000 um^2 with rings), the window logic's 220 um of long
+    channels in four rows around two track bands, and the 8.5 um keep-out of the logic's plates
+    (doc/layout.md, 1). MBC and MBT beside the gate capacitors, a track pitch of 0.7 um and nsh off
+    the tracks brought it to 22,460 um^2 (317de54). Attempt 2: the logic's plates at the block's
+    foot over band 2, the Metal5 links kept out of their columns, and row X 5 um under the array:
+    20,811 um^2 (da5cee3), with the rail-level coupling at 0.166 fF (row X 3 um under the array gave
+    20,567 um^2 and 0.206 fF, not kept). The circuit's change of items 86 and 87 (CID added, four
+    window devices removed) gives 21,067 um^2 on b73291f, band 2 taking three more tracks. Next
+    attempt: the long devices stacked as the control's pull-up chain is.
+94. **range_down_settle 24.36 us at ss_2v7_m40c (at most 20 us; `signoff sim signoff/iref.toml
+    rangechange --corner ss_2v7_m40c`, six leaves extracted, 317de54), and 20.42 us with every block
+    schematic.** The output leaves the 1% band last at the glitch of item 90, -0.94% to -1.0% on
+    the four outputs 24.4 us after the down edge. The extracted plates carry more capacitance than
+    the schematic's, which lengthens the window, and the schematic's glitch crosses the band as
+    well, so the miss is the circuit's: closing MSR5 at the window's end puts nsh's charge on ncr.
+    At ff_3v6_125c the same bench gives 3.09 us (down) and 3.08 us (up), at ss 9.11 us (up). With
+    the logic's plates moved to the block's foot (da5cee3, item 93) the glitch stays inside the band:
+    2.92 us at ss, 2.79 us at tt and 3.09 us at ff, the schematic's 20.42 us at ss
+    notwithstanding. The circuit's own change of item 85 (MSR4 and MSR5 swapped) mends the glitch
+    at its source.
+95. **range_up_excursion 2.40% and range_down_excursion 2.11% (`signoff sim signoff/iref.toml
+    rangechange --corner tt_3v3_27c`, six leaves extracted, e259861, after merging the circuit of
+    items 86 and 87), against 0.58% and 0.33% with every leaf schematic.** A copy of
+    signoff/iref.toml with the mirror alone schematic gave 0.58% and 0.33%, so the mirror's
+    extraction made the difference, a spike about 30 ns after each range edge. Cause: ncs, which MSR1
+    and MSR2 switch within nanoseconds, ran beside ncr for 45 um between RCR and the right-hand
+    columns (10.2 fF), beside ICAS down those columns (5.2 fF), and among the bias tracks of band 1.
+    Attempt 1: a VSS line between RCR's two ends and a VSS column between ICAS and ncs, 1.39% and
+    1.12%. Attempt 2: ncs moved from the bias tracks to the logic's, 1.13% and 0.25% (b73291f), ncs
+    now coupling 0.06 fF into ncr and 0.24 fF into ICAS. The rows allow 10%; the up edge stays above
+    the 1% aim of design review N6.
