@@ -372,14 +372,22 @@ built into a project bench, which reproduced it on that main before the repair (
        cascode gates switch in tens of ns. RANGE 1 to 0 five us after EN rises dips every output
        16 to 43% below its new value.
      - glitch beyond the excursion rows' 10%
-     - FIX_N1
+     - Every RANGE edge restarts a full bypass window (N2's fix), and RCR is shorted by two
+       switches in series: MSR4, released slowly at the start window's end, and MSR5, which opens
+       within nanoseconds of any RANGE edge, so a range edge inside the start window ramps the
+       range cascode gates through RCR.
      - ``rangechange`` cases 1 and 2 (a RANGE edge 8 us after EN, each direction) at every corner
        under range_up_excursion, range_down_excursion, range_up_settle and range_down_settle.
    * - N2
      - A RANGE pulse shorter than the range timer gets no bypass on its second edge, and an EN low
        pulse of 50 ns overshoots every output by 59 to 87% for 5 to 7 us.
      - glitch, settle near its limit
-     - FIX_N2
+     - Three level-held window timers replace the rhigh timers: each plate (0.25 pF) is held at
+       VDDIO while its level holds (the start plate while EN is low, RST is high or NG is below its
+       run level; the rise plate while RNG is low; the fall plate while RNG is high) and is emptied
+       by a copy of MN0 once released. Every edge, a second one inside a window included, starts a
+       full window, and a plate recharges within 20 ns, so EN's reset is complete inside its
+       shortest pulse.
      - ``rangepulse`` (pulses of 1, 3 and 10 us both ways: range_pulse_excursion,
        range_pulse_settle) and ``enpulse`` (EN low for 20 ns, 50 ns, 200 ns and 1 us in both
        ranges: en_pulse_settle, en_pulse_overshoot) at every corner.
@@ -387,7 +395,9 @@ built into a project bench, which reproduced it on that main before the repair (
      - VDDIO to 0 V for 1 ms with EN high and VDD present, back in 300 ns: at tt every output stays
        off for good, because the kick latch wakes with the kick off and only RST or ENB re-arm it.
      - dead IP until EN toggles
-     - FIX_N3
+     - The kick is re-armed from the core's own state: RST asserts while a replica of the OTA's
+       input stage on a core copy loses its headroom (HB) or while ten replica copies lose to an
+       always-on stack, the core being starved (STV), and RST resets the latch to "kick on".
      - ``railloss`` (the rail falling in 10 ns and in 300 ns) at every corner, railloss_back.
    * - N4
      - Each output's high-to-low ratio spreads about 3.2% at 3 sigma under mismatch and the ratio of
@@ -399,13 +409,16 @@ built into a project bench, which reproduced it on that main before the repair (
    * - N5
      - su_rst_release read 0 V at ff, 125 C, where RST never asserted, and its row passed on it.
      - a check passed on a missing event
-     - FIX_N5
+     - The block bench prints the release rail only when RST was seen asserted as the rail passed
+       the OTA's drop-out rail; rows also hold RST's room above that rail on both ramps, its
+       hysteresis and its edge count.
      - The start-up's block configuration at every corner.
    * - N6
      - The range excursion rows rose from 0.66% to 3.47% (up) and 2.88% (down) with the drawn
        mirror: a range step overshoots the high range by about 0.27 uA for a few us.
      - margin lost
-     - FIX_N6
+     - The range lines kept away from the bias nets in the compact mirror: RNG and RNGB put
+       0.26 fF on NCAS and none on ncr or NG (doc/layout.md, section 3).
      - ``rangechange`` at every corner; the mirror's coupling measured by ``make coupling``.
 
 8. Review of the repair plan
@@ -428,7 +441,11 @@ Table 8 lists the findings, each fixed in the repair as built.
        rail: at ss, -40 C that pull-up fights a pull-down that is on, and at ff, 125 C it sits at
        threshold, so RST neither asserts at ff nor stays off at ss.
      - high
-     - FIX_F1
+     - No Schmitt trigger and no rail-referred monitor: RST = HB or STV. HB compares two copies of
+       the core's own current, and STV sets ten copies against an always-on stack, which wins only
+       while the core is starved. The replica's input is V3, which keeps its level while the
+       core runs starved in a dip, and a switched leg gives HB its hysteresis, so RST releases
+       once (doc/failures.md, 74 to 79).
      - The start-up's block rows at every corner; ``brownout`` (slow sags to 0.6, 0.8, 1.0 and
        1.2 V: brownout_back) and ``railloss`` at every corner.
    * - F2
@@ -441,16 +458,21 @@ Table 8 lists the findings, each fixed in the repair as built.
      - A timer charged by a copy and emptied by a switch times one RANGE edge only; at RANGE 1 to 0
        the range units' channel charge comes from NGF, outputs 7 to 17% low for 17 to 23 us.
      - medium-high
-     - FIX_F3
+     - Both RANGE edges are timed, each by its own plate held at the other range's level and
+       emptied by a copy of NG.
      - ``rangechange`` and ``rangepulse`` at every corner.
    * - F4
      - A coupling budget in plain fF per node sums in phase to 0.37 fF at NGF, psr about 42 dB.
      - medium (stretch rows)
-     - FIX_F4
+     - The budget in NGF-equivalent fF over every rail-level net, measured from the mirror's
+       extraction by meas/coupling.tcl (``make coupling``): 0.168 fF of 0.2 fF, and no output within
+       Magic's coupling halo of a rail-level net.
      - ``psr`` at every corner on six extracted leaves; ``make coupling`` on the mirror's extraction.
    * - F5
      - The mirror's width is set by its one-row array, so the whole IP would come to about
        0.0505 mm^2.
      - medium (area)
-     - FIX_F5
+     - Two mirrored rows of split units around one bus band, the filter tier above and the
+       window logic below: 20,811 um^2. The aim of 15,000 um^2 is missed, because the NGF gate
+       capacitors and the window logic's long channels need their own rows (doc/failures.md, 93).
      - The mirror's area from its lvs check (doc/layout.md).
