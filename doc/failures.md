@@ -673,5 +673,7 @@ project's rule measurement (`make rules`).
     columns (10.2 fF), beside ICAS down those columns (5.2 fF), and among the bias tracks of band 1.
     Attempt 1: a VSS line between RCR's two ends and a VSS column between ICAS and ncs, 1.39% and
     1.12%. Attempt 2: ncs moved from the bias tracks to the logic's, 1.13% and 0.25% (b73291f), ncs
-    now coupling 0.06 fF into ncr and 0.24 fF into ICAS. The rows allow 10%; the up edge stays above
-    the 1% aim of design review N6.
+    now coupling 0.06 fF into ncr and 0.24 fF into ICAS. The same bench gives 1.17% and 0.45% at
+    ss_2v7_m40c and 0.98% and 0.02% at ff_3v6_125c (0.55% and 0.53% at ss with every leaf
+    schematic). The rows allow 10%; the up edge stays above the 1% aim of design review N6 at tt
+    and ss.

@@ -152,7 +152,7 @@ Each drawn block has a configuration of kind analog, signoff/BLOCK.toml, at the 
 signoff/iref.limits.toml, with its own bench (benches/blk_BLOCK.sp) simulated on the extracted
 netlist. The table below gives the results of `signoff run signoff/BLOCK.toml` on the extracted
 layout, and the time that each run took on this machine. The output mirror's rows are from its run
-on da5cee3.
+on b73291f.
 
 | block | DRC | LVS | row | limit | tt_3v3_27c | ss_2v7_m40c | ff_3v6_125c | run time |
 |---|---|---|---|---|---|---|---|---|
@@ -167,9 +167,10 @@ on da5cee3.
 | iref_startup | | | su_release_room_mismatch (20 samples) | at least 0 mV | | 18.49 mV | | |
 | iref_ctrl_ls | 0 errors | match | ctrl_levels (outputs from their rails) | at most 27 mV | 0.00001 mV | 0.00001 mV | 0.0017 mV | 25 s |
 | iref_ctrl_ls | | | ctrl_vdd_on (VDD at which EN_HV rises) | 0.5 to 0.95 V | 0.731 V | 0.791 V | 0.610 V | |
-| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00011 | 1.00009 | 0.99990 | 57 s on 2 cores |
-| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 5.00051 | 5.00040 | 4.99744 | |
-| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99997; 0% | 4.99995; 0% | 4.99795; 0% | |
+| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 0.99917 | 1.00008 | 0.99989 | 84 s on 2 cores |
+| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 4.99574 | 5.00040 | 4.99744 | |
+| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99991; 0% | 4.99998; 0% | 4.99796; 0% | |
+| iref_out_mirror | | | mirror_start_window, mirror_rise_window, mirror_fall_window | 8 to 40 us each | 25.60; 19.78; 20.27 us | 29.57; 23.23; 24.96 us | 20.83; 15.22; 15.65 us | |
 
 The output mirror's spread rows are zero by construction, because the extraction holds capacitance
 only and the four outputs see the same devices; they would catch a unit wired to the wrong output,
@@ -185,7 +186,7 @@ The same benches print more figures that no row holds. The R2 strings measure 54
 and 74.25 mV (ff). The schematic gives the same PTAT current within 0.2 nA at each corner
 (`signoff sim signoff/iref_ptat_core.toml blk_iref_ptat_core --schematic`). The pex check gives
 296 fF of wiring capacitance in the CTAT pair, 74 fF in the OTA, 206 fF in the core, 735 fF in the
-start-up, 323 fF in the control and 2309 fF in the output mirror.
+start-up, 323 fF in the control and 2432 fF in the output mirror.
 
 ## 5. The whole circuit on six extracted leaves
 
@@ -201,20 +202,20 @@ the devices it checks by their connections to each block's ports (benches/op.tcl
 extraction renumbers them and may write a source first.
 
 As each new block was drawn, one whole-circuit bench was run at tt_3v3_27c with that block
-extracted and against its schematic. The compact output mirror (da5cee3) was run on more benches,
-and on rangechange at the three corners, because the end of its range window crossed the settle
-band at ss with the schematic (doc/failures.md, 78). The schematic column has every leaf
+extracted and against its schematic. The compact output mirror (b73291f) was run on more benches,
+and on rangechange at the three corners, because its range edges had moved the outputs most
+(doc/failures.md, 78 and 79). The schematic column has every leaf
 schematic. The table below gives those runs. The figures of every row at the three corners are
 those of CI's `signoff run`, gathered in the README.
 
 | block drawn | run | schematic | extracted |
 |---|---|---|---|
-| iref_out_mirror | `signoff sim signoff/iref.toml main --corner tt_3v3_27c`, main_low_tt and main_high_tt | 2.0061 uA, 10.030 uA | 2.0054 uA, 10.026 uA |
-| iref_out_mirror | `signoff sim signoff/iref.toml psr --corner tt_3v3_27c`, psr_low and psr_high | 54.77 dB, 54.34 dB | 48.55 dB, 51.53 dB |
-| iref_out_mirror | `signoff sim signoff/iref.toml startup --corner tt_3v3_27c`, settle on the 1 us ramp at 3.3 V, low and high range; worst of 80 mismatch samples at 2.7 V | not run | 8.08 us, 7.88 us; 8.78 us |
-| iref_out_mirror | `signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`, excursion up and down; settle up and down | 0.58%, 0.96%; 5.00 us, 2.44 us | 1.63%, 1.93%; 5.77 us, 2.79 us |
-| iref_out_mirror | the same at ss_2v7_m40c | 0.54%, 1.65%; 7.81 us, 20.42 us | 1.63%, 2.12%; 9.11 us, 2.92 us |
-| iref_out_mirror | the same at ff_3v6_125c | not run | 1.29%, 1.23%; 3.08 us, 3.09 us |
+| iref_out_mirror | `signoff sim signoff/iref.toml main --corner tt_3v3_27c`, main_low_tt and main_high_tt | 2.0061 uA, 10.031 uA | 2.0052 uA, 10.026 uA |
+| iref_out_mirror | `signoff sim signoff/iref.toml psr --corner tt_3v3_27c`, psr_low and psr_high | 55.25 dB, 56.72 dB | 48.80 dB, 51.91 dB |
+| iref_out_mirror | `signoff sim signoff/iref.toml startup --corner tt_3v3_27c`, settle on the 1 us ramp at 3.3 V, low and high range; worst of 80 mismatch samples at 2.7 V | not run | 8.09 us, 7.88 us; 8.77 us |
+| iref_out_mirror | `signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`, excursion up and down; settle up and down | 0.58%, 0.33%; 4.99 us, 2.45 us | 1.13%, 0.25%; 5.79 us, 2.81 us |
+| iref_out_mirror | the same at ss_2v7_m40c | 0.55%, 0.53%; 7.80 us, 2.57 us | 1.17%, 0.45%; 9.11 us, 2.96 us |
+| iref_out_mirror | the same at ff_3v6_125c | not run | 0.98%, 0.02%; 3.10 us, 3.09 us |
 | iref_startup | `signoff sim signoff/iref.toml startup --corner tt_3v3_27c`, settle on the 1 us ramp at 3.3 V, low and high range | 6.273 us, 6.014 us | 6.208 us, 5.950 us |
 | iref_ctrl_ls | `signoff sim signoff/iref.toml sequence --corner tt_3v3_27c`, output with VDD lost, 1 us and 100 us ramps | 4.406 nA, 0.370 nA | 4.492 nA, 0.372 nA |
 
