@@ -106,11 +106,10 @@ have them, and writes the final GDS.
 ## 3. Antennas and coupling
 
 The kit's antenna deck (run_drc.py --antenna_only, `make antenna`) finds no violation on any of the
-six blocks. The mirror's timer plates tstart, trise and tfall each join a MIM plate to the gates of
-an inverter and of a copy of NG and reach no drain while their window runs, so each carries a kit
-antenna diode. They are dpantenna, p+ in a well on VDDIO, reverse-biased while the plate lies
-between the rails, because the kit's dantenna model stalled the whole-circuit transients
-(doc/failures.md, 56). Every other plate net of the three new blocks reaches a drain or no gate.
+six blocks. The mirror's timer plates tstart, trise and tfall each carry the circuit's antenna
+diode, a dpantenna (p+ in a well on VDDIO, reverse-biased while the plate lies between the rails),
+because the kit's dantenna model stalled the whole-circuit transients (doc/failures.md, 56). Every
+other plate net of the three new blocks reaches a drain or no gate.
 
 A net that sits at a rail while high carries the rail's ripple as VDDIO does. The mirror's budget
 for such nets (design review F4 and W2) is measured by meas/coupling.tcl, `make coupling`, on
@@ -139,12 +138,13 @@ No rail-level net couples into ngm, and none comes within Magic's 8 um coupling 
 line, so each output takes 0 fF. ENB's and bp's share comes from MSE4's and MBP's own gates beside
 their NGF terminals. Magic couples a MIM plate to every wire under it, its own Metal5 sheet
 notwithstanding, so only the bias plates (CNG, CNC) lie over the array, and the logic's plates lie
-at the block's foot, 19 um from NGF's lower line (doc/failures.md, 78). The range lines couple little into the bias nets
-(design review N6). RNG and RNGB put 0.26 fF on NCAS and nothing on ncr or NG, and range_idle puts
-0.35 fF on ncs through MSR5. nsh, between MSR5 and MSR4, is joined on Metal2 inside row X and takes
-0.02 fF (doc/failures.md, 74). ncs itself, switched at every range edge, puts 0.06 fF on ncr, 0.24 fF
-on ICAS and 0.46 fF on NG (doc/failures.md, 79). The largest coupling of a rail-level net into a bias net is
-ENB's, 1.2 fF onto NCAS and 0.8 fF onto ICAS and onto NG, and ENB lies at VSS while the IP runs.
+at the block's foot, 19 um from NGF's lower line (doc/failures.md, 73). The range lines couple
+little into the bias nets (design review N6). RNG and RNGB put 0.26 fF on NCAS and nothing on ncr or
+NG, and range_idle puts 0.35 fF on ncs through MSR5. nsh, between MSR5 and MSR4, is joined on Metal2
+inside row X and takes 0.02 fF (doc/failures.md, 74). ncs itself, switched at every range edge, puts
+0.06 fF on ncr, 0.24 fF on ICAS and 0.46 fF on NG (doc/failures.md, 79). The largest coupling of a
+rail-level net into a bias net is ENB's, 1.2 fF onto NCAS and 0.8 fF onto ICAS and onto NG, and ENB
+lies at VSS while the IP runs.
 
 ## 4. Sign-off of each block
 
