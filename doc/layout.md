@@ -138,7 +138,7 @@ No rail-level net couples into ngm, and none comes within Magic's 8 um coupling 
 line, so each output takes 0 fF. ENB's and bp's share comes from MSE4's and MBP's own gates beside
 their NGF terminals. Magic couples a MIM plate to every wire under it, its own Metal5 sheet
 notwithstanding, so only the bias plates (CNG, CNC) lie over the array, and the logic's plates lie
-at the block's foot, 19 um from NGF's lower line (doc/failures.md, 73). The range lines couple
+at the block's foot, more than 20 um from NGF's lower line (doc/failures.md, 73). The range lines couple
 little into the bias nets (design review N6). RNG and RNGB put 0.26 fF on NCAS and nothing on ncr or
 NG, and range_idle puts 0.35 fF on ncs through MSR5. nsh, between MSR5 and MSR4, is joined on Metal2
 inside row X and takes 0.02 fF (doc/failures.md, 74). ncs itself, switched at every range edge, puts
