@@ -69,7 +69,7 @@ test: netlist
 	echo "$$tp passed, $$tf failed"; exit $$rc
 
 # the drawn blocks' configurations run beside the whole circuit's, each into its own log
-check: netlist test rules
+check: netlist test rules coupling
 	@rc=0; mkdir -p build/check; pids=""; \
 	for c in $(BLOCK_CONFIGS); do \
 	  signoff run $$c > build/check/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
