@@ -14,14 +14,14 @@ Xl3 out3 vload bench_load
 
 * rails, EN at 12 us, then by case
 *   0: settled; RANGE up at 60 us, down at 100 us
-*   1: RANGE up at 20 us, inside the start-up's filter bypass; down at 70 us
-*   2: RANGE high at power-up, down at 20 us inside the start-up's bypass; up at 70 us
-* The edges at 20 us come 8 us after EN, once the outputs are within 1% but long before the
-* start-up's bypass window closes.
+*   1: RANGE up at 24 us, inside the start-up's filter bypass; down at 70 us
+*   2: RANGE high at power-up, down at 24 us inside the start-up's bypass; up at 70 us
+* The edges at 24 us come 12 us after EN, once the outputs have nearly settled at ss too, and at
+* least 8 us before the start-up's bypass window closes at any corner.
 .param rg1 = {rcase == 2 ? vcore : 0}
 .param rg2 = {rcase == 2 ? 0 : vcore}
-.param tup = {rcase == 0 ? 60u : (rcase == 1 ? 20u : 70u)}
-.param tdown = {rcase == 0 ? 100u : (rcase == 1 ? 70u : 20u)}
+.param tup = {rcase == 0 ? 60u : (rcase == 1 ? 24u : 70u)}
+.param tdown = {rcase == 0 ? 100u : (rcase == 1 ? 70u : 24u)}
 .param tfirst = {min(tup, tdown)}
 .param tsecond = {max(tup, tdown)}
 Vrail vrail_src 0 pwl(0 0 1u 0 11u {vdd})
@@ -62,7 +62,7 @@ if rcase_c < 0.5
   echo "end_b 140e-6" >> rangechange.par
 end
 if rcase_c > 0.5 & rcase_c < 1.5
-  echo "t_up 20e-6" > rangechange.par
+  echo "t_up 24e-6" > rangechange.par
   echo "t_down 70e-6" >> rangechange.par
   echo "low_a 100e-6" >> rangechange.par
   echo "low_b 110e-6" >> rangechange.par
@@ -73,7 +73,7 @@ if rcase_c > 0.5 & rcase_c < 1.5
 end
 if rcase_c > 1.5
   echo "t_up 70e-6" > rangechange.par
-  echo "t_down 20e-6" >> rangechange.par
+  echo "t_down 24e-6" >> rangechange.par
   echo "low_a 60e-6" >> rangechange.par
   echo "low_b 70e-6" >> rangechange.par
   echo "high_a 100e-6" >> rangechange.par

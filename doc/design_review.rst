@@ -376,7 +376,7 @@ built into a project bench, which reproduced it on that main before the repair (
        switches in series: MSR4, released slowly at the start window's end, and MSR5, which opens
        within nanoseconds of any RANGE edge, so a range edge inside the start window ramps the
        range cascode gates through RCR.
-     - ``rangechange`` cases 1 and 2 (a RANGE edge 8 us after EN, each direction) at every corner
+     - ``rangechange`` cases 1 and 2 (a RANGE edge 12 us after EN, each direction) at every corner
        under range_up_excursion, range_down_excursion, range_up_settle and range_down_settle.
    * - N2
      - A RANGE pulse shorter than the range timer gets no bypass on its second edge, and an EN low
