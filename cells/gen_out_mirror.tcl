@@ -154,7 +154,8 @@ mos nmos MHN2 1800 -600 holdb RST VSS VSS 0.5u 0.45u
 mos nmos MHN3 1800 -450 holdb idle VSS VSS 0.5u 0.45u
 
 text 2100 -800 0.15 "Timer plates of about 0.25 pF, emptied by 14 to 30 nA"
-mim CWS 2100 -750 tstart VSS 13e-6
+text 2100 -780 0.15 "CWS returns to VDDIO: a plate held while the rail sat low in a dip would otherwise end the start window at once when the rail comes back."
+mim CWS 2100 -750 tstart VDDIO 13e-6
 mos pmos MWS 2250 -750 VDDIO holdb tstart VDDIO 2u 0.4u
 mos nmos MDS 2400 -750 tstart NG VSS VSS 0.3u 9u
 mim CWR 2550 -750 trise VSS 13e-6

@@ -890,7 +890,12 @@ set segments1 [list [list upper nmos VSS $x_rows $row_x] \
 set segments2 [list [list upper pmos VDDIO $x_rows $row_y2_p] [list upper nmos VSS $x_y2_n $row_y2_n] \
                     [list lower nmos VSS $x_rows $row_z]]
 set extra2 [antenna_points $antennas $x_antenna]
-foreach {name size net x x_land} $caps { lappend extra2 VSS [expr {$x + $size / 2.0}] }
+# the start plate's sheet is on VDDIO, so that a rail step carries the plate with it
+set sheet_net [dict create CWS VDDIO]
+foreach {name size net x x_land} $caps {
+    set under [expr {[dict exists $sheet_net $name] ? [dict get $sheet_net $name] : "VSS"}]
+    lappend extra2 $under [expr {$x + $size / 2.0}]
+}
 
 # how many of an upper row's stacks find no place, in track indices: a drop
 # from below blocks its own track and every track under it
@@ -1087,13 +1092,14 @@ proc tab_to {x y size x_land y_land} {
     square via4 $x_land $y_land 0.2
 }
 
-# the logic's plates stand on the block's floor, their sheets tied to band 2's VSS
+# the logic's plates stand on the block's floor, their sheets tied to band 2's VSS (CWS's to VDDIO)
 foreach {name size net x x_land} $caps {
     set y [expr {$y_floor + 1.2}]
     mim $x $y $size
     sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y + $size + 0.6}]
     tab_to $x $y $size $x_land $track_y(1,$net)
-    square via4 [expr {$x + $size / 2.0}] $track_y(2,VSS) 0.2
+    set under [expr {[dict exists $sheet_net $name] ? [dict get $sheet_net $name] : "VSS"}]
+    square via4 [expr {$x + $size / 2.0}] $track_y(2,$under) 0.2
 }
 foreach {name size net x y x_land y_land} $caps_array {
     mim $x $y $size

@@ -834,3 +834,14 @@ traced either; the outputs still came back.
     ss_2v7_m40c and 0.98% and 0.02% at ff_3v6_125c (0.55% and 0.53% at ss with every leaf
     schematic). The rows allow 10%; the up edge stays above the 1% aim of design review N6 at tt
     and ss.
+97. **dip15_back gave no figure at ff_3v6_125c (`signoff sim signoff/iref.toml raildip --corner
+    ff_3v6_125c`, six extracted leaves, the compact mirror with the re-armed start-up, 6885a06).**
+    Every output was still 1.8% low 45 us after the 1.5 V dip. Cause, probed in a scratch copy of
+    the run: at ff RST asserts 0.8 us into the dip and releases 3.2 us later with the rail still at
+    1.5 V, above the OTA's drop-out rail there. The start plate CWS, held to the rail while RST was
+    high, sat at 1.5 V on a plate returned to VSS, so when the rail came back to 3.6 V it lay below
+    its inverter's threshold, the start window ended at once and NGF crept back through the
+    unbypassed filter. Fix: CWS returns to VDDIO (its Metal5 sheet on a VDDIO track of band 2), so
+    a rail step carries the held plate with it. The same run then gives 3.32 us (dip15_back),
+    6.58 us (dip0_back) and a peak ratio of 1.017; `signoff run signoff/iref_out_mirror.toml` passes
+    and `make coupling` is unchanged at 0.168 fF.
