@@ -832,3 +832,22 @@ traced either; the outputs still came back.
     1.12%. Attempt 2: ncs moved from the bias tracks to the logic's, 1.13% and 0.25% (b73291f), ncs
     now coupling 0.06 fF into ncr and 0.24 fF into ICAS. The rows allow 10%; the up edge stays above
     the 1% aim of design review N6.
+96. **range_up_excursion 22.4% at rcase=1 and range_down_excursion 7.15% at rcase=2 (`signoff sim
+    signoff/iref.toml rangechange --corner tt_3v3_27c`, six leaves extracted, d637c37).** The same
+    bench gives 26.0% and 0.81% at ss_2v7_m40c and 17.0% and 5.83% at ff_3v6_125c. A copy of the
+    rcase=1 run with a 1 ns step and probes on the mirror's nets showed the race. RNG passes MSR1's
+    threshold at 20.030 us and ncs reaches 0.94 V within 2 ns, while range_idle only falls below
+    0.8 V at 20.032 us. With start_open still high, NCAS charges ncr to 85 mV through MSR5 and MSR4
+    in that time, NCAS falls from 1.003 V to 0.95 V, and every output drops from 1.98 uA to 1.67 uA
+    for about 10 ns. At the down edge MSR2 pulls ncr from 1.00 V to 0.89 V in the same way. Next
+    attempt: MSR1 and MSR2 driven from delayed copies of RNG and RNGB, each a minimum inverter
+    followed by a 0.3u/8u PMOS and 0.5u/0.45u NMOS inverter with a 2u/2u NMOS gate capacitor on its
+    output. The switches then turn on about 10 ns after the edge and over a few ns, and turn off
+    at once. The extracted netlist with these eight devices added by hand (without their wiring)
+    gives up and down excursions of 0.85% and 0.25% (rcase 0), 2.06% and 0.25% (rcase 1) and 0.85%
+    and 0.28% (rcase 2) at tt, at most 8.52% and 0.71% at ss, and at most 0.92% and 0.11% at ff.
+    At rcase=1 the outputs are still 1.39% (tt) and 8.17% (ss) below their low-range value when
+    the edge comes, which is most of that figure. Two variants were worse at rcase 0, tt. A sharp
+    second stage (1u/0.4u PMOS) stepped ncs in under 1 ns (3.09%). A delay on turn-on alone left ncs
+    floating for 12 ns, pulled to -0.36 V by fall_done through 7.8 fF (1.52%). The schematic and
+    the layout do not carry the delay yet.
