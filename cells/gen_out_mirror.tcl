@@ -97,8 +97,8 @@ text 300 -900 0.25 "Range switch"
 text 300 -870 0.15 "The range units' cascode gates (ncr) go to NCAS or VSS; their bottom gates stay on NGF, so a range change takes no gate charge from it."
 text 300 -850 0.15 "RCR (2.7 MOhm into about 2.4 pF of cascode gates) ramps ncr over several us both ways: NCAS keeps its bias and the bottom devices' channel charge moves slowly."
 text 300 -830 0.15 "RNG and RNGB are break-before-make, so MSR1 and MSR2 never conduct together."
-mos nmos MSR1 300 -750 NCAS RNG ncs VSS 0.6u 0.45u
-mos nmos MSR2 450 -750 ncs RNGB VSS VSS 0.6u 0.45u
+mos nmos MSR1 300 -750 NCAS rngd ncs VSS 0.6u 0.45u
+mos nmos MSR2 450 -750 ncs rngbd VSS VSS 0.6u 0.45u
 string_of rhigh CR 600 -750 ncs ncr 4 250e-6
 mos nmos MSR3 900 -750 ncr ENB VSS VSS 2u 0.5u
 mos nmos MSR5 1050 -750 ncs range_idle nsh VSS 0.6u 0.45u
@@ -196,6 +196,24 @@ text 3250 -320 0.15 "Antenna diodes on the timer plates are p+ in a well on VDDI
 antenna DAS 3250 -200 tstart
 antenna DAR 3350 -200 trise
 antenna DAF 3450 -200 tfall
+
+
+# ------------------------------------------------------------------
+# Range switch drive
+
+text 3700 -900 0.25 "Range switch drive"
+text 3700 -870 0.15 "MSR1 and MSR2 take delayed copies of RNG and RNGB, which rise about 10 ns after the edge and fall at once."
+text 3700 -850 0.15 "range_idle must open MSR5 before either switch moves ncs, because otherwise NCAS charges ncr through MSR5 and MSR4 and every output drops by up to 26% for about 10 ns."
+text 3700 -830 0.15 "The weak 0.3u/8u pull-up and the 2u/2u gate capacitor also spread the step on ncs over a few ns. A sharper stage puts a 3% spike on the outputs."
+set y -750
+foreach {in mid out tag} {RNG rngm rngd R RNGB rngbm rngbd B} {
+    mos pmos MD${tag}1 3700 $y VDDIO $in $mid VDDIO 0.3u 0.45u
+    mos nmos MD${tag}2 3700 [expr {$y + 150}] $mid $in VSS VSS 0.3u 0.45u
+    mos pmos MD${tag}3 3850 $y VDDIO $mid $out VDDIO 0.3u 8u
+    mos nmos MD${tag}4 3850 [expr {$y + 150}] $out $mid VSS VSS 0.5u 0.45u
+    mos nmos MD${tag}5 4000 [expr {$y + 150}] VSS $out VSS VSS 2u 2u
+    incr y 300
+}
 
 
 # ------------------------------------------------------------------

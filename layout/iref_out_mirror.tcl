@@ -241,8 +241,8 @@ foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
 hrun m4 $band_y(VSS) $x_edge_left $x_array 0.25
 
 # right-hand columns, from the array band or the tiers above and below
-array set x_right {ncr 54.0 NCAS 55.0 ICAS 56.0 VSSI 57.0 ncs 58.0 VSSR 59.0 bp 60.0 VSSE 61.0 ENB 62.0}
-set x_edge_right 63.0
+array set x_right {ncr 59.0 NCAS 60.0 ICAS 61.0 VSSI 62.0 ncs 63.0 VSSR 64.0 bp 65.0 VSSE 66.0 ENB 67.0}
+set x_edge_right 68.0
 foreach net {ncr NCAS} {
     hrun m4 $band_y($net) [expr {$x_first_gate - 1.0}] $x_right($net) 0.25
     square via3 $x_right($net) $band_y($net) 0.2
@@ -778,8 +778,9 @@ square via2 $x_cap_tie $outer(VSSO) 0.2
 # bypass logic below the array: two bands of tracks, four rows
 # ------------------------------------------------------------------
 
-# row X: NG's copies and the hold logic under the plates, then the bias and
-# range switches, facing the array with their VSS rings
+# row X: NG's copies and the hold logic under the plates, then the bias
+# switches, the range switches with their drive, and half of the AOI,
+# facing the array with their VSS rings
 set row_x {
     MSE3     2   0.5  ENB         NG        VSS
     MSE1     0.3 0.45 EN          IREF      NG
@@ -792,13 +793,21 @@ set row_x {
     MHN3     0.5 0.45 idle        holdb     VSS
     MSC1     0.3 0.45 EN          ICAS      NCAS
     MSC3     2   0.5  ENB         NCAS      VSS
-    MSR1     0.6 0.45 RNG         NCAS      ncs
-    MSR2     0.6 0.45 RNGB        ncs       VSS
+    MDR2     0.3 0.45 RNG         rngm      VSS
+    MDR4     0.5 0.45 rngm        rngd      VSS
+    MDR5     2   2    rngd        VSS       VSS
+    MDB2     0.3 0.45 RNGB        rngbm     VSS
+    MDB4     0.5 0.45 rngbm       rngbd     VSS
+    MDB5     2   2    rngbd       VSS       VSS
+    MSR1     0.6 0.45 rngd        NCAS      ncs
+    MSR2     0.6 0.45 rngbd       ncs       VSS
     MSR5     0.6 0.45 range_idle  ncs       nsh
     MSR4     0.6 0.45 start_open  nsh       ncr
     MSR3     2   0.5  ENB         ncr       VSS
+    MA1      0.5 0.45 RNG         range_idle s1
+    MA2      0.5 0.45 rise_open   s1        VSS
 }
-# row Y: the windows' and gates' PMOS, then the hold and range NMOS
+# row Y: the windows', gates' and range drive's PMOS, then the AOI's other half
 set row_y_p {
     MSE2     0.3 0.45 ENB         IREF      NG
     MSC2     0.3 0.45 ENB         ICAS      NCAS
@@ -820,10 +829,12 @@ set row_y_p {
     MA8      1   0.4  fall_open   a1        range_idle
     MGP1     0.3 4    start_done  VDDIO     bp
     MGP2     0.3 4    range_idle  VDDIO     bp
+    MDR1     0.3 0.45 RNG         VDDIO     rngm
+    MDR3     0.3 8    rngm        VDDIO     rngd
+    MDB1     0.3 0.45 RNGB        VDDIO     rngbm
+    MDB3     0.3 8    rngbm       VDDIO     rngbd
 }
 set row_y_n {
-    MA1      0.5 0.45 RNG         range_idle s1
-    MA2      0.5 0.45 rise_open   s1        VSS
     MA3      0.5 0.45 RNGB        range_idle s2
     MA4      0.5 0.45 fall_open   s2        VSS
 }
@@ -873,7 +884,7 @@ set caps {
 }
 set caps_array {
     CNG 35 NG         -55.0  -5.0 -25.0 34.0
-    CNC 40 NCAS       -16.0 -10.0  55.0 20.0
+    CNC 40 NCAS       -16.0 -10.0  60.0 20.0
 }
 
 set extra1 {}
@@ -1021,7 +1032,7 @@ set y_floor [expr {$y_z - max($ry_z, 1.21) - 0.6}]
 
 # lower rows first, so that the upper rows' stacks can step around their drops
 mos_row 1 lower pmos $row_y_p $row_x0(MSE2) $y_y VDDIO
-mos_row 1 lower nmos $row_y_n $row_x0(MA1) $y_y VSS
+mos_row 1 lower nmos $row_y_n $row_x0(MA3) $y_y VSS
 mos_row 1 upper nmos $row_x $row_x0(MSE3) $y_x VSS
 mos_row 2 lower nmos $row_z $row_x0(MOStartN) $y_z VSS
 antenna_row 2 $antennas $x_antenna $y_z
