@@ -89,7 +89,8 @@ rules: layout
 # the output mirror's rail-level nets (every net that sits at a rail while high), as its extraction
 # names them, against its coupling budget
 COUPLING_NETS := VDDIO EN ENB RNG RNGB RST bp holdb h1 h2 idle iu a1 range_idle \
-                 start_done start_open rise_done rise_open fall_done fall_open tstart trise tfall
+                 start_done start_open rise_done rise_open fall_done fall_open tstart trise tfall \
+                 rngm rngd rngbm rngbd
 
 coupling: netlist layout
 	signoff extract signoff/iref_out_mirror.toml iref_out_mirror
