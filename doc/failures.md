@@ -853,3 +853,33 @@ traced either; the outputs still came back.
     second stage (1u/0.4u PMOS) stepped ncs in under 1 ns (3.09%). A delay on turn-on alone left ncs
     floating for 12 ns, pulled to -0.36 V by fall_done through 7.8 fF (1.52%). The schematic and
     the layout do not carry the delay yet.
+97. **M1.b, Metal1 space 0.18 um, 16 markers at the range switch drive's two 0.3u/0.4u PMOS (drc
+    check of `signoff run signoff/iref_out_mirror.toml -j 3`, first layout of the drive of item
+    96).** The Metal1 pad that lengthens a narrow device's strips came within 0.175 um of the gate
+    contact's pad, which reaches further towards the strips on a 0.4 um gate. Attempt 1: that pad
+    shortened on gates under 0.45 um, DRC clean, but see item 98. Fix: the first inverters' PMOS
+    (MDR1, MDB1) drawn at 0.3u/0.45u, as MSE2 is, so the row needs no special case.
+98. **Timestep too small at 218.5 us, then at 119.35 us (spec check of the same command,
+    tt_3v3_27c, after each change of item 97).** ngspice named the dpantenna on tstart, then the one
+    on tfall, each time as fall_done or rise_done crossed its inverter's threshold at the end of a
+    range window. The first layout of the drive, with the DRC error, had run at the three corners,
+    so the bench is sensitive to small changes of the extracted capacitance. A copy of the failing
+    deck ran to its end with any one of three changes: the tfall diode removed, the new nets'
+    coupling capacitors removed, or MSR1 and MSR2 gated from RNG and RNGB again. Cause not found.
+    Fix: the drive's NMOS reordered in row X (MDR2 to MDR5 ahead of MDB2 to MDB5), after which the
+    check passes at the three corners. The stall may come back with another small change to the
+    window logic's layout.
+99. **The drive of item 96 drawn (73e5d2e): range_up_excursion 0.48%, 0.50% and 0.54% and
+    range_down_excursion 0.40%, 0.43% and 0.41% at tt_3v3_27c, ss_2v7_m40c and ff_3v6_125c,
+    worst of rcase 0 to 2 (`signoff sim signoff/iref.toml rangechange --corner C -j 3`, six leaves
+    extracted, edges in the start window 12 us after EN).** The drive is MDR1 to MDR5 on RNG and
+    MDB1 to MDB5 on RNGB, ten devices. Its NMOS and MA1, MA2 stand in row X and its PMOS at row Y's
+    end, so the right-hand columns moved 5 um out and the block grew from 21,067 um^2 to
+    22,108 um^2. In the block's own bench at tt (20 ns input edges) rngd and rngbd rise 15 ns to
+    16 ns after RNG or RNGB and fall within 3 ns, and range_idle has fallen 12 ns to 14 ns before
+    either switch turns on. The drc, lvs and spec checks of `signoff run
+    signoff/iref_out_mirror.toml -j 3` pass (ratio 4.99999, 4.99997 and 4.99796), `make coupling`
+    gives 0.171 NGF-equivalent fF with rngm, rngd, rngbm and rngbd added to its list and 0 fF into
+    the outputs, and `make antenna` and `make rules` find nothing. At tt, rangepulse gives 0.48% and
+    5.66 us, and enpulse 0.088% and 12.73 us. The settle rows are unchanged (at most 9.16 us, at
+    ss). Not run: the other whole-circuit benches, the schematic column and mismatch.

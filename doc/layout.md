@@ -17,7 +17,7 @@ The table below gives what each block holds and how it is arranged.
 | iref_ptat_core | Q1, Q2a to Q2h, 16 dummy npn13G2; R1 (4 rppd units), 2 dummies; 10 PMOS mirror units, 2 dummies; MD1, MD2, 2 dummies | npn 5 x 5 with Q1 at the centre and the eight Q2 around it; R1 beside the array; mirror row D MRa MP0a MAa MBa MT MC MBb MAb MP0b MRb D; driver row D MD1 MD2 D | 4685 |
 | iref_startup | Q3A to Q3H, 2 dummy npn13G2; MC1, MC2 and ML1, ML2 as halves, 4 dummies; MU1 to MU4 (0.3 um x 80 um); replica MT2, MP3 (0.3 um x 14 um), MN3 and its copies MN3B, MN3C, MT3; hysteresis leg MN3D (0.3 um x 8 um) and its switch MHS; 23 other MOS; CP, CKON, CKOFF | MU stack at the bottom; npn row D Q3A..Q3H D with the MIM capacitors over it; NMOS row with the comparator pair D MC1a MC2a MC2b MC1b D and its loads likewise, then the latch, the replica's NMOS and the OR gate, with MN3D alone at its end; PMOS row on VDDIO with MP3 in its own well on T2 | 8841 |
 | iref_ctrl_ls | MI1 to MI4 (thin oxide, 8 devices); MP1 to MP4, MN1 to MN4 (two 4 um fingers each); detector MD, MPU1 to MPU7 (0.3 um x 40 um), inverters; EN and RANGE gates; CP1, CP2, CD | PMOS row over a gate channel over an NMOS row; thin-oxide inverters in their own well at the VDD edge; pull-up chain folded above the VDDIO strap with the three MIM capacitors over it | 2017 |
-| iref_out_mirror | reference unit and 20 output units, every bottom device (11.5 um x 4.2 um) as two 5.75 um halves, each cascode 2 x 8 um x 2 um (2 x 4 um x 2 um on a half unit), 4 dummy units; MCF1 to MCF4 (20 um x 20 um); MBC, MBT; 30 NMOS and 22 PMOS switches and window logic; 40 rppd and 20 rhigh segments of 50 um, 4 dummies; 10 cap_cmim; 3 dpantenna | two mirrored rows of 15 columns at a 7 um pitch around one Metal4 bus band, the reference and base units split between the rows; the filter tier above (string banks, gate capacitors); the window logic below in four rows around two track bands; MIM capacitors over the array, the filter tier and the logic's foot | 21067 |
+| iref_out_mirror | reference unit and 20 output units, every bottom device (11.5 um x 4.2 um) as two 5.75 um halves, each cascode 2 x 8 um x 2 um (2 x 4 um x 2 um on a half unit), 4 dummy units; MCF1 to MCF4 (20 um x 20 um); MBC, MBT; 36 NMOS and 26 PMOS switches, window logic and range switch drive; 40 rppd and 20 rhigh segments of 50 um, 4 dummies; 10 cap_cmim; 3 dpantenna | two mirrored rows of 15 columns at a 7 um pitch around one Metal4 bus band, the reference and base units split between the rows; the filter tier above (string banks, gate capacitors); the window logic below in four rows around two track bands; MIM capacitors over the array, the filter tier and the logic's foot | 22108 |
 
 Areas are those of the lvs check of `signoff run signoff/BLOCK.toml` (extracted layout). The
 three blocks drawn last are larger than the plan's estimates, and the assembly's 0.05 mm^2 is to be
@@ -25,12 +25,14 @@ checked when it is drawn.
 Dummy resistors and transistors have all their terminals on one net (VSS, VDDIO or TAIL), and every
 dummy npn13G2 has collector, base and emitter on VSS.
 
-The output mirror is 21,067 um^2 against the plan's 15,000 um^2 (121.5 um x 172.8 um). Its array
+The output mirror is 22,108 um^2 against the plan's 15,000 um^2 (126.5 um x 174.2 um). Its array
 takes 121.5 um x 66 um. The filter tier takes 58 um over the full width, because the four NGF gate
 capacitors that came with the window timers add about 2,000 um^2 with their rings beside the two
-string banks. The window logic carries 220 um of long channels (MIU1, MIU2 and MOStartN of 40 um,
-MGN1 and MGN2 of 20 um, six devices of 8 um to 9 um), so it needs four rows and two track bands,
-46 um in all below the array.
+string banks. The window logic carries 236 um of long channels (MIU1, MIU2 and MOStartN of 40 um,
+MGN1 and MGN2 of 20 um, eight devices of 8 um to 9 um), so it needs four rows and two track bands,
+47 um in all below the array. The range switch drive (ten devices, two of them 8 um long) made
+band 1's rows 5 um longer, and the right-hand columns moved out by as much, which added
+1,041 um^2.
 
 ## 2. Construction
 
@@ -83,8 +85,8 @@ the two rows' lines join at the left edge.
 The filter tier above the array holds the rppd bank (RN2 from NGF at the left, RN1 to NG at the
 right), the rhigh bank (RCR), the gate capacitors MCF1 to MCF4 in a 2 x 2 block with MBP, MSE4, MBC
 and MBT below it. The window logic lies below the array. Row X (NG's copies, the hold logic, the
-bias and range switches) stands over band 1 and the windows' and gates' PMOS with the AOI's NMOS
-under it. Row Y2 (MIU1, MIU2 and two timer inverters) stands over band 2 and row Z (the slow
+bias and range switches, the range switch drive's NMOS, MA1 and MA2) stands over band 1, and the
+windows', gates' and drive's PMOS with MA3 and MA4 under it. Row Y2 (MIU1, MIU2 and two timer inverters) stands over band 2 and row Z (the slow
 pull-downs, the start inverter and the plates' antenna diodes) under it. Tracks are packed from the
 left, two nets sharing a track where their spans do not meet, and Metal5 links join the nets of both
 bands. The bias nets (NG, IREF, ICAS, NCAS, ncr) take band 1's top tracks, with a VSS track between
@@ -117,26 +119,27 @@ other plate net of the three new blocks reaches a drain or no gate.
 
 A net that sits at a rail while high carries the rail's ripple as VDDIO does. The mirror's budget
 for such nets (design review F4 and W2) is measured by meas/coupling.tcl, `make coupling`, on
-signoff's extraction of the mirror. The couplings of the 23 nets listed in COUPLING_NETS of the
+signoff's extraction of the mirror. The couplings of the 27 nets listed in COUPLING_NETS of the
 Makefile into NGF, ngm and NG, weighted 1, 0.12 and 0.009, must sum to at most 0.2 fF, and each
 output may take at most 0.2 fF from them. The table below gives every coupling that enters the sum,
-from `make coupling` on the layout of b73291f.
+from `make coupling` on the layout of 73e5d2e.
 
 | net | into | coupling (fF) | weight | NGF-equivalent (fF) |
 |---|---|---|---|---|
 | ENB | NGF | 0.0893 | 1 | 0.0893 |
 | bp | NGF | 0.0534 | 1 | 0.0534 |
+| rngd | NGF | 0.0029 | 1 | 0.0029 |
 | RNG | NGF | 0.0013 | 1 | 0.0013 |
-| ENB | NG | 0.7646 | 0.009 | 0.0069 |
-| idle | NG | 0.4143 | 0.009 | 0.0037 |
-| VDDIO | NG | 0.2973 | 0.009 | 0.0027 |
-| tstart | NG | 0.2536 | 0.009 | 0.0023 |
-| trise | NG | 0.2107 | 0.009 | 0.0019 |
-| EN | NG | 0.1977 | 0.009 | 0.0018 |
-| tfall | NG | 0.1794 | 0.009 | 0.0016 |
-| start_done | NG | 0.1237 | 0.009 | 0.0011 |
-| ten more nets | NG | 0.2189 | 0.009 | 0.0020 |
-| sum | | | | 0.1679 |
+| ENB | NG | 0.9346 | 0.009 | 0.0084 |
+| idle | NG | 0.4151 | 0.009 | 0.0037 |
+| tstart | NG | 0.3178 | 0.009 | 0.0029 |
+| VDDIO | NG | 0.3067 | 0.009 | 0.0028 |
+| EN | NG | 0.1988 | 0.009 | 0.0018 |
+| trise | NG | 0.1321 | 0.009 | 0.0012 |
+| tfall | NG | 0.1321 | 0.009 | 0.0012 |
+| start_open | NG | 0.1272 | 0.009 | 0.0011 |
+| ten more couplings | NG | 0.1221 | 0.009 | 0.0011 |
+| sum | | | | 0.1710 |
 
 No rail-level net couples into ngm, and none comes within Magic's 8 um coupling halo of an output
 line, so each output takes 0 fF. ENB's and bp's share comes from MSE4's and MBP's own gates beside
@@ -146,7 +149,9 @@ at the block's foot, more than 20 um from NGF's lower line (doc/failures.md, 89)
 little into the bias nets (design review N6). RNG and RNGB put 0.26 fF on NCAS and nothing on ncr or
 NG, and range_idle puts 0.35 fF on ncs through MSR5. nsh, between MSR5 and MSR4, is joined on Metal2
 inside row X and takes 0.02 fF (doc/failures.md, 90). ncs itself, switched at every range edge, puts
-0.06 fF on ncr, 0.24 fF on ICAS and 0.46 fF on NG (doc/failures.md, 95). The largest coupling of a
+0.06 fF on ncr, 0.24 fF on ICAS and 0.46 fF on NG (doc/failures.md, 95). The delayed range lines
+rngd and rngbd put 0.43 fF and 0.87 fF on ncs, 0.28 fF and 0.10 fF on NCAS, and under 0.07 fF on
+ICAS and NG. The largest coupling of a
 rail-level net into a bias net is ENB's, 1.2 fF onto NCAS and 0.8 fF onto ICAS and onto NG, and ENB
 lies at VSS while the IP runs.
 PG carries 47.9 fF of wiring inside the start-up as now drawn (22.7 fF of it to VDDIO),
@@ -158,7 +163,7 @@ Each drawn block has a configuration of kind analog, signoff/BLOCK.toml, at the 
 signoff/iref.limits.toml, with its own bench (benches/blk_BLOCK.sp) simulated on the extracted
 netlist. The table below gives the results of `signoff run signoff/BLOCK.toml` on the extracted
 layout, and the time that each run took on this machine. The output mirror's rows are from its run
-on b73291f.
+on 73e5d2e.
 
 | block | DRC | LVS | row | limit | tt_3v3_27c | ss_2v7_m40c | ff_3v6_125c | run time |
 |---|---|---|---|---|---|---|---|---|
@@ -177,10 +182,10 @@ on b73291f.
 | iref_startup | | | su_rst_hysteresis_mismatch, su_rst_edges_mismatch (20 samples) | at least 30 mV; at most 2 | | 91.7 mV; 2 | | |
 | iref_ctrl_ls | 0 errors | match | ctrl_levels (outputs from their rails) | at most 27 mV | 0.00001 mV | 0.00001 mV | 0.0017 mV | 25 s |
 | iref_ctrl_ls | | | ctrl_vdd_on (VDD at which EN_HV rises) | 0.5 to 0.95 V | 0.731 V | 0.791 V | 0.610 V | |
-| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 0.99917 | 1.00008 | 0.99989 | 84 s on 2 cores |
-| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 4.99574 | 5.00040 | 4.99744 | |
-| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99991; 0% | 4.99998; 0% | 4.99796; 0% | |
-| iref_out_mirror | | | mirror_start_window, mirror_rise_window, mirror_fall_window | 8 to 40 us each | 25.60; 19.78; 20.27 us | 29.57; 23.23; 24.96 us | 20.83; 15.22; 15.65 us | |
+| iref_out_mirror | 0 errors | match | mirror_low_min, mirror_low_max (outputs over IREF, low range) | 0.985 to 1.015 | 1.00010 | 1.00008 | 0.99989 | 44 s on 3 cores |
+| iref_out_mirror | | | mirror_high_min, mirror_high_max (high range) | 4.925 to 5.075 | 5.00051 | 5.00040 | 4.99744 | |
+| iref_out_mirror | | | mirror_ratio, mirror_spread_low, mirror_spread_high | 4.99 to 5.01; at most 0.5% | 4.99999; 0% | 4.99997; 0% | 4.99796; 0% | |
+| iref_out_mirror | | | mirror_start_window, mirror_rise_window, mirror_fall_window | 8 to 40 us each | 26.14; 20.16; 19.37 us | 29.58; 23.79; 22.83 us | 21.20; 15.52; 14.78 us | |
 
 The output mirror's spread rows are zero by construction, because the extraction holds capacitance
 only and the four outputs see the same devices; they would catch a unit wired to the wrong output,
@@ -216,8 +221,9 @@ extraction renumbers them and may write a source first.
 As each new block was drawn, one whole-circuit bench was run at tt_3v3_27c with that block
 extracted and against its schematic. The compact output mirror (b73291f) was run on more benches,
 and on rangechange at the three corners, because its range edges had moved the outputs most
-(doc/failures.md, 94 and 95). The schematic column has every leaf
-schematic. The table below gives those runs. The figures of every row at the three corners are
+(doc/failures.md, 94 and 95). The range benches were run again on 73e5d2e, which adds the range
+switch drive (doc/failures.md, 97), with rangechange's edges inside the start window 12 us after EN.
+The schematic column has every leaf schematic. The table below gives those runs. The figures of every row at the three corners are
 those of CI's `signoff run`, gathered in the README.
 
 | block drawn | run | schematic | extracted |
@@ -228,6 +234,11 @@ those of CI's `signoff run`, gathered in the README.
 | iref_out_mirror | `signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`, excursion up and down; settle up and down | 0.58%, 0.33%; 4.99 us, 2.45 us | 1.13%, 0.25%; 5.79 us, 2.81 us |
 | iref_out_mirror | the same at ss_2v7_m40c | 0.55%, 0.53%; 7.80 us, 2.57 us | 1.17%, 0.45%; 9.11 us, 2.96 us |
 | iref_out_mirror | the same at ff_3v6_125c | not run | 0.98%, 0.02%; 3.10 us, 3.09 us |
+| iref_out_mirror, 73e5d2e | `signoff sim signoff/iref.toml rangechange --corner tt_3v3_27c`, worst of rcase 0 to 2, excursion up and down; settle up and down | not run | 0.48%, 0.40%; 5.82 us, 2.83 us |
+| iref_out_mirror, 73e5d2e | the same at ss_2v7_m40c | not run | 0.50%, 0.43%; 9.16 us, 2.98 us |
+| iref_out_mirror, 73e5d2e | the same at ff_3v6_125c | not run | 0.54%, 0.41%; 3.12 us, 3.11 us |
+| iref_out_mirror, 73e5d2e | `signoff sim signoff/iref.toml rangepulse --corner tt_3v3_27c`, excursion; settle | not run | 0.48%; 5.66 us |
+| iref_out_mirror, 73e5d2e | `signoff sim signoff/iref.toml enpulse --corner tt_3v3_27c`, overshoot; settle | not run | 0.088%; 12.73 us |
 | iref_startup | `signoff sim signoff/iref.toml startup --corner tt_3v3_27c`, settle on the 1 us ramp at 3.3 V, low and high range | 6.273 us, 6.014 us | 6.208 us, 5.950 us |
 | iref_ctrl_ls | `signoff sim signoff/iref.toml sequence --corner tt_3v3_27c`, output with VDD lost, 1 us and 100 us ramps | 4.406 nA, 0.370 nA | 4.492 nA, 0.372 nA |
 
