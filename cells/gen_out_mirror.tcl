@@ -202,7 +202,7 @@ antenna DAF 3450 -200 tfall
 # Range switch drive
 
 text 3700 -900 0.25 "Range switch drive"
-text 3700 -870 0.15 "MSR1 and MSR2 take delayed copies of RNG and RNGB, which rise about 10 ns after the edge and fall at once."
+text 3700 -870 0.15 "MSR1 and MSR2 take delayed copies of RNG and RNGB, which rise about 15 ns after the edge and fall within 3 ns."
 text 3700 -850 0.15 "range_idle must open MSR5 before either switch moves ncs, because otherwise NCAS charges ncr through MSR5 and MSR4 and every output drops by up to 26% for about 10 ns."
 text 3700 -830 0.15 "The weak 0.3u/8u pull-up and the 2u/2u gate capacitor also spread the step on ncs over a few ns. A sharper stage puts a 3% spike on the outputs."
 set y -750

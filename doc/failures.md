@@ -881,5 +881,5 @@ traced either; the outputs still came back.
     signoff/iref_out_mirror.toml -j 3` pass (ratio 4.99999, 4.99997 and 4.99796), `make coupling`
     gives 0.171 NGF-equivalent fF with rngm, rngd, rngbm and rngbd added to its list and 0 fF into
     the outputs, and `make antenna` and `make rules` find nothing. At tt, rangepulse gives 0.48% and
-    5.66 us, and enpulse 0.088% and 12.73 us. The settle rows are unchanged (at most 9.16 us, at
-    ss). Not run: the other whole-circuit benches, the schematic column and mismatch.
+    5.66 us, and enpulse 0.088% and 12.73 us. The settle rows move by at most 0.05 us (at most
+    9.16 us, at ss). Not run: the other whole-circuit benches, the schematic column and mismatch.
