@@ -465,14 +465,15 @@ Table 8 lists the findings, each fixed in the repair as built.
      - A coupling budget in plain fF per node sums in phase to 0.37 fF at NGF, psr about 42 dB.
      - medium (stretch rows)
      - The budget in NGF-equivalent fF over every rail-level net, measured from the mirror's
-       extraction by meas/coupling.tcl (``make coupling``): 0.168 fF of 0.2 fF, and no output within
+       extraction by meas/coupling.tcl (``make coupling``): 0.171 fF of 0.2 fF, and no output within
        Magic's coupling halo of a rail-level net.
-     - ``psr`` at every corner on six extracted leaves; ``make coupling`` on the mirror's extraction.
+     - ``psr`` at every corner on six extracted leaves (psr_low and psr_high, 46.1 to 53.8 dB in
+       CI's run on 62bc8ad); ``make coupling`` on the mirror's extraction, part of ``make check``.
    * - F5
      - The mirror's width is set by its one-row array, so the whole IP would come to about
        0.0505 mm^2.
      - medium (area)
      - Two mirrored rows of split units around one bus band, the filter tier above and the
-       window logic below: 20,811 um^2. The aim of 15,000 um^2 is missed, because the NGF gate
+       window logic below: 22,108 um^2. The aim of 15,000 um^2 is missed, because the NGF gate
        capacitors and the window logic's long channels need their own rows (doc/failures.md, 93).
      - The mirror's area from its lvs check (doc/layout.md).

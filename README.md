@@ -6,6 +6,9 @@ die. The current is set by a current-mode (Banba) bandgap: npn13G2 diodes 1 : 8,
 built from one rppd unit segment, and a five-transistor OTA that holds VA = VB through an NMOS driver
 under a diode-connected PMOS master. A low-voltage cascode output mirror copies it to the outputs.
 Its range units are switched at their cascode gates, and every bottom gate sits on a filtered line.
+The filter is bypassed for a window after EN rises, after every RANGE edge and after every rail
+event, each window timed by copies of the reference current, and the start-up re-arms its kick
+from the core's own state, so the IP comes back from any loss or sag of the rail.
 EN and RANGE are core-domain (VDD, 1.2 V) inputs, and a VDD-present detector keeps the IP off
 whenever VDD is absent. Every device is the kit's (sg13_hv and sg13_lv MOS, npn13G2, rppd, rhigh,
 cap_cmim, dpantenna). Its datasheet is [doc/datasheet.md](doc/datasheet.md).
@@ -38,7 +41,7 @@ LEF abstract is not built yet (signoff/pending).
 The table below gives every row of the specification (signoff/iref.limits.toml) with its limit,
 its worst figure over the three corners, and over the samples where the row has them, and where
 that worst figure fell. Every figure is from CI's `signoff run signoff/iref.toml` on a clean clone
-of fab249d, on the extracted layouts of all six leaf cells (the core and the start-up through their
+of 62bc8ad, on the extracted layouts of all six leaf cells (the core and the start-up through their
 selft=0 copies); the model rows compare the SystemVerilog model with those transistors. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), keeps the full table with typical figures, curves
 and application notes; its table is still that of CI's run on 3b5495e, with the core extracted and
@@ -46,38 +49,53 @@ the other leaves schematic, and is to be rewritten with the assembled IP.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| main_low_tt | at least 1.94, at most 2.06 | 2.0053 uA | tt_3v3_27c | met |
-| main_high_tt | at least 9.7, at most 10.3 | 10.031 uA | tt_3v3_27c | met |
-| main_low | at least 1.6, at most 2.4 | 2.21 uA | ff_3v6_125c | met |
-| main_high | at least 8, at most 12 | 11.043 uA | ff_3v6_125c | met |
-| main_off | at most 10 | 2.2634 nA | ff_3v6_125c | met |
-| drift_low | at most 3 | 0.52235 % | ss_2v7_m40c | met |
-| drift_high | at most 3 | 0.57253 % | ss_2v7_m40c | met |
-| drift_low_stretch | at most 1.5 | 0.52235 % | ss_2v7_m40c | met (stretch) |
-| drift_high_stretch | at most 1.5 | 0.57253 % | ss_2v7_m40c | met (stretch) |
-| line_low | at most 0.5 | 0.0071487 % | ss_2v7_m40c | met |
-| line_high | at most 0.5 | 0.0073102 % | ss_2v7_m40c | met |
-| compliance_low | at most 1 | 0.24248 % | ss_2v7_m40c | met |
-| compliance_high | at most 1 | 0.10717 % | tt_3v3_27c | met |
-| ratio | at least 4.95, at most 5.05 | 4.9955  | ss_2v7_m40c | met |
-| match_out0 | at least -6, at most 6 | 3.9963 % | tt_3v3_27c, 3sigma of 50 samples | met |
-| match_out1 | at least -6, at most 6 | 3.7586 % | tt_3v3_27c, 3sigma of 50 samples | met |
-| match_out2 | at least -6, at most 6 | 3.2783 % | tt_3v3_27c, 3sigma of 50 samples | met |
-| match_out3 | at least -6, at most 6 | -3.193 % | tt_3v3_27c, 3sigma of 50 samples | met |
-| settle | at most 20 | 8.0434 us | ss_2v7_m40c range_hi=0 tramp=1u | met |
-| phase_margin | at least 55 | 63.648 deg | ss_2v7_m40c | met |
-| quiescent | at most 30 | 13.165 uA | tt_3v3_27c | met |
-| model_low | at most 1 | 0.081056 % | ss_2v7_m40c | met |
-| model_high | at most 1 | 0.043601 % | tt_3v3_27c | met |
-| psr_low | at least 40 | 35.729 dB | tt_3v3_27c | missed (stretch) |
-| psr_high | at least 40 | 36.824 dB | tt_3v3_27c | missed (stretch) |
+| main_low_tt | at least 1.94, at most 2.06 | 2.0052 uA | tt_3v3_27c | met |
+| main_high_tt | at least 9.7, at most 10.3 | 10.026 uA | tt_3v3_27c | met |
+| main_low | at least 1.6, at most 2.4 | 2.2092 uA | ff_3v6_125c | met |
+| main_high | at least 8, at most 12 | 11.041 uA | ff_3v6_125c | met |
+| main_off | at most 10 | 2.1822 nA | ff_3v6_125c | met |
+| drift_low | at most 3 | 0.50338 % | ss_2v7_m40c | met |
+| drift_high | at most 3 | 0.55496 % | ss_2v7_m40c | met |
+| drift_low_stretch | at most 1.5 | 0.50338 % | ss_2v7_m40c | met (stretch) |
+| drift_high_stretch | at most 1.5 | 0.55496 % | ss_2v7_m40c | met (stretch) |
+| line_low | at most 0.5 | 0.0060095 % | ss_2v7_m40c | met |
+| line_high | at most 0.5 | 0.0059734 % | ss_2v7_m40c | met |
+| compliance_low | at most 1 | 0.15223 % | ss_2v7_m40c | met |
+| compliance_high | at most 1 | 0.09547 % | ss_2v7_m40c | met |
+| ratio | at least 4.95, at most 5.05 | 4.9971 | ss_2v7_m40c | met |
+| match_out0 | at least -6, at most 6 | -3.489 % | tt_3v3_27c, 3sigma of 50 samples | met |
+| match_out1 | at least -6, at most 6 | 2.9682 % | tt_3v3_27c, 3sigma of 50 samples | met |
+| match_out2 | at least -6, at most 6 | 3.4473 % | tt_3v3_27c, 3sigma of 50 samples | met |
+| match_out3 | at least -6, at most 6 | -3.557 % | tt_3v3_27c, 3sigma of 50 samples | met |
+| settle | at most 20 | 9.7731 us | ss_2v7_m40c range_hi=0 tramp=1u | met |
+| phase_margin | at least 55 | 61.908 deg | ss_2v7_m40c | met |
+| quiescent | at most 30 | 13.215 uA | tt_3v3_27c | met |
+| model_low | at most 1 | 0.056913 % | ss_2v7_m40c | met |
+| model_high | at most 1 | 0.057324 % | ff_3v6_125c | met |
+| psr_low | at least 40 | 46.054 dB | ff_3v6_125c | met (stretch) |
+| psr_high | at least 40 | 46.999 dB | ff_3v6_125c | met (stretch) |
 
-The same run met all 50 rows of signoff/iref.toml (the project's rows among them) and caught both
-planted faults, so it ended SIGNOFF PASS, in 16 minutes on 8 cores. The two stretch rows psr_low and
-psr_high are missed on six extracted leaves, 35.7 to 38.1 dB against 47.0 and 45.4 dB with the output
-mirror schematic, and stand in signoff/pending with their cause (doc/failures.md, 63). The list also
-holds the start-up's reset at ff, 125 C, and the parts not built yet: the assembled IP with its LEF,
-the output noise, the model's timing and the filter bypass's release step.
+The same run met all 61 rows of signoff/iref.toml (the project's rows among them) and both stretch
+rows, and caught both planted faults, so it ended SIGNOFF PASS. The whole of `.ci/run` took 25
+minutes on 8 cores. With the output mirror drawn compactly, supply rejection at 1 MHz is 46.1 to 48.4
+dB in the low range and 47.0 to 53.8 dB in the high range, where the first drawn mirror gave 35.7 to
+38.1 dB (doc/failures.md, 63). Its worst point between 1 kHz and 10 MHz is 42.4 dB (low range, 141
+kHz) and 41.0 dB (high range, 158 kHz), both at ff. The pending list, signoff/pending, holds only the
+parts not built yet: the assembled IP with its LEF, the output noise and the model's timing.
+
+The project's rows on events while running were met in the same run at the three corners. The
+table below gives their worst figures.
+
+| event | row | worst |
+|---|---|---|
+| rail dips of 5 us to 1.5 V and to 0 V | every output within 1% of its value again, from the rail passing 2.7 V | 9.15 us |
+| rail lost for 1 ms, falling in 10 ns or 300 ns | the same | 7.03 us |
+| slow sags to 0.6, 0.8, 1.0 and 1.2 V | the same | 0 us (back before 2.7 V) |
+| RANGE edges, settled and inside the start-up's filter bypass | leaving the span of the two ranges' values; settling within 1% | 0.54%; 9.16 us |
+| RANGE pulses of 1, 3 and 10 us, both ways | the same | 0.54%; 8.65 us |
+| EN low for 20 ns, 50 ns, 200 ns and 1 us | overshoot; settling within 1% | 0.11%; 15.4 us |
+| release of the start-up's filter bypass | largest step on any output | 0.18% |
+| 50 mismatch samples at tt | each output's own range ratio; the ratio of the sums (3 sigma) | 3.79%; 1.95% |
 
 Each drawn block is signed off on its own by its configuration of kind analog (`signoff run
 signoff/BLOCK.toml`, extracted layout, in the same run), as the table below shows. Areas are those of
@@ -88,14 +106,17 @@ the LVS check.
 | iref_ctat_pair | 0 errors | match | r2_match within 0.1%; r2_match_3sigma at most 0.6% | 0.000%; 0.459% | 4508 |
 | iref_ota | 0 errors | match | ota_gain at least 40 dB | 47.5 dB | 2328 |
 | iref_ptat_core | 0 errors | match | ptat_current 0.5 to 1.3 uA; ptat_current_tt 0.765 to 0.845 uA | 0.568 and 1.182 uA; 0.805 uA | 4685 |
-| iref_startup | 0 errors | match | release level -18 to 14 mV; release room at least 18 mV; release current at most 90%; RST release at most 2.5 V; release room with mismatch at least 0 mV | 6.69 mV; 29.05 mV; 70.9%; 2.267 V; 18.49 mV | 6392 |
+| iref_startup | 0 errors | match | release level -18 to 14 mV; release room at least 18 mV; release current at most 90%; RST release at most 2.5 V; RST above the OTA's drop-out rail on both ramps; RST hysteresis at least 30 mV, two edges; static current at most 0.5 uA; release room and RST release in 20 mismatch samples | 7.64 mV; 29.12 mV; 71.0%; 2.047 V; 259 and 114 mV; 100.7 mV, 2; 0.326 uA; 10.76 mV and 2.082 V | 8841 |
 | iref_ctrl_ls | 0 errors | match | shifted levels within 27 mV of the rails; VDD threshold 0.5 to 0.95 V | 0.0017 mV; 0.610 and 0.791 V | 2017 |
-| iref_out_mirror | 0 errors | match | gain 0.985 to 1.015 (low) and 4.925 to 5.075 (high); range ratio 4.99 to 5.01; spread at most 0.5% | 0.99989 and 1.0002; 4.9974 and 5.0006; 4.998; 0% | 26362 |
+| iref_out_mirror | 0 errors | match | gain 0.985 to 1.015 (low) and 4.925 to 5.075 (high); range ratio 4.99 to 5.01; spread at most 0.5%; bypass windows 8 to 40 us | 0.99989 and 1.0001; 4.9974 and 5.0005; 4.998; 0%; 14.8 to 29.6 us | 22108 |
 
 The kit's antenna deck (`make antenna`, same run) finds no violation on any block. The project's
-own measurement of LU.b and wide-metal spacing (`make rules`, same run) gives, at worst, 2.71 um
-from an N+ area to its substrate tie (at most 20 um, iref_out_mirror) and a 0.03 um margin on a
-wide-metal space (iref_ptat_core and iref_startup), with no violation.
+own measurement of LU.b and wide-metal spacing (`make rules`, same run) gives, at worst, 10.44 um
+from an N+ area to its substrate tie (at most 20 um) and a 0.010 um margin on a wide-metal space,
+both in iref_out_mirror, with no violation. The output mirror's rail-level nets couple 0.171 fF
+into its filter, weighted as NGF-equivalent fF (at most 0.2 fF), and none into an output (`make
+coupling`, same run). The mirror misses the plan's aim of 15,000 um^2, because its NGF gate
+capacitors and the window logic's long channels need rows of their own (doc/layout.md).
 
 ## 3. Pins
 
@@ -125,8 +146,9 @@ signoff/pending. The table below lists what else was run and where its record is
 | long Monte Carlo: 200 mismatch samples at tt, 100 start-ups at ss_2v7_m40c on the 1 us ramp, under another seed | `make montecarlo` (outside CI, with the core extracted and the other leaves schematic): every row met (match 3.11 to 3.55% at 3 sigma, settle at most 8.29 us over 100 start-ups); to be rerun on the assembled IP | doc/montecarlo.md |
 | planted faults: the OTA's inputs swapped (caught by main_low), three Q2 collectors left open in the core's layout (caught by lvs), a diode-connected clamp on the output mirror's input (caught by model_low) | [[fault]] entries run by `signoff run` | tests/faults/ |
 | LU.b and wide-metal spacing, measured by the project | `make rules`, part of `make check` | meas/rules.tcl, with its tests |
+| the output mirror's coupling budget, every rail-level net into NGF, ngm and NG, weighted 1, 0.12 and 0.009, and into each output | `make coupling`, part of `make check` | meas/coupling.tcl, with its tests; doc/layout.md |
 | antennas, by the kit's deck (run_drc.py --antenna_only) | `make antenna`, part of `make check` | build/antenna/BLOCK.log |
-| design review findings DR1 to DR8, R1 to R7, C1 to C5, W1 to W5, M1 to M5 | the benches and rows named in the review table | doc/design_review.rst |
+| design review findings DR1 to DR8, R1 to R7, C1 to C5, W1 to W5, M1 to M5, N1 to N6, F1 to F5 | the benches and rows named in the review table | doc/design_review.rst |
 | design failures, cause and fix | | doc/failures.md |
 
 ## 5. Use
@@ -159,7 +181,7 @@ The folders of the project are listed below.
 | cells/ | the six leaf cells, one xschem schematic and symbol each; iref_ctat_pair.sch and iref_out_mirror.sch are typed out by gen_ctat_pair.tcl and gen_out_mirror.tcl (`make schematics`) |
 | top/iref_top.spice | the hand-written top level: iref_loop (blocks and wire loads) and iref_top |
 | benches/ | the benches: plain ngspice decks, the two-pass runner twopass.tcl (stb, psr, line, line_held), op.tcl, the model bench model.tcl, fixture.spice (source impedances and loads) |
-| meas/ | the measurement (Tcl) that turns each run into figures, the rule measurement, and the datasheet's table writer (datasheet.tcl) and curves (curves.py); see meas/README.md |
+| meas/ | the measurement (Tcl) that turns each run into figures, the rule measurement, the output mirror's coupling budget (coupling.tcl), and the datasheet's table writer (datasheet.tcl) and curves (curves.py); see meas/README.md |
 | model/ | the real-number SystemVerilog model of iref_top, its testbench and the harness of the model bench; see model/README.md |
 | layout/ | Magic scripts of the six leaves, their make rules (layout.mk: GDS, extraction copies, antennas, pictures), the GDS finishing step and the picture generator |
 | sweeps/ | the crossings and long Monte Carlo runs (record.tcl, crossings.toml) |

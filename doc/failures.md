@@ -893,4 +893,13 @@ traced either; the outputs still came back.
     unbypassed filter. Fix: CWS returns to VDDIO (its Metal5 sheet on a VDDIO track of band 2), so
     a rail step carries the held plate with it. The same run then gives 3.32 us (dip15_back),
     6.58 us (dip0_back) and a peak ratio of 1.017; `signoff run signoff/iref_out_mirror.toml` passes
-    and `make coupling` is unchanged at 0.168 fF.
+    and `make coupling` is unchanged at 0.168 fF (before the range switch drive of item 99 added
+    its nets to the list).
+101. **psr_low and psr_high met again on six extracted leaves (CI's `signoff run
+    signoff/iref.toml` on a clean clone of 62bc8ad).** They give 46.85/49.91 dB (tt), 48.39/53.79 dB
+    (ss) and 46.05/47.00 dB (ff), against 35.7 to 38.1 dB with the first drawn mirror (item 63). The
+    fix is the compact mirror's plan of items 88 to 95: the logic's plates away from the filter,
+    NGF's switches beside the right-hand columns, every rail-level net counted in one budget of
+    NGF-equivalent fF (0.171 fF of 0.2, `make coupling`), and the NGF gate capacitors of the window
+    timer circuit. The worst point between 1 kHz and 10 MHz is 42.4 dB (low range, 141 kHz) and
+    41.0 dB (high range, 158 kHz), both at ff.
