@@ -262,10 +262,11 @@ is built.
      - In the mirror, no VDDIO metal over the filter plates, no TopMetal2, and each output's track
        between VSS and its own units, for at most 0.2 fF from VDDIO into each output and into NGF.
        The assembly keeps the same budget for its routes (pending, iref_top_layout).
-     - ``psr`` at every corner on six extracted leaves (psr_low, psr_high): missed, 35.7 to 38.1 dB,
-       because lines at the rail when high couple into the filter nets as VDDIO does (Table 6, M5;
-       signoff/pending, psr_six_leaves). The mirror's extraction gives at most 0.0013 fF from VDDIO
-       into an output and 0.153 fF into NGF (doc/layout.md, section 3).
+     - ``psr`` at every corner on six extracted leaves (psr_low, psr_high). With the first drawn
+       mirror they were missed, 35.7 to 38.1 dB, because lines at the rail when high couple into
+       the filter nets as VDDIO does (Table 6, M5). With the compact mirror and one budget for
+       every rail-level net (Table 8, F4) they are met, 46.1 to 53.8 dB, and no rail-level net
+       couples into an output (doc/layout.md, section 3).
    * - W3
      - rd joins CTR's TopMetal1 plate and the rhigh string to the gates of MIRP and MIRN with no
        diffusion, an antenna ratio near 1,160 against 200 (Ant.b). signoff does not check antennas.
@@ -274,7 +275,8 @@ is built.
        drain: rd, and ed as well, in the output mirror. They are dpantenna, p+ in a well on VDDIO,
        because the kit's dantenna model stalled the whole-circuit transients at those nodes
        (doc/failures.md, 56). Every other plate net of the drawn blocks reaches a drain or
-       no gate.
+       no gate. With the window timers that replaced rd and ed, the three timer plates (tstart,
+       trise, tfall) carry the same diodes.
      - ``make antenna`` (the kit's run_drc.py --antenna_only on each drawn block, part of ``make
        check``): zero violations on the six leaves.
    * - W4
@@ -330,9 +332,10 @@ Table 6. M4 and M5 were found while the control and the output mirror were drawn
      - inside the 1% settle band on the schematic
      - The first drawn mirror made it worse (+0.84% and -0.61% at ss, 3.6 V, out of the band,
        doc/failures.md, 57). The bypass logic's tracks were moved away from the filter nets, which
-       brought it to +0.70% and -0.17% there.
-     - ``startup`` at every corner (settle, on the 1% band); the datasheet is to characterise the
-       step with the assembled IP (pending, bypass_release_step).
+       brought it to +0.70% and -0.17% there. The window timers of Table 7 (N2) release the
+       start window slowly (start_open over about 0.3 us), which takes it to 0.18% at worst.
+     - ``startup`` at every corner (settle, on the 1% band, and bypass_release_step, at most
+       0.5%, printed as late_step_pct).
    * - M4
      - Found while drawing the control: EN_HV and ENB_HV are both high for 14 to 23 ns at each EN
        edge on the extracted control (7 to 15 ns on its schematic), because ENB_HV waits for the
@@ -346,9 +349,10 @@ Table 6. M4 and M5 were found while the control and the output mirror were drawn
        VDDIO alone, but every line at the rail when high (EN, RNG, RNGB, the bypass logic) carries
        the rail's ripple, and each couples 0.1 to 0.6 fF onto NG, NGF or ngm.
      - stretch rows lost
-     - Open after one attempt (doc/failures.md, 63): the filter nets to cross the track band
-       shielded, and W2's 0.2 fF to count every rail-level line.
-     - ``psr`` at every corner on six extracted leaves (signoff/pending, psr_six_leaves).
+     - The compact mirror (Table 8, F4 and F5): every rail-level line counted in one budget of
+       NGF-equivalent fF, the logic's plates and lines kept away from the filter (doc/failures.md,
+       63, 89 and 101).
+     - ``psr`` at every corner on six extracted leaves: 46.1 to 53.8 dB in CI's run on 62bc8ad.
 
 7. Review of main with six leaves drawn
 ---------------------------------------
