@@ -332,8 +332,8 @@ Table 6. M4 and M5 were found while the control and the output mirror were drawn
      - inside the 1% settle band on the schematic
      - The first drawn mirror made it worse (+0.84% and -0.61% at ss, 3.6 V, out of the band,
        doc/failures.md, 57). The bypass logic's tracks were moved away from the filter nets, which
-       brought it to +0.70% and -0.17% there. The window timers of Table 7 (N2) release the
-       start window slowly (start_open over about 0.3 us), which takes it to 0.18% at worst.
+       brought it to +0.70% and -0.17% there. With the window timers of Table 7 (N2) and the
+       compact mirror the step is 0.18% at worst; which change took it down was not separated.
      - ``startup`` at every corner (settle, on the 1% band, and bypass_release_step, at most
        0.5%, printed as late_step_pct).
    * - M4
