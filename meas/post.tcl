@@ -511,28 +511,39 @@ proc bench_sequence {dir} {
     foreach p $figs { figure {*}$p }
 }
 
+# A par file of `key value` lines and lines `TAG ...` of as many fields as FORM names; returns
+# the keys as a dict and the tagged lines, at least one of them.
+proc tagged_par {pwhere tag form} {
+    set pars [dict create]
+    set rows {}
+    foreach row [read_par_rows $pwhere] {
+        if {[lindex $row 0] eq $tag} {
+            if {[llength $row] != [llength $form]} { error "$pwhere: '$row' is not '$form'" }
+            lappend rows $row
+        } elseif {[llength $row] == 2 && [isnum [lindex $row 1]]} {
+            dict set pars {*}$row
+        } else {
+            error "$pwhere: line '$row' is neither '$form' nor 'key value'"
+        }
+    }
+    if {![llength $rows]} { error "$pwhere: no $tag line" }
+    set ::parfile $pwhere
+    return [list $pars $rows]
+}
+
 proc bench_raildip {dir {bench raildip}} {
     set where [file join $dir $bench.txt]
     set pwhere [file join $dir $bench.par]
     set tab [table_of $dir $bench]
-    set pars [dict create]
+    lassign [tagged_par $pwhere dip "dip NAME ta tc"] pars rows
     set dips {}
-    foreach row [read_par_rows $pwhere] {
-        if {[lindex $row 0] eq "dip"} {
-            if {[llength $row] != 4} { error "$pwhere: '$row' is not 'dip NAME ta tc'" }
-            lassign $row -> name ta tc
-            if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "$pwhere: '$name' is not a plain name" }
-            if {![isnum $ta] || ![isnum $tc]} { error "$pwhere: '$row' holds a field that is not a number" }
-            if {[dict exists $dips $name]} { error "$pwhere: dip $name given twice" }
-            dict set dips $name [list $ta $tc]
-        } elseif {[llength $row] == 2 && [isnum [lindex $row 1]]} {
-            dict set pars {*}$row
-        } else {
-            error "$pwhere: line '$row' is neither 'dip NAME ta tc' nor 'key value'"
-        }
+    foreach row $rows {
+        lassign $row -> name ta tc
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "$pwhere: '$name' is not a plain name" }
+        if {![isnum $ta] || ![isnum $tc]} { error "$pwhere: '$row' holds a field that is not a number" }
+        if {[dict exists $dips $name]} { error "$pwhere: dip $name given twice" }
+        dict set dips $name [list $ta $tc]
     }
-    if {![dict size $dips]} { error "$pwhere: no dip line" }
-    set ::parfile $pwhere
     set vdd [par $pars vdd]
     set band [par $pars band_pct]
     set tw [par $pars ref_window]
@@ -708,25 +719,16 @@ proc bench_rangepulse {dir} {
     set where [file join $dir rangepulse.txt]
     set pwhere [file join $dir rangepulse.par]
     set tab [table_of $dir rangepulse]
-    set pars [dict create]
+    lassign [tagged_par $pwhere pulse "pulse LEAD TRAIL NEXT"] pars rows
     set pulses {}
-    foreach row [read_par_rows $pwhere] {
-        if {[lindex $row 0] eq "pulse"} {
-            if {[llength $row] != 4} { error "$pwhere: '$row' is not 'pulse LEAD TRAIL NEXT'" }
-            lassign $row -> lead trail next
-            if {![isnum $lead] || ![isnum $trail] || ![isnum $next]} {
-                error "$pwhere: '$row' holds a field that is not a number"
-            }
-            if {!($lead < $trail && $trail < $next)} { error "$pwhere: '$row' is not in time order" }
-            lappend pulses [list $lead $trail $next]
-        } elseif {[llength $row] == 2 && [isnum [lindex $row 1]]} {
-            dict set pars {*}$row
-        } else {
-            error "$pwhere: line '$row' is neither 'pulse LEAD TRAIL NEXT' nor 'key value'"
+    foreach row $rows {
+        lassign $row -> lead trail next
+        if {![isnum $lead] || ![isnum $trail] || ![isnum $next]} {
+            error "$pwhere: '$row' holds a field that is not a number"
         }
+        if {!($lead < $trail && $trail < $next)} { error "$pwhere: '$row' is not in time order" }
+        lappend pulses [list $lead $trail $next]
     }
-    if {![llength $pulses]} { error "$pwhere: no pulse line" }
-    set ::parfile $pwhere
     set ts [col $tab time $where]
     set iout [cols4 $tab iout $where]
     set vout [cols4 $tab vout $where]
