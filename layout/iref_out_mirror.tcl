@@ -872,15 +872,16 @@ set x_antenna [expr {$x_end + 2.5}]
 # sheet notwithstanding, so the bias plates (CNG, CNC) lie over the array and
 # the logic's plates at the logic's foot, over band 2 and the rows beside it,
 # clear of the bias switches at row Y's left end. The Metal5 links keep out
-# of their columns. name size net x, and where the tab lands on the net's
-# band 1 track: x
+# of their columns. name size net x, where the tab lands on the net's
+# band 1 track: x, and the net of the plate's sheet. CWS's sheet is on VDDIO,
+# so that a rail step carries the held start plate with it.
 set caps {
-    CBP 26 bp          28.0 57.0
-    CWS 13 tstart     -44.0 -37.5
-    CWR 13 trise      -28.0 -21.5
-    CWF 13 tfall      -12.0  -5.5
-    CSO 10 start_open   4.0   9.0
-    CID  8 idle        17.0  21.0
+    CBP 26 bp          28.0 57.0 VSS
+    CWS 13 tstart     -44.0 -37.5 VDDIO
+    CWR 13 trise      -28.0 -21.5 VSS
+    CWF 13 tfall      -12.0  -5.5 VSS
+    CSO 10 start_open   4.0   9.0 VSS
+    CID  8 idle        17.0  21.0 VSS
 }
 set caps_array {
     CNG 35 NG         -55.0  -5.0 -25.0 34.0
@@ -894,19 +895,14 @@ foreach {net x} [array get x_right] {
 }
 foreach net {EN ENB RNG RNGB RST VDDIO} { lappend extra1 $net $x_edge_right }
 lappend extra1 NG $x_left(NG) IREF $x_left(IREF)
-foreach {name size net x x_land} $caps { lappend extra1 $net $x_land }
+foreach {name size net x x_land under} $caps { lappend extra1 $net $x_land }
 
 set segments1 [list [list upper nmos VSS $x_rows $row_x] \
                     [list lower pmos VDDIO $x_rows $row_y_p] [list lower nmos VSS $x_y_n $row_y_n]]
 set segments2 [list [list upper pmos VDDIO $x_rows $row_y2_p] [list upper nmos VSS $x_y2_n $row_y2_n] \
                     [list lower nmos VSS $x_rows $row_z]]
 set extra2 [antenna_points $antennas $x_antenna]
-# the start plate's sheet is on VDDIO, so that a rail step carries the plate with it
-set sheet_net [dict create CWS VDDIO]
-foreach {name size net x x_land} $caps {
-    set under [expr {[dict exists $sheet_net $name] ? [dict get $sheet_net $name] : "VSS"}]
-    lappend extra2 $under [expr {$x + $size / 2.0}]
-}
+foreach {name size net x x_land under} $caps { lappend extra2 $under [expr {$x + $size / 2.0}] }
 
 # how many of an upper row's stacks find no place, in track indices: a drop
 # from below blocks its own track and every track under it
@@ -984,7 +980,7 @@ proc fit_band {band segments extra x_limit} {
 plan_band 1 $segments1 $extra1
 plan_band 2 $segments2 $extra2
 set taken {}
-foreach {name size net x x_land} $caps {
+foreach {name size net x x_land under} $caps {
     lappend taken [list $x_land 2.0]
     lappend taken [list [expr {$x + $size / 2.0}] [expr {$size / 2.0 + 1.6}]]
 }
@@ -1103,13 +1099,12 @@ proc tab_to {x y size x_land y_land} {
     square via4 $x_land $y_land 0.2
 }
 
-# the logic's plates stand on the block's floor, their sheets tied to band 2's VSS (CWS's to VDDIO)
-foreach {name size net x x_land} $caps {
+# the logic's plates stand on the block's floor, their sheets tied to band 2's tracks
+foreach {name size net x x_land under} $caps {
     set y [expr {$y_floor + 1.2}]
     mim $x $y $size
     sheet [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $size + 0.6}] [expr {$y + $size + 0.6}]
     tab_to $x $y $size $x_land $track_y(1,$net)
-    set under [expr {[dict exists $sheet_net $name] ? [dict get $sheet_net $name] : "VSS"}]
     square via4 [expr {$x + $size / 2.0}] $track_y(2,$under) 0.2
 }
 foreach {name size net x y x_land y_land} $caps_array {
