@@ -4,7 +4,7 @@
 * The mirror alone: 2 uA into IREF and 1 uA into ICAS as the core gives them, EN high from 1 us,
 * outputs held at 1.0 V; low range to 100 us, then high range to 200 us, each read after the bypass
 * releases, then low range again. Each bypass window runs from its edge until bp falls through half
-* the rail.
+* the rail, and is printed only where bp was seen high just after its edge.
 .options num_threads=1
 Xdut vdd 0 iref icas en enb rng rngb rst ng ncas out0 out1 out2 out3 iref_out_mirror
 Vdd vdd 0 {vdd}
@@ -52,6 +52,7 @@ meas tran bp_rise when v(xdut.bp)=half fall=1 from=100.5u
 meas tran bp_fall when v(xdut.bp)=half fall=1 from=200.5u
 meas tran bp_rise_on min v(xdut.bp) from=100.5u to=101u
 meas tran bp_fall_on min v(xdut.bp) from=200.5u to=201u
+meas tran bp_start_on min v(xdut.bp) from=1.5u to=2u
 let start_window_us = (bp_start - 1u) * 1e6
 let rise_window_us = (bp_rise - 100u) * 1e6
 let fall_window_us = (bp_fall - 200u) * 1e6
@@ -70,6 +71,8 @@ end
 if bp_fall_on > half
   echo "fall_window_us = $&fall_window_us"
 end
-echo "start_window_us = $&start_window_us"
+if bp_start_on > half
+  echo "start_window_us = $&start_window_us"
+end
 .endc
 .end

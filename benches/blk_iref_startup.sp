@@ -152,18 +152,18 @@ if over_fall > 0
 end
 
 * hysteresis, and RST's edges while the rail is above the drop-out rail after the release
-* (one release, one assertion where RST is clean)
+* (one release, one assertion where RST is clean); both printed only where both were seen
 if over_dropout > 0
   if over_fall > 0
     let rst_hyst_mv = (rst_release_v - rst_assert_v) * 1e3
     echo "rst_hyst_mv = $&rst_hyst_mv"
+    let above = over gt 0
+    let window = (time gt t_dropout) * (v(rail) gt dropout_v)
+    let npoints = length(above)
+    let change = abs(above[1,$&npoints - 1] - above[0,$&npoints - 2]) * window[1,$&npoints - 1]
+    let rst_edges = mean(change) * length(change)
+    echo "rst_edges = $&rst_edges"
   end
 end
-let above = over gt 0
-let window = (time gt t_dropout) * (v(rail) gt dropout_v)
-let npoints = length(above)
-let change = abs(above[1,$&npoints - 1] - above[0,$&npoints - 2]) * window[1,$&npoints - 1]
-let rst_edges = mean(change) * length(change)
-echo "rst_edges = $&rst_edges"
 .endc
 .end
