@@ -424,6 +424,12 @@ built into a project bench, which reproduced it on that main before the repair (
      - The range lines kept away from the bias nets in the compact mirror: RNG and RNGB put
        0.26 fF on NCAS and none on ncr or NG (doc/layout.md, section 3).
      - ``rangechange`` at every corner; the mirror's coupling measured by ``make coupling``.
+   * - N7
+     - drift read the low range while the start window's bypass was still up at ss, cold: 11%
+       below the settled figure.
+     - figure understated
+     - None in the circuit.
+     - ``drift`` reads each range after its window; no figure where bp is up.
 
 8. Review of the repair plan
 ----------------------------

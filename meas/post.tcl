@@ -128,6 +128,15 @@ proc band_ok {pts range xname state} {
     return 0
 }
 
+# the output mirror's filter bypass (design review N7), at each {x bp} point, at most bp_max
+proc bypass_ok {pts bpmax xname state} {
+    set p [outlier $pts -Inf $bpmax]
+    if {$p eq ""} { return 1 }
+    lassign $p x v
+    note "bypass: bp [fmt $v] V at $xname [fmt $x] ($state) above bp_max [fmt $bpmax] V, the filter still bypassed while read: no figure"
+    return 0
+}
+
 proc xy {xs ys} {
     set pts {}
     foreach x $xs y $ys { lappend pts [list $x $y] }
@@ -268,10 +277,12 @@ proc bench_drift {dir} {
     set tref [par $par tref]
     set lo [par $par win_lo]
     set hi [par $par win_hi]
-    foreach r {low high} i {il ih} v {vl vh} k {kick_l kick_h} n {sense_l sense_h} {
+    set bpmax [par $par bp_max]
+    foreach r {low high} i {il ih} v {vl vh} k {kick_l kick_h} n {sense_l sense_h} b {bp_l bp_h} {
         set curve [mean4 [cols4 $tab $i $where]]
         set ok [window_ok_x temp $temp [cols4 $tab $v $where] [names4 $v] $lo $hi "$r range"]
         if {![started_ok [xy $temp [col $tab $k $where]] [xy $temp [col $tab $n $where]] temp "$r range"]} { set ok 0 }
+        if {![bypass_ok [xy $temp [col $tab $b $where]] $bpmax temp "$r range"]} { set ok 0 }
         if {![band_ok [xy $temp $curve] $r temp "$r range"]} { set ok 0 }
         set span [span_pct $temp $curve $tref]
         set iref [iref_meas::interp $temp $curve $tref]

@@ -541,6 +541,18 @@ post_ok "drift, sweep run hot to cold" drift drift_reversed [list drift_low_pct 
 post_ok "drift, low range stalled cold" drift drift_coldstall [list drift_high_pct $dh 1e-6 ihigh_ref_ua 10.01095 1e-6] \
     {} {drift_low_pct ilow_ref_ua}
 post_note "drift not-started line" drift drift_coldstall "not started: va - v3 -300 mV at temp -40 (low range): no figure"
+# the bypass up in a reading window: no figure of that range; 0.26 V passes and 0.28 V does not
+# against bp_max 0.27 V; the worst point (2.7 V at -40 C, not 1.0 V at -35 C) named either way
+foreach case {drift_bypass drift_bypass_reversed} {
+    post_ok "$case: high range alone" drift $case [list drift_high_pct $dh 1e-6 ihigh_ref_ua 10.01095 1e-6] \
+        {} {drift_low_pct ilow_ref_ua}
+    post_note "$case line" drift $case "bypass: bp 2.7 V at temp -40 (low range) above bp_max 0.27 V*: no figure"
+}
+post_ok "drift, bypass up hot in the high range" drift drift_bypass_high [list drift_low_pct 3.3 1e-6 ilow_ref_ua 2.0 1e-9] \
+    {} {drift_high_pct ihigh_ref_ua}
+post_note "drift bypass high line" drift drift_bypass_high "bypass: bp 0.28 V at temp 125 (high range) above bp_max 0.27 V*: no figure"
+post_fails "drift without the bypass columns" drift drift_nobp "*bp_l*"
+post_fails "drift without bp_max" drift drift_nobpmax "*missing par key bp_max*"
 post_ok "line" line line_ok {
     line_low_pct 0.09 1e-6 line_high_pct 0.072 1e-6
     dvab_low_2v7_mv -0.03 1e-9 dvab_low_3v6_mv 0.06 1e-9 dvab_high_2v7_mv 0.12 1e-9 dvab_high_3v6_mv -0.06 1e-9

@@ -254,9 +254,10 @@ write_par mismatch_nohigh mismatch.par [lreplace $mm_par 3 3]
 #   high: mean 10 uA (1 + 1e-6 (T - 60)^2): max at -40 (1.01), min at 60 (1.0); I(27) by
 #         interpolation between 25 C (1.001225) and 30 C (1.0009): 1.001095; span 1 / 1.001095 %
 #   outputs spread +1 -1 +2 -2 % about the mean; vl 1.0 V, vh 1.2 V; kick -3.3 V, sense 40 mV
-#   (sense_cold at -40 C in the low range).
+#   (sense_cold at -40 C in the low range); bp 0 V in both reading windows, bp_max 0.27 V,
+#   but for the {temp volts} pairs of bp_low and bp_high.
 proc drift_rows {args} {
-    array set o {sense_cold 0.04 reverse 0}
+    array set o {sense_cold 0.04 reverse 0 bp_low {} bp_high {}}
     array set o $args
     set rows {}
     for {set T -40} {$T <= 125} {incr T 5} {
@@ -267,19 +268,37 @@ proc drift_rows {args} {
         foreach e {0.01 -0.01 0.02 -0.02} { lappend r [expr {$hi * (1 + $e)}] }
         lappend r 1.0 1.0 1.0 1.0 1.2 1.2 1.2 1.2
         lappend r -3.3 -3.3 [expr {$T == -40 ? $o(sense_cold) : 0.04}] 0.04
+        foreach pairs [list $o(bp_low) $o(bp_high)] {
+            lappend r [expr {[dict exists $pairs $T] ? [dict get $pairs $T] : 0.0}]
+        }
         lappend rows $r
     }
     if {$o(reverse)} { set rows [lreverse $rows] }
     return $rows
 }
-set drift_cols {temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h}
-set drift_par {"tref 27" "win_lo 0.6" "win_hi 1.5"}
+set drift_cols {temp il0 il1 il2 il3 ih0 ih1 ih2 ih3 vl0 vl1 vl2 vl3 vh0 vh1 vh2 vh3 kick_l kick_h sense_l sense_h bp_l bp_h}
+set drift_par {"tref 27" "win_lo 0.6" "win_hi 1.5" "bp_max 0.27"}
 write_table drift_ok drift.txt $drift_cols [drift_rows]
 write_par drift_ok drift.par $drift_par
 write_table drift_reversed drift.txt $drift_cols [drift_rows reverse 1]
 write_par drift_reversed drift.par $drift_par
 write_table drift_coldstall drift.txt $drift_cols [drift_rows sense_cold -0.3]
 write_par drift_coldstall drift.par $drift_par
+#   the bypass still up in the low range's window cold (2.7 V at -40 C, 1.0 V at -35 C), and just
+#   below bp_max in the high range's window hot (0.26 V at 125 C): no low-range figure, the worst
+#   point named whichever way the sweep runs
+write_table drift_bypass drift.txt $drift_cols [drift_rows bp_low {-40 2.7 -35 1.0} bp_high {125 0.26}]
+write_par drift_bypass drift.par $drift_par
+write_table drift_bypass_reversed drift.txt $drift_cols [drift_rows reverse 1 bp_low {-40 2.7 -35 1.0} bp_high {125 0.26}]
+write_par drift_bypass_reversed drift.par $drift_par
+#   just above bp_max in the high range's window hot (0.28 V at 125 C): no high-range figure
+write_table drift_bypass_high drift.txt $drift_cols [drift_rows bp_high {125 0.28}]
+write_par drift_bypass_high drift.par $drift_par
+#   the table of a deck without the bypass columns, and a par file without bp_max
+write_table drift_nobp drift.txt [lrange $drift_cols 0 end-2] [lmap r [drift_rows] { lrange $r 0 end-2 }]
+write_par drift_nobp drift.par $drift_par
+write_table drift_nobpmax drift.txt $drift_cols [drift_rows]
+write_par drift_nobpmax drift.par [lrange $drift_par 0 end-1]
 
 # ---------------------------------------------------------------------------------------
 # line: rail 2.7..3.6 V in 50 mV steps.

@@ -36,7 +36,7 @@ stderr and no figure, and exits 1. A wrong command line exits 2.
 | ratio | as main, without t_off_* | `ratio` = sum of the four high averages / sum of the four low averages; both windows checked |
 | quiescent | time irail iout0..3 vout0..3 kick sense; t_a t_b win_lo win_hi | `iq_ua` (average of irail, the current drawn from the rail); diagnostics `vout_min_v` `vout_max_v` |
 | mismatch | time iout0..3 vout0..3 kick sense; t_a t_b t_high_a t_high_b win_lo win_hi | `dev0_pct`..`dev3_pct` = 100 (I_k - m) / m, `mean_ua` = m, m the mean of the four low-range averages; from the high window too, `ratio0_dev_pct`..`ratio3_dev_pct` = 100 (H_k / I_k / 5 - 1), `ratio_sum` = sum H / sum I and `ratio_sum_dev_pct` = 100 (ratio_sum / 5 - 1) |
-| drift | temp (or ngspice's `temp-sweep`) il0..3 ih0..3 vl0..3 vh0..3 kick_l kick_h sense_l sense_h; tref win_lo win_hi | `drift_low_pct`, `drift_high_pct` (span of the four-output mean against tref), `ilow_ref_ua`, `ihigh_ref_ua` (at tref) |
+| drift | temp (or ngspice's `temp-sweep`) il0..3 ih0..3 vl0..3 vh0..3 kick_l kick_h sense_l sense_h bp_l bp_h; tref win_lo win_hi bp_max | `drift_low_pct`, `drift_high_pct` (span of the four-output mean against tref), `ilow_ref_ua`, `ihigh_ref_ua` (at tref); no figure of a range where bp, the output mirror's filter bypass, exceeds bp_max in its reading window at any temperature |
 | line | vdd il0..3 ih0..3 vl0..3 vh0..3 kick_l kick_h sense_l sense_h dv_l dv_h; vref win_lo win_hi | `line_low_pct`, `line_high_pct` (span against vref), `dvab_low_2v7_mv` `dvab_low_3v6_mv` `dvab_high_2v7_mv` `dvab_high_3v6_mv` (dv at 2.7 and 3.6 V); a rail value that the sweep does not reach leaves its pair out with a note line |
 | compliance | `compliance_low_N.txt` and `compliance_high_N.txt`, N = 1..K without gaps, at least one of each: vout iout kick sense; vref vlo vhi | `comp_low_pct`, `comp_high_pct` (worst comp_pct over the range's tables), `rout_low_N_mohm`, `rout_high_N_mohm` = (vhi - vlo) / (i(vhi) - i(vlo)); no window check |
 | startup | time vrail iout0..3; vdd band_pct tf_a tf_b final_min final_max step_after | `settle_us`, the worst of the four outputs' settle, and `final_ua`, the mean of their final values (an analog figure that shows mismatch acting where every sample settles before t0); `late_step_pct`, the largest \|y - final\| / final of any output from step_after past its first sample inside the band to tf_b (the filter bypass's release); exits 1 when a final value lies outside final_min..final_max (main's band), on "never settles" or "rail never reaches", or when a step window would start at or after tf_b |
@@ -79,7 +79,7 @@ Where these differ from a literal reading of the bench list:
   be real and positive, so positive feedback at DC (phase +180 deg) is an error, never a margin.
   The stb sweep must start below the loop's dominant pole.
 - drift and compliance write, for each point, the worst kick (the largest) and the worst sense
-  (the smallest) over that point's window.
+  (the smallest) over that point's window; drift also writes the largest bp there.
 - compliance tables must be numbered 1..K without a gap: a missing table is a run that did not
   finish, and fails.
 - main and quiescent print their vout diagnostics even when a check withholds the currents: they
