@@ -168,18 +168,30 @@ proc datasheet::typical_text {row points} {
     return "not run"
 }
 
-proc datasheet::view {row netlist core} {
-    if {[dict get $row bench] eq "model"} { return "model against the extracted core" }
+# the circuit behind a row; the model bench compares the model with that circuit. signoff writes
+# "configured" for a run of kind models on the netlists that the configuration names (the drawn
+# cells extracted), and "schematic" where it simulated a cell from its schematic.
+proc datasheet::view {row netlist core drawn} {
     switch -- $netlist {
-        layout     { return extracted }
-        configured { return "configured netlist" }
-        schematic  { return $core }
+        layout                { set circuit [leaves [llength $drawn]] }
+        configured - schematic { set circuit $core }
+        default               { error "row [dict get $row name]: unknown netlist '$netlist'" }
     }
-    error "row [dict get $row name]: unknown netlist '$netlist'"
+    if {[dict get $row bench] eq "model"} { return "model against the $circuit" }
+    return $circuit
 }
 
-# the circuit behind a "schematic" row: the extracted core, unless signoff names a drawn cell
-# among those it simulated from the schematic
+# "six extracted leaves": every drawn cell of the configuration, as extracted
+proc datasheet::leaves {count} {
+    if {$count < 1} { error "a layout row, but no cell of the configuration has a layout" }
+    set words {one two three four five six seven eight nine}
+    set number [expr {$count <= 9 ? [lindex $words $count-1] : $count}]
+    return [expr {$count == 1 ? "one extracted leaf" : "$number extracted leaves"}]
+}
+
+# the circuit behind a "configured" or "schematic" row: the extracted core where signoff names
+# other cells that it simulated from the schematic, the schematic where it names a drawn one among
+# them, and every drawn cell extracted where it names none
 proc datasheet::core_view {report drawn} {
     foreach note [dict get $report checks spec notes] {
         if {![regexp {^(.*): simulated from the SPICE netlist, with no layout extracted$} $note -> cells]} { continue }
@@ -189,7 +201,7 @@ proc datasheet::core_view {report drawn} {
         }
         return "extracted core"
     }
-    return [expr {[llength $drawn] ? "extracted core" : "schematic"}]
+    return [expr {[llength $drawn] ? [leaves [llength $drawn]] : "schematic"}]
 }
 
 # state and reason of a row: its item, or for a stretch row its note
@@ -216,7 +228,7 @@ proc datasheet::state {report row} {
     error "row $name: the report has no item of this row"
 }
 
-proc datasheet::row_line {report row points core} {
+proc datasheet::row_line {report row points core drawn} {
     set name [dict get $row name]
     lassign [state $report $row] word text pending stretch
     set label [expr {$stretch ? "$name (stretch)" : $name}]
@@ -237,7 +249,7 @@ proc datasheet::row_line {report row points core} {
     set state [expr {$pending ne "" ? "$word (pending)" : $word}]
     return [list $label $limit [dict get $row unit] [typical_text $row $points] \
         [number [tcl::mathfunc::min {*}$numbers]] [number [tcl::mathfunc::max {*}$numbers]] \
-        "[number $value] at $where" [view $row $netlist $core] [run_folder [dict get $row bench] $where] $state]
+        "[number $value] at $where" [view $row $netlist $core $drawn] [run_folder [dict get $row bench] $where] $state]
 }
 
 # ---- the table ------------------------------------------------------------------
@@ -254,7 +266,7 @@ proc datasheet::table {report_path values_path config_path} {
         "|---|---|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
         set points [expr {[dict exists $values [dict get $row name]] ? [dict get $values [dict get $row name]] : {}}]
-        lappend lines "| [join [lmap cell [row_line $report $row $points $core] { string map {| \\|} $cell }] { | }] |"
+        lappend lines "| [join [lmap cell [row_line $report $row $points $core $drawn] { string map {| \\|} $cell }] { | }] |"
     }
     return [list [dict get $report verdict] [join $lines \n]]
 }

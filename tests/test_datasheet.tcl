@@ -60,6 +60,27 @@ foreach values {values_ok.csv values_reversed.csv} {
     same ${tag}_model_low {lrange [cells $values model_low] 3 end} \
         {{} {} {} {} {} {} {not measured (pending): not built yet: the model}}
 }
+# every cell simulated from its layout: the view names the drawn cells as extracted leaves
+same layout_view {lrange [cells values_layout.csv main_low] 7 8} {{one extracted leaf} main/ff_3v6_125c}
+same leaves_six {datasheet::leaves 6} {six extracted leaves}
+same leaves_one {datasheet::leaves 1} {one extracted leaf}
+same leaves_twelve {datasheet::leaves 12} {12 extracted leaves}
+fails leaves_none {datasheet::leaves 0} "*no cell*has a layout*"
+set model_row [dict create name model_low bench model]
+same model_view_layout {datasheet::view $model_row layout {extracted core} {a b c d e f}} {model against the six extracted leaves}
+same model_view_schematic {datasheet::view $model_row schematic {extracted core} {a}} {model against the extracted core}
+same plain_view_schematic {datasheet::view [dict create name r bench main] schematic {extracted core} {a}} {extracted core}
+same plain_view_configured {datasheet::view [dict create name r bench main] configured {six extracted leaves} {a b c d e f}} {six extracted leaves}
+# the circuit of a run of kind models: no cell simulated from its schematic, one of six named,
+# a drawn one named
+set no_note [dict create checks [dict create spec [dict create notes {}]]]
+set undrawn_note [dict create checks [dict create spec [dict create notes {{mirror: simulated from the SPICE netlist, with no layout extracted}}]]]
+same core_view_all_drawn {datasheet::core_view $no_note {a b c d e f}} {six extracted leaves}
+same core_view_undrawn {datasheet::core_view $undrawn_note {core}} {extracted core}
+same core_view_drawn_named {datasheet::core_view $undrawn_note {core mirror}} schematic
+same core_view_none_drawn {datasheet::core_view $no_note {}} schematic
+fails unknown_netlist {datasheet::view [dict create name r bench main] gds {extracted core} {a}} "*row r*unknown netlist 'gds'*"
+
 same verdict {lindex [datasheet::table $cases/report_ok.json $cases/values_ok.csv $cases/config.toml] 0} OPEN
 
 # worst by margin to the nearer limit, either side

@@ -1070,6 +1070,7 @@ set datasheet_head "row,where,value,unit,netlist\n"
 write_raw datasheet values_ok.csv "$datasheet_head[join $datasheet_rows \n]\n"
 write_raw datasheet values_reversed.csv "$datasheet_head[join [lreverse $datasheet_rows] \n]\n"
 write_raw datasheet values_garbled.csv "$datasheet_head[join [lreplace $datasheet_rows 1 1 main_low,ss_2v7_m40c,1.8x26,uA,schematic] \n]\n"
+write_raw datasheet values_layout.csv "$datasheet_head[join [lmap r $datasheet_rows { string map {,schematic ,layout} $r }] \n]\n"
 write_raw datasheet values_unknown.csv "$datasheet_head[join [concat $datasheet_rows {nosuch,tt_3v3_27c,1,uA,schematic}] \n]\n"
 
 # report_ok.json and its variants: low_limit judged main_low against 1.5 uA, noitem lacks settle's
