@@ -67,8 +67,37 @@ def finish(figure, title, source, path, bottom=0.03):
     print(f"wrote {path}")
 
 
+# the circuit that the runs simulated, named in every figure's foot line (set by main)
+CIRCUIT = None
+NUMBERS = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine"]
+
+
+def circuit_of(runs):
+    """Each leaf as extracted or schematic, from the first line of the netlist that signoff simulated
+    in each corner's run; the corners must agree."""
+    views = set()
+    for corner in CORNERS:
+        folder = os.path.join(runs, corner, "netlists")
+        if not os.path.isdir(folder) or not os.listdir(folder):
+            raise SystemExit(f"{folder}: no netlists, so the simulated circuit is unknown")
+        extracted, schematic = [], []
+        for name in sorted(os.listdir(folder)):
+            with open(os.path.join(folder, name)) as stream:
+                first = stream.readline()
+            cell = os.path.splitext(name)[0]
+            (extracted if first.startswith(f"* {cell}, extracted by ") else schematic).append(cell)
+        if not schematic:
+            count = len(extracted)
+            views.add(f"{NUMBERS[count] if count < 10 else count} extracted leaves")
+        else:
+            views.add(f"extracted {', '.join(extracted) or 'none'}, schematic {', '.join(schematic)}")
+    if len(views) != 1:
+        raise SystemExit(f"{runs}: the corners simulated different circuits: {'; '.join(sorted(views))}")
+    return views.pop()
+
+
 def source_line(bench):
-    return f"signoff sim signoff/iref.toml {bench} --corner CORNER --samples 0, extracted core (iref_ptat_core, iref_ota, iref_ctat_pair), the rest schematic"
+    return f"signoff sim signoff/iref.toml {bench} --corner CORNER --samples 0, {CIRCUIT}"
 
 
 # ---- current against temperature --------------------------------------------
@@ -211,6 +240,8 @@ def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: python meas/curves.py RUNS DOC")
     runs, doc = argv[1], argv[2]
+    global CIRCUIT
+    CIRCUIT = circuit_of(runs)
     missing = []
     for draw in (temperature, rail, compliance, startup, loop_gain, rejection):
         draw(runs, doc, missing)

@@ -41,11 +41,10 @@ LEF abstract is not built yet (signoff/pending).
 The table below gives every row of the specification (signoff/iref.limits.toml) with its limit,
 its worst figure over the three corners, and over the samples where the row has them, and where
 that worst figure fell. Every figure is from CI's `signoff run signoff/iref.toml` on a clean clone
-of 62bc8ad, on the extracted layouts of all six leaf cells (the core and the start-up through their
+of 29c9fad, on the extracted layouts of all six leaf cells (the core and the start-up through their
 selft=0 copies); the model rows compare the SystemVerilog model with those transistors. The
-datasheet, [doc/datasheet.md](doc/datasheet.md), keeps the full table with typical figures, curves
-and application notes; its table is still that of CI's run on 3b5495e, with the core extracted and
-the other leaves schematic, and is to be rewritten with the assembled IP.
+datasheet, [doc/datasheet.md](doc/datasheet.md), keeps the full table of the same run with typical
+figures, its curves and application notes.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -54,10 +53,10 @@ the other leaves schematic, and is to be rewritten with the assembled IP.
 | main_low | at least 1.6, at most 2.4 | 2.2092 uA | ff_3v6_125c | met |
 | main_high | at least 8, at most 12 | 11.041 uA | ff_3v6_125c | met |
 | main_off | at most 10 | 2.1822 nA | ff_3v6_125c | met |
-| drift_low | at most 3 | 0.50338 % | ss_2v7_m40c | met |
-| drift_high | at most 3 | 0.55496 % | ss_2v7_m40c | met |
-| drift_low_stretch | at most 1.5 | 0.50338 % | ss_2v7_m40c | met (stretch) |
-| drift_high_stretch | at most 1.5 | 0.55496 % | ss_2v7_m40c | met (stretch) |
+| drift_low | at most 3 | 0.56462 % | ss_2v7_m40c | met |
+| drift_high | at most 3 | 0.5675 % | ss_2v7_m40c | met |
+| drift_low_stretch | at most 1.5 | 0.56462 % | ss_2v7_m40c | met (stretch) |
+| drift_high_stretch | at most 1.5 | 0.5675 % | ss_2v7_m40c | met (stretch) |
 | line_low | at most 0.5 | 0.0060095 % | ss_2v7_m40c | met |
 | line_high | at most 0.5 | 0.0059734 % | ss_2v7_m40c | met |
 | compliance_low | at most 1 | 0.15223 % | ss_2v7_m40c | met |
@@ -76,7 +75,7 @@ the other leaves schematic, and is to be rewritten with the assembled IP.
 | psr_high | at least 40 | 46.999 dB | ff_3v6_125c | met (stretch) |
 
 The same run met all 61 rows of signoff/iref.toml (the project's rows among them) and both stretch
-rows, and caught both planted faults, so it ended SIGNOFF PASS. The whole of `.ci/run` took 25
+rows, and caught both planted faults, so it ended SIGNOFF PASS. The whole of `.ci/run` took 37
 minutes on 8 cores. With the output mirror drawn compactly, supply rejection at 1 MHz is 46.1 to 48.4
 dB in the low range and 47.0 to 53.8 dB in the high range, where the first drawn mirror gave 35.7 to
 38.1 dB (doc/failures.md, 63). Its worst point between 1 kHz and 10 MHz is 42.4 dB (low range, 141
@@ -148,7 +147,7 @@ signoff/pending. The table below lists what else was run and where its record is
 | LU.b and wide-metal spacing, measured by the project | `make rules`, part of `make check` | meas/rules.tcl, with its tests |
 | the output mirror's coupling budget, every rail-level net into NGF, ngm and NG, weighted 1, 0.12 and 0.009, and into each output | `make coupling`, part of `make check` | meas/coupling.tcl, with its tests; doc/layout.md |
 | antennas, by the kit's deck (run_drc.py --antenna_only) | `make antenna`, part of `make check` | build/antenna/BLOCK.log |
-| design review findings DR1 to DR8, R1 to R7, C1 to C5, W1 to W5, M1 to M5, N1 to N6, F1 to F5 | the benches and rows named in the review table | doc/design_review.rst |
+| design review findings DR1 to DR8, R1 to R7, C1 to C5, W1 to W5, M1 to M5, N1 to N7, F1 to F5 | the benches and rows named in the review table | doc/design_review.rst |
 | design failures, cause and fix | | doc/failures.md |
 
 ## 5. Use

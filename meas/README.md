@@ -118,4 +118,7 @@ Its tests are tests/test_datasheet.tcl.
 `curves.py` draws doc/datasheet_*.png with matplotlib from the run folders of `signoff sim` at the
 three corners (build/datasheet/CORNER/spec/BENCH/...): drift.txt, line.txt,
 compliance_{low,high}_N.txt, startup.txt with startup.par, stb.txt, psr_{low,high}.txt with their
-.par files. A missing table leaves its curve out and is named in the script's output.
+.par files. A missing table leaves its curve out and is named in the script's output. Each
+figure's foot line names the circuit, read from the first line of each netlist in the runs'
+netlists/ folders (six extracted leaves, or which cells were extracted and which schematic); a
+runs folder without netlists, or corners that simulated different circuits, stops it.

@@ -81,8 +81,8 @@ CORNER`, file model.par in the run folder).
 | T_EN | 1.45 us | 1.78 us | 1.47 us |
 | V_MON | 1.68 V | 2.18 V | 0.88 V |
 
-The start-up delays are those of the core alone. The whole circuit settles later (up to 8 us,
-README section 3, row settle), because the output mirror's filtered gate line follows the core.
+The start-up delays are those of the core alone. The whole circuit settles later (up to 9.77 us,
+README section 2, row settle), because the output mirror's filtered gate line follows the core.
 The model does not carry that tail.
 
 ## 4. Model bench
