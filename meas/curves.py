@@ -88,7 +88,7 @@ def circuit_of(runs):
             (extracted if first.startswith(f"* {cell}, extracted by ") else schematic).append(cell)
         if not schematic:
             count = len(extracted)
-            views.add(f"{NUMBERS[count] if count < 10 else count} extracted leaves")
+            views.add("one extracted leaf" if count == 1 else f"{NUMBERS[count] if count < 10 else count} extracted leaves")
         else:
             views.add(f"extracted {', '.join(extracted) or 'none'}, schematic {', '.join(schematic)}")
     if len(views) != 1:
