@@ -30,7 +30,7 @@ foreach t -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp=$t
   tran 20n 160u 0 50n
   * at ss, -40 C the start window (EN at 12 us) closes at 47 us and the range window (RANGE at
-  * 90 us) at 118 us; each range is read from 33 us after its window
+  * 90 us) at 118 us; each range is read from 32 us or more after its window
   meas tran il0 avg i(v.xl0.vs) from=80u to=90u
   meas tran il1 avg i(v.xl1.vs) from=80u to=90u
   meas tran il2 avg i(v.xl2.vs) from=80u to=90u
